@@ -1,0 +1,49 @@
+# PPG photodiode channel on IHP SG13G2: build, design-time runs and the sign-off.
+# Tools (installed on the machine, checked by `make tools`): ngspice, signoff, python3.
+# Every simulation runs ngspice on one thread.
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CORNERS := typical slow fast
+
+.PHONY: all setup tools gmid sizing test pytest signoff demo overload cpd clean
+
+all: gmid
+
+setup: tools
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+tools:
+	@for t in ngspice signoff $(PYTHON); do \
+	  command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
+	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/ihp-sg13g2" || \
+	  { echo "PDK_ROOT does not hold ihp-sg13g2" >&2; exit 1; }
+
+# gm/ID tables of sg13_hv_nmos and sg13_hv_pmos at the three corners (build/gmid/)
+gmid: build/gmid/typical/sg13_hv_nmos.csv build/gmid/slow/sg13_hv_nmos.csv build/gmid/fast/sg13_hv_nmos.csv
+
+build/gmid/%/sg13_hv_nmos.csv: sizing/gmid.sp sizing/gmid_tables.py
+	$(PYTHON) sizing/gmid_tables.py --corner $*
+
+# every block's sizing script, printing the sizes it derives
+sizing: gmid
+	@for s in sizing/[a-z]*.py; do case $$s in *gmid_tables.py) continue;; esac; \
+	  echo "== $$s"; $(PYTHON) $$s || exit 1; done
+
+# the README's test command: the Python tests, then signoff on every configuration
+test: pytest signoff
+
+pytest: gmid
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@rc=0; for c in $(CONFIGS); do case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
+
+# the main job: the whole modulator at 4 uA, typical corner, with a plot
+demo: gmid
+	signoff sim signoff/ppg_adc.toml modulator --corner typical --at iin=4u
+	$(PYTHON) measure/plot_modulator.py build/signoff/ppg_adc.sim.modulator/spec/modulator/typical_iin_4u build/plots/modulator_4u.png
+
+clean:
+	rm -rf build

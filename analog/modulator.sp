@@ -1,0 +1,69 @@
+* PPG photodiode channel: second-order continuous-time delta-sigma modulator (CIFB, NRZ,
+* one-bit current DAC), fs = 5.12 MHz, full scale 0..8 uA into IN. Not a leaf: decks
+* .include it; its leaf cells (bias, coa, dac, comparator, level_shifter) come from the
+* signoff configuration's [library].
+*
+* Loop: e1 = D*IDAC1 - Ipd into X1 is integrated on C1 (V(N1) = -int e1 / C1); R2 turns
+* N1 into a current into X2, where the DAC's bipolar OUT2 (-+IDAC2/2) also enters; C2
+* integrates, and the comparator decides on N2 against VCM (D = Q = 1 when N2 < VCM).
+* The loop zero sits at tz = C1*R2*IDAC2/IDAC1 = 5 pF * 176 kohm * 4/8 = 440 ns = 2.25 T
+* (architecture: 2 to 2.5 T, so that excess delay and the RC corners keep margin).
+* A difference-equation run of this loop (ideal integrators, 20 ns excess delay) gave
+* states within +-0.45 V of VCM at -6 dBFS and quantisation-limited SNDR near 83 dB.
+*
+* Two levels: loop_filter (bias, Rs, both integrators, DAC, wire loads; D and DB in,
+* the states out for probing and for the DC benches that hold D) and modulator
+* (loop_filter + comparator + level shifters: the channel).
+* Ports of modulator: VDD (3.3 V analog), VDDL (1.2 V logic), VSS, IN (photodiode
+* cathode), IREF (the bench sinks 8 uA from it), CLK (3.3 V), DOUT, CLKL (1.2 V).
+.subckt modulator VDD VDDL VSS IN IREF CLK DOUT CLKL
+XLF VDD VSS IN IREF Q QB VCM X1 N1 X2 N2 loop_filter
+* comparator: INP = VCM, INN = N2; Q = 1 when N2 < VCM
+XCMP VDD VSS VCM N2 CLK Q QB comparator
+* level shifters to the 1.2 V decimator: the bit and the clock
+XLSD VDD VDDL VSS Q DOUT level_shifter
+XLSC VDD VDDL VSS CLK CLKL level_shifter
+XW_Q Q VSS cparasitic c=15f
+XW_QB QB VSS cparasitic c=15f
+* Q, QB: comparator to DAC drivers and the bit shifter: about 120 um each
+.ends modulator
+
+* loop_filter: D = 1 puts IDAC1 into X1 and takes IDAC2/2 out of X2
+.subckt loop_filter VDD VSS IN IREF D DB VCM X1 N1 X2 N2
+* bias: VBN/VBNC/VBP/VBPC from IREF, VCM = VDD/2, VRET follower for the dumps and OUTP
+XBIAS VDD VSS IREF VBN VBNC VBP VBPC VCM VRET bias
+* Rs: isolates the photodiode's 20 pF from X1 (DR-6); rppd w=1u: 256.9 ohm/um + 70 ohm
+* heads at res_typ (measured by sizing/modulator.py), so l = (47k - 70)/256.9 = 182.7 um
+XRS IN X1 VSS rppd w=1u l=182.7u b=0
+* integrator 1: COA1 with C1 = 5.0 pF (cap_cmim 1.5 fF/um2 + 40 aF/um edge:
+* 57.7 x 57.7 um); the top plate (PLUS) on the virtual ground X1, the bottom plate,
+* with its larger substrate capacitance, on the driven output N1
+XCOA1 VDD VSS X1 VCM VRET N1 VBN VBNC VBP VBPC coa
+XC1 X1 N1 cap_cmim w=57.7u l=57.7u
+* R2 = 176 kohm: (176k - 70)/256.9 = 684.8 um of w=1u rppd; sets tz with C1 and IDAC2
+XR2 N1 X2 VSS rppd w=1u l=684.8u b=0
+* integrator 2: COA2 (the same cell) with C2 = 2.0 pF (36.5 x 36.5 um)
+XCOA2 VDD VSS X2 VCM VRET N2 VBN VBNC VBP VBPC coa
+XC2 X2 N2 cap_cmim w=36.5u l=36.5u
+* DAC: OUT1 (0/8 uA) into X1, OUT2 (-+2 uA) into X2, dumps into VRET
+XDAC VDD VSS X1 X2 VRET VRET D DB VBN VBNC VBP VBPC dac
+* estimated wire loads (kit cparasitic; about 0.1 fF per um of Metal2 to substrate at
+* minimum width, plus vias and fringe)
+XW_X1 X1 VSS cparasitic c=20f
+* X1: Rs end, COA1 X, C1 top plate, DAC OUT1: about 150 um of wire
+XW_N1 N1 VSS cparasitic c=15f
+* N1: COA1 OUTN, C1 bottom plate, R2 end: about 120 um
+XW_X2 X2 VSS cparasitic c=20f
+* X2: R2 end, COA2 X, C2 top plate, DAC OUT2: about 150 um
+XW_N2 N2 VSS cparasitic c=15f
+* N2: COA2 OUTN, C2 bottom plate, comparator INN: about 120 um
+XW_VCM VCM VSS cparasitic c=40f
+* VCM: bias cell to both COA Y pins and the comparator: about 400 um
+XW_VRET VRET VSS cparasitic c=40f
+* VRET: bias to both COA OUTP and the DAC dumps: about 400 um
+XW_BN VBN VSS cparasitic c=30f
+XW_BNC VBNC VSS cparasitic c=30f
+XW_BP VBP VSS cparasitic c=30f
+XW_BPC VBPC VSS cparasitic c=30f
+* bias lines: bias cell to two COAs and the DAC: about 300 um each
+.ends loop_filter

@@ -1,0 +1,27 @@
+PPG modulator: whole channel on transistors at one DC input current
+* Figure: density_err = ones-density over 256 clocks after 64 settling clocks, minus
+* iin / 8 uA (measure/density.py, the post script, samples DOUT on each falling CLKL
+* edge, half a period after the comparator decided on CLK rising).
+.include $ROOT/analog/modulator.sp
+.include $ROOT/benches/channel_bench.inc
+XMOD vdd vddl 0 in iref clk dout clkl modulator
+Vdd vdd_s 0 {vdd}
+Vddl vddl_s 0 {vddl}
+* clock: 5.12 MHz, 1 ns edges, first rising edge at T/2
+Vclk clk_s 0 pulse(0 {vdd} {tper/2} 1n 1n {tper/2-1n} {tper})
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(clkl) v(dout) v(xmod.n1) v(xmod.n2) v(xmod.x1) v(xmod.x2) v(xmod.vcm) v(xmod.xlf.vret)
+tran 1n 62.7u 0 2n
+wrdata wave.dat v(clkl) v(dout)
+wrdata states.dat v(xmod.n1) v(xmod.n2) v(xmod.vcm) v(xmod.x1)
+meas tran n1_min min v(xmod.n1) from=12.5u to=62.5u
+meas tran n1_max max v(xmod.n1) from=12.5u to=62.5u
+meas tran n2_min min v(xmod.n2) from=12.5u to=62.5u
+meas tran n2_max max v(xmod.n2) from=12.5u to=62.5u
+meas tran vcm_avg avg v(xmod.vcm) from=12.5u to=62.5u
+meas tran vret_avg avg v(xmod.xlf.vret) from=12.5u to=62.5u
+meas tran vret_pp pp v(xmod.xlf.vret) from=12.5u to=62.5u
+.endc
+.end

@@ -1,0 +1,33 @@
+PPG channel: input-referred current noise, 100 Hz to 20 kHz, DAC held on
+* An estimate from .noise (ngspice has no periodic noise analysis, and its devices are
+* silent in transient): the loop filter at 4 uA with the DAC held on (D = 1), DC held by
+* the bench servo (benches/held_channel.inc). Output N2, input the photodiode source
+* Ipd: the noise of integrator 2 and beyond is referred through integrator 1, as the
+* loop does. Fails (no figure) unless N1 and N2 sit within 0.1 V of VCM (DR-4).
+.include $ROOT/analog/modulator.sp
+.param iin = 4u
+.param dhold = 1
+.include $ROOT/benches/held_channel.inc
+.control
+set num_threads=1
+op
+let dn1 = abs(v(n1) - v(vcm))
+let dn2 = abs(v(n2) - v(vcm))
+echo "op: vcm = $&v(vcm) n1 = $&v(n1) n2 = $&v(n2) x1 = $&v(x1) x2 = $&v(x2)"
+if dn1 > 0.1
+  echo "noise: N1 is more than 0.1 V from VCM: no figure"
+  quit 1
+end
+if dn2 > 0.1
+  echo "noise: N2 is more than 0.1 V from VCM: no figure"
+  quit 1
+end
+noise v(n2) Ipd dec 50 100 20k
+setplot noise2
+let in_rms_na = sqrt(inoise_total) * 1e9
+echo "in_rms_na = $&in_rms_na"
+setplot noise1
+let in_100 = inoise_spectrum[0]
+echo "in_density_100hz_pa = $&in_100"
+.endc
+.end

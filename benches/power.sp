@@ -1,0 +1,31 @@
+PPG channel: power at typical, running at mid-scale (4 uA)
+* Analog: the mean current from VDD over the 256 counted clocks of a whole-channel
+* transient at 4 uA (IREF included: the bench's 8 uA flows from VDD through the bias
+* cell); the level shifters' VDDL power and the power the bench clock spends on the
+* comparator's and the clock shifter's inputs are reported apart. The logic's power comes
+* from OpenSTA on the synthesised decimator with activity from this bitstream; until
+* the decimator exists this bench prints no total_mw (the row stands pending).
+.include $ROOT/analog/modulator.sp
+.include $ROOT/benches/channel_bench.inc
+.param iin = 4u
+XMOD vdd vddl 0 in iref clk dout clkl modulator
+Vdd vdd_s 0 {vdd}
+Vddl vddl_s 0 {vddl}
+Vclk clk_s 0 pulse(0 {vdd} {tper/2} 1n 1n {tper/2-1n} {tper})
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save i(Vdd) i(Vddl) i(Vclk) v(vdd_s) v(vddl_s) v(clk_s)
+tran 1n 62.7u 0 2n
+meas tran ivdd avg i(Vdd) from=12.5u to=62.5u
+meas tran ivddl avg i(Vddl) from=12.5u to=62.5u
+let pclk = -v(clk_s) * i(Vclk)
+meas tran pclk_avg avg pclk from=12.5u to=62.5u
+let analog_mw = -ivdd * v(vdd_s)[0] * 1e3
+let vddl_uw = -ivddl * v(vddl_s)[0] * 1e6
+let clk_uw = pclk_avg * 1e6
+echo "analog_mw = $&analog_mw"
+echo "vddl_uw = $&vddl_uw"
+echo "clk_uw = $&clk_uw"
+.endc
+.end
