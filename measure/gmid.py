@@ -130,3 +130,21 @@ class Table:
         if id_w <= 0:
             raise TableError("id_w must be positive")
         return self._blend(l, vds, vsb, lambda c: self._along(c, "id_w", id_w))["gm_id"]
+
+
+def at_vgs(t, l, vgs, vds, vsb=0.0):
+    """Operating point of table t at a given VGS: bisection on gm/ID along the strong-to-moderate
+    inversion branch (gm/ID falls as VGS rises)."""
+    lo, hi = 0.5, 20.0
+    for _ in range(60):
+        g = 0.5 * (lo + hi)
+        try:
+            p = t.at(l=l, gm_id=g, vds=vds, vsb=vsb)
+        except TableError:
+            hi = g
+            continue
+        if p["vgs"] > vgs:
+            lo = g           # too much VGS: raise gm/ID
+        else:
+            hi = g
+    return t.at(l=l, gm_id=0.5 * (lo + hi), vds=vds, vsb=vsb)

@@ -19,7 +19,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from measure.gmid import Table  # noqa: E402
+from measure.gmid import Table, at_vgs  # noqa: E402
 
 VDD = 3.3
 VCM = 1.65
@@ -34,23 +34,6 @@ def kit_avt():
     text = lib.read_text()
     get = lambda name: float(re.search(rf"{name}\s*=\s*([0-9.eE+-]+)", text).group(1))
     return get("sg13g2_hv_nmos_delvto_mm"), get("sg13g2_hv_pmos_delvto_mm")
-
-
-def at_vgs(t, l, vgs, vds, vsb=0.0):
-    """Table point of a device at a given VGS (bisection on gm/ID, strong-inversion side)."""
-    lo, hi = 0.5, 20.0
-    for _ in range(60):
-        g = 0.5 * (lo + hi)
-        try:
-            p = t.at(l=l, gm_id=g, vds=vds, vsb=vsb)
-        except Exception:
-            hi = g
-            continue
-        if p["vgs"] > vgs:
-            lo = g           # too much VGS: raise gm/ID
-        else:
-            hi = g
-    return t.at(l=l, gm_id=0.5 * (lo + hi), vds=vds, vsb=vsb)
 
 
 def cgg_per_um(p):

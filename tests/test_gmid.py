@@ -103,3 +103,13 @@ def test_missing_garbled_truncated_tables_fail(tmp_path):
     empty = write(tmp_path / "empty.csv", [])
     with pytest.raises(TableError):
         Table.from_csv(empty)
+
+
+def test_at_vgs_finds_the_vgs_it_was_asked_for():
+    from measure.gmid import at_vgs
+    t = Table.load("sg13_hv_nmos", corner="typical")
+    lo = at_vgs(t, l=1.0, vgs=0.8, vds=0.9)
+    hi = at_vgs(t, l=1.0, vgs=1.2, vds=0.9)
+    assert abs(lo["vgs"] - 0.8) < 0.005 and abs(hi["vgs"] - 1.2) < 0.005
+    assert hi["id_w"] > 2 * lo["id_w"]          # more VGS, much more current
+    assert hi["gm_id"] < lo["gm_id"]

@@ -1,0 +1,157 @@
+* coa: current operational amplifier (COA), IHP SG13G2 sg13_hv devices, one 3.3 V supply.
+* After Awad and Soliman, "Current Operational Amplifier (COA): CMOS Realization and Active
+* Compensation" (section 2: CCII+ input, class AB floating output transconductor, C_Z at the one
+* high-impedance node), adapted to a mid-rail Y on one supply (docs/design-note.md, DR-1):
+*  - X stage: class AB complementary followers MNX/MPX driven from Y through level shifters
+*    MPA (node A = Y + VSGp) and MNB (node B = Y - VGSn); one VGSn + VSGp translinear loop
+*    (MPA, MNB, MNX, MPX) sets the X-pair quiescent current (3.6 uA typical).
+*  - Local loop (lowers the X impedance): half-size copies of I(MNX) into B (MZP3) and of I(MPX)
+*    out of A (MZN3). Differential mode: positive feedback, gain < 1 (weak inversion); common
+*    mode: negative feedback that steadies the quiescent current. Stability: coa_loop and coa_ac.
+*  - Z: I(MNX) and I(MPX) copied 1:1 by degenerated, wide-swing cascoded mirrors into ZP and ZN,
+*    which a floating class-AB pair (MFP1/MFN1) ties together: one high-impedance node Z,
+*    compensated by C_Z = CZP + CZN (cap_cmim). GBW = (gm13 + gm14) / C_Z (paper eq. 23).
+*  - Output: four equal CMOS pairs. M13/M14 and its copy M15/M16 are driven from Z; M15/M16 feed
+*    node W, where M17/M18 sit as a class-AB diode (floating pair MFP2/MFN2, sources MPT2/MNB2);
+*    M19/M20 copy M17/M18. Polarity: a CCII+ lowers Z for current into X, so the pair driven
+*    from Z is the non-inverting output (OUTP, the paper's eq. 19) and the mirrored pair 19/20 is
+*    the inverting one (OUTN): current into X is sunk at OUTN, as integrator 1 needs.
+*    High-swing cascodes (M13C, M14C, M19C, M20C) on both outputs.
+*  - Class-AB standby: loops VGS(M14) + VGS(MFN) = VGS(MR14) + VGS(MRFN) and
+*    VSG(M13) + VSG(MFP) = VSG(MR13) + VSG(MRFP) (replica stacks at 1 uA); between the rails the
+*    stack is VSG(M13) + VDS(floating pair) + VGS(M14): one VSGp + one VGSn + a cascode Vdsat.
+*  - Bias: only VBN/VBNC are used (0.5 uA per um at L = 4 um); the PMOS bias VPB and the cascode
+*    gates VPCZ, VPCO, VNCZ, VNCO are made here. VBP and VBPC are not used.
+* Sizes: sizing/coa.py (targets, gm/ID tables). Junctions: diffusion stripes 0.6 um long, W/ng
+* wide; ad/as = stripes x (W/ng) x 0.6 um, pd/ps = stripes x 2 (W/ng + 0.6 um) (ng even: ng/2
+* drain and ng/2 + 1 source stripes). Typical supply current 57 uA.
+.subckt coa VDD VSS X Y OUTP OUTN VBN VBNC VBP VBPC
+*
+* ---- local bias from VBN/VBNC (unit 0.5 uA/um at L = 4 um, cascode L = 1 um) ----
+* 2 uA unit sink for the PMOS bias diode
+XMBN1 nb1 VBN VSS VSS sg13_hv_nmos w=4u l=4u ng=1 ad=2.400e-12 as=2.400e-12 pd=9.200e-06 ps=9.200e-06
+XMBN1C VPB VBNC nb1 VSS sg13_hv_nmos w=4u l=1u ng=1 ad=2.400e-12 as=2.400e-12 pd=9.200e-06 ps=9.200e-06
+* PMOS bias diode VPB: L = 4 um, gm/ID 8 at 2 uA (copies: same L, W scaled)
+XMBP1 VPB VPB VDD VDD sg13_hv_pmos w=12u l=4u ng=1 ad=7.200e-12 as=7.200e-12 pd=2.520e-05 ps=2.520e-05
+* 1 uA for VPCZ
+XMBN2 nb2 VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ad=1.200e-12 as=1.200e-12 pd=5.200e-06 ps=5.200e-06
+XMBN2C VPCZ VBNC nb2 VSS sg13_hv_nmos w=2u l=1u ng=1 ad=1.200e-12 as=1.200e-12 pd=5.200e-06 ps=5.200e-06
+* VPCZ = VDD - 1.47 V: long diode, Z-mirror PMOS keeps VSD 0.34 V (Vdsat 0.15 V)
+XMCPZ VPCZ VPCZ VDD VDD sg13_hv_pmos w=1u l=10u ng=1 ad=6.000e-13 as=6.000e-13 pd=3.200e-06 ps=3.200e-06
+* 1 uA for VPCO
+XMBN3 nb3 VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ad=1.200e-12 as=1.200e-12 pd=5.200e-06 ps=5.200e-06
+XMBN3C VPCO VBNC nb3 VSS sg13_hv_nmos w=2u l=1u ng=1 ad=1.200e-12 as=1.200e-12 pd=5.200e-06 ps=5.200e-06
+* VPCO = VDD - 1.25 V: output PMOS mains keep VSD about 0.29 V at standby
+XMCPO VPCO VPCO VDD VDD sg13_hv_pmos w=1u l=5.5u ng=1 ad=6.000e-13 as=6.000e-13 pd=3.200e-06 ps=3.200e-06
+* 1 uA for VNCZ
+XMBP2 VNCZ VPB VDD VDD sg13_hv_pmos w=6u l=4u ng=1 ad=3.600e-12 as=3.600e-12 pd=1.320e-05 ps=1.320e-05
+* VNCZ = 1.32 V: long diode, Z-mirror NMOS keeps VDS 0.36 V above its degeneration
+XMCNZ VNCZ VNCZ VSS VSS sg13_hv_nmos w=1u l=24u ng=1 ad=6.000e-13 as=6.000e-13 pd=3.200e-06 ps=3.200e-06
+* 1 uA for VNCO
+XMBP3 VNCO VPB VDD VDD sg13_hv_pmos w=6u l=4u ng=1 ad=3.600e-12 as=3.600e-12 pd=1.320e-05 ps=1.320e-05
+* VNCO = 1.11 V: output NMOS mains keep VDS about 0.31 V at standby
+XMCNO VNCO VNCO VSS VSS sg13_hv_nmos w=1u l=12u ng=1 ad=6.000e-13 as=6.000e-13 pd=3.200e-06 ps=3.200e-06
+*
+* ---- X stage: level shifters from Y and the class AB X pair (one VGSn + VSGp translinear loop) ----
+* 6.5 uA into A (4.5 to MPA, 2 to MZN3); L = 4 um, VSD >= 0.65 V at slow
+XMPSA A VPB VDD VDD sg13_hv_pmos w=41u l=4u ng=1 ad=2.460e-11 as=2.460e-11 pd=8.320e-05 ps=8.320e-05
+* PMOS follower, A = Y + VSG: weak inversion (gm/ID 18), W sets the quiescent current
+XMPA VSS Y A A sg13_hv_pmos w=45u l=1u ng=1 ad=2.700e-11 as=2.700e-11 pd=9.120e-05 ps=9.120e-05
+* NMOS follower, B = Y - VGS: wide, weak inversion, keeps VGS low against its body effect
+XMNB VDD Y B VSS sg13_hv_nmos w=60u l=0.6u ng=4 ad=1.800e-11 as=2.700e-11 pd=6.240e-05 ps=9.360e-05
+* 6.4 uA sink from B (4.5 to MNB, 2 from MZP3): 13 VBN units, cascoded
+XMNSB nsb VBN VSS VSS sg13_hv_nmos w=13u l=4u ng=1 ad=7.800e-12 as=7.800e-12 pd=2.720e-05 ps=2.720e-05
+XMNSBC B VBNC nsb VSS sg13_hv_nmos w=13u l=1u ng=1 ad=7.800e-12 as=7.800e-12 pd=2.720e-05 ps=2.720e-05
+* X pair NMOS: weak inversion at 3.6 uA (gm/ID 26), L min for gm at low capacitance
+XMNX DP A X VSS sg13_hv_nmos w=20u l=0.45u ng=2 ad=6.000e-12 as=1.200e-11 pd=2.120e-05 ps=4.240e-05
+* X pair PMOS: weak inversion at 3.6 uA (gm/ID 22), well tied to X
+XMPX DN B X X sg13_hv_pmos w=40u l=0.45u ng=4 ad=1.200e-11 as=1.800e-11 pd=4.240e-05 ps=6.360e-05
+*
+* ---- Z mirrors: 1:1 copies of I(MNX) (PMOS) and I(MPX) (NMOS), rppd degeneration (0.11 V), wide-swing cascodes ----
+* 29 kohm rppd (115 squares): gm R about 1.5, lowers the mirror's noise and mismatch
+XRZP1 VDD sp1 VSS rppd w=1u l=115u b=0
+XRZP2 VDD sp2 VSS rppd w=1u l=115u b=0
+* PMOS mirror: L = 0.6 um for a mirror pole near 60 MHz; gm/ID 10 at 3.6 uA
+XMZP1 dp1 DP sp1 VDD sg13_hv_pmos w=6u l=0.6u ng=2 ad=1.800e-12 as=3.600e-12 pd=7.200e-06 ps=1.440e-05
+XMZP2 dp2 DP sp2 VDD sg13_hv_pmos w=6u l=0.6u ng=2 ad=1.800e-12 as=3.600e-12 pd=7.200e-06 ps=1.440e-05
+* cascodes (VPCZ): L = 1 um for Z-node resistance (DC gain)
+XMZP1C DP VPCZ dp1 VDD sg13_hv_pmos w=6u l=1u ng=1 ad=3.600e-12 as=3.600e-12 pd=1.320e-05 ps=1.320e-05
+XMZP2C ZP VPCZ dp2 VDD sg13_hv_pmos w=6u l=1u ng=1 ad=3.600e-12 as=3.600e-12 pd=1.320e-05 ps=1.320e-05
+* 29 kohm rppd, as the PMOS side
+XRZN1 sn1 VSS VSS rppd w=1u l=115u b=0
+XRZN2 sn2 VSS VSS rppd w=1u l=115u b=0
+* NMOS mirror: L = 1 um, gm/ID 12 at 3.6 uA
+XMZN1 dn1 DN sn1 VSS sg13_hv_nmos w=6u l=1u ng=2 ad=1.800e-12 as=3.600e-12 pd=7.200e-06 ps=1.440e-05
+XMZN2 dn2 DN sn2 VSS sg13_hv_nmos w=6u l=1u ng=2 ad=1.800e-12 as=3.600e-12 pd=7.200e-06 ps=1.440e-05
+* cascodes (VNCZ), L = 1 um
+XMZN1C DN VNCZ dn1 VSS sg13_hv_nmos w=4u l=1u ng=1 ad=2.400e-12 as=2.400e-12 pd=9.200e-06 ps=9.200e-06
+XMZN2C ZN VNCZ dn2 VSS sg13_hv_nmos w=4u l=1u ng=1 ad=2.400e-12 as=2.400e-12 pd=9.200e-06 ps=9.200e-06
+*
+* ---- local loop: half copies cross-fed to the level shifters (lower the X impedance) ----
+* 2 x 29 kohm: the half-size copy keeps the mirror's degeneration ratio
+XRZP3a VDD sp3m VSS rppd w=1u l=115u b=0
+XRZP3b sp3m sp3 VSS rppd w=1u l=115u b=0
+* copies I(MNX)/2 into B
+XMZP3 B DP sp3 VDD sg13_hv_pmos w=3u l=0.6u ng=1 ad=1.800e-12 as=1.800e-12 pd=7.200e-06 ps=7.200e-06
+* 2 x 29 kohm
+XRZN3a sn3 sn3m VSS rppd w=1u l=115u b=0
+XRZN3b sn3m VSS VSS rppd w=1u l=115u b=0
+* copies I(MPX)/2 out of A
+XMZN3 A DN sn3 VSS sg13_hv_nmos w=3u l=1u ng=1 ad=1.800e-12 as=1.800e-12 pd=7.200e-06 ps=7.200e-06
+*
+* ---- compensation: C_Z at Z, 0.28 pF to each rail (plus about 0.2 pF of device capacitance) ----
+* C_Z half at ZP, to VDD (the PMOS gates' reference)
+XCZP ZP VDD cap_cmim w=13.66u l=13.66u
+* C_Z half at ZN, to VSS (the NMOS gates' reference)
+XCZN ZN VSS cap_cmim w=13.66u l=13.66u
+*
+* ---- floating class-AB controls (gates from the replica stacks rn1, rp1) ----
+* between ZP and ZN; carry the Z-mirror current (3.6 uA); PMOS well to its source
+XMFP1 ZN rp1 ZP ZP sg13_hv_pmos w=8u l=1u ng=1 ad=4.800e-12 as=4.800e-12 pd=1.720e-05 ps=1.720e-05
+XMFN1 ZP rn1 ZN VSS sg13_hv_nmos w=5u l=1u ng=1 ad=3.000e-12 as=3.000e-12 pd=1.120e-05 ps=1.120e-05
+* between GP2 and W, same sizes
+XMFP2 W rp1 GP2 GP2 sg13_hv_pmos w=8u l=1u ng=1 ad=4.800e-12 as=4.800e-12 pd=1.720e-05 ps=1.720e-05
+XMFN2 GP2 rn1 W VSS sg13_hv_nmos w=5u l=1u ng=1 ad=3.000e-12 as=3.000e-12 pd=1.120e-05 ps=1.120e-05
+* 3.8 uA into GP2 (PMOS copy of VPB)
+XMPT2 GP2 VPB VDD VDD sg13_hv_pmos w=24u l=4u ng=1 ad=1.440e-11 as=1.440e-11 pd=4.920e-05 ps=4.920e-05
+* 3.9 uA out of W (8 VBN units, cascoded): matches MPT2
+XMNB2 nb2b VBN VSS VSS sg13_hv_nmos w=8u l=4u ng=1 ad=4.800e-12 as=4.800e-12 pd=1.720e-05 ps=1.720e-05
+XMNB2C W VBNC nb2b VSS sg13_hv_nmos w=8u l=1u ng=1 ad=4.800e-12 as=4.800e-12 pd=1.720e-05 ps=1.720e-05
+*
+* ---- replica stacks for the floating gates, 1 uA each: MR14/MR13 at the output pairs' density, MRFN/MRFP at the floating pairs' ----
+* 1 uA into the NMOS stack
+XMBP4 rn1 VPB VDD VDD sg13_hv_pmos w=6u l=4u ng=1 ad=3.600e-12 as=3.600e-12 pd=1.320e-05 ps=1.320e-05
+* replica of MFN (2.4 um at 1 uA = MFN's 5 um at about 2 uA)
+XMRFN rn1 rn1 rn0 VSS sg13_hv_nmos w=2.4u l=1u ng=1 ad=1.440e-12 as=1.440e-12 pd=6.000e-06 ps=6.000e-06
+* replica of M14 (0.5 um at 1 uA: M14 at about 4 uA)
+XMR14 rn0 rn0 VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 ad=3.000e-13 as=3.000e-13 pd=2.200e-06 ps=2.200e-06
+* replica of M13 (1.33 um at 1 uA: M13 at about 4 uA)
+XMR13 rp0 rp0 VDD VDD sg13_hv_pmos w=1.33u l=1u ng=1 ad=7.980e-13 as=7.980e-13 pd=3.860e-06 ps=3.860e-06
+* replica of MFP, well to its source
+XMRFP rp1 rp1 rp0 rp0 sg13_hv_pmos w=3.8u l=1u ng=1 ad=2.280e-12 as=2.280e-12 pd=8.800e-06 ps=8.800e-06
+* 1 uA out of the PMOS stack
+XMBN4 nb4 VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ad=1.200e-12 as=1.200e-12 pd=5.200e-06 ps=5.200e-06
+XMBN4C rp1 VBNC nb4 VSS sg13_hv_nmos w=2u l=1u ng=1 ad=1.200e-12 as=1.200e-12 pd=5.200e-06 ps=5.200e-06
+*
+* ---- output: four equal CMOS pairs (PMOS 6/1, NMOS 2.25/1), standby about 3.7 uA each; gm/ID 9 ----
+* pair 13/14 (from Z) -> OUTP
+XM13 o13 ZP VDD VDD sg13_hv_pmos w=6u l=1u ng=1 ad=3.600e-12 as=3.600e-12 pd=1.320e-05 ps=1.320e-05
+* high-swing cascode (VPCO), L = 1 um
+XM13C OUTP VPCO o13 VDD sg13_hv_pmos w=6u l=1u ng=1 ad=3.600e-12 as=3.600e-12 pd=1.320e-05 ps=1.320e-05
+XM14 o14 ZN VSS VSS sg13_hv_nmos w=2.25u l=1u ng=1 ad=1.350e-12 as=1.350e-12 pd=5.700e-06 ps=5.700e-06
+* high-swing cascode (VNCO)
+XM14C OUTP VNCO o14 VSS sg13_hv_nmos w=4.5u l=1u ng=1 ad=2.700e-12 as=2.700e-12 pd=1.020e-05 ps=1.020e-05
+* pair 15/16 (from Z) -> W
+XM15 W ZP VDD VDD sg13_hv_pmos w=6u l=1u ng=1 ad=3.600e-12 as=3.600e-12 pd=1.320e-05 ps=1.320e-05
+XM16 W ZN VSS VSS sg13_hv_nmos w=2.25u l=1u ng=1 ad=1.350e-12 as=1.350e-12 pd=5.700e-06 ps=5.700e-06
+* pair 17/18: class-AB diode at W
+XM17 W GP2 VDD VDD sg13_hv_pmos w=6u l=1u ng=1 ad=3.600e-12 as=3.600e-12 pd=1.320e-05 ps=1.320e-05
+XM18 W W VSS VSS sg13_hv_nmos w=2.25u l=1u ng=1 ad=1.350e-12 as=1.350e-12 pd=5.700e-06 ps=5.700e-06
+* pair 19/20 (copy of 17/18) -> OUTN
+XM19 o19 GP2 VDD VDD sg13_hv_pmos w=6u l=1u ng=1 ad=3.600e-12 as=3.600e-12 pd=1.320e-05 ps=1.320e-05
+* high-swing cascode
+XM19C OUTN VPCO o19 VDD sg13_hv_pmos w=6u l=1u ng=1 ad=3.600e-12 as=3.600e-12 pd=1.320e-05 ps=1.320e-05
+XM20 o20 W VSS VSS sg13_hv_nmos w=2.25u l=1u ng=1 ad=1.350e-12 as=1.350e-12 pd=5.700e-06 ps=5.700e-06
+* high-swing cascode
+XM20C OUTN VNCO o20 VSS sg13_hv_nmos w=4.5u l=1u ng=1 ad=2.700e-12 as=2.700e-12 pd=1.020e-05 ps=1.020e-05
+.ends coa

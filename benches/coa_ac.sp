@@ -1,0 +1,84 @@
+coa_ac: open-loop current gain of COA1 loaded as integrator 1 (C1 to an AC ground at X1's DC level, R2 into COA2's X)
+* Prints dc_gain_db (|i(OUTN)/i(X)| at 10 Hz, above the servo and below the COA's dominant pole)
+* and ugf_mhz (where |i(OUTN)/i(X)| = 1), both measured at the pins by 0 V ammeters.
+* Bench parts (ideal elements are allowed in a bench, never in a block):
+*  - Y of both COAs: the kit's VCM taken from a bench source at vdd/2 through 1 kohm (no bias cell yet).
+*  - VBN/VBNC: made here from an 8 uA bench source into unit devices (sg13_hv_nmos w=16u l=4u,
+*    and a w=1u l=7u diode fed 2 uA for the cascode line), as the bias cell will (it does not exist yet).
+*  - DC points held by noiseless servos below 1 Hz (E + 1 Gohm + 1 F filter, G source into X):
+*    N1 and N2 are held at VCM; the run fails (no figure) unless N1 is within 0.1 V of VCM.
+*  - C1 = 5 pF cap_cmim from N1 to XG, an AC ground (E source) at the DC level of X1.
+*  - X1 sees the photodiode network (Rs 47k rppd to IN, 20 pF + 1 Gohm to VSS); X2 sees R2 from N1,
+*    C2 = 2 pF cap_cmim to N2; N2 is loaded by 30 fF standing in for the comparator's input (not yet drawn).
+*  - OUTP of both COAs to VRET, here a bench source at vdd/2 through 1 kohm (no bias cell yet).
+*  - Supplies through 1 ohm.
+VSUP vsup 0 {vdd}
+RSUP vsup vdd 1
+VCMs vcms 0 {vdd/2}
+RVCM vcms vcm 1k
+VRETs vrets 0 {vdd/2}
+RRET vrets vret 1k
+* bias lines from an 8 uA reference
+IREF vdd vbn 8u
+RIREF vdd vbn 1G
+XMB vbn vbn 0 0 sg13_hv_nmos w=16u l=4u ad=9.6e-12 as=9.6e-12 pd=33.2e-6 ps=33.2e-6
+IREFC vdd vbnc 2u
+XMBC vbnc vbnc 0 0 sg13_hv_nmos w=1u l=7u ad=0.6e-12 as=0.6e-12 pd=3.2e-6 ps=3.2e-6
+* ---- integrator 1: COA1 ----
+XCOA1 vdd 0 xp1 vcm outp1 on1 vbn vbnc 0 0 coa
+VMX1 x1 xp1 0 ac 0
+VMO1 n1 on1 0
+VRP1 outp1 vret 0
+XC1 n1 xg cap_cmim w=57.74u l=57.74u
+EXG xg 0 x1f 0 1
+EX1F x1s 0 x1 0 1
+RX1F x1s x1f 1G
+CX1F x1f 0 1
+* photodiode side of X1
+XRS x1 in 0 rppd w=1u l=183u b=0
+CPD in 0 20p
+RPD in 0 1G
+* AC drive into X1
+IAC 0 x1 dc 0 ac 1
+* servo 1: holds N1 at VCM (current into X1 pulls N1 down)
+ES1 s1 0 n1 vcm 1
+RS1 s1 s1f 1G
+CS1 s1f 0 1
+GS1 0 x1 s1f 0 100u
+* R2 into COA2's X
+XR2 n1 x2 0 rppd w=1u l=685u b=0
+* ---- integrator 2: COA2 ----
+XCOA2 vdd 0 x2 vcm outp2 n2 vbn vbnc 0 0 coa
+VRP2 outp2 vret 0
+XC2 n2 x2 cap_cmim w=36.51u l=36.51u
+CCMP n2 0 30f
+ES2 s2 0 n2 vcm 1
+RS2 s2 s2f 1G
+CS2 s2f 0 1
+GS2 0 x2 s2f 0 100u
+.nodeset v(n1)={vdd/2} v(n2)={vdd/2} v(s1f)=0 v(s2f)=0
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+op
+let vn1 = v(n1)
+let vx1 = v(x1)
+let vn2 = v(n2)
+let dn1 = v(n1) - v(vcm)
+echo "op_n1_v = $&vn1"
+echo "op_x1_v = $&vx1"
+echo "op_n2_v = $&vn2"
+if abs(dn1) > 0.1
+  echo "coa_ac: N1 is $&dn1 V from VCM, more than 0.1 V: no figure"
+  quit 1
+end
+ac dec 40 1 1g
+let ai = i(vmo1)/i(vmx1)
+let aidb = db(ai)
+meas ac dc_gain_db find aidb at=10
+meas ac ugf_hz when aidb=0 fall=1
+let ugf_mhz = ugf_hz/1e6
+echo "dc_gain_db = $&dc_gain_db"
+echo "ugf_mhz = $&ugf_mhz"
+.endc
+.end

@@ -1,0 +1,141 @@
+dac_char: DAC currents (DC, DR-5), switch currents and make-before-break (DR-11)
+* The real bias cell feeds the DAC; IREF is an exact 8 uA with 1 Gohm in parallel.
+* OUT1 and OUT2 go into ideal sources at VCM(corner) = vdd/2 (the COAs' virtual
+* grounds) through 0 V current probes; DUMP1/DUMP2 into the bias's VRET.
+* D and DB come from 3.3 V sg13_hv inverters driven with 1 ns edges (the SR
+* latch's drive). Bias lines carry the estimated gate load of two COAs.
+* Pattern (D, one bit per T = 195.3125 ns from 400 ns):
+*   1 1 0 0 1 1 1 0 0 1 0 1 0 1 1 0 0 0
+* Prints: idac1_ua idac2_ua isink_ua (op, D = 1, OUT at VCM), idac1_p50_ua /
+* idac1_m50_ua (OUT1 at VCM +-50 mV), idac1_err_pct, overlap_ns, min_sum_frac,
+* isi_fc (3T pulse), isi1_fc (1T pulse), idd_ua, drv_ua, dac_supply_ua.
+
+.options method=gear reltol=1e-4
+.csparam vhalf = {vdd/2}
+
+VDD vdd 0 {vdd}
+* DAC supply through its own probe (supply current figure)
+VDDD vdd vddd 0
+IREF iref 0 8u
+RIREF iref 0 1G
+
+XB vdd 0 iref vbn vbnc vbp vbpc vcm vret bias
+XD vddd 0 out1 out2 dump1 dump2 d db vbn vbnc vbp vbpc dac
+
+* consumers not instantiated: two COAs on VBN/VBNC (up to 20 NMOS units of
+* w=2u l=4u each, ~13 fF per unit gate -> ~0.5 pF; cascodes l=1u ~0.15 pF),
+* VCM (COA Y inputs, comparator INP, ~0.1 pF), VRET (two COA OUTP drains, 0.1 pF)
+XCL1 vbn 0 cparasitic c=0.5p
+XCL2 vbnc 0 cparasitic c=0.15p
+XCL3 vcm 0 cparasitic c=0.1p
+XCL4 vret 0 cparasitic c=0.1p
+
+* virtual grounds at VCM(corner)
+VC1 vc1 0 {vdd/2}
+VC2 vc2 0 {vdd/2}
+VO1 out1 vc1 0
+VO2 out2 vc2 0
+VD1 dump1 vret 0
+VD2 dump2 vret 0
+
+* D, DB drivers: sg13_hv inverters, inputs with 1 ns edges
+VIN din 0 PWL(0.0000n 0 790.6250n 0 791.6250n {vdd} 1181.2500n {vdd} 1182.2500n 0 1767.1875n 0 1768.1875n {vdd} 2157.8125n {vdd} 2158.8125n 0 2353.1250n 0 2354.1250n {vdd} 2548.4375n {vdd} 2549.4375n 0 2743.7500n 0 2744.7500n {vdd} 2939.0625n {vdd} 2940.0625n 0 3329.6875n 0 3330.6875n {vdd})
+VINB dinb 0 PWL(0.0000n {vdd} 790.6250n {vdd} 791.6250n 0 1181.2500n 0 1182.2500n {vdd} 1767.1875n {vdd} 1768.1875n 0 2157.8125n 0 2158.8125n {vdd} 2353.1250n {vdd} 2354.1250n 0 2548.4375n 0 2549.4375n {vdd} 2743.7500n {vdd} 2744.7500n 0 2939.0625n 0 2940.0625n {vdd} 3329.6875n {vdd} 3330.6875n 0)
+XIN1 d din 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XIP1 d din vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XIN2 db dinb 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XIP2 db dinb vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* wire from the latch (~50 um)
+XCD d 0 cparasitic c=5f
+XCDB db 0 cparasitic c=5f
+
+.save i(VO1) i(VO2) i(VD1) i(VD2) i(VDDD) v(d) v(db) v(vret) v(vcm) v(vc1)
+
+.control
+set num_threads=1
+op
+let okop = abs(v(vcm) - v(vc1)) lt 0.05
+print okop
+let idac1_ua = i(VO1) * 1e6
+let idac2_ua = i(VD2) * 1e6
+let isink_ua = -i(VO2) * 1e6
+let idac1_err_pct = (i(VO1) / 8e-6 - 1) * 100
+let idac2_err_pct = (i(VD2) / 4e-6 - 1) * 100
+let isink_err_pct = (-i(VO2) / 2e-6 - 1) * 100
+let vret_vcm_mv = (v(vret) - v(vcm)) * 1e3
+print idac1_ua idac2_ua isink_ua idac1_err_pct idac2_err_pct isink_err_pct vret_vcm_mv
+* keep the DC values as shell variables (vectors stay in their plot)
+let idc1 = i(VO1)
+let idc2 = i(VD2)
+let isk = -i(VO2)
+set idc1v = $&idc1
+set idc2v = $&idc2
+set iskv = $&isk
+let vp50 = vhalf + 0.05
+let vm50 = vhalf - 0.05
+set vp50v = $&vp50
+set vm50v = $&vm50
+set vhalfv = $&vhalf
+alter VC1 dc = $vp50v
+op
+let idac1_p50_ua = i(VO1) * 1e6
+print idac1_p50_ua
+alter VC1 dc = $vm50v
+op
+let idac1_m50_ua = i(VO1) * 1e6
+print idac1_m50_ua
+alter VC1 dc = $vhalfv
+
+tran 0.02n 3600n 0 0.05n
+let io = i(VO1)
+let idm = i(VD1)
+let isum = (io + idm) / $idc1v
+let bothon = (io gt 0.1 * $idc1v) and (idm gt 0.1 * $idc1v)
+* overlap: time both switches carry > 10% of IDAC1, each transition
+meas tran ov_f1 integ bothon from=780n to=900n
+meas tran ov_r1 integ bothon from=1170n to=1290n
+meas tran ov_f2 integ bothon from=1756n to=1876n
+meas tran ov_r2 integ bothon from=2147n to=2267n
+let ovmin = ov_f1
+let ovmax = ov_f1
+foreach ov ov_r1 ov_f2 ov_r2
+  if $ov < ovmin
+    let ovmin = $ov
+  end
+  if $ov > ovmax
+    let ovmax = $ov
+  end
+end
+let overlap_ns = ovmin * 1e9
+let overlap_max_ns = ovmax * 1e9
+print overlap_ns overlap_max_ns
+* sum of both switch currents over all transitions
+meas tran sum_min min isum from=700n to=3500n
+let min_sum_frac = sum_min
+print min_sum_frac
+* ISI: charge into OUT1 across one rise and one fall minus the ideal NRZ pulse
+* IDAC1 x n T (n = 3, then 1); D's own width error is printed beside it
+meas tran tr1 when v(d)=$&vhalf rise=1
+meas tran tf1 when v(d)=$&vhalf fall=2
+meas tran q1 integ io from=1000n to=1900n
+meas tran tr2 when v(d)=$&vhalf rise=2
+meas tran tf2 when v(d)=$&vhalf fall=3
+meas tran q2 integ io from=2060n to=2450n
+let isi_fc = (q1 - $idc1v * 3 * 195.3125e-9) * 1e15
+let isi1_fc = (q2 - $idc1v * 195.3125e-9) * 1e15
+let d_width_err_ns = (tf1 - tr1 - 3 * 195.3125e-9) * 1e9
+print d_width_err_ns
+print isi_fc isi1_fc
+* supply: average over four clocks that toggle every clock (2157.8n .. 2939.1n)
+meas tran idd avg i(VDDD) from=2157.8125n to=2939.0625n
+let idd_ua = idd * 1e6
+let drv_ua = (idd - $idc1v - $idc2v) * 1e6
+let dac_supply_ua = (idd + $iskv) * 1e6
+print idd_ua drv_ua dac_supply_ua
+* VRET ripple under the real dumps
+meas tran vret_max max v(vret) from=700n to=3500n
+meas tran vret_min min v(vret) from=700n to=3500n
+let vret_ripple_dac_mv = (vret_max - vret_min) * 1e3
+print vret_ripple_dac_mv
+.endc
+.end

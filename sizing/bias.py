@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+"""Sizes of analog/bias.sp (IREF leg, NMOS reference, VCM divider, VRET follower).
+
+Prints one line per device, `NAME w=..u l=..u ng=..` (rppd and cap_cmim: `NAME w=..u l=..u`),
+as in the netlist. Targets:
+  PMOS unit    convention: 8 uA in w=16u l=4u; R8 = 0.8 V / 8 uA = 100 kohm (raised from
+               75 kohm: the noise of the DAC source plus this leg, 0.117 nA at 75 kohm, must
+               stay under 0.12 nA at fast; 0.8 V is what the slow-corner compliance of the
+               DAC output at VCM + 50 mV leaves); k x 8 uA copies W x k, R8 / k; fingers of
+               4 um in every copy so that the narrow-width effect matches.
+  RB1          VBP - VBPC = the main device's Vsd above its Vdsat: Vdsat(slow) + 0.14 V
+               minus the cascode's VSG deficit, 8 uA through RB1.
+  NMOS unit    convention: 0.5 uA/um at l=4u, 2 um fingers (the unit w=2u); the reference
+               runs 16 uA (noise copied to the COAs falls as 1/sqrt(I_ref)).
+  RN           VBNC - VBN leaves the main NMOS Vdsat(slow) + 0.1 V (table VGS at slow).
+  VCM          2 x 200 kohm (<= 10 uA at fast, bcs), tau = R/2 C = 1 us: settles in the
+               5 us after the ramp (lag 0.165 V/us x tau decays to 10 mV in 2.8 tau).
+  VRET         follower gm from Rout <= 3.2 kohm at 26 uA (20 uA class A + the dumps'
+               mean 6 uA): gm/ID from the table at l=2u; replica MV4 at 2 uA = MF / 13.
+               Hold-up cap: 20 pF (pole 2.5 MHz with Rout, above the 50 kHz floor).
+rppd: 257.15 ohm per um of length at w=1u (measured in ngspice, rppd w=1u l=288u =
+74.06 kohm, res_typ); cap_cmim 1.5 fF/um2.
+"""
+import math
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from measure.gmid import Table  # noqa: E402
+from common import fmt, rlen  # noqa: E402
+
+
+C_PER_UM2 = 1.5e-15        # F per um2, cap_cmim
+I_UNIT = 8e-6              # PMOS unit current
+W_UNIT, L_UNIT, L_CASC = 16.0, 4.0, 1.0
+V_R8 = 0.8                 # degeneration drop, V
+FING_P = 4.0               # um per finger, every PMOS copy of the unit
+FING_N = 2.0               # um per finger, every NMOS copy of the unit (w=2u)
+J_N = 0.5e-6               # A/um, NMOS unit density
+
+
+def vgs_at(t, l, id_w, vds, vsb=0.0):
+    g = t.gm_id_at(l=l, id_w=id_w, vds=vds, vsb=vsb)
+    return t.at(l=l, gm_id=g, vds=vds, vsb=vsb)
+
+
+def main():
+    out = []
+    n_s = Table.load("sg13_hv_nmos", corner="slow")
+    p_t = Table.load("sg13_hv_pmos", corner="typical")
+    p_s = Table.load("sg13_hv_pmos", corner="slow")
+    r8 = V_R8 / I_UNIT
+
+    def pcopy(tag, k, mname, cname, rname):
+        w = W_UNIT * k
+        ng = int(round(w / FING_P))
+        out.append(fmt(rname, 1, rlen(r8 / k)))
+        out.append(fmt(mname, w, L_UNIT, ng))
+        out.append(fmt(cname, w, L_CASC, ng))
+
+    # IREF leg: the unit, diode-connected through its cascode and RB1
+    pcopy("ref", 1, "MP0", "MPC0", "RP0")
+    pm = vgs_at(p_s, L_UNIT, I_UNIT / W_UNIT, 0.45)
+    pc = vgs_at(p_s, L_CASC, I_UNIT / W_UNIT, 0.3, vsb=0.0)
+    vsd_main = pm["vdsat"] + 0.14                        # Vdsat(slow) + margin
+    v_rb1 = vsd_main - (pm["vgs"] - pc["vgs"])           # VBP - VBPC
+    print(f"# RB1: Vsd(main) {vsd_main:.3f} V, VSG main {pm['vgs']:.3f} casc {pc['vgs']:.3f} "
+          f"-> {v_rb1:.3f} V", file=sys.stderr)
+    out.insert(3, fmt("RB1", 1, rlen(v_rb1 / I_UNIT, step=10)))
+    out.insert(4, fmt("RB2", 1, 10))                     # 8 uA x 2.6 kohm: pin separation
+    out.insert(5, fmt("MDI", 1, 0.45, 1))                # n+/p-sub clamp, minimum device
+
+    # NMOS reference: PMOS copy k = 2 into the NMOS unit x 16
+    i_n = 2 * I_UNIT
+    out.append(fmt("RP1", 1, rlen(r8 / 2)))
+    out.append(fmt("MP1", 2 * W_UNIT, L_UNIT, int(2 * W_UNIT / FING_P)))
+    out.append(fmt("MPC1", 2 * W_UNIT, L_CASC, int(2 * W_UNIT / FING_P)))
+    nm = vgs_at(n_s, 4.0, J_N, 0.3)
+    vds_m = nm["vdsat"] + 0.1
+    ncas = vgs_at(n_s, 1.0, J_N, 0.45, vsb=vds_m)
+    v_rn = vds_m + ncas["vgs"] - nm["vgs"]
+    print(f"# RN: Vds(main) {vds_m:.3f} V, VGS main {nm['vgs']:.3f} casc {ncas['vgs']:.3f} "
+          f"-> {v_rn:.3f} V at 16 uA", file=sys.stderr)
+    out.append(fmt("RN", 1, rlen(v_rn / i_n, step=1)))
+    wn = i_n / J_N
+    out.append(fmt("MNC0", wn, 1, round(wn / FING_N)))
+    out.append(fmt("MN0", wn, 4, round(wn / FING_N)))
+
+    # VCM divider and filter
+    r_half = 200e3
+    out.append(fmt("RV1", 1, rlen(r_half)))
+    out.append(fmt("RV2", 1, rlen(r_half)))
+    c_vcm = 1e-6 / (r_half / 2)
+    side = round(math.sqrt(c_vcm / C_PER_UM2), 1)
+    out.append(fmt("CV", side, side))
+
+    # VRET: local mirror, translinear chain, follower
+    i_chain = 2e-6
+    w2 = i_chain / J_N
+    out.append(fmt("MN2", w2, 4, round(w2 / FING_N)))
+    out.append(fmt("MNC2", w2, 1, round(w2 / FING_N)))
+    wpd = i_chain / 0.5e-6                      # PMOS at the unit's 0.5 uA/um, l=4u
+    out.append(fmt("MPD", wpd, 4, 1))
+    out.append(fmt("MPA", 2 * wpd, 4, round(2 * wpd / FING_P)))
+    wv = i_chain / 0.5e-6
+    out.append(fmt("MV1", wv, 2, 1))
+    out.append(fmt("MV3", wv, 2, 1))
+    i_f = 20e-6 + 6e-6
+    gm_min = 1 / 3.2e3
+    gmid = gm_min / i_f
+    idw = p_t.at(l=2.0, gm_id=gmid, vds=1.65)["id_w"]
+    fing_f = 8.0
+    ratio = round(i_f / i_chain)
+    ngf = int(math.ceil(i_f / idw / fing_f / ratio)) * ratio  # whole replica fingers
+    wf = ngf * fing_f
+    print(f"# MF: gm/ID >= {gmid:.1f} -> {i_f / idw:.0f} um -> {ngf} fingers of 8 um; "
+          f"replica 1:{ratio}", file=sys.stderr)
+    out.append(fmt("MV4", wf / ratio, 2, ngf // ratio))
+    out.append(fmt("MNC3", w2, 1, round(w2 / FING_N)))
+    out.append(fmt("MN3", w2, 4, round(w2 / FING_N)))
+    out.append(fmt("MF", wf, 2, ngf))
+    k_f = 20e-6 / I_UNIT
+    out.append(fmt("RPF", 1, rlen(r8 / k_f)))
+    out.append(fmt("MPF", W_UNIT * k_f, L_UNIT, int(W_UNIT * k_f / FING_P)))
+    out.append(fmt("MPFC", W_UNIT * k_f, L_CASC, int(W_UNIT * k_f / FING_P)))
+    c_ret = 20e-12
+    side = round(math.sqrt(c_ret / C_PER_UM2), 1)
+    out.append(fmt("CR", side, side))
+    print("\n".join(out))
+
+
+if __name__ == "__main__":
+    main()
