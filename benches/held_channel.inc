@@ -26,19 +26,28 @@ XCMP vdd 0 vcm n2 clk q qb comparator
 Vclk clk 0 0
 Cq q 0 20f
 Cqb qb 0 20f
+* The integral nodes i1, i2 are scaled (1e8 F, 2e-6 A/V out) so that they sit at a few volts
+* when the servo supplies the DAC's held-on imbalance (4 uA): the loop is the same as with
+* 1 F and 2e-14 A/V, and the DC Newton solve no longer meets 1e8 V nodes. Gl1, Gl2 give
+* the integral a finite DC gain (0.4 mA/V of servo transconductance: 10 mV of error at
+* 4 uA), so that the operating point has a regular matrix; its pole, near 1e-11 Hz,
+* leaves the loop's dynamics as they were.
+.nodeset v(n1)={vdd/2} v(n2)={vdd/2}
 * servo 1: e = V(n1) - V(vcm) -> 0.1 Hz low-pass (s1) -> PI -> current into x1
 Ge1 0 s1 n1 vcm 1
 Gr1 s1 0 s1 0 1
 Cs1 s1 0 1.59
 Gi1 0 i1 s1 0 1
-Ci1 i1 0 1
-Gf1 0 x1 i1 0 2e-14
+Ci1 i1 0 1e8
+Gl1 i1 0 i1 0 5e-3
+Gf1 0 x1 i1 0 2e-6
 Gp1 0 x1 s1 0 1e-12
 * servo 2: the same around integrator 2, into x2 (C2 = 2 pF)
 Ge2 0 s2 n2 vcm 1
 Gr2 s2 0 s2 0 1
 Cs2 s2 0 1.59
 Gi2 0 i2 s2 0 1
-Ci2 i2 0 1
-Gf2 0 x2 i2 0 0.8e-14
+Ci2 i2 0 1e8
+Gl2 i2 0 i2 0 2e-3
+Gf2 0 x2 i2 0 0.8e-6
 Gp2 0 x2 s2 0 0.4e-12

@@ -24,7 +24,8 @@ if dn2 > 0.1
 end
 noise v(n2) Ipd dec 50 100 20k
 setplot noise2
-let in_rms_na = sqrt(inoise_total) * 1e9
+* without `set sqrnoise`, ngspice's inoise_total is already the rms (A), not A^2
+let in_rms_na = inoise_total * 1e9
 echo "in_rms_na = $&in_rms_na"
 setplot noise1
 let in_100 = inoise_spectrum[0]

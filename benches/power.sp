@@ -12,11 +12,18 @@ XMOD vdd vddl 0 in iref clk dout clkl modulator
 Vdd vdd_s 0 {vdd}
 Vddl vddl_s 0 {vddl}
 Vclk clk_s 0 pulse(0 {vdd} {tper/2} 1n 1n {tper/2-1n} {tper})
-.options method=gear reltol=1e-4
+* reltol 1e-3 and a 3 ns step limit for the whole-modulator transients (DR-12): at 4 uA,
+* typical, 1e-3 ran in 184 s against 353 s at 1e-4 (2 ns limit), the same 256 bits, states
+* within 12 mV; at 2 uA the 3 ns limit ran in 180 s against 221 s at 2 ns, the density
+* one bit in 256 apart (the window's own grain)
+* rshunt: 1 Tohm from every node to ground, a convergence aid for the DC point the run
+* starts from (at 2 uA, typical, the saturated loop has no DC solution ngspice finds
+* without it); its largest current, 3.3 pA, is 4e-7 of IDAC1
+.options method=gear reltol=1e-3 rshunt=1e12
 .control
 set num_threads=1
 save i(Vdd) i(Vddl) i(Vclk) v(vdd_s) v(vddl_s) v(clk_s)
-tran 1n 62.7u 0 2n
+tran 1n 62.7u 0 3n
 meas tran ivdd avg i(Vdd) from=12.5u to=62.5u
 meas tran ivddl avg i(Vddl) from=12.5u to=62.5u
 let pclk = -v(clk_s) * i(Vclk)

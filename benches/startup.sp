@@ -9,11 +9,15 @@ XMOD vdd vddl 0 in iref clk dout clkl modulator
 Vdd vdd_s 0 pwl(0 0 10u {vdd})
 Vddl vddl_s 0 pwl(0 0 10u {vddl})
 Vclk clk_s 0 pulse(0 {vdd} {10u+tper/2} 1n 1n {tper/2-1n} {tper})
-.options method=gear reltol=1e-4
+* reltol 1e-3 and a 3 ns step limit for the whole-modulator transients (DR-12): at 4 uA,
+* typical, 1e-3 ran in 184 s against 353 s at 1e-4 (2 ns limit), the same 256 bits, states
+* within 12 mV; at 2 uA the 3 ns limit ran in 180 s against 221 s at 2 ns, the density
+* one bit in 256 apart (the window's own grain)
+.options method=gear reltol=1e-3
 .control
 set num_threads=1
 save v(clkl) v(dout) v(xmod.n1) v(xmod.n2) v(xmod.vcm) v(xmod.xlf.vret) v(xmod.xlf.vbn) v(xmod.xlf.vbp)
-tran 1n 72.7u 0 2n uic
+tran 1n 72.7u 0 3n uic
 wrdata wave.dat v(clkl) v(dout)
 meas tran vcm_at_15us find v(xmod.vcm) at=15u
 meas tran vbn_at_15us find v(xmod.xlf.vbn) at=15u

@@ -42,3 +42,53 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
 - Seen: eight ngspice runs started together, over a helper's share of the cores.
 - Fix: for design-time mismatch runs, the generated deck is run by seed, two at a time;
   signoff's own mismatch rows keep their parallel runs.
+
+## COA noise far above its share (open)
+- Seen: .noise of COA1 in the coa_ac setup (typical, schematic): 0.71 nA input-referred
+  against the 0.15 nA share; the channel's noise bench then gave 0.72 nA against 0.3 nA.
+- Cause: 97% is flicker noise of the four Z-mirror devices, which copy the X-pair
+  currents 1:1; mirrors quiet enough (about 25 times the gate area, or five times the
+  degeneration) move their pole below the crossover and cost the phase margin.
+- Fix: not yet; it needs a change of the Z copy (design note, open items of the COA).
+
+## COA output polarity taken from the brief's pin names
+- Found in the COA's first cut: the brief put OUTN on the pair driven straight from Z,
+  which would make integrator 1's loop through C1 positive feedback.
+- Cause: a CCII+ lowers Z for current into X, so the pair driven from Z sources current:
+  it is the non-inverting output.
+- Fix: OUTN is the mirrored pair 19/20, OUTP the pair 13/14 (design note, polarity).
+
+## Bench servo's operating point did not converge
+- Seen: noise at typical: "singular matrix: check nodes i1 and n2"; the transient
+  operating point then left N1 at 0.05 V and the bench's guard refused a figure (DR-4).
+- Cause: the servo's integral node had no DC conductance and, to hold the DAC's 4 uA
+  imbalance through 2e-14 A/V, had to sit near 2e8 V.
+- Fix: the integral scaled to 1e8 F and 2e-6 A/V (the same loop) with a finite DC gain
+  (0.4 mA/V of servo transconductance); N1 and N2 now sit within 10 mV of VCM.
+
+## Noise bench printed the square root of an rms
+- Seen: in_rms_na = 26811 at typical while the density was 32 pA/rtHz at 100 Hz.
+- Cause: without `set sqrnoise`, ngspice's inoise_total is already the rms; the deck took
+  its square root. A 1 kohm resistor over 1 MHz gives onoise_total = 4.07e-6, the rms.
+- Fix: in_rms_na = inoise_total x 1e9 (0.72 nA at typical).
+
+## Offset bench's comparison read as a redirection
+- Seen: every mismatch run failed with "0.1: No such file or directory".
+- Cause: in an ngspice control block, `<` redirects input.
+- Fix: `lt` and `and` in the operating-point checks.
+
+## Whole-modulator transient over its 3 minutes (DR-12)
+- Seen: 353 s at 4 uA, typical, with reltol 1e-4 and a 2 ns step limit.
+- Cause: reltol 1e-4 forces short steps through every comparator and DAC edge.
+- Fix: reltol 1e-3 in the whole-modulator decks: 184 s, the same 256 bits, states within
+  12 mV. Without the 2 ns step limit it ran slower (245 s at 1e-3, 390 s at 1e-4). At
+  2 uA it still took 204 s; a 3 ns step limit gave 180 s (221 s at 2 ns in the same
+  machine load), the density one bit in 256 apart.
+
+## Whole-modulator DC point not found at 2 uA
+- Seen: "Transient op failed, timestep too small", node voltages NaN, at 2 uA typical
+  (4 uA and 6 uA converged, with N1 and N2 at the rails).
+- Cause: with the clock stopped the loop is open and both integrators sit at their
+  rails; Newton, gmin and source stepping all failed to reach that state.
+- Fix: `.options rshunt=1e12` in the decks that start from a DC point (modulator, power):
+  1 Tohm to ground at every node, at most 3.3 pA, 4e-7 of IDAC1.
