@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CORNERS := typical slow fast
 
-.PHONY: all setup tools gmid sizing test pytest signoff demo overload cpd clean
+.PHONY: all setup tools gmid sizing test pytest signoff demo plots clean
 
 all: gmid
 
@@ -44,6 +44,11 @@ signoff:
 demo: gmid
 	signoff sim signoff/ppg_adc.toml modulator --corner typical --at iin=4u
 	$(PYTHON) measure/plot_modulator.py build/signoff/ppg_adc.sim.modulator/spec/modulator/typical_iin_4u build/plots/modulator_4u.png
+
+# the README's plot (committed; generated here from the demo run)
+plots: demo
+	mkdir -p docs/plots
+	cp build/plots/modulator_4u.png docs/plots/modulator_4u.png
 
 clean:
 	rm -rf build

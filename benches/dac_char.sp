@@ -8,7 +8,8 @@ dac_char: DAC currents (DC, DR-5), switch currents and make-before-break (DR-11)
 *   1 1 0 0 1 1 1 0 0 1 0 1 0 1 1 0 0 0
 * Prints: idac1_ua idac2_ua isink_ua (op, D = 1, OUT at VCM), idac1_p50_ua /
 * idac1_m50_ua (OUT1 at VCM +-50 mV), idac1_err_pct, overlap_ns, min_sum_frac,
-* isi_fc (3T pulse), isi1_fc (1T pulse), idd_ua, drv_ua, dac_supply_ua.
+* isi_fc (the fixed charge error of one rise plus one fall, from a 3T and a 1T pulse:
+* isi3_fc, isi1_fc; ion_err_na the on-current part), idd_ua, drv_ua, dac_supply_ua.
 
 .options method=gear reltol=1e-4
 .csparam vhalf = {vdd/2}
@@ -121,11 +122,16 @@ meas tran q1 integ io from=1000n to=1900n
 meas tran tr2 when v(d)=$&vhalf rise=2
 meas tran tf2 when v(d)=$&vhalf fall=3
 meas tran q2 integ io from=2060n to=2450n
-let isi_fc = (q1 - $idc1v * 3 * 195.3125e-9) * 1e15
+let isi3_fc = (q1 - $idc1v * 3 * 195.3125e-9) * 1e15
 let isi1_fc = (q2 - $idc1v * 195.3125e-9) * 1e15
+* each pulse's error = a + b n (n clocks long): a is the fixed charge of one rise plus one
+* fall (the inter-symbol error, which the loop sees once per transition pair), b n an
+* on-current error (a gain error, the same for every clock the DAC is on)
+let isi_fc = (3 * isi1_fc - isi3_fc) / 2
+let ion_err_na = (isi3_fc - isi1_fc) / 2 / 195.3125e-9 * 1e-6
 let d_width_err_ns = (tf1 - tr1 - 3 * 195.3125e-9) * 1e9
 print d_width_err_ns
-print isi_fc isi1_fc
+print isi_fc isi3_fc isi1_fc ion_err_na
 * supply: average over four clocks that toggle every clock (2157.8n .. 2939.1n)
 meas tran idd avg i(VDDD) from=2157.8125n to=2939.0625n
 let idd_ua = idd * 1e6

@@ -19,7 +19,9 @@ Vclk clk_s 0 pulse(0 {vdd} {tper/2} 1n 1n {tper/2-1n} {tper})
 * rshunt: 1 Tohm from every node to ground, a convergence aid for the DC point the run
 * starts from (at 2 uA, typical, the saturated loop has no DC solution ngspice finds
 * without it); its largest current, 3.3 pA, is 4e-7 of IDAC1
-.options method=gear reltol=1e-3 rshunt=1e12
+* abstol 10 pA, vntol 10 uV: with the defaults (1 pA, 1 uV) the step collapsed at a clock edge
+* at slow and fast, 6 uA (design failures); 10 pA over a clock is 2e-18 C against 1.6 pC
+.options method=gear reltol=1e-3 rshunt=1e12 abstol=1e-11 vntol=1e-5
 .control
 set num_threads=1
 save i(Vdd) i(Vddl) i(Vclk) v(vdd_s) v(vddl_s) v(clk_s)

@@ -92,3 +92,14 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
   rails; Newton, gmin and source stepping all failed to reach that state.
 - Fix: `.options rshunt=1e12` in the decks that start from a DC point (modulator, power):
   1 Tohm to ground at every node, at most 3.3 pA, 4e-7 of IDAC1.
+
+## Whole-modulator transient stopped at a clock edge ("timestep too small")
+- Seen: run 1 of `signoff run` (schematic): modulator at slow and fast, 6 uA, and startup
+  at slow stopped with "Timestep too small ... trouble with node vdd", each exactly at a
+  rising CLK edge, the states normal (N2 0.3 V from VCM, no metastable decision).
+- Tried on the fast 6 uA deck: itl4 = 100, method trap, maxord 2: still stopped (trap at
+  another edge); reltol 5e-4, a 2 ns step limit, no rshunt, or abstol 1e-11 with vntol
+  1e-5: ran through. The stop moves with any change of step history, so it is numerical.
+- Fix: abstol 10 pA and vntol 10 uV in the whole-modulator decks (10 pA over a clock is
+  2e-18 C against 1.6 pC a clock); slow 2 and 6 uA, typical 2 uA and startup at slow then
+  ran through in 145 to 161 s, 4 runs at once, the density as before.
