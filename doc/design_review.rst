@@ -18,14 +18,20 @@ SNDR.
 
 What the project does:
 
-* ``dac_char`` measures, on transistors at each corner, the net charge into COA1's virtual
-  ground of one rise plus one fall of D against the ideal NRZ pulse (``isi_fc``).
+* ``dac_char`` measures, on transistors at each corner, the charge into COA1's virtual
+  ground of a 3-clock and a 1-clock pulse of D against ideal NRZ pulses. Their errors,
+  a + b n for a pulse n clocks long, give ``isi_fc`` = a, the fixed charge of one rise
+  plus one fall, apart from b, an on-current error that acts as a gain error.
 * The inter-symbol budget is cut to 0.0002 of full scale: 0.0002 x 8 uA x 195.3 ns over
   0.4 transition pairs per clock, |isi_fc| <= 0.78 fC. The project's own row ``isi`` in the
   sign-off configuration holds ``dac_char.isi_fc`` to it at every corner.
+* Schematic figures (dac_char, 2026-12-23): a = +0.10 fC at slow, -0.88 fC at typical,
+  -2.23 fC at fast, so the row misses at typical and fast and stands on the pending list
+  with its figures; b is 0.7 to 5.6 nA, which the DC point does not show, and its cause is
+  still to be found.
 * Rule for the model (not built yet): it adds ``isi_fc`` of the same corner once per
-  rise-and-fall pair of its bitstream into integrator 1. Until then the case stands on the
-  pending list.
+  rise-and-fall pair of its bitstream into integrator 1 (the ``model`` entry of the
+  pending list).
 
 2. The decimator's number format
 --------------------------------

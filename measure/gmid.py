@@ -7,6 +7,9 @@ Tables come from sizing/gmid_tables.py (build/gmid/<corner>/<device>.csv), one r
     gm_gds intrinsic gain
     ft_hz  gm / (2 pi Cgg)
     vth, vdsat, vgs in V
+    sid_w  white drain-current noise density per um of width, A^2/Hz (PSP's sid)
+    sfl_w  flicker drain-current noise density at 1 Hz per um of width, A^2/Hz (PSP's sfl;
+           it falls as 1/f, so sfl_w / sid_w is the flicker corner in Hz)
 A look-up fixes L (a tabulated length), VSB and VDS (linear interpolation between the
 tabulated ones) and takes the point by gm/ID or by current density along VGS.
 """
@@ -16,8 +19,9 @@ import pathlib
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-COLUMNS = ["l_um", "vsb", "vds", "vgs", "id_w", "gm_id", "gm_gds", "ft_hz", "vth", "vdsat"]
-QUANTITIES = ["id_w", "gm_gds", "ft_hz", "vgs", "vth", "vdsat", "gm_id"]
+COLUMNS = ["l_um", "vsb", "vds", "vgs", "id_w", "gm_id", "gm_gds", "ft_hz", "vth", "vdsat",
+           "sid_w", "sfl_w"]
+QUANTITIES = ["id_w", "gm_gds", "ft_hz", "vgs", "vth", "vdsat", "gm_id", "sid_w", "sfl_w"]
 
 
 class TableError(ValueError):

@@ -3,7 +3,9 @@
 
 Runs sizing/gmid.sp in ngspice (one thread) in build/gmid/<corner>/ and gathers its
 wrdata files into <device>.csv, one row per (L, VSB, VDS, VGS) point, in magnitudes:
-    l_um, vsb, vds, vgs, id_w (A per um of W), gm_id (1/V), gm_gds, ft_hz, vth, vdsat
+    l_um, vsb, vds, vgs, id_w (A per um of W), gm_id (1/V), gm_gds, ft_hz, vth, vdsat,
+    sid_w (white drain-current noise, A^2/Hz per um of W), sfl_w (flicker drain-current
+    noise at 1 Hz, A^2/Hz per um of W; it falls as 1/f)
 The corners are the specification's: typical (tt, 27 C), slow (ss, 0 C), fast (ff, 70 C).
 Generated files: build/gmid/<corner>/*.csv (not committed).
 """
@@ -60,17 +62,18 @@ def run(corner, outdir):
                 if not line.strip():
                     continue
                 v = [float(x) for x in line.split()]
-                _, vds, vgs, ids, gm, gds, cgg, vth, vdsat = v
+                _, vds, vgs, ids, gm, gds, cgg, vth, vdsat, sid, sfl = v
                 ids, gm, gds = abs(ids), abs(gm), abs(gds)
                 if ids <= 0 or gm <= 0 or gds <= 0 or cgg <= 0:
                     continue
                 rows.append((float(l_um), float(vsb), round(vds, 4), round(vgs, 4),
                              ids / W_UM, gm / ids, gm / gds,
-                             gm / (2 * math.pi * abs(cgg)), abs(vth), abs(vdsat)))
+                             gm / (2 * math.pi * abs(cgg)), abs(vth), abs(vdsat),
+                             abs(sid) / W_UM, abs(sfl) / W_UM))
         with open(outdir / f"sg13_hv_{dev}.csv", "w", newline="") as fh:
             w = csv.writer(fh)
             w.writerow(["l_um", "vsb", "vds", "vgs", "id_w", "gm_id", "gm_gds", "ft_hz",
-                        "vth", "vdsat"])
+                        "vth", "vdsat", "sid_w", "sfl_w"])
             w.writerows(rows)
     for f in outdir.glob("*.dat"):
         f.unlink()

@@ -9,6 +9,9 @@ from measure.gmid import COLUMNS, Table, TableError
 K = 100e-6   # A/V^2 per um of width
 VT = 0.5
 LAMBDA = 0.1
+KT = 1.380649e-23 * 300.0
+GAMMA = 2.0 / 3.0
+KF = 1e-9     # flicker: sfl = KF gm^2 / L per um of width (A^2/Hz at 1 Hz)
 
 
 def square_law_rows():
@@ -23,8 +26,10 @@ def square_law_rows():
                     gm_id = 2 / vov
                     gds = idw * LAMBDA / (1 + LAMBDA * vds)
                     gm = gm_id * idw
+                    sid = 4 * KT * GAMMA * gm
+                    sfl = KF * gm ** 2 / l
                     rows.append([l, vsb, vds, round(vgs, 4), idw, gm_id, gm / gds,
-                                 1e9 / l, vt, vov])
+                                 1e9 / l, vt, vov, sid, sfl])
     return rows
 
 
@@ -113,3 +118,15 @@ def test_at_vgs_finds_the_vgs_it_was_asked_for():
     assert abs(lo["vgs"] - 0.8) < 0.005 and abs(hi["vgs"] - 1.2) < 0.005
     assert hi["id_w"] > 2 * lo["id_w"]          # more VGS, much more current
     assert hi["gm_id"] < lo["gm_id"]
+
+
+def test_noise_columns_known_answer(table):
+    p = table.at(l=1.0, gm_id=10.0, vds=0.4)
+    gm_w = 10.0 * 2.08e-6
+    # white: 4 kT gamma gm; a gamma off by 2 (or an sid read from the flicker column) fails
+    assert p["sid_w"] / (4 * KT * gm_w) == pytest.approx(GAMMA, rel=0.03)
+    # flicker falls as 1/L at the same gm per um: L = 4 gives a quarter of the density
+    q = table.at(l=4.0, gm_id=10.0, vds=0.4)
+    gm_w4 = 10.0 * 0.52e-6
+    assert q["sfl_w"] == pytest.approx(KF * gm_w4 ** 2 / 4.0, rel=0.03)
+    assert p["sfl_w"] == pytest.approx(KF * gm_w ** 2, rel=0.03)

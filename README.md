@@ -39,27 +39,29 @@ tables made at build time); the design note (docs/design-note.md) gives the reas
 ## Results
 
 Every figure is from the schematic (kit devices with junction areas and estimated wire
-loads); none is from an extracted layout, and there is no model yet. "run 1" is
-`signoff run signoff/ppg_adc.toml -j 7` on the commit before this table was written
-(2026-12-23); the typical figures were also run alone with `signoff sim`.
+loads); none is from an extracted layout, and there is no model yet. "run 2" is
+`signoff run signoff/ppg_adc.toml -j 7` of 2026-12-23 (verdict SIGNOFF OPEN: all that
+failed stands on the pending list), on the netlists and benches of this commit.
 
 | row | limit | figure (slow / typical / fast) | from | run |
 |---|---|---|---|---|
-| density_typical | +-0.02 | -0.0039 worst of 2, 4, 6 uA (typical) | schematic | run 1, modulator |
-| density | +-0.02 | FILL | schematic | FILL |
-| startup | +-0.02 | FILL | schematic | FILL |
-| coa_gain | >= 70 dB at slow | 89.6 dB (typical 83.8, fast 71.1) | schematic | run 1, coa_ac |
-| coa_ugf | >= 15 MHz at slow | 16.2 MHz (typical 15.2, fast 14.1) | schematic | run 1, coa_ac |
-| coa_pm | >= 55 deg | 55.5 / 60.0 / 62.7 deg | schematic | run 1, coa_loop |
-| noise | <= 0.3 nA | 0.60 / 0.72 / 0.84 nA: missed, pending | schematic, .noise estimate | run 1, noise |
-| offset | within +-300 nA (typical, 30 seeds) | -280 nA (|mean| + 3 sigma) | schematic, mismatch | run 1, offset |
-| power | <= 1.6 mW | analog 0.589 mW at 4 uA; no total until the decimator exists: pending | schematic | run 1, power |
+| density_typical | +-0.02 | -0.0039 worst of 2, 4, 6 uA (typical) | schematic | run 2, modulator |
+| density | +-0.02 | -0.0039 worst of 2, 4, 6 uA at each corner (one bit in 256) | schematic | run 2, modulator |
+| startup | +-0.02 | -0.0039 / 0.0000 / -0.0039 | schematic | run 2, startup |
+| coa_gain | >= 70 dB at slow | 89.6 dB (typical 83.8, fast 71.1: coa_ac, design-time) | schematic | run 2, coa_ac |
+| coa_ugf | >= 15 MHz at slow | 16.2 MHz (typical 15.2, fast 14.1: coa_ac, design-time) | schematic | run 2, coa_ac |
+| coa_pm | >= 55 deg | 55.5 / 60.0 / 62.7 deg | schematic | run 2, coa_loop |
+| noise | <= 0.3 nA | 0.60 / 0.72 / 0.84 nA: missed, pending | schematic, .noise estimate | run 2, noise |
+| offset | within +-300 nA (typical, 30 seeds) | -280 nA (|mean| + 3 sigma) | schematic, mismatch | run 2, offset |
+| power | <= 1.6 mW | analog 0.589 mW at 4 uA; no total until the decimator exists: pending | schematic | run 2, power |
 | sndr, sndr_stretch | >= 70 dB (76 stretch) | no model yet: pending | - | - |
 | agreement | +-0.02 | no model yet: pending | - | - |
 | decimator rows | - | no decimator yet: pending | - | - |
-| isi (own row) | within +-0.78 fC | FILL | schematic | FILL |
+| isi (own row) | within +-0.78 fC | +0.10 / -0.88 / -2.23 fC: missed, pending | schematic | run 2, dac_char |
 
-Whole-modulator transient times (DR-12, one thread each): FILL
+Whole-modulator transient times (DR-12, one ngspice thread each, run 2 with 7 runs at
+once on 8 cores): modulator 157 to 182 s, startup 167 to 184 s; the 3-minute aim is missed
+by 2 and 4 s in two of the twelve under that load. The whole `signoff run` took 438 s.
 
 ## Commands
 

@@ -103,3 +103,12 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
 - Fix: abstol 10 pA and vntol 10 uV in the whole-modulator decks (10 pA over a clock is
   2e-18 C against 1.6 pC a clock); slow 2 and 6 uA, typical 2 uA and startup at slow then
   ran through in 145 to 161 s, 4 runs at once, the density as before.
+
+## Inter-symbol figure taken from one pulse length
+- Seen: dac_char at fast printed +1.07 fC for a 3-clock pulse and -1.13 fC for a 1-clock
+  pulse: opposite signs, so the error is not one fixed charge per pulse.
+- Cause: each pulse's error is a + b n (n clocks long): a fixed charge of one rise plus
+  one fall (a) and an on-current error (b) that the DC point does not show. The 3-clock
+  figure alone passed at typical (+0.54 fC) while a is -0.88 fC.
+- Fix (measurement): isi_fc = a = (3 e1 - e3) / 2 from both pulses, b printed beside it
+  (ion_err_na). The DAC itself still misses (pending: isi).

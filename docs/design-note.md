@@ -1,5 +1,83 @@
 # Design note
 
+The channel on one 3.3 V supply (sg13_hv devices), a 1.2 V logic supply for the decimator,
+and the blocks of the channel's architecture (blocks, ports and budgets). Every figure is a
+schematic simulation and names its bench and corner (slow = ss, 3.135 V, 0 C, res and cap
+wcs; typical = tt, 3.3 V, 27 C; fast = ff, 3.465 V, 70 C). "run 2" is a `signoff run` of
+signoff/ppg_adc.toml made on 2026-12-23 (figures in the README's table).
+
+## Loop
+
+CIFB, NRZ, one bit, fs = 5.12 MHz. Ipd enters X1 through Rs = 47 kohm (rppd), which keeps
+the photodiode's 20 pF off the COA's virtual ground (input pole 170 kHz; DR-6). C1 = 5 pF
+and C2 = 2 pF are cap_cmim (top plate on the virtual ground), R2 = 176 kohm rppd. IDAC1 =
+8 uA into X1 sets the full scale; IDAC2 = 4 uA, steered beside a fixed 2 uA sink, gives
+X2 -/+ 2 uA and the loop's zero at tz = C1 R2 IDAC2 / IDAC1 = 440 ns = 2.25 T, inside the
+planned 2 to 2.5 T so that excess delay and the R and C corners keep margin (DR-9). The
+sizes of Rs, R2, C1 and C2 come from sizing/modulator.py, which measures rppd's sheet
+resistance (256.9 ohm per um at w = 1 um, plus 70 ohm of heads, typical).
+
+A difference-equation model of this loop (ideal integrators, 20 ns excess delay, a design-
+time script, not part of the project) kept the states within +-0.45 V of VCM at -6 dBFS.
+On transistors (run 2, modulator, 4 uA) N1 stays within 1.23 to 1.81 V and N2 within 1.30
+to 2.12 V over the three corners, inside the +-0.6 V the COA outputs are sized for.
+
+Two levels in analog/modulator.sp: `loop_filter` (bias, Rs, both integrators, DAC, wire
+loads, with D and DB as ports, so that the DC benches hold D) and `modulator` (loop_filter,
+comparator, two level shifters).
+
+The whole-modulator decks run with reltol 1e-3, abstol 10 pA, vntol 10 uV, a 3 ns step
+limit and rshunt = 1 Tohm (a DC-point aid: at most 3.3 pA a node, 4e-7 of IDAC1); the design
+failures list says why each was needed.
+
+## DAC
+
+IDAC1 and IDAC2 are degenerated, cascoded PMOS copies of the bias cell's IREF leg: the unit
+is 8 uA in a w = 16 um, l = 4 um PMOS over 100 kohm of rppd (0.8 V of degeneration, raised
+from 0.6 V for noise), cascode l = 1 um at VBPC; IDAC2 is the half unit (W / 2, R x 2). The
+full scale is IDAC1 alone, a 1:1 copy of the bench's 8 uA, so no R or C corner moves it:
+dac_char (run 2) gives IDAC1 = 8.0006 / 8.0012 / 8.0016 uA at slow / typical / fast (DR-5),
+and 8.0003 to 8.0016 uA with OUT1 50 mV either side of VCM. No filter sits on the bias lines
+(DR-3). The DAC held on gives 0.10 nA of input noise (dac_noise, design-time, typical; its
+share is 0.12 nA).
+
+Steering: PMOS pairs (w = 1 um, l = 0.4 um), active-low, D on the DUMP side. Each gate is
+driven by one of four cross-coupled NOR2 (make-before-break, DR-11): a switch gate falls
+fast (the pull-down through a long limiter NMOS, about 5 ns, so that its Cgs coupling keeps
+the pair's summed current above 0.93 of IDAC1) and rises only after the other gate of its
+pair has fallen. Overlap (run 2, dac_char): 3.6 / 4.1 / 5.1 ns. The dumps go to VRET.
+
+Inter-symbol error: dac_char drives D with a 3-clock and a 1-clock pulse and prints the
+charge error of each against ideal NRZ pulses; error = a + b n (n clocks long) splits them
+into a, the fixed charge of one rise plus one fall (isi_fc), and b, an on-current error.
+At slow / typical / fast a = +0.10 / -0.88 / -2.23 fC, against the 0.78 fC that the cut
+inter-symbol budget allows (design review cases, case 1); b is 0.7 to 5.6 nA, which the DC
+point does not show. Open (pending).
+
+## Bias
+
+From IREF (8 uA sunk by the user, 1 Gohm of leakage allowed, DR-5): the degenerated PMOS
+unit diode-connected through its cascode (VBP, VBPC), a 2 x copy into a high-swing NMOS
+cascode reference (VBN, VBNC at 0.5 uA per um, l = 4 um). No start-up circuit is needed:
+IREF alone drives the cell. VCM = VDD / 2 by two 200 kohm rppd and 10 pF cap_cmim (tau 1 us,
+DR-3). VRET is an open-loop PMOS source follower at 20 uA class A (DR-10) whose gate comes
+from a PMOS translinear chain that puts VRET at VCM: VRET - VCM = -8 mV (bias_startup,
+design-time, typical); its ripple under the dumps in the whole modulator is 4.3 / 5.7 /
+7.2 mV peak to peak (run 2, modulator, 4 uA). After a 10 us supply ramp every line settles
+within 2.9 us of the ramp's end (bias_startup, typical). Supply current 58 uA with IREF's
+8 uA and the 20 uA follower (bias_startup, typical).
+
+## Comparator and level shifters
+
+The comparator is a 3.3 V StrongARM (input pair W x L = 4 um2, 5 mV sigma of dVT) with
+inverters on its outputs and a NOR SR latch; kickback is neutralised by NMOS gate capacitors
+on INP and INN driven from CLK delayed by two inverters. Its sizes and their reasons are in
+analog/comparator.sp and sizing/comparator.py; the failures met on the way (hysteresis,
+kickback turned into an offset) are in the design failures list. The level shifters are two
+sg13_hv inverters on VDDL whose first stage takes the 3.3 V swing on its gates, with no
+static current. Power of the whole analog part at 4 uA, typical: 0.589 mW (run 2, power),
+plus 0.45 uW from VDDL and 0.10 uW of clock drive.
+
 ## COA: from the split-supply COA to one 3.3 V supply
 
 Source: Awad and Soliman, "Current Operational Amplifier (COA): CMOS Realization and Active
