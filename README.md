@@ -59,9 +59,11 @@ failed stands on the pending list), on the netlists and benches of this commit.
 | decimator rows | - | no decimator yet: pending | - | - |
 | isi (own row) | within +-0.78 fC | +0.10 / -0.88 / -2.23 fC: missed, pending | schematic | run 2, dac_char |
 
-Whole-modulator transient times (DR-12, one ngspice thread each, run 2 with 7 runs at
-once on 8 cores): modulator 157 to 182 s, startup 167 to 184 s; the 3-minute aim is missed
-by 2 and 4 s in two of the twelve under that load. The whole `signoff run` took 438 s.
+Whole-modulator transient times (DR-12, one ngspice thread each): run 2, 7 runs at once
+on 8 cores: modulator 157 to 182 s, startup 167 to 184 s; CI on a clean clone (8 at once):
+147 to 192 s. The 3-minute aim is missed by up to 12 s in some runs under a full machine
+(open, DR-12 in the review table). The whole `signoff run` took 438 s in run 2; `.ci/run` on
+a clean clone with an empty HOME (2026-12-23) printed "CI time: 419 s" and SIGNOFF OPEN.
 
 ## Commands
 
