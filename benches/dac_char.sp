@@ -8,8 +8,9 @@ dac_char: DAC currents (DC, DR-5), switch currents and make-before-break (DR-11)
 *   1 1 0 0 1 1 1 0 0 1 0 1 0 1 1 0 0 0
 * Prints: idac1_ua idac2_ua isink_ua (op, D = 1, OUT at VCM), idac1_p50_ua /
 * idac1_m50_ua (OUT1 at VCM +-50 mV), idac1_err_pct, overlap_ns, min_sum_frac,
-* isi_fc (the fixed charge error of one rise plus one fall, from a 3T and a 1T pulse:
-* isi3_fc, isi1_fc; ion_err_na the on-current part), idd_ua, drv_ua, dac_supply_ua.
+* isi_fc (inter-symbol error: the charge error of one rise plus one fall, pulses of 1, 2,
+* 3, 5 and 8 clocks against ideal NRZ pulses, isi_nN_fc; isi_fc is the one of largest
+* magnitude), idd_ua, drv_ua, dac_supply_ua.
 
 .options method=gear reltol=1e-4
 .csparam vhalf = {vdd/2}
@@ -40,8 +41,8 @@ VD1 dump1 vret 0
 VD2 dump2 vret 0
 
 * D, DB drivers: sg13_hv inverters, inputs with 1 ns edges
-VIN din 0 PWL(0.0000n 0 790.6250n 0 791.6250n {vdd} 1181.2500n {vdd} 1182.2500n 0 1767.1875n 0 1768.1875n {vdd} 2157.8125n {vdd} 2158.8125n 0 2353.1250n 0 2354.1250n {vdd} 2548.4375n {vdd} 2549.4375n 0 2743.7500n 0 2744.7500n {vdd} 2939.0625n {vdd} 2940.0625n 0 3329.6875n 0 3330.6875n {vdd})
-VINB dinb 0 PWL(0.0000n {vdd} 790.6250n {vdd} 791.6250n 0 1181.2500n 0 1182.2500n {vdd} 1767.1875n {vdd} 1768.1875n 0 2157.8125n 0 2158.8125n {vdd} 2353.1250n {vdd} 2354.1250n 0 2548.4375n 0 2549.4375n {vdd} 2743.7500n {vdd} 2744.7500n 0 2939.0625n 0 2940.0625n {vdd} 3329.6875n {vdd} 3330.6875n 0)
+VIN din 0 PWL(0.0000n 0 790.6250n 0 791.6250n {vdd} 1181.2500n {vdd} 1182.2500n 0 1767.1875n 0 1768.1875n {vdd} 2157.8125n {vdd} 2158.8125n 0 2353.1250n 0 2354.1250n {vdd} 2548.4375n {vdd} 2549.4375n 0 2743.7500n 0 2744.7500n {vdd} 2939.0625n {vdd} 2940.0625n 0 3329.6875n 0 3330.6875n {vdd} 3990.6250n {vdd} 3991.6250n 0 4185.9375n 0 4186.9375n {vdd} 4967.1875n {vdd} 4968.1875n 0 5357.8125n 0 5358.8125n {vdd} 6139.0625n {vdd} 6140.0625n 0 6725.0000n 0 6726.0000n {vdd} 7506.2500n {vdd} 7507.2500n 0 8482.8125n 0 8483.8125n {vdd} 9264.0625n {vdd} 9265.0625n 0 10826.5625n 0 10827.5625n {vdd})
+VINB dinb 0 PWL(0.0000n {vdd} 790.6250n {vdd} 791.6250n 0 1181.2500n 0 1182.2500n {vdd} 1767.1875n {vdd} 1768.1875n 0 2157.8125n 0 2158.8125n {vdd} 2353.1250n {vdd} 2354.1250n 0 2548.4375n 0 2549.4375n {vdd} 2743.7500n {vdd} 2744.7500n 0 2939.0625n 0 2940.0625n {vdd} 3329.6875n {vdd} 3330.6875n 0 3990.6250n 0 3991.6250n {vdd} 4185.9375n {vdd} 4186.9375n 0 4967.1875n 0 4968.1875n {vdd} 5357.8125n {vdd} 5358.8125n 0 6139.0625n 0 6140.0625n {vdd} 6725.0000n {vdd} 6726.0000n 0 7506.2500n 0 7507.2500n {vdd} 8482.8125n {vdd} 8483.8125n 0 9264.0625n 0 9265.0625n {vdd} 10826.5625n {vdd} 10827.5625n 0)
 XIN1 d din 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XIP1 d din vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XIN2 db dinb 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -87,7 +88,7 @@ let idac1_m50_ua = i(VO1) * 1e6
 print idac1_m50_ua
 alter VC1 dc = $vhalfv
 
-tran 0.02n 3600n 0 0.05n
+tran 0.02n 11803n 0 0.05n
 let io = i(VO1)
 let idm = i(VD1)
 let isum = (io + idm) / $idc1v
@@ -115,23 +116,42 @@ meas tran sum_min min isum from=700n to=3500n
 let min_sum_frac = sum_min
 print min_sum_frac
 * ISI: charge into OUT1 across one rise and one fall minus the ideal NRZ pulse
-* IDAC1 x n T (n = 3, then 1); D's own width error is printed beside it
+* IDAC1 x n T; D's own width error (3T pulse of the pattern) is printed beside it
 meas tran tr1 when v(d)=$&vhalf rise=1
 meas tran tf1 when v(d)=$&vhalf fall=2
-meas tran q1 integ io from=1000n to=1900n
-meas tran tr2 when v(d)=$&vhalf rise=2
-meas tran tf2 when v(d)=$&vhalf fall=3
-meas tran q2 integ io from=2060n to=2450n
-let isi3_fc = (q1 - $idc1v * 3 * 195.3125e-9) * 1e15
-let isi1_fc = (q2 - $idc1v * 195.3125e-9) * 1e15
-* each pulse's error = a + b n (n clocks long): a is the fixed charge of one rise plus one
-* fall (the inter-symbol error, which the loop sees once per transition pair), b n an
-* on-current error (a gain error, the same for every clock the DAC is on)
-let isi_fc = (3 * isi1_fc - isi3_fc) / 2
-let ion_err_na = (isi3_fc - isi1_fc) / 2 / 195.3125e-9 * 1e-6
 let d_width_err_ns = (tf1 - tr1 - 3 * 195.3125e-9) * 1e9
 print d_width_err_ns
-print isi_fc isi3_fc isi1_fc ion_err_na
+* pulse train after the pattern: D on for n = 1, 2, 3, 5, 8 clocks, each after 4 clocks off;
+* each window runs from T/2 before the rise to T/2 before the next rise, so it holds the
+* pulse's own rise, fall and settling tail (about 1 nA, ringing over some 800 ns)
+let isi_fc = 0
+meas tran qp1 integ io from=3892.9688n to=4869.5312n
+let isi_n1_fc = (qp1 - $idc1v * 1 * 195.3125e-9) * 1e15
+if abs(isi_n1_fc) > abs(isi_fc)
+  let isi_fc = isi_n1_fc
+end
+meas tran qp2 integ io from=4869.5312n to=6041.4062n
+let isi_n2_fc = (qp2 - $idc1v * 2 * 195.3125e-9) * 1e15
+if abs(isi_n2_fc) > abs(isi_fc)
+  let isi_fc = isi_n2_fc
+end
+meas tran qp3 integ io from=6041.4062n to=7408.5938n
+let isi_n3_fc = (qp3 - $idc1v * 3 * 195.3125e-9) * 1e15
+if abs(isi_n3_fc) > abs(isi_fc)
+  let isi_fc = isi_n3_fc
+end
+meas tran qp5 integ io from=7408.5938n to=9166.4062n
+let isi_n5_fc = (qp5 - $idc1v * 5 * 195.3125e-9) * 1e15
+if abs(isi_n5_fc) > abs(isi_fc)
+  let isi_fc = isi_n5_fc
+end
+meas tran qp8 integ io from=9166.4062n to=11510.1562n
+let isi_n8_fc = (qp8 - $idc1v * 8 * 195.3125e-9) * 1e15
+if abs(isi_n8_fc) > abs(isi_fc)
+  let isi_fc = isi_n8_fc
+end
+print isi_n1_fc isi_n2_fc isi_n3_fc isi_n5_fc isi_n8_fc
+print isi_fc
 * supply: average over four clocks that toggle every clock (2157.8n .. 2939.1n)
 meas tran idd avg i(VDDD) from=2157.8125n to=2939.0625n
 let idd_ua = idd * 1e6

@@ -19,16 +19,16 @@ SNDR.
 What the project does:
 
 * ``dac_char`` measures, on transistors at each corner, the charge into COA1's virtual
-  ground of a 3-clock and a 1-clock pulse of D against ideal NRZ pulses. Their errors,
-  a + b n for a pulse n clocks long, give ``isi_fc`` = a, the fixed charge of one rise
-  plus one fall, apart from b, an on-current error that acts as a gain error.
+  ground of pulses of D 1, 2, 3, 5 and 8 clocks long against ideal NRZ pulses, each window
+  holding the pulse's rise, fall and settling tail; ``isi_fc`` is the largest error in
+  magnitude, a bound on the charge error of one rise plus one fall.
 * The inter-symbol budget is cut to 0.0002 of full scale: 0.0002 x 8 uA x 195.3 ns over
   0.4 transition pairs per clock, |isi_fc| <= 0.78 fC. The project's own row ``isi`` in the
   sign-off configuration holds ``dac_char.isi_fc`` to it at every corner.
-* Schematic figures (dac_char, 2026-12-23): a = +0.10 fC at slow, -0.88 fC at typical,
-  -2.23 fC at fast, so the row misses at typical and fast and stands on the pending list
-  with its figures; b is 0.7 to 5.6 nA, which the DC point does not show, and its cause is
-  still to be found.
+* Schematic figures (dac_char, 2026-12-23): -0.20 fC at slow, -0.80 fC at typical,
+  -1.93 fC at fast, each from the 1-clock pulse (3 to 8-clock pulses stay within 0.41 fC),
+  so the row misses at typical and fast and stands on the pending list with its figures;
+  the DAC's short-pulse charge is to be fixed.
 * Rule for the model (not built yet): it adds ``isi_fc`` of the same corner once per
   rise-and-fall pair of its bitstream into integrator 1 (the ``model`` entry of the
   pending list).

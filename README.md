@@ -57,7 +57,7 @@ failed stands on the pending list), on the netlists and benches of this commit.
 | sndr, sndr_stretch | >= 70 dB (76 stretch) | no model yet: pending | - | - |
 | agreement | +-0.02 | no model yet: pending | - | - |
 | decimator rows | - | no decimator yet: pending | - | - |
-| isi (own row) | within +-0.78 fC | +0.10 / -0.88 / -2.23 fC: missed, pending | schematic | run 2, dac_char |
+| isi (own row) | within +-0.78 fC | -0.20 / -0.80 / -1.93 fC (1-clock pulse): missed, pending | schematic | dac_char, `signoff sim` after run 2 |
 
 Whole-modulator transient times (DR-12, one ngspice thread each): run 2, 7 runs at once
 on 8 cores: modulator 157 to 182 s, startup 167 to 184 s; CI on a clean clone (8 at once):

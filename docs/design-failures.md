@@ -104,11 +104,14 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
   2e-18 C against 1.6 pC a clock); slow 2 and 6 uA, typical 2 uA and startup at slow then
   ran through in 145 to 161 s, 4 runs at once, the density as before.
 
-## Inter-symbol figure taken from one pulse length
+## Inter-symbol figure taken from one pulse length, in a short window
 - Seen: dac_char at fast printed +1.07 fC for a 3-clock pulse and -1.13 fC for a 1-clock
-  pulse: opposite signs, so the error is not one fixed charge per pulse.
-- Cause: each pulse's error is a + b n (n clocks long): a fixed charge of one rise plus
-  one fall (a) and an on-current error (b) that the DC point does not show. The 3-clock
-  figure alone passed at typical (+0.54 fC) while a is -0.88 fC.
-- Fix (measurement): isi_fc = a = (3 e1 - e3) / 2 from both pulses, b printed beside it
-  (ion_err_na). The DAC itself still misses (pending: isi).
+  pulse; the 3-clock figure alone passed at typical (+0.54 fC).
+- Cause: the windows ended 100 to 130 ns after each fall, inside a settling tail (45 nA
+  overshoot at 20 ns, about 1 nA of ringing for some 800 ns), and one pulse length hid
+  that the error depends on it. A first fix, a + b n fitted to the two pulses, was wrong
+  too: pulses of 1, 2, 3, 5 and 8 clocks (fast, a design-time deck with windows to 2 clocks
+  after each fall) gave -1.29, -0.89, -0.19, -0.41, -0.34 fC, not a line.
+- Fix (measurement): a train of 1, 2, 3, 5 and 8-clock pulses after the pattern, each
+  window holding its tail; isi_fc is the largest error in magnitude. The DAC itself still
+  misses at typical and fast (pending: isi).

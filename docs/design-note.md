@@ -47,12 +47,15 @@ fast (the pull-down through a long limiter NMOS, about 5 ns, so that its Cgs cou
 the pair's summed current above 0.93 of IDAC1) and rises only after the other gate of its
 pair has fallen. Overlap (run 2, dac_char): 3.6 / 4.1 / 5.1 ns. The dumps go to VRET.
 
-Inter-symbol error: dac_char drives D with a 3-clock and a 1-clock pulse and prints the
-charge error of each against ideal NRZ pulses; error = a + b n (n clocks long) splits them
-into a, the fixed charge of one rise plus one fall (isi_fc), and b, an on-current error.
-At slow / typical / fast a = +0.10 / -0.88 / -2.23 fC, against the 0.78 fC that the cut
-inter-symbol budget allows (design review cases, case 1); b is 0.7 to 5.6 nA, which the DC
-point does not show. Open (pending).
+Inter-symbol error: after its pattern, dac_char drives D on for 1, 2, 3, 5 and 8 clocks,
+each after 4 clocks off, and prints each pulse's charge error against an ideal NRZ pulse,
+its window holding the pulse's rise, fall and settling tail; isi_fc is the largest in
+magnitude. Worst (the 1-clock pulse each time): -0.20 / -0.80 / -1.93 fC at slow / typical /
+fast, against the 0.78 fC that the cut inter-symbol budget allows (design review cases,
+case 1). Pulses of 3 to 8 clocks stay within 0.06 / 0.13 / 0.41 fC, so a 1-clock pulse
+delivers less charge than a settled rise and fall: the drivers' or the cascode node's
+state after one clock is not yet the settled one. After a rise IDAC1 overshoots by 45 nA
+at 20 ns and rings by about 1 nA for some 800 ns (fast, design-time run). Open (pending).
 
 ## Bias
 
