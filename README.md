@@ -60,10 +60,11 @@ failed stands on the pending list), on the netlists and benches of this commit.
 | isi (own row) | within +-0.78 fC | -0.20 / -0.80 / -1.93 fC (1-clock pulse): missed, pending | schematic | dac_char, `signoff sim` after run 2 |
 
 Whole-modulator transient times (DR-12, one ngspice thread each): run 2, 7 runs at once
-on 8 cores: modulator 157 to 182 s, startup 167 to 184 s; CI on a clean clone (8 at once):
-147 to 192 s. The 3-minute aim is missed by up to 12 s in some runs under a full machine
-(open, DR-12 in the review table). The whole `signoff run` took 438 s in run 2; `.ci/run` on
-a clean clone with an empty HOME (2026-12-23) printed "CI time: 419 s" and SIGNOFF OPEN.
+on 8 cores: modulator 157 to 182 s, startup 167 to 184 s; CI on a clean clone (8 at once,
+beside the longer dac_char): 178 to 212 s. The 3-minute aim is missed by up to 32 s in some
+runs on a full machine (open, DR-12 in the review table, and on the pending list). The whole
+`signoff run` took 438 s in run 2; `.ci/run` on a clean clone with an empty HOME
+(2026-12-23, this commit's benches) printed "CI time: 450 s" and SIGNOFF OPEN.
 
 ## Commands
 
