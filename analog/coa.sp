@@ -24,7 +24,7 @@
 *    gates VPCZ, VPCO, VNCZ, VNCO are made here. VBP and VBPC are not used.
 * Sizes: sizing/coa.py (targets, gm/ID tables). Junctions: diffusion stripes 0.6 um long, W/ng
 * wide; ad/as = stripes x (W/ng) x 0.6 um, pd/ps = stripes x 2 (W/ng + 0.6 um) (ng even: ng/2
-* drain and ng/2 + 1 source stripes). Typical supply current 57 uA.
+* drain and ng/2 + 1 source stripes). Supply current 46.8 uA (coa_op, typical, schematic).
 .subckt coa VDD VSS X Y OUTP OUTN VBN VBNC VBP VBPC
 *
 * ---- local bias from VBN/VBNC (unit 0.5 uA/um at L = 4 um, cascode L = 1 um) ----

@@ -2,6 +2,15 @@
 * decks): IREF, photodiode and the decimator's loads. The including deck sets {iin} (the
 * photodiode's DC current), drives vdd_s, vddl_s and clk_s, and instantiates
 *   XMOD vdd vddl 0 in iref clk dout clkl modulator
+* Simulator tolerances of the whole-modulator transients (the 3 ns step limit is on each
+* deck's tran line). reltol 1e-3 and the 3 ns limit (DR-12): at 4 uA,
+* typical, 1e-3 ran in 184 s against 353 s at 1e-4 (2 ns limit), the same 256 bits, states
+* within 12 mV; at 2 uA the 3 ns limit ran in 180 s against 221 s at 2 ns, the density
+* one bit in 256 apart (the window's own grain)
+* abstol 10 pA, vntol 10 uV: with the defaults (1 pA, 1 uV) the step collapsed at a clock
+* edge at slow and fast, 6 uA, and in startup at slow (design failures); 10 pA over a clock
+* is 2e-18 C against 1.6 pC
+.options method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5
 .param tper = 195.3125n
 * supplies through 1 ohm, clock from 50 ohm
 Rvdd vdd_s vdd 1

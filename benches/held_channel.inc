@@ -40,8 +40,10 @@ Cs1 s1 0 1.59
 Gi1 0 i1 s1 0 1
 Ci1 i1 0 1e8
 Gl1 i1 0 i1 0 5e-3
-Gf1 0 x1 i1 0 2e-6
-Gp1 0 x1 s1 0 1e-12
+Gf1 0 xs1 i1 0 2e-6
+Gp1 0 xs1 s1 0 1e-12
+* the servo's current into X1, read by the offset bench as i(Vsv1)
+Vsv1 xs1 x1 0
 * servo 2: the same around integrator 2, into x2 (C2 = 2 pF)
 Ge2 0 s2 n2 vcm 1
 Gr2 s2 0 s2 0 1
@@ -49,5 +51,6 @@ Cs2 s2 0 1.59
 Gi2 0 i2 s2 0 1
 Ci2 i2 0 1e8
 Gl2 i2 0 i2 0 2e-3
-Gf2 0 x2 i2 0 0.8e-6
-Gp2 0 x2 s2 0 0.4e-12
+Gf2 0 xs2 i2 0 0.8e-6
+Gp2 0 xs2 s2 0 0.4e-12
+Vsv2 xs2 x2 0

@@ -9,16 +9,11 @@ Vdd vdd_s 0 {vdd}
 Vddl vddl_s 0 {vddl}
 * clock: 5.12 MHz, 1 ns edges, first rising edge at T/2
 Vclk clk_s 0 pulse(0 {vdd} {tper/2} 1n 1n {tper/2-1n} {tper})
-* reltol 1e-3 and a 3 ns step limit for the whole-modulator transients (DR-12): at 4 uA,
-* typical, 1e-3 ran in 184 s against 353 s at 1e-4 (2 ns limit), the same 256 bits, states
-* within 12 mV; at 2 uA the 3 ns limit ran in 180 s against 221 s at 2 ns, the density
-* one bit in 256 apart (the window's own grain)
+* the transient's tolerances are benches/channel_bench.inc's
 * rshunt: 1 Tohm from every node to ground, a convergence aid for the DC point the run
 * starts from (at 2 uA, typical, the saturated loop has no DC solution ngspice finds
 * without it); its largest current, 3.3 pA, is 4e-7 of IDAC1
-* abstol 10 pA, vntol 10 uV: with the defaults (1 pA, 1 uV) the step collapsed at a clock edge
-* at slow and fast, 6 uA (design failures); 10 pA over a clock is 2e-18 C against 1.6 pC
-.options method=gear reltol=1e-3 rshunt=1e12 abstol=1e-11 vntol=1e-5
+.options rshunt=1e12
 .control
 set num_threads=1
 save v(clkl) v(dout) v(xmod.n1) v(xmod.n2) v(xmod.x1) v(xmod.x2) v(xmod.vcm) v(xmod.xlf.vret)

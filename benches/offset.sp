@@ -2,8 +2,8 @@ PPG channel: input-referred offset before trim (one mismatch sample a run)
 * offset = the input that gives ones-density 0.5, minus 4 uA. At that input the loop
 * spends half its clocks with the DAC on and half off, and the mean current into X1 is
 * the one COA1 takes at balance. With the bench servo holding N1 at VCM (DR-4), the
-* servo's current into X1 (Gf1 v(i1) + Gp1 v(s1) of benches/held_channel.inc) is the shortfall: solve the DC point with the DAC held on and
-* held off at 4 uA in, and
+* servo's current into X1, i(Vsv1), is the shortfall: solve the DC point with the DAC held
+* on and held off at 4 uA in, and
 *     offset = -(Iservo(D=1) + Iservo(D=0)) / 2 + V(IN) / 1 Gohm.
 * This takes in both IDAC1/2 - 4 uA and COA1's input offset current, as the
 * specification's offset does. Integrator 2 and the comparator move only the states'
@@ -17,7 +17,7 @@ set num_threads=1
 op
 * vectors live in their own plot: what the second op needs is kept in shell variables
 let ok1 = abs(v(n1) - v(vcm)) lt 0.1 and abs(v(n2) - v(vcm)) lt 0.1
-let is_on = 2e-6 * v(i1) + 1e-12 * v(s1)
+let is_on = i(Vsv1)
 let vin_on = v(in)
 set ok1v = $&ok1
 set is_onv = $&is_on
@@ -29,7 +29,7 @@ alter Vd dc = 0
 alter Vdb dc = $vddv
 op
 let ok0 = abs(v(n1) - v(vcm)) lt 0.1 and abs(v(n2) - v(vcm)) lt 0.1
-let is_off = 2e-6 * v(i1) + 1e-12 * v(s1)
+let is_off = i(Vsv1)
 echo "op, DAC off: vcm = $&v(vcm) n1 = $&v(n1) n2 = $&v(n2) servo current = $&is_off"
 let ok = $ok1v and ok0
 if ok

@@ -9,13 +9,8 @@ XMOD vdd vddl 0 in iref clk dout clkl modulator
 Vdd vdd_s 0 pwl(0 0 10u {vdd})
 Vddl vddl_s 0 pwl(0 0 10u {vddl})
 Vclk clk_s 0 pulse(0 {vdd} {10u+tper/2} 1n 1n {tper/2-1n} {tper})
-* reltol 1e-3 and a 3 ns step limit for the whole-modulator transients (DR-12): at 4 uA,
-* typical, 1e-3 ran in 184 s against 353 s at 1e-4 (2 ns limit), the same 256 bits, states
-* within 12 mV; at 2 uA the 3 ns limit ran in 180 s against 221 s at 2 ns, the density
-* one bit in 256 apart (the window's own grain)
-* abstol 10 pA, vntol 10 uV: with the defaults (1 pA, 1 uV) the step collapsed at a clock edge
-* at slow (design failures); 10 pA over a clock is 2e-18 C against 1.6 pC
-.options method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5
+* the transient's tolerances are benches/channel_bench.inc's (no rshunt: the run starts
+* from 0 V, uic)
 .control
 set num_threads=1
 save v(clkl) v(dout) v(xmod.n1) v(xmod.n2) v(xmod.vcm) v(xmod.xlf.vret) v(xmod.xlf.vbn) v(xmod.xlf.vbp)

@@ -14,6 +14,7 @@ A look-up fixes L (a tabulated length), VSB and VDS (linear interpolation betwee
 tabulated ones) and takes the point by gm/ID or by current density along VGS.
 """
 import csv
+import math
 import pathlib
 
 import numpy as np
@@ -135,20 +136,25 @@ class Table:
             raise TableError("id_w must be positive")
         return self._blend(l, vds, vsb, lambda c: self._along(c, "id_w", id_w))["gm_id"]
 
+    def at_vgs(self, l, vgs, vds, vsb=0.0):
+        """Operating point at a given VGS: bisection on gm/ID along the strong-to-moderate
+        inversion branch (gm/ID falls as VGS rises)."""
+        lo, hi = 0.5, 30.0
+        for _ in range(60):
+            g = 0.5 * (lo + hi)
+            try:
+                p = self.at(l=l, gm_id=g, vds=vds, vsb=vsb)
+            except TableError:
+                hi = g
+                continue
+            if p["vgs"] > vgs:
+                lo = g           # too much VGS: raise gm/ID
+            else:
+                hi = g
+        return self.at(l=l, gm_id=0.5 * (lo + hi), vds=vds, vsb=vsb)
 
-def at_vgs(t, l, vgs, vds, vsb=0.0):
-    """Operating point of table t at a given VGS: bisection on gm/ID along the strong-to-moderate
-    inversion branch (gm/ID falls as VGS rises)."""
-    lo, hi = 0.5, 20.0
-    for _ in range(60):
-        g = 0.5 * (lo + hi)
-        try:
-            p = t.at(l=l, gm_id=g, vds=vds, vsb=vsb)
-        except TableError:
-            hi = g
-            continue
-        if p["vgs"] > vgs:
-            lo = g           # too much VGS: raise gm/ID
-        else:
-            hi = g
-    return t.at(l=l, gm_id=0.5 * (lo + hi), vds=vds, vsb=vsb)
+
+def cgg_per_um(p):
+    """Gate capacitance per um of width of a table point: gm / (2 pi fT) per um."""
+    return p["gm_id"] * p["id_w"] / (2 * math.pi * p["ft_hz"])
+

@@ -1,6 +1,8 @@
 """Helpers shared by the sizing scripts: netlist formatting and rppd lengths."""
 
-R_PER_UM = 257.15          # ohm per um of rppd w=1u at res_typ (measured by sizing/modulator.py)
+# ohm per um of rppd w=1u at res_typ, heads included, for the 90 to 800 um lengths drawn
+# here (sizing/modulator.py measures 256.9 ohm per um plus 70 ohm of heads)
+R_PER_UM = 257.15
 
 
 def rlen(r_ohm, step=0.1, r_per_um=R_PER_UM):

@@ -19,7 +19,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from measure.gmid import Table, at_vgs  # noqa: E402
+from measure.gmid import Table, cgg_per_um  # noqa: E402
 
 VDD = 3.3
 VCM = 1.65
@@ -35,10 +35,6 @@ def kit_avt():
     get = lambda name: float(re.search(rf"{name}\s*=\s*([0-9.eE+-]+)", text).group(1))
     return get("sg13g2_hv_nmos_delvto_mm"), get("sg13g2_hv_pmos_delvto_mm")
 
-
-def cgg_per_um(p):
-    """Gate capacitance per um of width, from gm, ID and fT of a table point."""
-    return p["gm_id"] * p["id_w"] / (2 * math.pi * p["ft_hz"])
 
 
 def r(x, step=0.1):
@@ -64,7 +60,7 @@ def main():
     w_in = r(area / l_in, 0.5)
     sig = math.sqrt(2) * avt_n / math.sqrt(w_in * l_in)
     # operating point at the start of evaluation: S at 0, VGS = VCM, VDS large
-    op_in = at_vgs(n, l_in, VCM, 1.65)
+    op_in = n.at_vgs(l_in, VCM, 1.65)
     i_in = op_in["id_w"] * w_in
     info.append(f"pair: W*L={w_in*l_in:.2f} um2 sigma(dVT)={sig*1e3:.2f} mV, "
                 f"I={i_in*1e6:.1f} uA each at VGS={VCM}, gm/ID={op_in['gm_id']:.2f}")
@@ -87,8 +83,8 @@ def main():
     # -- latch: half the pair's width; NMOS L 0.6 (above minimum for dL matching)
     w_ln, l_ln = w_in / 2, 0.6
     w_lp, l_lp = w_in / 2, 0.5
-    op_ln = at_vgs(n, l_ln, VDD / 2, VDD / 2)
-    op_lp = at_vgs(p, 0.6, VDD / 2, VDD / 2)               # 0.5 um lies between 0.45 and 0.6
+    op_ln = n.at_vgs(l_ln, VDD / 2, VDD / 2)
+    op_lp = p.at_vgs(0.6, VDD / 2, VDD / 2)               # 0.5 um lies between 0.45 and 0.6
     gm = op_ln["gm_id"] * op_ln["id_w"] * w_ln + op_lp["gm_id"] * op_lp["id_w"] * w_lp
     c_out = (cgg_per_um(op_ln) * w_ln + cgg_per_um(op_lp) * w_lp) * 1.5 + 4e-15  # + inverter
     tau = c_out / gm
@@ -99,7 +95,7 @@ def main():
 
     # -- reset switches: 5 R_on C << T/2 = 97 ns; R_on at |VGS| = VDD, VDS small
     w_r = 0.5
-    op_r = at_vgs(p, LN_MIN, 2.6, 0.15)                    # table's highest VGS: pessimistic
+    op_r = p.at_vgs(LN_MIN, 2.6, 0.15)                    # table's highest VGS: pessimistic
     r_on = 0.15 / (op_r["id_w"] * w_r)
     info.append(f"reset: R_on<{r_on/1e3:.1f} kohm, 5 R C(20 fF)={5*r_on*20e-15*1e9:.2f} ns")
     sizes += [fmt(f"R{k}", w_r, LP_MIN) for k in (1, 2, 3, 4)]

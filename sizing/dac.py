@@ -23,7 +23,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from measure.gmid import Table, at_vgs  # noqa: E402
+from measure.gmid import Table  # noqa: E402
 from common import fmt, rlen  # noqa: E402
 
 
@@ -49,7 +49,7 @@ def main():
         out.append(fmt(mname, w, L_UNIT, round(w / FING_P)))
         out.append(fmt(cname, w, L_CASC, round(w / FING_P)))
 
-    sw = at_vgs(p, 0.45, 1.85, 0.15, vsb=1.35)
+    sw = p.at_vgs(0.45, 1.85, 0.15, vsb=1.35)
     w_sw = math.ceil(IDAC1 / sw["id_w"] / 0.5 - 1e-9) * 0.5
     print(f"# switch: {sw['id_w'] * 1e6:.2f} uA/um at Vsd 0.15 V -> W {w_sw} um", file=sys.stderr)
 

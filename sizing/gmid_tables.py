@@ -19,6 +19,8 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from measure.gmid import COLUMNS  # noqa: E402  (the readers' own header)
 CORNERS = {"typical": ("mos_tt", 27), "slow": ("mos_ss", 0), "fast": ("mos_ff", 70)}
 W_UM = 10.0  # width of the characterised device in sizing/gmid.sp
 
@@ -72,8 +74,7 @@ def run(corner, outdir):
                              abs(sid) / W_UM, abs(sfl) / W_UM))
         with open(outdir / f"sg13_hv_{dev}.csv", "w", newline="") as fh:
             w = csv.writer(fh)
-            w.writerow(["l_um", "vsb", "vds", "vgs", "id_w", "gm_id", "gm_gds", "ft_hz",
-                        "vth", "vdsat", "sid_w", "sfl_w"])
+            w.writerow(COLUMNS)
             w.writerows(rows)
     for f in outdir.glob("*.dat"):
         f.unlink()

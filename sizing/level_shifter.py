@@ -16,7 +16,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from measure.gmid import Table  # noqa: E402
+from measure.gmid import Table, cgg_per_um  # noqa: E402
 
 VDDL_SLOW = 1.08
 C_LOAD = 25e-15                    # 5 fF standard-cell input + 20 fF wire
@@ -26,25 +26,6 @@ L_TAB = 0.45                       # shortest tabulated length: a slight under-e
 LN, LP = 0.45, 0.40                # the 0.40 um PMOS's current, so conservative
 
 
-def at_vgs(t, l, vgs, vds):
-    """Table point at a given VGS (bisection on gm/ID along the strong-inversion side)."""
-    lo, hi = 0.5, 30.0
-    for _ in range(60):
-        g = 0.5 * (lo + hi)
-        try:
-            pt = t.at(l=l, gm_id=g, vds=vds)
-        except Exception:
-            hi = g
-            continue
-        if pt["vgs"] > vgs:
-            lo = g
-        else:
-            hi = g
-    return t.at(l=l, gm_id=0.5 * (lo + hi), vds=vds)
-
-
-def cgg_per_um(pt):
-    return pt["gm_id"] * pt["id_w"] / (2 * math.pi * pt["ft_hz"])
 
 
 def step(x, s=0.5):
@@ -62,14 +43,14 @@ def main():
     # mean current while the output moves half the swing: average of the saturated
     # (VDS = VDDL) and the half-swing (VDS = VDDL/2) points
     def i_mean(t, vds_hi):
-        a = at_vgs(t, L_TAB, v, vds_hi)["id_w"]
-        b = at_vgs(t, L_TAB, v, max(0.15, vds_hi / 2))["id_w"]
+        a = t.at_vgs(L_TAB, v, vds_hi)["id_w"]
+        b = t.at_vgs(L_TAB, v, max(0.15, vds_hi / 2))["id_w"]
         return 0.5 * (a + b)
     ip = i_mean(p, v)                 # A/um
     inn = i_mean(n, v)
     w3 = step(C_LOAD * v / 2 / (ip * T_OUT))
     w4 = step(w3 * ip / inn)
-    cg = cgg_per_um(at_vgs(p, L_TAB, v, v)) * w3 + cgg_per_um(at_vgs(n, L_TAB, v, v)) * w4
+    cg = cgg_per_um(p.at_vgs(L_TAB, v, v)) * w3 + cgg_per_um(n.at_vgs(L_TAB, v, v)) * w4
     w1 = step((cg + 3e-15) * v / 2 / (ip * T_IN))
     w2 = 0.5
     print(f"# slow: PMOS {ip*1e6:.2f} uA/um, NMOS {inn*1e6:.2f} uA/um at |VGS| = {v} V; "

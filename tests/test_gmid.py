@@ -110,14 +110,23 @@ def test_missing_garbled_truncated_tables_fail(tmp_path):
         Table.from_csv(empty)
 
 
-def test_at_vgs_finds_the_vgs_it_was_asked_for():
-    from measure.gmid import at_vgs
-    t = Table.load("sg13_hv_nmos", corner="typical")
-    lo = at_vgs(t, l=1.0, vgs=0.8, vds=0.9)
-    hi = at_vgs(t, l=1.0, vgs=1.2, vds=0.9)
-    assert abs(lo["vgs"] - 0.8) < 0.005 and abs(hi["vgs"] - 1.2) < 0.005
-    assert hi["id_w"] > 2 * lo["id_w"]          # more VGS, much more current
-    assert hi["gm_id"] < lo["gm_id"]
+def test_at_vgs_known_answer(table):
+    # vov = 0.2 V: gm/ID = 10, id_w = 2.08e-6 (as in test_known_point); vov = 0.4 V: 5, 4x
+    p = table.at_vgs(l=1.0, vgs=0.7, vds=0.4)
+    assert p["gm_id"] == pytest.approx(10.0, rel=0.02)
+    assert p["id_w"] == pytest.approx(2.08e-6, rel=0.03)
+    q = table.at_vgs(l=1.0, vgs=0.9, vds=0.4)
+    assert q["gm_id"] == pytest.approx(5.0, rel=0.02)
+    assert q["id_w"] == pytest.approx(4 * 2.08e-6, rel=0.03)
+    # body effect of the synthetic table: VT rises 0.2 V at VSB = 1 V, so 0.9 V there is vov 0.2
+    assert table.at_vgs(l=1.0, vgs=0.9, vds=0.4, vsb=1.0)["gm_id"] == pytest.approx(10.0, rel=0.02)
+
+
+def test_cgg_per_um_known_answer(table):
+    from measure.gmid import cgg_per_um
+    p = table.at(l=1.0, gm_id=10.0, vds=0.4)
+    # gm per um 2.08e-5 S, fT 1 GHz: Cgg = gm / (2 pi fT) = 3.31 fF per um
+    assert cgg_per_um(p) == pytest.approx(2.08e-5 / (2 * 3.141592653589793 * 1e9), rel=0.03)
 
 
 def test_noise_columns_known_answer(table):

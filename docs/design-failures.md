@@ -77,6 +77,15 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
 - Cause: in an ngspice control block, `<` redirects input.
 - Fix: `lt` and `and` in the operating-point checks.
 
+## Offset bench lost its first operating point
+- Seen: with the comparison mended, every mismatch run still refused a figure ("N1 or N2
+  is more than 0.1 V from VCM") although both operating points printed N1 and N2 within
+  20 mV of VCM.
+- Cause: each `op` makes a new plot; the first point's vectors (its check, servo current
+  and V(IN)) were not visible from the second.
+- Fix: the first point's values kept in shell variables; the servo's current is read
+  through a 0 V probe in series with it (i(Vsv1)) rather than recomputed from its gains.
+
 ## Whole-modulator transient over its 3 minutes (DR-12)
 - Seen: 353 s at 4 uA, typical, with reltol 1e-4 and a 2 ns step limit.
 - Cause: reltol 1e-4 forces short steps through every comparator and DAC edge.

@@ -108,7 +108,7 @@ output gates (eq. 16: VDD - VSS >= 2 VTn + 2 |VTp| + ...). With Y at VCM = VDD/2
   of gain below one (all four loop devices in weak inversion), which raises the X-pair
   transconductance; for the common mode it is negative feedback that steadies the quiescent
   current. X impedance, open loop, OUTN into 176 kohm: 3.7 kohm at 1 kHz, 4.2 kohm at 15 MHz
-  (design-time deck in the helper's work area, typical; no locked bench prints it). Its stability
+  (a design-time deck, typical, schematic, not kept in the project; no bench here prints it). Its stability
   is shown by the whole loop: coa_loop's phase margins below, with no other crossing of |T| = 1.
 - **Z and C_Z**: the PMOS mirror drives ZP, the NMOS mirror ZN; the floating class-AB pair
   MFP1/MFN1 joins them, so ZP and ZN move together as the one high-impedance node Z (paper
