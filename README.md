@@ -41,7 +41,10 @@ tables made at build time); the design note (docs/design-note.md) gives the reas
 Every figure is from the schematic (kit devices with junction areas and estimated wire
 loads); none is from an extracted layout, and there is no model yet. "run 2" is
 `signoff run signoff/ppg_adc.toml -j 7` of 2026-12-23 (verdict SIGNOFF OPEN: all that
-failed stands on the pending list), on the netlists and benches of this commit.
+failed stands on the pending list). Later commits changed dac_char's inter-symbol measurement
+(its figure below is from its own `signoff sim` run) and tidied the benches without moving
+their figures (rerun at typical: the modulator at 4 uA and the offset's 30 seeds gave the
+same numbers); the CI runs named below ran the benches as committed.
 
 | row | limit | figure (slow / typical / fast) | from | run |
 |---|---|---|---|---|
@@ -63,8 +66,9 @@ Whole-modulator transient times (DR-12, one ngspice thread each): run 2, 7 runs 
 on 8 cores: modulator 157 to 182 s, startup 167 to 184 s; CI on a clean clone (8 at once,
 beside the longer dac_char): 178 to 212 s. The 3-minute aim is missed by up to 32 s in some
 runs on a full machine (open, DR-12 in the review table, and on the pending list). The whole
-`signoff run` took 438 s in run 2; `.ci/run` on a clean clone with an empty HOME
-(2026-12-23, this commit's benches) printed "CI time: 450 s" and SIGNOFF OPEN.
+`signoff run` took 438 s in run 2. `.ci/run` on a clean clone with an empty HOME printed
+"CI time: 450 s" at commit e1fe1ca and "CI time: 410 s" at a150729 (transients 156 to 182
+s there), both SIGNOFF OPEN, 2026-12-23.
 
 ## Commands
 

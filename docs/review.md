@@ -21,4 +21,4 @@ the plan (doc/design_review.rst).
 | DR-9 | loop-delay budget left out the COAs' lags | zero at 2.25 T (C1 5 pF, R2 176 kohm, IDAC2 4 uA) | model_sndr at every corner: not built yet | open, listed |
 | DR-10 | VRET as a class AB buffer had no stability bench | VRET an open-loop PMOS source follower, 20 uA class A | modulator (signoff run) vret_pp at 4 uA: 4.3 mV slow, 5.7 mV typical, 7.2 mV fast | handled |
 | DR-11 | SR latch can turn both steering switches off | NOR2 cross-coupled make-before-break gate drivers, D on the DUMP side | dac_char (signoff run): overlap 4.1 ns typical, 3.6 slow, 5.1 fast; the pair's summed current never below 0.93 of IDAC1 | handled |
-| DR-12 | CI time | reltol 1e-3 and a 3 ns step limit in the whole-modulator decks, one thread, few saved nodes | whole-modulator transients of the signoff run, 7 at once on 8 cores: 157 to 184 s each; in CI on a clean clone, 8 at once beside the longer dac_char: 178 to 212 s; CI's whole time 450 s (printed by .ci/run, recorded in the README) | open: some runs up to 32 s over 3 minutes on a full machine |
+| DR-12 | CI time | reltol 1e-3 and a 3 ns step limit in the whole-modulator decks, one thread, few saved nodes | whole-modulator transients of the signoff run, 7 at once on 8 cores: 157 to 184 s each; in CI on clean clones, 8 at once beside the longer dac_char: 178 to 212 s (commit e1fe1ca) and 156 to 182 s (a150729); CI's whole time 450 s and 410 s (printed by .ci/run, recorded in the README) | open: some runs up to 32 s over 3 minutes on a full machine |
