@@ -47,8 +47,11 @@ demo: gmid
 
 # the README's plot (committed; generated here from the demo run)
 plots: demo
-	mkdir -p docs/plots
-	cp build/plots/modulator_4u.png docs/plots/modulator_4u.png
+	mkdir -p doc/plots
+	cp build/plots/modulator_4u.png doc/plots/modulator_4u.png
 
 clean:
 	rm -rf build
+
+# the rules of the model, the decimator and the layout, one file each
+-include mk/*.mk

@@ -1,28 +1,5 @@
-* bias: bias lines from IREF, VCM = VDD/2, VRET follower
-* Ports (architecture.md leaf table): VDD VSS IREF VBN VBNC VBP VBPC VCM VRET
-*
-* IREF leg: the bench sinks 8 uA out of IREF. The degenerated PMOS unit (RP0,
-* MP0) is diode-connected through its cascode MPC0 and a resistor: the cascode
-* drain is VBP, RB1 drops 8 uA x ~23 kohm = 0.185 V to VBPC (the cascode gate),
-* RB2 separates the pin. The bias is driven by IREF alone: no self-biased loop,
-* no start-up circuit (bench: bias_startup).
-* PMOS unit (convention, R8 raised for noise): 8 uA = w=16u l=4u, source to VDD
-* through rppd R8 = 100 kohm (w=1u l=388.9u, 0.8 V), cascode w=16u l=1u at VBPC;
-* k x 8 uA copies use W x k and R8 / k.
-* NMOS reference: a 2 x 8 uA PMOS copy feeds the NMOS unit (0.5 uA/um, l=4u) as
-* a high-swing cascode diode: RN drops 16 uA x RN from VBNC (cascode gate) to
-* VBN (the cascode drain, main gate).
-* VCM: rppd divider 2 x 200 kohm (8.3 uA), cap_cmim 10 pF: tau = 1 us typical
-* (pole 160 kHz > 50 kHz; DR-3).
-* VRET: open-loop PMOS source follower MF (20 uA class A, no loop; DR-10).
-* Its gate comes from a PMOS translinear chain: MV1 (gate VCM, source A) and MV3
-* (diode from A) at equal current make node B = VCM; MV4 (diode from B, the
-* follower's 1:10 replica) puts G one VSG below VCM, so VRET = G + VSG(MF) ~ VCM.
-*
-* Junctions: ad as pd ps from the kit's own formulas (z1 = 0.34u, z2 = 0.38u):
-* ng = 1: ad = as = W z1, pd = ps = 2 (W + z1); even ng (drain inside):
-* ad = W z2 / 2, as = (W/ng)(2 z1 + (ng-2)/2 z2), pd = (W/ng + z2) ng,
-* ps = 2((W/ng)(2 + (ng-2)/2) + 2 z1 + (ng-2)/2 z2). Values in um^2 / um.
+* bias: bias lines from IREF, VCM from VSS, a replica of the COAs' X stage (XREP) and the VRET follower
+* Ports VDD VSS IREF VBN VBNC VBP VBPC VCM VRET; structure and junction formulas: design note, Bias.
 
 .subckt bias VDD VSS IREF VBN VBNC VBP VBPC VCM VRET
 
@@ -51,10 +28,30 @@ XRN VBNC VBN VSS rppd w=1u l=69u b=0
 XMNC0 VBN VBNC SN0 VSS sg13_hv_nmos w=32u l=1u ng=16 ad=6.08p as=6.68p pd=38.1u ps=42.7u
 XMN0 SN0 VBN VSS VSS sg13_hv_nmos w=32u l=4u ng=16 ad=6.08p as=6.68p pd=38.1u ps=42.7u
 
-* ---- VCM = VDD/2: 2 x 200 kohm rppd, 10 pF cap_cmim, tau = 1 us
-XRV1 VDD VCM VSS rppd w=1u l=777.8u b=0
-XRV2 VCM VSS VSS rppd w=1u l=777.8u b=0
+* ---- VCM from VSS: a cascoded unit copy of IREF (8 uA) into 206 kohm rppd, so that VDD is not in
+* it (the photodiode's anode is on VSS); 10 pF cap_cmim: tau = 2.1 us (DR-3: <= 3 us)
+XRPV VDD SPV VSS rppd w=1u l=388.9u b=0
+XMPV DPV VBP SPV SPV sg13_hv_pmos w=16u l=4u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u
+XMPVC VCM VBPC DPV DPV sg13_hv_pmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u
+* 8 uA x 206 kohm = 1.65 V (typical; the rppd corners move it by +-10%)
+XRV VCM VSS VSS rppd w=1u l=802.1u b=0
 XCV VCM VSS cap_cmim w=81.6u l=81.6u
+
+* ---- XREP: a half-size replica of the COA's X stage (level shifters from Y = VCM, class AB pair),
+* its X node loaded by a gate only, so that it sits where the COAs' virtual grounds sit at every
+* corner (X - Y is the NMOS follower's body effect against the PMOS pair's VSG); VRET follows it
+* 3 uA into AR from the local PMOS mirror (COA: MPSA less the local loop's IQ/2, halved)
+XMRSA AR GPD VDD VDD sg13_hv_pmos w=6u l=4u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+* MPA / 2: PMOS follower from VCM, well on its source
+XMRA VSS VCM AR AR sg13_hv_pmos w=22.5u l=1u ng=1 ad=7.65p as=7.65p pd=45.7u ps=45.7u
+* MNB / 2: NMOS follower from VCM
+XMRB VDD VCM BR VSS sg13_hv_nmos w=30u l=0.6u ng=2 ad=5.7p as=10.2p pd=30.8u ps=61.4u
+* 3 uA out of BR: NMOS unit x 1.5, cascoded
+XMRSBC BR VBNC SRB VSS sg13_hv_nmos w=6u l=1u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
+XMRSB SRB VBN VSS VSS sg13_hv_nmos w=6u l=4u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
+* MNX / 2 and MPX / 2: the class AB pair, 0.87 uA (typical) through XREP
+XMRNX VDD AR XREP VSS sg13_hv_nmos w=3.5u l=0.45u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
+XMRPX VSS BR XREP XREP sg13_hv_pmos w=7u l=0.45u ng=2 ad=1.33p as=2.38p pd=7.76u ps=15.4u
 
 * ---- VRET follower and its level-shift chain
 * local PMOS mirror for node A (A sits at VCM + VSG, above a degenerated copy's reach)
@@ -63,9 +60,9 @@ XMNC2 GPD VBNC SN2 VSS sg13_hv_nmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps
 XMPD GPD GPD VDD VDD sg13_hv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * 2 x the diode: 4 uA into A (2 uA to MV1, 2 uA down the chain)
 XMPA A GPD VDD VDD sg13_hv_pmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
-* MV1: PMOS follower from VCM (draws no current from the divider), 2 uA
-XMV1 VSS VCM A A sg13_hv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* MV3: diode matched to MV1 (same W/L, same current): B = VCM
+* MV1: PMOS follower from XREP (a gate: the replica's X carries no current), 2 uA
+XMV1 VSS XREP A A sg13_hv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* MV3: diode matched to MV1 (same W/L, same current): B = XREP
 XMV3 B B A A sg13_hv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * MV4: diode, 1:13 replica of MF (same 8u fingers, same L): G = B - VSG(MF)
 * at 26 uA, i.e. 20 uA plus the dumps' mean 6 uA (4 to 8 uA over the range)

@@ -1,7 +1,7 @@
 * coa: current operational amplifier (COA), IHP SG13G2 sg13_hv devices, one 3.3 V supply.
 * After Awad and Soliman, "Current Operational Amplifier (COA): CMOS Realization and Active
 * Compensation" (section 2: CCII+ input, class AB floating output transconductor, C_Z at the one
-* high-impedance node), adapted to a mid-rail Y on one supply (docs/design-note.md, DR-1):
+* high-impedance node), adapted to a mid-rail Y on one supply (doc/design-note.md, DR-1):
 *  - X stage: class AB complementary followers MNX/MPX driven from Y through level shifters
 *    MPA (node A = Y + VSGp) and MNB (node B = Y - VGSn); one VGSn + VSGp translinear loop
 *    (MPA, MNB, MNX, MPX) sets the X-pair quiescent current (3.6 uA typical).
@@ -36,8 +36,8 @@ XMBP1 VPB VPB VDD VDD sg13_hv_pmos w=12u l=4u ng=1 ad=7.200e-12 as=7.200e-12 pd=
 * 1 uA for VPCZ
 XMBN2 nb2 VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ad=1.200e-12 as=1.200e-12 pd=5.200e-06 ps=5.200e-06
 XMBN2C VPCZ VBNC nb2 VSS sg13_hv_nmos w=2u l=1u ng=1 ad=1.200e-12 as=1.200e-12 pd=5.200e-06 ps=5.200e-06
-* VPCZ = VDD - 1.47 V: long diode, Z-mirror PMOS keeps VSD 0.34 V (Vdsat 0.15 V)
-XMCPZ VPCZ VPCZ VDD VDD sg13_hv_pmos w=1u l=10u ng=1 ad=6.000e-13 as=6.000e-13 pd=3.200e-06 ps=3.200e-06
+* VPCZ = VDD - 1.51 V: long diode; splits the Z side's headroom between mirror and cascode (coa_op, fast)
+XMCPZ VPCZ VPCZ VDD VDD sg13_hv_pmos w=1u l=11u ng=1 ad=6.000e-13 as=6.000e-13 pd=3.200e-06 ps=3.200e-06
 * 1 uA for VPCO
 XMBN3 nb3 VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ad=1.200e-12 as=1.200e-12 pd=5.200e-06 ps=5.200e-06
 XMBN3C VPCO VBNC nb3 VSS sg13_hv_nmos w=2u l=1u ng=1 ad=1.200e-12 as=1.200e-12 pd=5.200e-06 ps=5.200e-06
@@ -45,8 +45,8 @@ XMBN3C VPCO VBNC nb3 VSS sg13_hv_nmos w=2u l=1u ng=1 ad=1.200e-12 as=1.200e-12 p
 XMCPO VPCO VPCO VDD VDD sg13_hv_pmos w=1u l=5.5u ng=1 ad=6.000e-13 as=6.000e-13 pd=3.200e-06 ps=3.200e-06
 * 1 uA for VNCZ
 XMBP2 VNCZ VPB VDD VDD sg13_hv_pmos w=6u l=4u ng=1 ad=3.600e-12 as=3.600e-12 pd=1.320e-05 ps=1.320e-05
-* VNCZ = 1.32 V: long diode, Z-mirror NMOS keeps VDS 0.36 V above its degeneration
-XMCNZ VNCZ VNCZ VSS VSS sg13_hv_nmos w=1u l=24u ng=1 ad=6.000e-13 as=6.000e-13 pd=3.200e-06 ps=3.200e-06
+* VNCZ = 1.35 V: long diode; splits the Z side's headroom between mirror and cascode (coa_op, fast)
+XMCNZ VNCZ VNCZ VSS VSS sg13_hv_nmos w=1u l=26.5u ng=1 ad=6.000e-13 as=6.000e-13 pd=3.200e-06 ps=3.200e-06
 * 1 uA for VNCO
 XMBP3 VNCO VPB VDD VDD sg13_hv_pmos w=6u l=4u ng=1 ad=3.600e-12 as=3.600e-12 pd=1.320e-05 ps=1.320e-05
 * VNCO = 1.11 V: output NMOS mains keep VDS about 0.31 V at standby
@@ -62,25 +62,33 @@ XMNB VDD Y B VSS sg13_hv_nmos w=60u l=0.6u ng=4 ad=1.800e-11 as=2.700e-11 pd=6.2
 * 6.4 uA sink from B (4.5 to MNB, 2 from MZP3): 13 VBN units, cascoded
 XMNSB nsb VBN VSS VSS sg13_hv_nmos w=13u l=4u ng=1 ad=7.800e-12 as=7.800e-12 pd=2.720e-05 ps=2.720e-05
 XMNSBC B VBNC nsb VSS sg13_hv_nmos w=13u l=1u ng=1 ad=7.800e-12 as=7.800e-12 pd=2.720e-05 ps=2.720e-05
-* X pair NMOS: weak inversion at 3.6 uA (gm/ID 26), L min for gm at low capacitance
-XMNX DP A X VSS sg13_hv_nmos w=20u l=0.45u ng=2 ad=6.000e-12 as=1.200e-11 pd=2.120e-05 ps=4.240e-05
-* X pair PMOS: weak inversion at 3.6 uA (gm/ID 22), well tied to X
-XMPX DN B X X sg13_hv_pmos w=40u l=0.45u ng=4 ad=1.200e-11 as=1.800e-11 pd=4.240e-05 ps=6.360e-05
+* X pair NMOS: weak inversion at 1.73 uA (gm/ID 25); W sets IQ in the loop, low for the Z copy's noise
+XMNX DP A X VSS sg13_hv_nmos w=7u l=0.45u ng=2 ad=2.100e-12 as=4.200e-12 pd=8.200e-06 ps=1.640e-05
+* X pair PMOS: weak inversion at 1.73 uA (gm/ID 19), well tied to X
+XMPX DN B X X sg13_hv_pmos w=14u l=0.45u ng=4 ad=4.200e-12 as=6.300e-12 pd=1.640e-05 ps=2.460e-05
 *
-* ---- Z mirrors: 1:1 copies of I(MNX) (PMOS) and I(MPX) (NMOS), rppd degeneration (0.11 V), wide-swing cascodes ----
-* 29 kohm rppd (115 squares): gm R about 1.5, lowers the mirror's noise and mismatch
-XRZP1 VDD sp1 VSS rppd w=1u l=115u b=0
-XRZP2 VDD sp2 VSS rppd w=1u l=115u b=0
-* PMOS mirror: L = 0.6 um for a mirror pole near 60 MHz; gm/ID 10 at 3.6 uA
+* ---- Z mirrors: 1:1 copies of I(MNX) (PMOS) and I(MPX) (NMOS), wide-swing cascoded ----
+* Degeneration heavy in band, bypassed above it: R = 150 kohm (IR 0.26 V, gm R about 5) cuts the
+* mirrors' flicker noise and mismatch by (R + 1/gm)^2; C = 1 pF across each R (1.06 MHz) keeps the
+* mirror fast at the UGF; the same R || C on both sides holds the 1:1 ratio at every frequency.
+* 150 kohm rppd (585 squares)
+XRZP1 VDD sp1 VSS rppd w=1u l=585u b=0
+XRZP2 VDD sp2 VSS rppd w=1u l=585u b=0
+* 1 pF bypass (bottom plate on the rail)
+XCBP1 sp1 VDD cap_cmim w=25.8u l=25.8u
+XCBP2 sp2 VDD cap_cmim w=25.8u l=25.8u
+* PMOS mirror: L = 0.6 um keeps its pole far above the UGF; gm/ID 14 at 1.73 uA
 XMZP1 dp1 DP sp1 VDD sg13_hv_pmos w=6u l=0.6u ng=2 ad=1.800e-12 as=3.600e-12 pd=7.200e-06 ps=1.440e-05
 XMZP2 dp2 DP sp2 VDD sg13_hv_pmos w=6u l=0.6u ng=2 ad=1.800e-12 as=3.600e-12 pd=7.200e-06 ps=1.440e-05
 * cascodes (VPCZ): L = 1 um for Z-node resistance (DC gain)
 XMZP1C DP VPCZ dp1 VDD sg13_hv_pmos w=6u l=1u ng=1 ad=3.600e-12 as=3.600e-12 pd=1.320e-05 ps=1.320e-05
 XMZP2C ZP VPCZ dp2 VDD sg13_hv_pmos w=6u l=1u ng=1 ad=3.600e-12 as=3.600e-12 pd=1.320e-05 ps=1.320e-05
-* 29 kohm rppd, as the PMOS side
-XRZN1 sn1 VSS VSS rppd w=1u l=115u b=0
-XRZN2 sn2 VSS VSS rppd w=1u l=115u b=0
-* NMOS mirror: L = 1 um, gm/ID 12 at 3.6 uA
+* 150 kohm rppd and 1 pF, as the PMOS side
+XRZN1 sn1 VSS VSS rppd w=1u l=585u b=0
+XRZN2 sn2 VSS VSS rppd w=1u l=585u b=0
+XCBN1 sn1 VSS cap_cmim w=25.8u l=25.8u
+XCBN2 sn2 VSS cap_cmim w=25.8u l=25.8u
+* NMOS mirror: L = 1 um, gm/ID 17 at 1.73 uA
 XMZN1 dn1 DN sn1 VSS sg13_hv_nmos w=6u l=1u ng=2 ad=1.800e-12 as=3.600e-12 pd=7.200e-06 ps=1.440e-05
 XMZN2 dn2 DN sn2 VSS sg13_hv_nmos w=6u l=1u ng=2 ad=1.800e-12 as=3.600e-12 pd=7.200e-06 ps=1.440e-05
 * cascodes (VNCZ), L = 1 um
@@ -88,22 +96,24 @@ XMZN1C DN VNCZ dn1 VSS sg13_hv_nmos w=4u l=1u ng=1 ad=2.400e-12 as=2.400e-12 pd=
 XMZN2C ZN VNCZ dn2 VSS sg13_hv_nmos w=4u l=1u ng=1 ad=2.400e-12 as=2.400e-12 pd=9.200e-06 ps=9.200e-06
 *
 * ---- local loop: half copies cross-fed to the level shifters (lower the X impedance) ----
-* 2 x 29 kohm: the half-size copy keeps the mirror's degeneration ratio
-XRZP3a VDD sp3m VSS rppd w=1u l=115u b=0
-XRZP3b sp3m sp3 VSS rppd w=1u l=115u b=0
+* 2 x 150 kohm with 0.5 pF: the half copy keeps the mirror's R and RC
+XRZP3a VDD sp3m VSS rppd w=1u l=585u b=0
+XRZP3b sp3m sp3 VSS rppd w=1u l=585u b=0
+XCBP3 sp3 VDD cap_cmim w=18.3u l=18.3u
 * copies I(MNX)/2 into B
 XMZP3 B DP sp3 VDD sg13_hv_pmos w=3u l=0.6u ng=1 ad=1.800e-12 as=1.800e-12 pd=7.200e-06 ps=7.200e-06
-* 2 x 29 kohm
-XRZN3a sn3 sn3m VSS rppd w=1u l=115u b=0
-XRZN3b sn3m VSS VSS rppd w=1u l=115u b=0
+* 2 x 150 kohm with 0.5 pF
+XRZN3a sn3 sn3m VSS rppd w=1u l=585u b=0
+XRZN3b sn3m VSS VSS rppd w=1u l=585u b=0
+XCBN3 sn3 VSS cap_cmim w=18.3u l=18.3u
 * copies I(MPX)/2 out of A
 XMZN3 A DN sn3 VSS sg13_hv_nmos w=3u l=1u ng=1 ad=1.800e-12 as=1.800e-12 pd=7.200e-06 ps=7.200e-06
 *
-* ---- compensation: C_Z at Z, 0.28 pF to each rail (plus about 0.2 pF of device capacitance) ----
+* ---- compensation: C_Z at Z, 0.322 pF to each rail (plus about 0.2 pF of device capacitance) ----
 * C_Z half at ZP, to VDD (the PMOS gates' reference)
-XCZP ZP VDD cap_cmim w=13.66u l=13.66u
+XCZP ZP VDD cap_cmim w=14.65u l=14.65u
 * C_Z half at ZN, to VSS (the NMOS gates' reference)
-XCZN ZN VSS cap_cmim w=13.66u l=13.66u
+XCZN ZN VSS cap_cmim w=14.65u l=14.65u
 *
 * ---- floating class-AB controls (gates from the replica stacks rn1, rp1) ----
 * between ZP and ZN; carry the Z-mirror current (3.6 uA); PMOS well to its source

@@ -25,6 +25,10 @@ XLSD VDD VDDL VSS Q DOUT level_shifter
 XLSC VDD VDDL VSS CLK CLKL level_shifter
 XW_Q Q VSS cparasitic c=15f
 XW_QB QB VSS cparasitic c=15f
+* on-chip supply decoupling: 20 pF on VDD (115 x 115 um cap_cmim) takes the comparator's and
+* the DAC drivers' edge currents locally; 5 pF on VDDL (58 x 58 um) for the level shifters
+XDCA VDD VSS cap_cmim w=115u l=115u
+XDCL VDDL VSS cap_cmim w=58u l=58u
 * Q, QB: comparator to DAC drivers and the bit shifter: about 120 um each
 .ends modulator
 

@@ -1,17 +1,5 @@
-dac_char: DAC currents (DC, DR-5), switch currents and make-before-break (DR-11)
-* The real bias cell feeds the DAC; IREF is an exact 8 uA with 1 Gohm in parallel.
-* OUT1 and OUT2 go into ideal sources at VCM(corner) = vdd/2 (the COAs' virtual
-* grounds) through 0 V current probes; DUMP1/DUMP2 into the bias's VRET.
-* D and DB come from 3.3 V sg13_hv inverters driven with 1 ns edges (the SR
-* latch's drive). Bias lines carry the estimated gate load of two COAs.
-* Pattern (D, one bit per T = 195.3125 ns from 400 ns):
-*   1 1 0 0 1 1 1 0 0 1 0 1 0 1 1 0 0 0
-* Prints: idac1_ua idac2_ua isink_ua (op, D = 1, OUT at VCM), idac1_p50_ua /
-* idac1_m50_ua (OUT1 at VCM +-50 mV), idac1_err_pct, overlap_ns, min_sum_frac,
-* isi_fc (inter-symbol error: the charge error of one rise plus one fall, pulses of 1, 2,
-* 3, 5 and 8 clocks against ideal NRZ pulses, isi_nN_fc; isi_fc is the one of largest
-* magnitude), idd_ua, drv_ua, dac_supply_ua.
-
+dac_char: DAC currents (DC, DR-5), switch currents, make-before-break (DR-11), inter-symbol error
+* OUT1, OUT2 held at the loop's virtual-ground level (a COA's X at zero current), dumps on VRET.
 .options method=gear reltol=1e-4
 .csparam vhalf = {vdd/2}
 
@@ -24,17 +12,22 @@ RIREF iref 0 1G
 XB vdd 0 iref vbn vbnc vbp vbpc vcm vret bias
 XD vddd 0 out1 out2 dump1 dump2 d db vbn vbnc vbp vbpc dac
 
-* consumers not instantiated: two COAs on VBN/VBNC (up to 20 NMOS units of
-* w=2u l=4u each, ~13 fF per unit gate -> ~0.5 pF; cascodes l=1u ~0.15 pF),
-* VCM (COA Y inputs, comparator INP, ~0.1 pF), VRET (two COA OUTP drains, 0.1 pF)
-XCL1 vbn 0 cparasitic c=0.5p
-XCL2 vbnc 0 cparasitic c=0.15p
+* the reference COA, wired as integrator 1 (C1 = 5 pF cap_cmim) with 10 Mohm across it (a bench
+* element that holds OUTN near X): its X carries no DC current, so xq sits where the loop's
+* virtual grounds sit at this corner; it also loads the bias lines, VCM and VRET as a COA does
+XCOAQ vdd 0 xq vcm vret nq vbn vbnc vbp vbpc coa
+XCFQ xq nq cap_cmim w=57.7u l=57.7u
+RFQ nq xq 10meg
+* the second COA, comparator and wires on the bias lines, VCM and VRET (estimated)
+XCL1 vbn 0 cparasitic c=0.3p
+XCL2 vbnc 0 cparasitic c=0.1p
 XCL3 vcm 0 cparasitic c=0.1p
-XCL4 vret 0 cparasitic c=0.1p
+XCL4 vret 0 cparasitic c=0.05p
 
-* virtual grounds at VCM(corner)
-VC1 vc1 0 {vdd/2}
-VC2 vc2 0 {vdd/2}
+* OUT1 and OUT2 held at xq by bench sources (VOF1 steps OUT1 by +-50 mV)
+EC1 vc1e 0 xq 0 1
+VOF1 vc1 vc1e 0
+EC2 vc2 0 xq 0 1
 VO1 out1 vc1 0
 VO2 out2 vc2 0
 VD1 dump1 vret 0
@@ -51,13 +44,25 @@ XIP2 db dinb vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps
 XCD d 0 cparasitic c=5f
 XCDB db 0 cparasitic c=5f
 
-.save i(VO1) i(VO2) i(VD1) i(VD2) i(VDDD) v(d) v(db) v(vret) v(vcm) v(vc1)
+.save i(VO1) i(VO2) i(VD1) i(VD2) i(VDDD) v(d) v(db) v(vret) v(vcm) v(vc1) v(xq) v(nq) v(out1)
 
 .control
 set num_threads=1
 op
-let okop = abs(v(vcm) - v(vc1)) lt 0.05
-print okop
+* the pins must sit at the loop's levels: OUTN of the reference COA within 0.1 V of its X,
+* and the dumps (VRET) within 10 mV of OUT1; otherwise no figure
+let x_vcm_mv = (v(xq) - v(vcm)) * 1e3
+let dump_out1_mv = (v(vret) - v(out1)) * 1e3
+let nq_off = abs(v(nq) - v(xq))
+print x_vcm_mv dump_out1_mv
+if nq_off > 0.1
+  echo "dac_char: the reference COA is not at its operating point: no figure"
+  quit 1
+end
+if abs(dump_out1_mv) > 10
+  echo "dac_char: the dumps are more than 10 mV from OUT1: no figure"
+  quit 1
+end
 let idac1_ua = i(VO1) * 1e6
 let idac2_ua = i(VD2) * 1e6
 let isink_ua = -i(VO2) * 1e6
@@ -73,20 +78,15 @@ let isk = -i(VO2)
 set idc1v = $&idc1
 set idc2v = $&idc2
 set iskv = $&isk
-let vp50 = vhalf + 0.05
-let vm50 = vhalf - 0.05
-set vp50v = $&vp50
-set vm50v = $&vm50
-set vhalfv = $&vhalf
-alter VC1 dc = $vp50v
+alter VOF1 dc = 0.05
 op
 let idac1_p50_ua = i(VO1) * 1e6
 print idac1_p50_ua
-alter VC1 dc = $vm50v
+alter VOF1 dc = -0.05
 op
 let idac1_m50_ua = i(VO1) * 1e6
 print idac1_m50_ua
-alter VC1 dc = $vhalfv
+alter VOF1 dc = 0
 
 tran 0.02n 11803n 0 0.05n
 let io = i(VO1)

@@ -13,7 +13,7 @@ set num_threads=1
 op
 let dn1 = abs(v(n1) - v(vcm))
 let dn2 = abs(v(n2) - v(vcm))
-echo "op: vcm = $&v(vcm) n1 = $&v(n1) n2 = $&v(n2) x1 = $&v(x1) x2 = $&v(x2)"
+echo "op: vcm = $&v(vcm) n1 = $&v(n1) n2 = $&v(n2) x1 = $&v(x1) x2 = $&v(x2) vret = $&v(xlf.vret)"
 if dn1 > 0.1
   echo "noise: N1 is more than 0.1 V from VCM: no figure"
   quit 1

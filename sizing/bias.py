@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sizes of analog/bias.sp (IREF leg, NMOS reference, VCM divider, VRET follower).
+"""Sizes of analog/bias.sp (IREF leg, NMOS reference, VCM, X-stage replica, VRET follower).
 
 Prints one line per device, `NAME w=..u l=..u ng=..` (rppd and cap_cmim: `NAME w=..u l=..u`),
 as in the netlist. Targets:
@@ -13,8 +13,9 @@ as in the netlist. Targets:
   NMOS unit    convention: 0.5 uA/um at l=4u, 2 um fingers (the unit w=2u); the reference
                runs 16 uA (noise copied to the COAs falls as 1/sqrt(I_ref)).
   RN           VBNC - VBN leaves the main NMOS Vdsat(slow) + 0.1 V (table VGS at slow).
-  VCM          2 x 200 kohm (<= 10 uA at fast, bcs), tau = R/2 C = 1 us: settles in the
-               5 us after the ramp (lag 0.165 V/us x tau decays to 10 mV in 2.8 tau).
+  VCM          from VSS: a unit copy of IREF (8 uA) into 1.65 V / 8 uA of rppd; 10 pF:
+               tau = 2.1 us, settled within the 5 us after the ramp.
+  XREP         half-size replica of the COA's X stage; VRET's chain follows it.
   VRET         follower gm from Rout <= 3.2 kohm at 26 uA (20 uA class A + the dumps'
                mean 6 uA): gm/ID from the table at l=2u; replica MV4 at 2 uA = MF / 13.
                Hold-up cap: 20 pF (pole 2.5 MHz with Rout, above the 50 kHz floor).
@@ -87,13 +88,24 @@ def main():
     out.append(fmt("MNC0", wn, 1, round(wn / FING_N)))
     out.append(fmt("MN0", wn, 4, round(wn / FING_N)))
 
-    # VCM divider and filter
-    r_half = 200e3
-    out.append(fmt("RV1", 1, rlen(r_half)))
-    out.append(fmt("RV2", 1, rlen(r_half)))
-    c_vcm = 1e-6 / (r_half / 2)
+    # VCM from VSS: a cascoded unit copy of IREF into RV, filtered by CV (tau about 2 us)
+    pcopy("vcm", 1, "MPV", "MPVC", "RPV")
+    v_cm = 1.65
+    out.append(fmt("RV", 1, rlen(v_cm / I_UNIT)))
+    c_vcm = 10e-12
     side = round(math.sqrt(c_vcm / C_PER_UM2), 1)
     out.append(fmt("CV", side, side))
+
+    # XREP: half-size replica of the COA's X stage (sizes: half of sizing/coa.py's MPA, MNB,
+    # MNX, MPX; currents: half of the COA's MPA and MNB currents, 3 uA each)
+    out.append(fmt("MRSA", 6, 4, 1))          # 3 uA from the local mirror (MPD: 2 uA in 4 um)
+    out.append(fmt("MRA", 22.5, 1, 1))
+    out.append(fmt("MRB", 30, 0.6, 2))
+    w_rsb = 3e-6 / J_N
+    out.append(fmt("MRSB", w_rsb, 4, round(w_rsb / FING_N)))
+    out.append(fmt("MRSBC", w_rsb, 1, round(w_rsb / FING_N)))
+    out.append(fmt("MRNX", 3.5, 0.45, 1))
+    out.append(fmt("MRPX", 7, 0.45, 2))
 
     # VRET: local mirror, translinear chain, follower
     i_chain = 2e-6

@@ -13,7 +13,7 @@ target computed here:
   res    rppd w = 1 um, l = R / 257.5 ohm per square (measured on the kit: 115 um -> 29.6 kohm)
   cap    cap_cmim square, 1.5 fF/um2
 Operating points (currents, VDS, VSB) are the typical ones of benches/coa_op.sp; the chosen
-gm/ID values and the reasons are in docs/design-note.md. Needs the gm/ID tables (`make gmid`).
+gm/ID values and the reasons are in doc/design-note.md. Needs the gm/ID tables (`make gmid`).
 """
 import math
 import sys
@@ -27,7 +27,7 @@ TN = Table.load("sg13_hv_nmos", corner="typical")
 TP = Table.load("sg13_hv_pmos", corner="typical")
 TAB = {"n": TN, "p": TP}
 
-IQ = 3.6e-6      # X-pair quiescent current (translinear loop), typical
+IQ = 1.73e-6     # X-pair quiescent current (translinear loop), typical: low for the Z copy's noise
 ISB = 4.5e-6     # output-pair standby design current per device (replica ratio)
 IF2 = 2.1e-6     # current per floating class-AB device
 IREP = 1.0e-6    # replica stacks and bias diodes
@@ -81,45 +81,52 @@ def vpb(name, i, why):
 
 
 unit("MBN2", 1e-6, "1 uA for VPCZ")
-put("MCPZ", 1.0, vbias("p", 1.47), 1, "VPCZ = VDD - 1.47 V at 1 uA")
+put("MCPZ", 1.0, vbias("p", 1.51), 1, "VPCZ = VDD - 1.51 V at 1 uA")
 unit("MBN3", 1e-6, "1 uA for VPCO")
 put("MCPO", 1.0, vbias("p", 1.25), 1, "VPCO = VDD - 1.25 V at 1 uA")
 vpb("MBP2", 1e-6, "1 uA for VNCZ")
-put("MCNZ", 1.0, vbias("n", 1.32), 1, "VNCZ = 1.32 V at 1 uA")
+put("MCNZ", 1.0, vbias("n", 1.35), 1, "VNCZ = 1.35 V at 1 uA")
 vpb("MBP3", 1e-6, "1 uA for VNCO")
 put("MCNO", 1.0, vbias("n", 1.11), 1, "VNCO = 1.11 V at 1 uA")
 
 # ---- X stage ----------------------------------------------------------------------------------
-vpb("MPSA", 6.8e-6, "6.8 uA into A: 4.5 uA for MPA + IQ/2 for MZN3")
+vpb("MPSA", 6.8e-6, "6.8 uA into A: about 5.9 uA for MPA + IQ/2 for MZN3")
 put("MPA", gmid("p", 1, 4.5e-6, 16.3, 1.95, 0, 5.0), 1, 1, "level shifter, weak inversion gm/ID 16.3 at 4.5 uA")
 put("MNB", gmid("n", 0.6, 4.5e-6, 28.2, 1.95, 0.9, 5.0), 0.6, 4, "level shifter, gm/ID 28.2 (deep weak inversion) at 4.5 uA")
-unit("MNSB", 6.5e-6, "6.5 uA out of B: 4.5 uA for MNB + IQ/2 from MZP3")
-put("MNX", gmid("n", 0.45, IQ, 26.1, 0.9, 1.47, 1.0), 0.45, 2, "X pair NMOS, gm/ID 26.1 at IQ (X impedance)")
-put("MPX", gmid("p", 0.45, IQ, 20.2, 0.64, 0, 1.0), 0.45, 4, "X pair PMOS, gm/ID 20.2 at IQ")
+unit("MNSB", 6.5e-6, "6.5 uA out of B: about 5.6 uA for MNB + IQ/2 from MZP3")
+put("MNX", gmid("n", 0.45, IQ, 24.8, 0.9, 1.47, 1.0), 0.45, 2, "X pair NMOS, gm/ID 24.8 at IQ (W sets IQ in the loop)")
+put("MPX", gmid("p", 0.45, IQ, 19.0, 0.64, 0, 1.0), 0.45, 4, "X pair PMOS, gm/ID 19.0 at IQ")
 
 # ---- Z mirrors --------------------------------------------------------------------------------
-RZ = 29.6e3   # IR = 0.107 V at IQ: gm R about 1.5 (noise, mismatch) within the Z-node headroom
+RZ = 150e3    # IR = 0.26 V at IQ (typical): gm R about 5, Z-copy flicker down by (R + 1/gm)^2
+CB = 1.0e-12  # bypass across each degeneration R: 1.06 MHz, far above the band, far below the UGF
 for n in ("RZP1", "RZP2", "RZN1", "RZN2"):
-    S[n] = ("res", 1.0, rnd(RZ / 257.5, 5.0), 1, "degeneration 29.6 kohm")
-put("MZP1", gmid("p", 0.6, IQ, 10.6, 0.34, 0, 0.25), 0.6, 2, "PMOS Z mirror, gm/ID 10.6 (pole near 60 MHz)")
+    S[n] = ("res", 1.0, rnd(RZ / 257.5, 5.0), 1, "degeneration 150 kohm")
+cbs = round(math.sqrt(CB / 1.5e-15), 1)
+for n in ("CBP1", "CBP2", "CBN1", "CBN2"):
+    S[n] = ("cap", cbs, cbs, 1, "1 pF bypass: the same R || C on both sides holds the ratio at every frequency")
+put("MZP1", gmid("p", 0.6, IQ, 13.9, 0.3, 0.26, 0.25), 0.6, 2, "PMOS Z mirror, gm/ID 13.9 at IQ")
 put("MZP2", S["MZP1"][1], 0.6, 2, "1:1 copy of MZP1")
-put("MZP1C", gmid("p", 1, IQ, 8.8, 0.45, 0.34, 0.25), 1, 1, "cascode, gm/ID 8.8")
+put("MZP1C", gmid("p", 1, IQ, 11.8, 0.45, 0.6, 0.25), 1, 1, "cascode, gm/ID 11.8")
 put("MZP2C", S["MZP1C"][1], 1, 1, "copy of MZP1C")
-put("MZN1", gmid("n", 1, IQ, 13.7, 0.36, 0.1, 0.25), 1, 2, "NMOS Z mirror, gm/ID 13.7")
+put("MZN1", gmid("n", 1, IQ, 17.3, 0.3, 0.26, 0.25), 1, 2, "NMOS Z mirror, gm/ID 17.3 at IQ")
 put("MZN2", S["MZN1"][1], 1, 2, "1:1 copy of MZN1")
-put("MZN1C", gmid("n", 1, IQ, 11.9, 0.36, 0.45, 0.25), 1, 1, "cascode, gm/ID 11.9")
+put("MZN1C", gmid("n", 1, IQ, 15.6, 0.36, 0.6, 0.25), 1, 1, "cascode, gm/ID 15.6")
 put("MZN2C", S["MZN1C"][1], 1, 1, "copy of MZN1C")
-# local loop: half copies, with twice the degeneration
+# local loop: half copies, each over 2 R with C / 2 (the same time constant)
 for n in ("RZP3a", "RZP3b", "RZN3a", "RZN3b"):
-    S[n] = ("res", 1.0, S["RZP1"][2], 1, "2 x 29.6 kohm for the half copy")
+    S[n] = ("res", 1.0, S["RZP1"][2], 1, "2 x 150 kohm for the half copy")
+cbh = round(math.sqrt(CB / 2 / 1.5e-15), 1)
+for n in ("CBP3", "CBN3"):
+    S[n] = ("cap", cbh, cbh, 1, "0.5 pF bypass of the half copy's 2 R")
 put("MZP3", S["MZP1"][1] / 2, 0.6, 1, "I(MNX)/2 into B")
 put("MZN3", S["MZN1"][1] / 2, 1, 1, "I(MPX)/2 out of A")
 
 # ---- C_Z ----------------------------------------------------------------------------------------
-CZ = 0.28e-12   # each half; with about 0.2 pF of device capacitance: UGF 16 MHz at slow
+CZ = 0.322e-12  # each half; with about 0.2 pF of device capacitance: UGF 16.8 MHz at slow
 side = round(math.sqrt(CZ / 1.5e-15), 2)
-S["CZP"] = ("cap", side, side, 1, "C_Z half, 0.28 pF")
-S["CZN"] = ("cap", side, side, 1, "C_Z half, 0.28 pF")
+S["CZP"] = ("cap", side, side, 1, "C_Z half, 0.322 pF")
+S["CZN"] = ("cap", side, side, 1, "C_Z half, 0.322 pF")
 
 # ---- floating class-AB controls -------------------------------------------------------------------
 put("MFP1", gmid("p", 1, 1.9e-6, 12.5, 1.65, 0, 0.5), 1, 1, "floating PMOS, gm/ID 12.5")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sizes of the modulator's passives (analog/modulator.sp, loop_filter): Rs, C1, R2, C2.
+"""Sizes of the modulator's passives (analog/modulator.sp): Rs, C1, R2, C2 and the decoupling.
 
 Targets, from the loop design (architecture: CIFB, zero at 2 to 2.5 T):
   Rs = 47 kohm   isolates the photodiode's 20 pF from X1 (DR-6)
@@ -19,6 +19,9 @@ import tempfile
 T = 1 / 5.12e6
 TARGETS = {"RS": 47e3, "R2": 176e3}
 CAPS = {"C1": 5e-12, "C2": 2e-12}
+# on-chip supply decoupling: 20 pF on VDD (edge currents of the comparator and the DAC drivers),
+# 5 pF on VDDL (the level shifters)
+DECAPS = {"DCA": 20e-12, "DCL": 5e-12}
 CAREA = 1.5e-15   # F/um2, cap_carea at cap_typ (cornerCAP.lib)
 CEDGE = 40e-18    # F/um, CJSW of cmim_core (capacitors_mod.lib)
 
@@ -69,6 +72,9 @@ def main():
     for name, c in CAPS.items():
         x = cap_side(c)
         print(f"{name} w={x:.1f}u l={x:.1f}u")
+    for name, c in DECAPS.items():
+        x = cap_side(c)
+        print(f"{name} w={x:.0f}u l={x:.0f}u")
 
 
 if __name__ == "__main__":
