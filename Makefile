@@ -1,5 +1,6 @@
 # PPG photodiode channel on IHP SG13G2: build, design-time runs and the sign-off.
-# Tools (installed on the machine, checked by `make tools`): ngspice, signoff, python3.
+# Tools (installed on the machine, checked by `make tools`): ngspice, signoff, python3, iverilog, yosys,
+# openroad and sta (the decimator), and the kit's Python with KLayout (the layout).
 # Every simulation runs ngspice on one thread.
 
 PYTHON ?= python3
@@ -14,7 +15,7 @@ setup: tools
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 tools:
-	@for t in ngspice signoff $(PYTHON); do \
+	@for t in ngspice signoff $(PYTHON) iverilog yosys openroad sta; do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/ihp-sg13g2" || \
 	  { echo "PDK_ROOT does not hold ihp-sg13g2" >&2; exit 1; }
@@ -36,7 +37,8 @@ test: pytest signoff
 pytest: gmid
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# signoff simulates the drawn COA: its GDS is built first
+signoff: build/gds/coa.gds
 	@rc=0; for c in $(CONFIGS); do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 

@@ -1,30 +1,5 @@
-* coa: current operational amplifier (COA), IHP SG13G2 sg13_hv devices, one 3.3 V supply.
-* After Awad and Soliman, "Current Operational Amplifier (COA): CMOS Realization and Active
-* Compensation" (section 2: CCII+ input, class AB floating output transconductor, C_Z at the one
-* high-impedance node), adapted to a mid-rail Y on one supply (doc/design-note.md, DR-1):
-*  - X stage: class AB complementary followers MNX/MPX driven from Y through level shifters
-*    MPA (node A = Y + VSGp) and MNB (node B = Y - VGSn); one VGSn + VSGp translinear loop
-*    (MPA, MNB, MNX, MPX) sets the X-pair quiescent current (3.6 uA typical).
-*  - Local loop (lowers the X impedance): half-size copies of I(MNX) into B (MZP3) and of I(MPX)
-*    out of A (MZN3). Differential mode: positive feedback, gain < 1 (weak inversion); common
-*    mode: negative feedback that steadies the quiescent current. Stability: coa_loop and coa_ac.
-*  - Z: I(MNX) and I(MPX) copied 1:1 by degenerated, wide-swing cascoded mirrors into ZP and ZN,
-*    which a floating class-AB pair (MFP1/MFN1) ties together: one high-impedance node Z,
-*    compensated by C_Z = CZP + CZN (cap_cmim). GBW = (gm13 + gm14) / C_Z (paper eq. 23).
-*  - Output: four equal CMOS pairs. M13/M14 and its copy M15/M16 are driven from Z; M15/M16 feed
-*    node W, where M17/M18 sit as a class-AB diode (floating pair MFP2/MFN2, sources MPT2/MNB2);
-*    M19/M20 copy M17/M18. Polarity: a CCII+ lowers Z for current into X, so the pair driven
-*    from Z is the non-inverting output (OUTP, the paper's eq. 19) and the mirrored pair 19/20 is
-*    the inverting one (OUTN): current into X is sunk at OUTN, as integrator 1 needs.
-*    High-swing cascodes (M13C, M14C, M19C, M20C) on both outputs.
-*  - Class-AB standby: loops VGS(M14) + VGS(MFN) = VGS(MR14) + VGS(MRFN) and
-*    VSG(M13) + VSG(MFP) = VSG(MR13) + VSG(MRFP) (replica stacks at 1 uA); between the rails the
-*    stack is VSG(M13) + VDS(floating pair) + VGS(M14): one VSGp + one VGSn + a cascode Vdsat.
-*  - Bias: only VBN/VBNC are used (0.5 uA per um at L = 4 um); the PMOS bias VPB and the cascode
-*    gates VPCZ, VPCO, VNCZ, VNCO are made here. VBP and VBPC are not used.
-* Sizes: sizing/coa.py (targets, gm/ID tables). Junctions: diffusion stripes 0.6 um long, W/ng
-* wide; ad/as = stripes x (W/ng) x 0.6 um, pd/ps = stripes x 2 (W/ng + 0.6 um) (ng even: ng/2
-* drain and ng/2 + 1 source stripes). Supply current 46.8 uA (coa_op, typical, schematic).
+* coa: current operational amplifier (COA) after Awad and Soliman, adapted to one 3.3 V supply
+* CCII+ class AB X stage, degenerated Z copy, class AB floating transconductor; design note, COA.
 .subckt coa VDD VSS X Y OUTP OUTN VBN VBNC VBP VBPC
 *
 * ---- local bias from VBN/VBNC (unit 0.5 uA/um at L = 4 um, cascode L = 1 um) ----
@@ -116,7 +91,7 @@ XCZP ZP VDD cap_cmim w=14.65u l=14.65u
 XCZN ZN VSS cap_cmim w=14.65u l=14.65u
 *
 * ---- floating class-AB controls (gates from the replica stacks rn1, rp1) ----
-* between ZP and ZN; carry the Z-mirror current (3.6 uA); PMOS well to its source
+* between ZP and ZN; carry the Z-mirror current (1.73 uA, typical); PMOS well to its source
 XMFP1 ZN rp1 ZP ZP sg13_hv_pmos w=8u l=1u ng=1 ad=4.800e-12 as=4.800e-12 pd=1.720e-05 ps=1.720e-05
 XMFN1 ZP rn1 ZN VSS sg13_hv_nmos w=5u l=1u ng=1 ad=3.000e-12 as=3.000e-12 pd=1.120e-05 ps=1.120e-05
 * between GP2 and W, same sizes

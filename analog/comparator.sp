@@ -1,15 +1,5 @@
-* comparator: 3.3 V StrongARM latch with a NOR SR latch after it (IHP SG13G2, sg13_hv)
-*
-* Decides on CLK rising; Q = 1 (VDD) when V(INP) > V(INN). While CLK is low the StrongARM
-* resets (OP, ON, DP, DN at VDD) and the SR latch holds Q/QB for the whole period.
-* Sizes come from sizing/comparator.py (targets stated there); names match its print-out.
-*
-* Nodes: S tail node; CLKB, CLKD inverted and delayed clock; DP/DN drains of the input pair (INP/INN side); OP/ON latch outputs
-* (OP falls when INP > INN); SP = not OP, RN = not ON (set and reset of the SR latch).
-*
-* Junctions, estimated from W and fingers with the kit's own rule (z1 = 0.34 um of end
-* diffusion): ng = 1, as = ad = W * 0.34u, ps = pd = 2 * (W + 0.34u).
-* No estimated wire loads inside: all nets are short and local (under 20 um).
+* comparator: 3.3 V StrongARM latch with a NOR SR latch; Q = 1 when V(INP) > V(INN), decided on CLK rising
+* Sizes from sizing/comparator.py; structure and junction estimates: design note, Comparator.
 .subckt comparator VDD VSS INP INN CLK Q QB
 * tail switch: the pair's W/L (about 1.1x), so that S falls within the CLK edge
 XMT  S   CLK VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -1,26 +1,5 @@
-* dac: one-bit current DAC, IDAC1 = 8 uA into OUT1, bipolar +-2 uA into OUT2
-* Ports (architecture.md leaf table): VDD VSS OUT1 OUT2 DUMP1 DUMP2 D DB VBN VBNC VBP VBPC
-*
-* D = 1: IDAC1 -> OUT1, IDAC2 -> DUMP2 (OUT2 nets -2 uA through the sink).
-* D = 0: IDAC1 -> DUMP1, IDAC2 -> OUT2 (OUT2 nets +2 uA).
-* Sources: degenerated PMOS unit copies (W x k, R8 / k, cascode at VBPC);
-* R8 = 100 kohm (0.8 V), raised from 75 kohm for the noise budget (see bias.sp).
-* No filter on VBP/VBPC/VBN/VBNC (DR-3): the gates see the bias lines directly.
-* Steering: PMOS pairs, active-low. Each pair's gates come from a cross-coupled
-* NOR2 pair (make-before-break, DR-11): a gate can rise (switch off) only after
-* the other gate of its pair has fallen (switch on); falls are fast (NMOS
-* pull-down), rises are slow (two long PMOS in series), so both switches of a
-* pair overlap for ~2 ns and are never both off, even while D and DB are both
-* high or both low for a gate delay.
-*   GO1 = NOR(D,  GD1)   GD1 = NOR(DB, GO1)     (pair 1: D drives the DUMP side)
-*   GD2 = NOR(D,  GO2)   GO2 = NOR(DB, GD2)     (pair 2)
-* D and DB each load two NOR inputs (~4 fF).
-*
-* Junctions: ad as pd ps from the kit's formulas (z1 = 0.34u, z2 = 0.38u):
-* ng = 1: ad = as = W z1, pd = ps = 2 (W + z1); even ng: ad = W z2 / 2,
-* as = (W/ng)(2 z1 + (ng-2)/2 z2), pd = (W/ng + z2) ng,
-* ps = 2((W/ng)(2 + (ng-2)/2) + 2 z1 + (ng-2)/2 z2).
-
+* dac: one-bit current DAC, IDAC1 = 8 uA into OUT1 (D = 1), bipolar -/+2 uA into OUT2
+* Degenerated cascoded PMOS sources, make-before-break steering; design note, DAC.
 .subckt dac VDD VSS OUT1 OUT2 DUMP1 DUMP2 D DB VBN VBNC VBP VBPC
 
 * ---- IDAC1 = 8 uA: the PMOS unit, a 1:1 copy of the bias's IREF leg

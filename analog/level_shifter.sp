@@ -1,14 +1,5 @@
-* level_shifter: 3.3 V input A to a VDDL (1.2 V) output Y = A (IHP SG13G2, sg13_hv)
-*
-* Two thick-oxide inverters on VDDL. The first takes the 3.3 V swing on its gates (rated
-* for it): at A = 3.3 V its PMOS sees VGS = +2.1 V (off), at A = 0 its NMOS is off, so
-* neither state draws static current and VDD is not needed (the port stays for the
-* architecture's port list). Both PMOS pull up with only VGS = -VDDL: at slow (VDDL
-* 1.08 V, |VTp| about 0.75 V cold) the overdrive is about 0.3 V, so the PMOS are made
-* wide (sizing/level_shifter.py). Y drives a standard-cell input (5 fF) and 20 fF of wire.
-*
-* Junctions, estimated from W with the kit's rule (z1 = 0.34 um): ng = 1,
-* as = ad = W * 0.34u, ps = pd = 2 * (W + 0.34u).
+* level_shifter: 3.3 V input A to a VDDL (1.2 V) output Y = A, two sg13_hv inverters on VDDL
+* No static current; design note, Comparator and level shifters.
 .subckt level_shifter VDD VDDL VSS A Y
 * first inverter: input threshold about 0.6 V, well inside the 0..3.3 V swing of A;
 * M1 charges the output gates by VDDL/2 in 0.5 ns at slow, M2 minimum (its VGS reaches VDD)

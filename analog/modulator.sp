@@ -1,21 +1,5 @@
-* PPG photodiode channel: second-order continuous-time delta-sigma modulator (CIFB, NRZ,
-* one-bit current DAC), fs = 5.12 MHz, full scale 0..8 uA into IN. Not a leaf: decks
-* .include it; its leaf cells (bias, coa, dac, comparator, level_shifter) come from the
-* signoff configuration's [library].
-*
-* Loop: e1 = D*IDAC1 - Ipd into X1 is integrated on C1 (V(N1) = -int e1 / C1); R2 turns
-* N1 into a current into X2, where the DAC's bipolar OUT2 (-+IDAC2/2) also enters; C2
-* integrates, and the comparator decides on N2 against VCM (D = Q = 1 when N2 < VCM).
-* The loop zero sits at tz = C1*R2*IDAC2/IDAC1 = 5 pF * 176 kohm * 4/8 = 440 ns = 2.25 T
-* (architecture: 2 to 2.5 T, so that excess delay and the RC corners keep margin).
-* A difference-equation run of this loop (ideal integrators, 20 ns excess delay) gave
-* states within +-0.45 V of VCM at -6 dBFS and quantisation-limited SNDR near 83 dB.
-*
-* Two levels: loop_filter (bias, Rs, both integrators, DAC, wire loads; D and DB in,
-* the states out for probing and for the DC benches that hold D) and modulator
-* (loop_filter + comparator + level shifters: the channel).
-* Ports of modulator: VDD (3.3 V analog), VDDL (1.2 V logic), VSS, IN (photodiode
-* cathode), IREF (the bench sinks 8 uA from it), CLK (3.3 V), DOUT, CLKL (1.2 V).
+* modulator: the PPG channel, a second-order CT delta-sigma modulator (CIFB, NRZ, one-bit current DAC)
+* Not a leaf: decks .include it; loop and levels: design note, Loop.
 .subckt modulator VDD VDDL VSS IN IREF CLK DOUT CLKL
 XLF VDD VSS IN IREF Q QB VCM X1 N1 X2 N2 loop_filter
 * comparator: INP = VCM, INN = N2; Q = 1 when N2 < VCM
@@ -34,7 +18,7 @@ XDCL VDDL VSS cap_cmim w=58u l=58u
 
 * loop_filter: D = 1 puts IDAC1 into X1 and takes IDAC2/2 out of X2
 .subckt loop_filter VDD VSS IN IREF D DB VCM X1 N1 X2 N2
-* bias: VBN/VBNC/VBP/VBPC from IREF, VCM = VDD/2, VRET follower for the dumps and OUTP
+* bias: VBN/VBNC/VBP/VBPC from IREF, VCM from VSS, VRET (at the COAs' X level) for the dumps and OUTP
 XBIAS VDD VSS IREF VBN VBNC VBP VBPC VCM VRET bias
 * Rs: isolates the photodiode's 20 pF from X1 (DR-6); rppd w=1u: 256.9 ohm/um + 70 ohm
 * heads at res_typ (measured by sizing/modulator.py), so l = (47k - 70)/256.9 = 182.7 um
@@ -42,12 +26,21 @@ XRS IN X1 VSS rppd w=1u l=182.7u b=0
 * integrator 1: COA1 with C1 = 5.0 pF (cap_cmim 1.5 fF/um2 + 40 aF/um edge:
 * 57.7 x 57.7 um); the top plate (PLUS) on the virtual ground X1, the bottom plate,
 * with its larger substrate capacitance, on the driven output N1
-XCOA1 VDD VSS X1 VCM VRET N1 VBN VBNC VBP VBPC coa
+XCOA1 VDD VSS X1 VCM OP1 N1 VBN VBNC VBP VBPC coa
+* OUTP returned to VRET through 150 kohm rppd: a saturated COA's OUTP then draws at most about
+* 12 uA and moves VRET (the dumps' node) by tens of mV, not by volts; in normal running OUTP
+* carries the integrator's current (+-8 uA peak) and swings up to +-1.2 V, inside its compliance
+XRO1 OP1 VRET VSS rppd w=1u l=583.6u b=0
 XC1 X1 N1 cap_cmim w=57.7u l=57.7u
 * R2 = 176 kohm: (176k - 70)/256.9 = 684.8 um of w=1u rppd; sets tz with C1 and IDAC2
 XR2 N1 X2 VSS rppd w=1u l=684.8u b=0
 * integrator 2: COA2 (the same cell) with C2 = 2.0 pF (36.5 x 36.5 um)
-XCOA2 VDD VSS X2 VCM VRET N2 VBN VBNC VBP VBPC coa
+XCOA2 VDD VSS X2 VCM OP2 N2 VBN VBNC VBP VBPC coa
+* RD2 = 47 kohm from X2 to VRET (X's level): at the crossover it takes part of C2's feedback
+* current, as Rs does at X1, so integrator 2's loop crosses lower (coa_loop, extracted COA,
+* slow: 50.0 deg without it, 58.0 with it); at DC it carries only (VRET - X2) / 47k, 0.13 uA
+XRD2 X2 VRET VSS rppd w=1u l=182.7u b=0
+XRO2 OP2 VRET VSS rppd w=1u l=583.6u b=0
 XC2 X2 N2 cap_cmim w=36.5u l=36.5u
 * DAC: OUT1 (0/8 uA) into X1, OUT2 (-+2 uA) into X2, dumps into VRET
 XDAC VDD VSS X1 X2 VRET VRET D DB VBN VBNC VBP VBPC dac

@@ -1,23 +1,15 @@
 coa_ac: open-loop current gain of COA1 loaded as integrator 1 (C1 to an AC ground at X1's DC level, R2 into COA2's X)
-* Prints dc_gain_db (|i(OUTN)/i(X)| at 10 Hz, above the servo and below the COA's dominant pole)
-* and ugf_mhz (where |i(OUTN)/i(X)| = 1), both measured at the pins by 0 V ammeters.
-* Bench parts (ideal elements are allowed in a bench, never in a block):
-*  - Y of both COAs: the kit's VCM taken from a bench source at vdd/2 through 1 kohm (no bias cell yet).
-*  - VBN/VBNC: made here from an 8 uA bench source into unit devices (sg13_hv_nmos w=16u l=4u,
-*    and a w=1u l=7u diode fed 2 uA for the cascode line), as the bias cell will (it does not exist yet).
-*  - DC points held by noiseless servos below 1 Hz (E + 1 Gohm + 1 F filter, G source into X):
-*    N1 and N2 are held at VCM; the run fails (no figure) unless N1 is within 0.1 V of VCM.
-*  - C1 = 5 pF cap_cmim from N1 to XG, an AC ground (E source) at the DC level of X1.
-*  - X1 sees the photodiode network (Rs 47k rppd to IN, 20 pF + 1 Gohm to VSS); X2 sees R2 from N1,
-*    C2 = 2 pF cap_cmim to N2; N2 is loaded by 30 fF standing in for the comparator's input (not yet drawn).
-*  - OUTP of both COAs to VRET, here a bench source at vdd/2 through 1 kohm (no bias cell yet).
-*  - Supplies through 1 ohm.
+* The COA alone with bench-made bias, VCM and VRET; dc_gain_db at 10 Hz, ugf_mhz where |i(OUTN)/i(X)| = 1.
 VSUP vsup 0 {vdd}
 RSUP vsup vdd 1
-VCMs vcms 0 {vdd/2}
-RVCM vcms vcm 1k
-VRETs vrets 0 {vdd/2}
-RRET vrets vret 1k
+* VCM as the bias cell makes it: 8 uA into 206 kohm of rppd (the corner's resistance), 10 pF
+IVCM 0 vcm 8u
+XRV vcm 0 0 rppd w=1u l=802.1u b=0
+CVCM vcm 0 10p
+* VRET: a bench source at X's level (VCM - 0.16 V, coa_op); each OUTP into it through 150 kohm,
+* as in the modulator
+EVR vrets 0 vcm 0 1
+VRO vrets vret -0.16
 * bias lines from an 8 uA reference
 IREF vdd vbn 8u
 RIREF vdd vbn 1G
@@ -28,7 +20,7 @@ XMBC vbnc vbnc 0 0 sg13_hv_nmos w=1u l=7u ad=0.6e-12 as=0.6e-12 pd=3.2e-6 ps=3.2
 XCOA1 vdd 0 xp1 vcm outp1 on1 vbn vbnc 0 0 coa
 VMX1 x1 xp1 0 ac 0
 VMO1 n1 on1 0
-VRP1 outp1 vret 0
+RRP1 outp1 vret 150k
 XC1 n1 xg cap_cmim w=57.74u l=57.74u
 EXG xg 0 x1f 0 1
 EX1F x1s 0 x1 0 1
@@ -49,9 +41,11 @@ GS1 0 x1 s1f 0 100u
 XR2 n1 x2 0 rppd w=1u l=685u b=0
 * ---- integrator 2: COA2 ----
 XCOA2 vdd 0 x2 vcm outp2 n2 vbn vbnc 0 0 coa
-VRP2 outp2 vret 0
+RRP2 outp2 vret 150k
 XC2 n2 x2 cap_cmim w=36.51u l=36.51u
-CCMP n2 0 30f
+* the comparator's INN: 21.5 fF with CLK low, 25.7 fF with CLK high (AC at 10 MHz on the
+* comparator cell, typical, schematic; design note, comparator)
+CCMP n2 0 26f
 ES2 s2 0 n2 vcm 1
 RS2 s2 s2f 1G
 CS2 s2f 0 1

@@ -29,7 +29,8 @@ VCLK clk 0 0
 Xcmp vdd 0 vcm n2 clk q qb comparator
 * ---- integrator 1 ----
 XCOA1 vdd 0 x1 vcm outp1 on1 vbn vbnc vbp vbpc coa
-VRP1 outp1 vret 0
+* OUTP into VRET through 150 kohm rppd, as in the modulator
+XRO1 outp1 vret 0 rppd w=1u l=583.6u b=0
 VI1 on1 n1 0 ac 0
 II1 0 n1 0 ac 0
 XC1 n1 x1 cap_cmim w=57.74u l=57.74u
@@ -43,7 +44,9 @@ GS1 0 x1 s1f 0 100u
 XR2 n1 x2 0 rppd w=1u l=685u b=0
 * ---- integrator 2 ----
 XCOA2 vdd 0 x2 vcm outp2 on2 vbn vbnc vbp vbpc coa
-VRP2 outp2 vret 0
+XRO2 outp2 vret 0 rppd w=1u l=583.6u b=0
+* 47 kohm from X2 to VRET, as in the modulator
+XRD2 x2 vret 0 rppd w=1u l=182.7u b=0
 VI2 on2 n2 0 ac 0
 II2 0 n2 0 ac 0
 XC2 n2 x2 cap_cmim w=36.51u l=36.51u
@@ -53,6 +56,9 @@ CS2 s2f 0 1
 GS2 0 x2 s2f 0 100u
 .nodeset v(n1)={vdd/2} v(n2)={vdd/2} v(s1f)=0 v(s2f)=0 v(q)=0 v(qb)={vdd}
 .options method=gear reltol=1e-4
+* rshunt: 1 Tohm from every node to ground, a DC-point aid for the extracted COA (its series
+* resistor segments left the first matrix singular); at most 3.5 pA a node
+.options rshunt=1e12
 .control
 set num_threads=1
 op

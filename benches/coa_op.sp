@@ -1,17 +1,15 @@
 coa_op: operating point of the COA at the run's corner: every stack hung from Y, X and the outputs, and the transconductor's translinear stack
-* Run at slow for the design note's stack table (DR-1): signoff sim dev/coa.toml coa_op --corner slow --schematic
-* One COA: Y = VCM (bench source vdd/2 through 1 kohm), OUTN into 176 kohm to VCM with a bench servo
-* below 1 Hz into X holding OUTN at VCM, OUTP to VRET (bench source vdd/2 through 1 kohm);
-* VBN/VBNC from an 8 uA bench source into unit devices (the bias cell does not exist yet).
-* Printed, in V: for each device NAME_vgs (|VGS|, body effect included), NAME_vds (|VDS|), NAME_vdsat,
-* NAME_sat (|VDS| - Vdsat); and each stack's headroom (hr_...): the supply span left after the
-* stack's VGS, Vdsat and IR terms. Output stacks are checked with OUTN at VCM +- 0.6 V.
+* One COA, bench-made bias, VCM as the bias cell makes it; stack headrooms hr_* (design note, stack table).
 VSUP vsup 0 {vdd}
 RSUP vsup vdd 1
-VCMs vcms 0 {vdd/2}
-RVCM vcms vcm 1k
-VRETs vrets 0 {vdd/2}
-RRET vrets vret 1k
+* VCM as the bias cell makes it: 8 uA into 206 kohm of rppd (the corner's resistance), 10 pF
+IVCM 0 vcm 8u
+XRV vcm 0 0 rppd w=1u l=802.1u b=0
+CVCM vcm 0 10p
+* VRET at X's level (VCM - 0.16 V) through 150 kohm, as in the modulator
+EVR vrets 0 vcm 0 1
+VRO vrets vreto -0.16
+RRET vreto vret 150k
 IREF vdd vbn 8u
 RIREF vdd vbn 1G
 XMB vbn vbn 0 0 sg13_hv_nmos w=16u l=4u ad=9.6e-12 as=9.6e-12 pd=33.2e-6 ps=33.2e-6

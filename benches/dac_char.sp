@@ -1,5 +1,5 @@
 dac_char: DAC currents (DC, DR-5), switch currents, make-before-break (DR-11), inter-symbol error
-* OUT1, OUT2 held at the loop's virtual-ground level (a COA's X at zero current), dumps on VRET.
+* OUT1, OUT2 held at the loop's virtual-ground level (the bias cell's X-stage replica), dumps on VRET.
 .options method=gear reltol=1e-4
 .csparam vhalf = {vdd/2}
 
@@ -12,22 +12,20 @@ RIREF iref 0 1G
 XB vdd 0 iref vbn vbnc vbp vbpc vcm vret bias
 XD vddd 0 out1 out2 dump1 dump2 d db vbn vbnc vbp vbpc dac
 
-* the reference COA, wired as integrator 1 (C1 = 5 pF cap_cmim) with 10 Mohm across it (a bench
-* element that holds OUTN near X): its X carries no DC current, so xq sits where the loop's
-* virtual grounds sit at this corner; it also loads the bias lines, VCM and VRET as a COA does
-XCOAQ vdd 0 xq vcm vret nq vbn vbnc vbp vbpc coa
-XCFQ xq nq cap_cmim w=57.7u l=57.7u
-RFQ nq xq 10meg
-* the second COA, comparator and wires on the bias lines, VCM and VRET (estimated)
-XCL1 vbn 0 cparasitic c=0.3p
-XCL2 vbnc 0 cparasitic c=0.1p
+* the loads that are not instantiated: two COAs on VBN/VBNC (up to 20 NMOS units of w=2u l=4u
+* each, about 13 fF per unit gate; cascodes about 0.15 pF), VCM (COA Y inputs, comparator INP),
+* VRET (two OUTP returns)
+XCL1 vbn 0 cparasitic c=0.5p
+XCL2 vbnc 0 cparasitic c=0.15p
 XCL3 vcm 0 cparasitic c=0.1p
 XCL4 vret 0 cparasitic c=0.05p
 
-* OUT1 and OUT2 held at xq by bench sources (VOF1 steps OUT1 by +-50 mV)
-EC1 vc1e 0 xq 0 1
+* OUT1 and OUT2 held at XREP, the bias cell's replica of the COAs' X stage (X at zero current:
+* where the loop's virtual grounds sit at this corner, within a few mV; the noise bench prints
+* the channel's X1 beside VRET), by bench sources (VOF1 steps OUT1 by +-50 mV)
+EC1 vc1e 0 xb.xrep 0 1
 VOF1 vc1 vc1e 0
-EC2 vc2 0 xq 0 1
+EC2 vc2 0 xb.xrep 0 1
 VO1 out1 vc1 0
 VO2 out2 vc2 0
 VD1 dump1 vret 0
@@ -44,21 +42,15 @@ XIP2 db dinb vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps
 XCD d 0 cparasitic c=5f
 XCDB db 0 cparasitic c=5f
 
-.save i(VO1) i(VO2) i(VD1) i(VD2) i(VDDD) v(d) v(db) v(vret) v(vcm) v(vc1) v(xq) v(nq) v(out1)
+.save i(VO1) i(VO2) i(VD1) i(VD2) i(VDDD) v(d) v(db) v(vret) v(vcm) v(vc1) v(xb.xrep) v(out1)
 
 .control
 set num_threads=1
 op
-* the pins must sit at the loop's levels: OUTN of the reference COA within 0.1 V of its X,
-* and the dumps (VRET) within 10 mV of OUT1; otherwise no figure
-let x_vcm_mv = (v(xq) - v(vcm)) * 1e3
+* the dumps (VRET) must sit within 10 mV of OUT1 (the X level); otherwise no figure
+let x_vcm_mv = (v(xb.xrep) - v(vcm)) * 1e3
 let dump_out1_mv = (v(vret) - v(out1)) * 1e3
-let nq_off = abs(v(nq) - v(xq))
 print x_vcm_mv dump_out1_mv
-if nq_off > 0.1
-  echo "dac_char: the reference COA is not at its operating point: no figure"
-  quit 1
-end
 if abs(dump_out1_mv) > 10
   echo "dac_char: the dumps are more than 10 mV from OUT1: no figure"
   quit 1

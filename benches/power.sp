@@ -1,10 +1,6 @@
 PPG channel: power at typical, running at mid-scale (4 uA)
-* Analog: the mean current from VDD over the 256 counted clocks of a whole-channel
-* transient at 4 uA (IREF included: the bench's 8 uA flows from VDD through the bias
-* cell); the level shifters' VDDL power and the power the bench clock spends on the
-* comparator's and the clock shifter's inputs are reported apart. The logic's power comes
-* from OpenSTA on the synthesised decimator with activity from this bitstream; until
-* the decimator exists this bench prints no total_mw (the row stands pending).
+* Analog: the mean VDD current over the 256 counted clocks at 4 uA (IREF included), VDDL's
+* level shifters and the clock's input power apart; run by benches/power.py, which adds the logic.
 .include $ROOT/analog/modulator.sp
 .include $ROOT/benches/channel_bench.inc
 .param iin = 4u
@@ -19,8 +15,9 @@ Vclk clk_s 0 pulse(0 {vdd} {tper/2} 1n 1n {tper/2-1n} {tper})
 .options rshunt=1e12
 .control
 set num_threads=1
-save i(Vdd) i(Vddl) i(Vclk) v(vdd_s) v(vddl_s) v(clk_s)
+save i(Vdd) i(Vddl) i(Vclk) v(vdd_s) v(vddl_s) v(clk_s) v(clkl) v(dout)
 tran 1n 62.7u 0 3n
+wrdata wave.dat v(clkl) v(dout)
 meas tran ivdd avg i(Vdd) from=12.5u to=62.5u
 meas tran ivddl avg i(Vddl) from=12.5u to=62.5u
 let pclk = -v(clk_s) * i(Vclk)

@@ -29,7 +29,9 @@ LN_MIN, LP_MIN = 0.45, 0.40          # um, the kit's shortest sg13_hv channels
 def kit_avt():
     """AVT (V um) of sg13_hv nmos and pmos from the kit's mismatch library."""
     import os
-    lib = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("comparator sizing: PDK_ROOT is not set")
+    lib = pathlib.Path(os.environ["PDK_ROOT"]) / \
         "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib"
     text = lib.read_text()
     get = lambda name: float(re.search(rf"{name}\s*=\s*([0-9.eE+-]+)", text).group(1))

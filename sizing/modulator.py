@@ -17,7 +17,8 @@ import sys
 import tempfile
 
 T = 1 / 5.12e6
-TARGETS = {"RS": 47e3, "R2": 176e3}
+TARGETS = {"RS": 47e3, "R2": 176e3, "RO1": 150e3, "RO2": 150e3, "RD2": 47e3}
+# RO: OUTP into VRET; RD2: X2 to VRET, integrator 2's feedback share at the crossover
 CAPS = {"C1": 5e-12, "C2": 2e-12}
 # on-chip supply decoupling: 20 pF on VDD (edge currents of the comparator and the DAC drivers),
 # 5 pF on VDDL (the level shifters)

@@ -43,13 +43,28 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
 - Fix: for design-time mismatch runs, the generated deck is run by seed, two at a time;
   signoff's own mismatch rows keep their parallel runs.
 
-## COA noise far above its share (open)
+## COA noise far above its share
 - Seen: .noise of COA1 in the coa_ac setup (typical, schematic): 0.71 nA input-referred
-  against the 0.15 nA share; the channel's noise bench then gave 0.72 nA against 0.3 nA.
+  against the 0.15 nA share; the channel's noise bench then gave 0.60 / 0.72 / 0.84 nA at
+  slow / typical / fast against 0.3 nA (run 2), and the offset's sigma was 96 nA.
 - Cause: 97% is flicker noise of the four Z-mirror devices, which copy the X-pair
-  currents 1:1; mirrors quiet enough (about 25 times the gate area, or five times the
-  degeneration) move their pole below the crossover and cost the phase margin.
-- Fix: not yet; it needs a change of the Z copy (design note, open items of the COA).
+  currents 1:1 (3.6 uA in 6/0.6 and 6/1 um devices over only 0.1 V of degeneration);
+  mirrors quiet enough by area alone move their pole below the crossover.
+- Fix (attempt 1 of the three that the redesign allows, kept): degeneration heavy in band
+  and bypassed above it, with a lower X-pair current. R = 150 kohm under each mirror device
+  (IR 0.26 V at typical, gm R about 5), 1 pF across each R (corner 1.06 MHz), the same R || C on
+  both sides of each mirror (the half copies of the local loop: 2 R and C / 2), the X pair
+  narrowed so that the translinear loop sets 1.73 uA (1.11 slow, 2.44 fast), C_Z raised from
+  0.28 to 0.322 pF per half to take back the phase margin that the higher UGF cost, and the
+  Z-side cascode gates moved (VPCZ = VDD - 1.51 V, VNCZ = 1.35 V) so that mirror and cascode
+  share the Z side's headroom at fast (0.054 / 0.054 V PMOS, 0.059 / 0.039 V NMOS above
+  saturation, coa_op). The flicker current of a degenerated mirror falls as 1 / (R + 1/gm)^2,
+  so at the same IR drop a lower current buys as much as a larger R.
+  Figures (schematic, `signoff sim`): noise 0.194 / 0.221 / 0.252 nA at slow / typical /
+  fast (limit 0.3); offset |mean| + 3 sigma 76 nA (sigma 23 nA, 30 seeds); coa_ac at slow
+  103.5 dB and 16.87 MHz; coa_loop 56.9 / 61.3 / 63.7 deg. Tried first on the way (same
+  attempt): R = 110 kohm with the X pair at 2.18 uA gave noise 0.239 / 0.275 / 0.315 nA
+  (fast over); 150 kohm with 1.73 uA and the old C_Z gave 52.2 deg at slow (integrator 2).
 
 ## COA output polarity taken from the brief's pin names
 - Found in the COA's first cut: the brief put OUTN on the pair driven straight from Z,
@@ -124,3 +139,66 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
 - Fix (measurement): a train of 1, 2, 3, 5 and 8-clock pulses after the pattern, each
   window holding its tail; isi_fc is the largest error in magnitude. The DAC itself still
   misses at typical and fast (pending: isi).
+
+## Whole-modulator run stopped at node vdd with the new COA
+- Seen: modulator at fast, 6 uA: "Timestep too small ... trouble with node vdd" at 44.8 us
+  (`signoff sim`), the same stop that the review saw with 3 ns clock edges.
+- Cause: VDD reached the cells only through the bench's 1 ohm, with no capacitance on the
+  node but the devices' own: each comparator and driver edge drew its current from an
+  inductor-like stiff node. A die has decoupling on its supply.
+- Fix: on-chip decoupling in the modulator: 20 pF cap_cmim on VDD, 5 pF on VDDL. The same
+  run then went through in 132 s (density_err -0.0039), and typical 2 uA in 138 s.
+
+## dac_char measured the DAC away from the loop's voltages (review R-7)
+- Seen: OUT1 held at VDD/2 by the bench, while the loop holds it at X1, 0.16 to 0.18 V
+  lower, with the dumps at VRET near VCM; at the loop's level the error per rise and fall
+  was +9.2 fC (typical) and +21 fC (fast), the opposite sign of the bench's figure.
+- Cause: during the make-before-break overlap both switches conduct, and a dump 0.17 V away
+  from OUT1 recharges the steering node on every edge; the bench hid it.
+- Fix: VRET now follows a replica of the COA's X stage (bias cell, XREP), so the dumps sit
+  within 5 to 8 mV of OUT1 at every corner; dac_char holds OUT1 and OUT2 at a real COA's X
+  (wired as integrator 1 with 10 Mohm across C1) and refuses a figure unless OUTN is within
+  0.1 V of X and the dumps within 10 mV of OUT1. isi_fc: +0.48 fC typical, +0.24 fC fast
+  (limit 0.78; it read -0.80 and -1.93 fC in the old bench).
+
+## dac_char's reference COA oscillated
+- Seen: the first version of the loop-level dac_char (a COA with only 10 Mohm from OUTN to X)
+  ran 4.5 minutes and VRET rippled by 46 mV.
+- Cause: unity current feedback through 10 Mohm puts OUTN's own pole near 300 kHz, far inside
+  the COA's crossover.
+- Fix: the reference COA is wired as integrator 1 (C1 = 5 pF from X to OUTN), with the
+  10 Mohm across it for the DC point.
+
+## VCM followed VDD (review R-9)
+- Seen: supply rejection (held loop filter, typical): 0.055 / 0.55 / 1.09 uA per volt of
+  VDD ripple at 1 / 10 / 20 kHz, input-referred (psr bench run on the old bias cell).
+- Cause: VCM was VDD / 2; X1 follows VCM below 160 kHz and drives the photodiode's 20 pF
+  through Rs.
+- Fix: VCM from VSS: a cascoded unit copy of IREF (8 uA) into 206 kohm rppd, 10 pF.
+  psr: 0.041 / 0.040 / 0.038 uA/V worst in band at slow / typical / fast (limit of the
+  project's own row: 0.1).
+
+## Decimator flow and benches
+- The first flow run stopped in post-CTS repair with RSZ-0060 after 280 hold buffers:
+  `set_clock_uncertainty 0.5` applied to hold as well as setup. Fix: 0.5 ns for setup,
+  0.05 ns for hold.
+- Yosys `check -assert` reported undriven outputs: the Liberty cells were not loaded. Fix:
+  `read_liberty -lib` first.
+- Icarus 13 refuses `automatic` variables declared inside `always` blocks: they moved into a
+  function.
+- A bench `rst_n` set to 0 in its declaration gives no falling edge at time 0: the bench
+  drives it low at 1 ns.
+
+## COA layout
+- LVS: two n-wells floated (the MZP pair's well and MFP1's ZP well): tie drops were skipped
+  wherever the row below had terminal drops within 0.6 um. Fix: tie nets take the top tracks
+  of their channel, one track clear of the rest.
+- First DRC run: NW.e1 (n-well enclosure of an ntap in thick oxide, 0.62 um) fixed by
+  growing the n-well; M1.d (gate pad area) by 0.26 x 0.36 um pads; NBL.c (ntap nBuLay of
+  different nets 3.2 um apart) by a 4.0 um well gap; TM1.b (a notch at the top-plate strap)
+  by aligning the strap with the plate edge.
+- Resistors at 0.6 um spacing left pSD, EXTBlock and SalBlock slivers. Fix: one cover of
+  each layer over each resistor group.
+- M3.d: a track with a single pin was under minimum area. Fix: every track at least 0.6 um.
+- Z-node wiring: with the C_Z halves at opposite ends, ZP and ZN carried 57 fF each and the
+  extracted UGF was 16.26 MHz at slow; both halves under the Z block gave 16.92 MHz.

@@ -1,10 +1,13 @@
 # Design note
 
 The channel on one 3.3 V supply (sg13_hv devices), a 1.2 V logic supply for the decimator,
-and the blocks of the channel's architecture (blocks, ports and budgets). Every figure is a
-schematic simulation and names its bench and corner (slow = ss, 3.135 V, 0 C, res and cap
-wcs; typical = tt, 3.3 V, 27 C; fast = ff, 3.465 V, 70 C). "run 2" is a `signoff run` of
-signoff/ppg_adc.toml made on 2026-12-23 (figures in the README's table).
+and the blocks of the channel's architecture (blocks, ports and budgets). Each figure names
+its bench and corner (slow = ss, 3.135 V, 0 C, res and cap wcs; typical = tt, 3.3 V, 27 C;
+fast = ff, 3.465 V, 70 C) and says whether it comes from the schematic, the extracted COA or
+the model. "`signoff sim`" figures are design-time runs of one bench at one corner, made
+while designing (2026-12-24) on the cells as committed with them; "run 2" is the
+`signoff run` of 2026-12-23 on the first cut. The sign-off figures of the committed design
+are in the README's results table.
 
 ## Loop
 
@@ -26,6 +29,23 @@ Two levels in analog/modulator.sp: `loop_filter` (bias, Rs, both integrators, DA
 loads, with D and DB as ports, so that the DC benches hold D) and `modulator` (loop_filter,
 comparator, two level shifters).
 
+Integrator 1's OUTN and integrator 2's OUTN are the states; each COA's OUTP (the paper's other
+balanced output, unused here) returns to VRET through 150 kohm of rppd (XRO1, XRO2). In
+normal running OUTP carries the integrator's current (up to 8 uA) and swings up to 1.2 V
+about VRET, inside its compliance (coa_op: hr_outp 0.66 V at slow with Y at the bias's VCM);
+when an integrator saturates, its Z node rails and the pair 13/14 turns fully on: through
+150 kohm it draws at most about 12 uA, where the plain connection let COA2's saturated OUTP
+pull VRET, the dumps' node, down by 1.3 V (overload, typical, before the resistors; review
+R-4). With the resistors VRET moved by 65 mV with 100 kohm (overload, typical, schematic).
+
+X sits 0.16 to 0.18 V below Y (the COA's mid-rail Y terminal, below), so with the loop's
+mean current in R2 at zero N1's mean sits that far below VCM; N1's range at 2, 4 and 6 uA
+stays inside the output's +-0.6 V (modulator bench's n1_min, n1_max).
+
+On-chip decoupling: 20 pF cap_cmim on VDD and 5 pF on VDDL in the modulator. Without it the
+cells met the bench's supply only through its 1 ohm, and whole-modulator runs stopped with
+"timestep too small" at node vdd at clock edges (design failures).
+
 The whole-modulator decks run with reltol 1e-3, abstol 10 pA, vntol 10 uV, a 3 ns step
 limit and rshunt = 1 Tohm (a DC-point aid: at most 3.3 pA a node, 4e-7 of IDAC1); the design
 failures list says why each was needed.
@@ -45,30 +65,48 @@ Steering: PMOS pairs (w = 1 um, l = 0.4 um), active-low, D on the DUMP side. Eac
 driven by one of four cross-coupled NOR2 (make-before-break, DR-11): a switch gate falls
 fast (the pull-down through a long limiter NMOS, about 5 ns, so that its Cgs coupling keeps
 the pair's summed current above 0.93 of IDAC1) and rises only after the other gate of its
-pair has fallen. Overlap (run 2, dac_char): 3.6 / 4.1 / 5.1 ns. The dumps go to VRET.
+pair has fallen. Overlap (dac_char, `signoff sim`, at the loop's levels): 3.1 ns typical, 2.7 ns fast. The dumps go to VRET.
 
-Inter-symbol error: after its pattern, dac_char drives D on for 1, 2, 3, 5 and 8 clocks,
-each after 4 clocks off, and prints each pulse's charge error against an ideal NRZ pulse,
-its window holding the pulse's rise, fall and settling tail; isi_fc is the largest in
-magnitude. Worst (the 1-clock pulse each time): -0.20 / -0.80 / -1.93 fC at slow / typical /
-fast, against the 0.78 fC that the cut inter-symbol budget allows (design review cases,
-case 1). Pulses of 3 to 8 clocks stay within 0.06 / 0.13 / 0.41 fC, so a 1-clock pulse
-delivers less charge than a settled rise and fall: the drivers' or the cascode node's
-state after one clock is not yet the settled one. After a rise IDAC1 overshoots by 45 nA
-at 20 ns and rings by about 1 nA for some 800 ns (fast, design-time run). Open (pending).
+Inter-symbol error: dac_char holds OUT1 and OUT2 where the loop holds them, at a real COA's
+X (wired as integrator 1, 10 Mohm across C1 for its DC point), with the dumps on the bias
+cell's VRET; it refuses a figure unless that COA's OUTN is within 0.1 V of X and the dumps
+within 10 mV of OUT1 (review R-7: with OUT1 at VDD/2 the bench hid +9.2 fC at typical and
++21 fC at fast per rise and fall, caused by a dump 0.17 V away from OUT1 during the
+make-before-break overlap). After its pattern it drives D on for 1, 2, 3, 5 and 8 clocks,
+each after 4 clocks off, and prints each pulse's charge error against an ideal NRZ pulse, its
+window holding the pulse's rise, fall and settling tail; isi_fc is the largest in magnitude.
+With VRET following the X-stage replica (Bias) the dumps sit 8.1 mV (typical) and 8.4 mV
+(fast) above OUT1, and isi_fc is +0.48 fC at typical and +0.24 fC at fast (dac_char,
+`signoff sim`, schematic), inside the 0.78 fC of the project's isi row. dac_char runs about
+five minutes a corner (0.05 ns steps over 11.8 us).
 
 ## Bias
 
 From IREF (8 uA sunk by the user, 1 Gohm of leakage allowed, DR-5): the degenerated PMOS
 unit diode-connected through its cascode (VBP, VBPC), a 2 x copy into a high-swing NMOS
 cascode reference (VBN, VBNC at 0.5 uA per um, l = 4 um). No start-up circuit is needed:
-IREF alone drives the cell. VCM = VDD / 2 by two 200 kohm rppd and 10 pF cap_cmim (tau 1 us,
-DR-3). VRET is an open-loop PMOS source follower at 20 uA class A (DR-10) whose gate comes
-from a PMOS translinear chain that puts VRET at VCM: VRET - VCM = -8 mV (bias_startup,
-design-time, typical); its ripple under the dumps in the whole modulator is 4.3 / 5.7 /
-7.2 mV peak to peak (run 2, modulator, 4 uA). After a 10 us supply ramp every line settles
-within 2.9 us of the ramp's end (bias_startup, typical). Supply current 58 uA with IREF's
-8 uA and the 20 uA follower (bias_startup, typical).
+IREF alone drives the cell.
+
+VCM is referenced to VSS, not VDD (review R-9): a cascoded unit copy of IREF (8 uA) into
+206 kohm of rppd, filtered by 10 pF (tau 2.1 us, DR-3). The photodiode's anode is on VSS and
+X1 follows VCM below 160 kHz, so a VDD-referred VCM turned supply ripple into input current
+through the photodiode's 20 pF: 0.055 / 0.55 / 1.09 uA per volt at 1 / 10 / 20 kHz (psr,
+typical, on the earlier cell). Now: 0.039 uA/V worst in band at typical, 0.041 at slow,
+0.038 at fast (psr, `signoff sim`, schematic; the project's row asks 0.1). VCM takes the rppd
+corners: 1.806 V at slow (wcs), 1.649 V typical, 1.497 V at fast (noise bench's operating
+point); the COA's stacks were checked with Y at that VCM (stack table).
+
+XREP: a half-size replica of the COA's X stage (MRA, MRB, MRNX, MRPX from Y = VCM, 3 uA in
+each level shifter, the pair at IQ / 2) whose X node carries no current. It sits where the
+COAs' virtual grounds sit at every corner, X - Y included (review R-2, R-7). VRET is an
+open-loop PMOS source follower at 20 uA class A (DR-10) whose gate comes from a PMOS
+translinear chain from XREP (MV1 follower, MV3 matched diode, MV4 the follower's 1:13
+replica), so VRET = XREP plus a few mV: VRET - X1 = +5.9 / +6.8 / +6.3 mV at slow / typical
+/ fast (noise bench's operating point, schematic). The dumps therefore stay within 10 mV of
+OUT1 and OUT2.
+
+Supply current of the bias cell: IREF's 8 uA, the NMOS reference's 16 uA, VCM's 8 uA, the
+replica's about 7 uA, the chain's 4 uA and the follower's 20 uA.
 
 ## Comparator and level shifters
 
@@ -101,8 +139,20 @@ output gates (eq. 16: VDD - VSS >= 2 VTn + 2 |VTp| + ...). With Y at VCM = VDD/2
   (PMOS, source X, gate B), driven from Y through the level shifters MPA (A = Y + VSGp, fed from
   VDD by MPSA) and MNB (B = Y - VGSn, sunk by a cascoded VBN unit). One VGSn + VSGp translinear
   loop, VSG(MPA) + VGS(MNB) = VGS(MNX) + VSG(MPX), sets the X-pair quiescent current:
-  3.61 uA (coa_op, typical), 2.40 uA (coa_op, slow). The drain currents of MNX and MPX are copied
-  1:1 to Z by wide-swing cascoded mirrors degenerated by rppd (29.6 kohm, DR-6), so Iz = Ix.
+  1.73 uA (coa_op, typical), 1.19 uA (slow), 2.33 uA (fast). The plan's 3 to 5 uA (DR-6) was
+  lowered on purpose: the Z copy's noise current grows with it (below), and the class AB pair
+  takes the DAC's 8 uA steps far above its quiescent current anyway.
+- **Z copy** (review R-1): the drain currents of MNX and MPX are copied 1:1 to Z by wide-swing
+  cascoded mirrors, each device over 150 kohm of rppd (IR 0.26 V at typical, gm R about 5)
+  with 1 pF of cap_cmim across each resistor. In band the degeneration cuts the mirrors' flicker
+  current by (R + 1/gm)^2 against the undegenerated 1/gm^2, and their mismatch with it; above
+  1.06 MHz the caps bypass it, so the mirrors keep their speed at the crossover. The two sides
+  of each mirror carry the same R || C (the local loop's half copies 2 R with C / 2), so the
+  ratio is 1 at every frequency and no pole-zero doublet forms from the bypass itself; only
+  the resistors' and caps' mismatch leaves one, at 1 MHz, far above the band. The cascode
+  gates VPCZ = VDD - 1.51 V and VNCZ = 1.35 V share the Z side's headroom between mirror and
+  cascode at fast, the corner with the least (coa_op: 0.05 V above saturation each). Noise
+  0.72 nA became 0.22 nA at typical, offset sigma 96 nA became 23 nA (Figures).
 - **Local loop** (allowed by the architecture if its stability is shown): half-size copies of
   I(MNX) into B (MZP3) and of I(MPX) out of A (MZN3). For a signal at X it is positive feedback
   of gain below one (all four loop devices in weak inversion), which raises the X-pair
@@ -112,18 +162,18 @@ output gates (eq. 16: VDD - VSS >= 2 VTn + 2 |VTp| + ...). With Y at VCM = VDD/2
   is shown by the whole loop: coa_loop's phase margins below, with no other crossing of |T| = 1.
 - **Z and C_Z**: the PMOS mirror drives ZP, the NMOS mirror ZN; the floating class-AB pair
   MFP1/MFN1 joins them, so ZP and ZN move together as the one high-impedance node Z (paper
-  section 2.1.3). C_Z is split, 0.28 pF cap_cmim from ZP to VDD and 0.28 pF from ZN to VSS
+  section 2.1.3). C_Z is split, 0.322 pF cap_cmim from ZP to VDD and 0.322 pF from ZN to VSS
   (each half referred to the rail of the gates it drives), plus about 0.2 pF of device
   capacitance; GBW = (gm13 + gm14)/C_Z as in the paper's eq. 23.
 - **Transconductor**: the paper's four equal CMOS pairs M13/14, M15/16, M17/18, M19/20 (PMOS
-  6/1 um, NMOS 2.25/1 um; standby about 3.6 to 4 uA each, typical). The gates are driven by
+  6/1 um, NMOS 2.25/1 um; standby about 3.7 uA each, typical). The gates are driven by
   Monticelli-type floating class-AB controls instead of the paper's level-shifting composite pairs,
   so that between the rails the stack is VSG(M13) + VDS(floating pair) + VGS(M14): one VSGp, one
   VGSn and the floating device's Vdsat. The standby current is set by replica stacks at 1 uA
   (VGS(M14) + VGS(MFN) = VGS(MR14) + VGS(MRFN), and the PMOS mirror image). M17/M18 sit at node W
   as a class-AB diode (floating pair MFP2/MFN2 with matched 4 uA sources) and M19/M20 copy them.
   High-swing cascodes on both outputs.
-- **Polarity** (a change from the brief's mapping): a CCII+ lowers Z for current into X. The
+- **Polarity** (a change from the first pin mapping): a CCII+ lowers Z for current into X. The
   pair driven straight from Z (13/14) then sources current at its output: it is the paper's
   non-inverting output (its eq. 19 and 17 give i_o+ from gm13 + gm14; its eq. 10 names the same
   pair I_O-). Integrator 1 needs the pin on N1 to sink the current that enters X, so OUTN is
@@ -135,39 +185,45 @@ output gates (eq. 16: VDD - VSS >= 2 VTn + 2 |VTp| + ...). With Y at VCM = VDD/2
 
 ### Stack table (DR-1)
 
-benches/coa_op.sp, slow corner (ss, 3.135 V, 0 C), schematic, COA alone with OUTN held at VCM by
-the bench servo. VGS are the simulated ones, body effect included (NMOS bodies on VSS; PMOS wells
-on their sources except the Z-mirror cascodes). Y = 1.5675 V, X = 1.4136 V. All values in V.
+benches/coa_op.sp, slow corner (ss, 3.135 V, 0 C, res wcs), schematic (`signoff sim dev/coa.toml
+coa_op --corner slow`), COA alone with OUTN held at VCM by the bench servo and Y at the VCM
+that the bias cell makes at that corner (8 uA into 206 kohm of rppd: 1.806 V at res wcs, the
+least room above Y). VGS are the simulated ones, body effect included (NMOS bodies on VSS;
+PMOS wells on their sources except the Z-mirror devices). Y = 1.806 V, X = 1.623 V. Values in V.
 
 | stack | elements (simulated) | headroom left |
 |---|---|---|
-| Y up | VSG(MPA) 0.766 + Vdsat(MPSA) 0.171, under VDD - Y = 1.567 | 0.630 |
-| Y down | VGS(MNB) 0.819 + Vdsat(MNSBC) 0.131 + Vdsat(MNSB) 0.197, under Y | 0.421 |
-| X up | Vdsat(MNX) 0.104 + VSG(MZP1) 0.838 + IR(RZP1) 0.078, under VDD - X = 1.721 | 0.700 |
-| X down | Vdsat(MPX) 0.099 + VGS(MZN1) 0.762 + IR(RZN1) 0.078, under X | 0.475 |
-| Z, PMOS side | IR 0.078 + Vdsat(MZP2) 0.131 + Vdsat(MZP2C) 0.151, under VSG(M13) | 0.573 |
-| Z, NMOS side | IR 0.078 + Vdsat(MZN2) 0.123 + Vdsat(MZN2C) 0.136, under VGS(M14) | 0.519 |
-| OUTN at VCM + 0.6 V | VSD(M19) 0.282 + Vdsat(M19C) 0.166 | 0.519 |
-| OUTN at VCM - 0.6 V | VDS(M20) 0.309 + Vdsat(M20C) 0.142 | 0.517 |
-| OUTP at VRET (VCM) | up: VSD(M13) 0.259 + Vdsat(M13C) 0.182; down: VDS(M14) 0.298 + Vdsat(M14C) 0.148 | 1.126 / 1.121 |
+| Y up | VSG(MPA) 0.774 + Vdsat(MPSA) 0.171, under VDD - Y = 1.329 | 0.383 |
+| Y down | VGS(MNB) 0.863 + Vdsat(MNSBC) 0.131 + Vdsat(MNSB) 0.197, under Y | 0.616 |
+| X up | Vdsat(MNX) 0.104 + VSG(MZP1) 0.844 + IR(RZP1) 0.196, under VDD - X = 1.512 | 0.369 |
+| X down | Vdsat(MPX) 0.101 + VGS(MZN1) 0.758 + IR(RZN1) 0.196, under X | 0.568 |
+| Z, PMOS side | IR 0.196 + Vdsat(MZP2) 0.115 + Vdsat(MZP2C) 0.128, under VSG(M13) | 0.530 |
+| Z, NMOS side | IR 0.196 + Vdsat(MZN2) 0.110 + Vdsat(MZN2C) 0.118, under VGS(M14) | 0.464 |
+| OUTN at VCM + 0.6 V | VSD(M19) 0.282 + Vdsat(M19C) 0.166 | 0.281 |
+| OUTN at VCM - 0.6 V | VDS(M20) 0.311 + Vdsat(M20C) 0.141 | 0.754 |
+| OUTP at VRET | up: VSD(M13) 0.235 + Vdsat(M13C) 0.198 | 0.655 |
 
 Every device in these stacks is saturated at slow; the smallest margin, VDS - Vdsat, is M13's
-0.081 V (its VSD is set by VPCO), the next M14's 0.122 V.
+0.040 V (its VSD is set by VPCO), the next M14's 0.089 V. At fast (same bench) the Z side has
+the least room: 0.129 V (PMOS) and 0.118 V (NMOS) with the mirror and cascode each about 0.05 V
+above saturation; X down keeps 0.206 V.
 
 **Translinear stack of the transconductor** (same run): VTn(M14) 0.681 + |VTp|(M13) 0.749 +
-Vov(M14) 0.174 + Vov(M13) 0.184 + Vdsat(MFN1) 0.110 + 0.3 = 2.199 V <= 3.135 V, with 0.936 V to
+Vov(M14) 0.206 + Vov(M13) 0.219 + Vdsat(MFN1) 0.100 + 0.3 = 2.256 V <= 3.135 V, with 0.879 V to
 spare. The paper's form (two composite pairs, eq. 16) would need about one more VTn + |VTp|
 (1.43 V here) and would not close.
 
 ### The mid-rail Y terminal
 
-Y is a gate-only input (MPA and MNB), so the VCM divider carries no current from it. X does not sit
-exactly at Y: the NMOS level shifter MNB carries body effect at B (VT 0.80 V) that the PMOS MPX
-(well on X) does not, and the loop puts the difference between X and Y. X - Y = -0.176 V typical,
--0.154 V slow, -0.207 V fast (coa_ac / coa_op). In integrator 1 this only sets the photodiode's
-bias (1.41 to 1.53 V, within the planned 1.2 to 1.6 V): no DC path leaves X1 except the 1 Gohm
-shunt (0.2 nA). In integrator 2 it makes R2 carry a DC current of about 1.1 uA from N1 into X2,
-which the loop absorbs by moving N1's mean; the open item below asks for it to be trimmed out.
+Y is a gate-only input (MPA and MNB), so VCM's resistor carries no current from it. X does not sit
+exactly at Y: the NMOS level shifter MNB carries body effect at B that the PMOS MPX (well on X)
+does not, and the loop puts the difference between X and Y: X - Y = -0.165 V typical, -0.183 V
+slow, -0.159 V fast (coa_op, dac_char's reference COA). In integrator 1 this only sets the
+photodiode's bias: no DC path leaves X1 except the 1 Gohm shunt (0.2 nA). In integrator 2 the
+loop absorbs it by moving N1's mean the same amount below VCM. Where it did harm, the DAC's
+dumps sitting at VCM while OUT1 sat at X (review R-7), the dumps now follow a replica of the X
+stage (Bias), within 10 mV of OUT1. Trimming X onto Y itself needs VSG(MPX) = VGS(MNB), an NMOS
+against a PMOS threshold with body effect on one side only; it is not done (pending list).
 
 ### Why the offset-cancelling pair goes
 
@@ -176,39 +232,34 @@ composite-pair input (channel-length modulation and body effect, 2.4 mV in its T
 offset row of this channel is a *current* (|mean| + 3 sigma <= 300 nA, typical, 30 seeds). An X-Y
 voltage offset becomes a current in integrator 1 only through the DC path at X1, which is the
 1 Gohm photodiode shunt: even the whole 0.18 V shift above gives 0.2 nA. The current offset comes
-from the Z mirrors: 30 mismatch seeds of COA1 (mos_tt_mismatch, res_typ_mismatch, seeds 1 to 30,
-design-time deck, schematic) give a mean of 0.1 nA and sigma of 100 nA, |mean| + 3 sigma = 300 nA.
-A pair at X would not touch that, and it would add a second VGS stack above Y, which DR-1 rules
-out. What the offset needs is larger Z-mirror devices (see the open items), not the pair.
+from the Z mirrors: with the first cut's lightly degenerated mirrors the offset bench gave a
+sigma of 96 nA (run 2); with the 150 kohm degeneration it is 23 nA, |mean| + 3 sigma = 76 nA
+(offset bench, 30 seeds, typical, `signoff sim`, schematic). A pair at X would not touch that,
+and it would add a second VGS stack above Y, which DR-1 rules out.
 
-### Figures (schematic)
+### Figures (schematic, design time)
 
 | figure | slow | typical | fast | bench |
 |---|---|---|---|---|
-| dc_gain_db | 89.6 | 83.8 | 71.1 | coa_ac |
-| ugf_mhz | 16.2 | 15.2 | 14.1 | coa_ac |
-| pm_deg (worse integrator) | 55.5 | 60.0 | 62.7 | coa_loop |
-| X-pair quiescent, uA | 2.40 | 3.61 | | coa_op |
-| supply current of one COA, uA | 45.4 | 46.8 | | coa_op |
+| dc_gain_db | 103.5 | | 82.4 | coa_ac |
+| ugf_mhz | 16.87 | | 15.58 | coa_ac |
+| pm_deg (worse integrator) | 56.9 | 61.3 | 63.7 | coa_loop |
+| input noise of the channel, nA | 0.194 | 0.221 | 0.252 | noise |
+| X-pair quiescent, uA | 1.19 | 1.73 | 2.33 | coa_op (Y at the bias's VCM) |
+| supply current of one COA, uA | 45.9 | 46.1 | 46.9 | coa_op |
 
 The requirement binds gain and UGF at slow (70 dB, 15 MHz) and phase margin at every corner
 (55 deg). coa_loop runs with the project's bias, dac (held at D = 0) and comparator cells (CLK
-low); integrator 2 is the worse one at every corner. coa_ac uses bench-made VBN/VBNC and bench
-sources for VCM and VRET (its header says so). Planted fault tests/faults/coa_comp_cap_wrong_node.patch
-(half of C_Z moved from ZN to DN), on a copy, typical: pm_deg 43.1 with it, 60.0 without.
+low); integrator 2 is the worse one at every corner. coa_ac is a bench of the COA alone: bench-
+made VBN/VBNC, VCM made as the bias cell makes it (8 uA into 206 kohm of rppd), VRET at X's
+level, each OUTP into it through 150 kohm, N2 loaded by the comparator's input (26 fF). The
+extracted COA's figures are in the README's table (the sign-off runs simulate it).
 
 ### Open items of the COA
 
-- **Noise**: COA1's share, from .noise in the coa_ac setup (typical, schematic, 100 Hz to
-  20 kHz, input-referred), is 0.71 nA against 0.15 nA; 97% of it is flicker noise of the four
-  Z-mirror devices (MZN1/2 0.36 nA, MZP1/2 0.33 nA each). Mirrors quiet enough (about 25 times the
-  gate area, or five times the degeneration) put their pole below the crossover and lose the phase
-  margin; with this sizing the mirrors' pole is near 60 MHz. This needs a topology change (for
-  example a large, degenerated low-frequency mirror with a fast capacitively coupled path beside it).
-- **Offset**: |mean| + 3 sigma = 300 nA (above), against "well under 250 nA". Same cause: small
-  Z-mirror devices.
-- **X-pair quiescent at slow** is 2.40 uA, below the 3 to 5 uA range (typical 3.61 uA): the body
-  effect term in the translinear loop grows as it gets colder.
-- **X - Y offset** of -0.15 to -0.21 V (above).
-- Not yet run: the 8 uA class AB step at X and the +-0.6 V, 8 uA swing at OUTN (transient);
-  coa_ac and coa_op with the bias cell (they use bench-made VBN/VBNC and VCM/VRET sources).
+- **X - Y offset** of -0.16 to -0.18 V (above; pending list).
+- **Saturated current** (review R-8): when an integrator rails, its Z node rails and the pairs
+  15/16 and 17/18 (node W) conduct several hundred uA; the channel then draws 4.7 times its
+  running current (overload, typical: 184 uA running, 860 uA over full scale, 855 uA with the
+  clock stopped). Limiting it at the cause needs a clamp on Z or degenerated output pairs; the
+  latter costs the UGF that C_Z would have to give back. Pending.
