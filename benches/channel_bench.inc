@@ -10,7 +10,11 @@
 * abstol 10 pA, vntol 10 uV: with the defaults (1 pA, 1 uV) the step collapsed at a clock
 * edge at slow and fast, 6 uA, and in startup at slow (design failures); 10 pA over a clock
 * is 2e-18 C against 1.6 pC
-.options method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5
+* cshunt 0.1 fF from every node to ground: the extracted COA's resistor segments bring internal
+* nodes with no capacitance of their own, and a run at fast, 6 uA stopped with "timestep too
+* small" at node vdd at 24.9 us without it and went through with it (0.1 fF is below any real
+* node's wiring)
+.options method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5 cshunt=1e-16
 .param tper = 195.3125n
 * supplies through 1 ohm, clock from 50 ohm
 Rvdd vdd_s vdd 1
@@ -21,7 +25,8 @@ Iref iref 0 8u
 Rref iref 0 1G
 * photodiode: Ipd from IN to VSS, Cpd 20 pF, 1 Gohm shunt (anode at VSS)
 Ipd in 0 {iin}
-Cpd in 0 20p
+.param cpd = 20p
+Cpd in 0 {cpd}
 Rpd in 0 1G
 * the decimator's inputs: one standard-cell input (about 5 fF) and 20 fF of wire each
 Cdout dout 0 25f

@@ -13,6 +13,11 @@ Vclk clk_s 0 pulse(0 {vdd} {tper/2} 1n 1n {tper/2-1n} {tper})
 * starts from (at 2 uA, typical, the saturated loop has no DC solution ngspice finds
 * without it); its largest current, 3.3 pA, is 4e-7 of IDAC1
 .options rshunt=1e12
+* the run starts near the loop's running state: the integrators' outputs at 1.65 V, their
+* virtual grounds at 1.5 V and the photodiode at 1.3 V for the DC point (.ic, released at
+* t = 0). With the clock stopped the DC point is otherwise the open loop's: both integrators at
+* a rail, X1 far below its level, and the loop needed 100 clocks to leave it (slow, 6 uA)
+.ic v(xmod.n1)=1.65 v(xmod.n2)=1.65 v(xmod.x1)=1.5 v(xmod.x2)=1.5 v(in)=1.3
 .control
 set num_threads=1
 save i(Vdd) i(Vddl) i(Vclk) v(vdd_s) v(vddl_s) v(clk_s) v(clkl) v(dout)

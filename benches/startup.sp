@@ -8,7 +8,10 @@ PPG modulator: start-up from a 0 V supply ramp, then 4 uA in
 XMOD vdd vddl 0 in iref clk dout clkl modulator
 Vdd vdd_s 0 pwl(0 0 10u {vdd})
 Vddl vddl_s 0 pwl(0 0 10u {vddl})
-Vclk clk_s 0 pulse(0 {vdd} {10u+tper/2} 1n 1n {tper/2-1n} {tper})
+* clock from 50 ohm: tedge is each edge's 0-100% time, the flat top tper/2 - tedge (high for
+* tper/2 at mid-swing, period tper)
+.param tedge = 1n
+Vclk clk_s 0 pulse(0 {vdd} {10u+tper/2} {tedge} {tedge} {tper/2-tedge} {tper})
 * the transient's tolerances are benches/channel_bench.inc's (no rshunt: the run starts
 * from 0 V, uic)
 .control

@@ -1,47 +1,212 @@
-Design review: cases held for the plan
-======================================
+Design review table
+===================
 
-Cases from the second review of the plan (found by reading the plan and the specification)
-that held, in the project's own words, with what the project does about each. The first
-review's findings, DR-1 to DR-12, and the runs that show them handled are in the review
-table (docs/review.md).
+One table for every finding of the channel's reviews: the plan's review (DR-1 to DR-12), the
+plan's second review (cases P-1 and P-2), the review of the first cut (R-1 to R-9), and what
+the project's own runs found later (F-1 to F-6). Each row gives the failing case, its
+severity, the fix (or why there is none) and the run that covers it, with its figure. "CI" is
+the sign-off run of the committed design on a clean clone (`signoff run` of
+signoff/ppg_adc.toml and signoff/coa.toml from `.ci/run`; figures in the README's table);
+"`signoff sim`" a design-time run of one bench at one corner; figures say whether they come
+from the schematic, the extracted COA or the model. Severity: high (a binding row or the
+channel's function), medium (a margin, a budget or a bench that hid a fault), low (time,
+documents).
 
-1. DAC inter-symbol error is invisible to the SNDR row
-------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
 
-A fixed charge error per rise-and-fall pair of D becomes a density error in proportion to
-the number of transition pairs per clock, which falls from about 0.4 at mid-scale to about
-0.23 at 2 or 6 uA. Over a -6 dBFS tone that is a second harmonic; at the first plan's
-inter-symbol budget of 0.002 of full scale it sits near -55 dB, in band, while the density
-and agreement rows (+-0.02) pass and the model, which has no such error, reports a good
-SNDR.
-
-What the project does:
-
-* ``dac_char`` measures, on transistors at each corner, the charge into COA1's virtual
-  ground of pulses of D 1, 2, 3, 5 and 8 clocks long against ideal NRZ pulses, each window
-  holding the pulse's rise, fall and settling tail; ``isi_fc`` is the largest error in
-  magnitude, a bound on the charge error of one rise plus one fall.
-* The inter-symbol budget is cut to 0.0002 of full scale: 0.0002 x 8 uA x 195.3 ns over
-  0.4 transition pairs per clock, |isi_fc| <= 0.78 fC. The project's own row ``isi`` in the
-  sign-off configuration holds ``dac_char.isi_fc`` to it at every corner.
-* Schematic figures (dac_char, 2026-12-23): -0.20 fC at slow, -0.80 fC at typical,
-  -1.93 fC at fast, each from the 1-clock pulse (3 to 8-clock pulses stay within 0.41 fC),
-  so the row misses at typical and fast and stands on the pending list with its figures;
-  the DAC's short-pulse charge is to be fixed.
-* Rule for the model (not built yet): it adds ``isi_fc`` of the same corner once per
-  rise-and-fall pair of its bitstream into integrator 1 (the ``model`` entry of the
-  pending list).
-
-2. The decimator's number format
---------------------------------
-
-With din read as -1/+1 about mid-scale in two's complement, an all-ones stream (input at or
-above 8 uA) needs +2^21 after the sinc3 filter, one more than 22 bits hold, and wraps to
--2^21: full light would read as dark. The plan did not say which coding holds.
-
-Rule for the decimator (not built yet): din counts as 0 or 1; data[21:0] is unsigned, from
-0 (all zeros, no light) to 2^21 (all ones, 8 uA), with 4 uA at 2^20. 2^21 itself needs the
-22nd bit, so the words run 0 to 2^21 inclusive in 22 bits unsigned. decimator_tb drives an
-all-zeros and an all-ones stream besides the tone and checks 0 and 2^21. Until the
-decimator is built the case stands on the pending list.
+   * - id
+     - failing case
+     - severity
+     - fix, or why none
+     - run that covers it, and state
+   * - DR-1
+     - The paper's CCII+ does not fit between a mid-rail Y and a rail (slow, 0 C, 3.135 V).
+     - high
+     - Class AB X followers in one VGSn + VSGp loop; Monticelli-type floating class-AB
+       transconductor; the offset-cancelling pair dropped (design note, COA).
+     - coa_op at slow with Y at the bias cell's VCM (1.806 V): every stack device saturated,
+       least margin 0.040 V (M13), translinear stack 2.256 V of 3.135 V (design note, stack
+       table; `signoff sim`, schematic). Handled.
+   * - DR-2
+     - A series Rz in integrator 2's feedback puts a pole inside the crossover.
+     - high
+     - CIFB: the DAC's OUT2 (-/+2 uA) into X2 sets the zero; coa_loop prints the worse
+       integrator with the comparator on N2.
+     - coa_loop (CI, extracted COA), every corner: row coa_pm. Handled.
+   * - DR-3
+     - A slow DAC bias filter cannot settle in the start-up window.
+     - high
+     - No filter on the bias lines; degenerated DAC and reference; VCM filter tau 2.1 us.
+     - startup (CI, every corner): row startup. Handled.
+   * - DR-4
+     - Noise, coa_loop and offset benches had no DC path round the integrators.
+     - high
+     - Bench servo below 1 Hz; noise, psr and offset refuse a figure unless N1 and N2 sit
+       within 0.1 V of VCM.
+     - noise, offset, psr (CI) print their operating points. Handled.
+   * - DR-5
+     - The density budget missed the reference shunt.
+     - medium
+     - IREF 8 uA with 1 Gohm; IDAC1 a 1:1 degenerated copy.
+     - dac_char (CI): idac1_ua at every corner. Handled.
+   * - DR-6
+     - A class A X stage cannot meet noise, offset, X impedance and power.
+     - high
+     - Class AB X pair, Rs 47 kohm; then (R-1) the pair at 1.73 uA and a degenerated,
+       bypassed Z copy.
+     - noise and offset rows (CI). Handled; the plan's 3 to 5 uA X-pair current was lowered on
+       purpose (design note, COA).
+   * - DR-7
+     - The range's edges and overload were not covered.
+     - medium
+     - Project bench overload (make overload): 0.1 and 7.9 uA, 12 uA then 4 uA, the clock
+       stopped.
+     - overload (dev/channel.toml, `signoff sim`, three corners, schematic): recovery within
+       64 clocks (recovery_err 0 at typical). Integrator 2 rails at 0.1 and 7.9 uA (97.5% of
+       full scale, beyond a second-order loop's stable state range); integrator 1 stays
+       within 0.66 to 0.80 V of VCM there, against the plan's 0.6 V. Open in part (pending:
+       overload).
+   * - DR-8
+     - Planted circuit fault 2 could not be caught by agreement.
+     - medium
+     - The DAC's 8 uA source at minimum length: caught by noise and, through the model's
+       measured noise, by sndr.
+     - [[fault]] entries in signoff/ppg_adc.toml (CI faults check).
+   * - DR-9
+     - The loop-delay budget left out the COAs' lags.
+     - medium
+     - Zero at 2.25 T; the model takes the COAs' gain and UGF from the corner's own runs.
+     - model_sndr (CI, every corner): row sndr.
+   * - DR-10
+     - VRET as a class AB buffer was a feedback amplifier with no stability bench.
+     - medium
+     - VRET an open-loop PMOS follower, 20 uA class A; its gate chain now follows the X-stage
+       replica (R-7).
+     - modulator (CI) prints vret_pp. Handled.
+   * - DR-11
+     - The SR latch can turn both steering switches off at once.
+     - medium
+     - Make-before-break NOR2 drivers; D drives the DUMP side.
+     - dac_char (CI): overlap_ns and min_sum_frac at every corner. Handled.
+   * - DR-12
+     - CI time: about 25 whole-modulator transients.
+     - low
+     - One thread a run, reltol 1e-3, a 3 ns step limit, few saved nodes; faults aimed at short
+       benches.
+     - CI's own time (README). Open: with the extracted COA a whole-modulator transient takes
+       about 6 minutes, over the 3-minute aim (pending: transient_time).
+   * - P-1
+     - The SNDR row cannot see the DAC's inter-symbol error (about -55 dB of second harmonic at
+       the first budget).
+     - high
+     - dac_char measures the charge error of one rise plus one fall at the loop's voltages;
+       the project's row isi holds it to 0.78 fC (0.0002 of full scale); the model adds it once
+       per rise-and-fall pair.
+     - dac_char (CI, every corner): row isi; model_sndr applies it. See R-3 and R-7.
+   * - P-2
+     - The decimator's number format was undefined; a signed reading wraps at full scale.
+     - high
+     - din counts as 0 or 1; data unsigned, 0 to 2^21, 4 uA at 2^20; decimator_tb drives
+       all-zeros and all-ones streams.
+     - decimator_tb (CI): row decimator_bench, failures 0. Handled.
+   * - R-1
+     - The Z copy set noise and offset: noise 0.72 nA at typical (0.84 fast) against 0.3; offset
+       sigma 96 nA, another draw 303 nA.
+     - high
+     - Attempt 1 of 3 (design failures): 150 kohm degeneration bypassed by 1 pF above the band,
+       X pair at 1.73 uA, C_Z 0.322 pF per half.
+     - noise (CI, every corner) and offset (CI, 30 seeds; a second draw of 30 seeds in
+       `signoff sim --seed`). Fixed.
+   * - R-2
+     - X sits 0.15 to 0.21 V below Y; R2 carries DC and the DAC's OUT1 and dump sit apart.
+     - medium
+     - The dumps now follow X (VRET from a replica of the X stage), within 10 mV of OUT1. X
+       itself is not trimmed onto Y: it needs VSG(MPX) = VGS(MNB) across device types and
+       corners; N1's mean sits 0.17 V below VCM, inside the output's range.
+     - noise (CI) prints x1 and vret at every corner. Open in part (pending: coa_x_y_offset).
+   * - R-3
+     - The DAC's short pulses lost charge: isi -0.80 fC typical, -1.93 fC fast.
+     - high
+     - At the cause (R-7): the measurement held OUT1 away from the loop's level; with the dumps
+       at X's level the error is small and positive.
+     - dac_char (CI, every corner): row isi.
+   * - R-4
+     - VRET pulled by more than 1 V while an integrator is saturated.
+     - medium
+     - Each COA's OUTP returns to VRET through 150 kohm: a saturated OUTP draws at most about
+       12 uA.
+     - overload (`signoff sim`, schematic): VRET moved by 1305 mV before, 40 to 65 mV after
+       (50 mV aim). Open in part (pending: overload).
+   * - R-5
+     - A whole-modulator deck aborted with slower clock edges (timestep too small at vdd).
+     - medium
+     - On-chip decoupling (20 pF on VDD, 5 pF on VDDL); the whole-modulator decks start near
+       the loop's running state (.ic), not from the open loop's railed DC point.
+     - sweeps (make edge-runs): 1, 3 and 5 ns edges at every corner (doc/sweeps.md).
+   * - R-6
+     - Files spoke of who did the work; two review documents in two folders.
+     - low
+     - One doc/ folder, this one table; project files speak of the project only.
+     - Read: doc/, analog/, benches/, dev/ headers. Handled.
+   * - R-7
+     - dac_char measured the DAC away from the loop's voltages (+9.2 fC typical, +21 fC fast
+       at the loop's level).
+     - high
+     - VRET from the X-stage replica; dac_char holds OUT1 and OUT2 at the replica's X and
+       refuses a figure unless the dumps are within 10 mV of OUT1.
+     - dac_char (CI, every corner): dump_out1_mv and isi_fc.
+   * - R-8
+     - A saturated COA draws about 0.34 mA in its M15/M16 branch.
+     - medium
+     - Not fixed: a clamp on the Z node (or degenerated output pairs, which cost the UGF) is a
+       change of the drawn COA. OUTP's share is capped by the 150 kohm return (R-4).
+     - overload (`signoff sim`, typical, schematic): 4.7 times the running current over full
+       scale and with the clock stopped (aim 1.5). Open (pending: overload).
+   * - R-9
+     - VCM = VDD / 2 turned supply ripple into input current: 0.55 uA per volt at 10 kHz.
+     - high
+     - VCM from VSS: a unit copy of IREF into 206 kohm of rppd.
+     - psr (CI, every corner): the project's row psr, at most 0.1 uA/V.
+   * - F-1
+     - The extracted COA lost about 8 degrees of phase margin in integrator 2 (50.0 deg at
+       slow; W and GP2 carry 45 and 40 fF of wiring, DP and DN 30 fF).
+     - high
+     - RD2 = 47 kohm from X2 to VRET (X's level): at the crossover it takes part of C2's
+       feedback current, as Rs does at X1; at DC 0.13 uA.
+     - coa_loop (CI, extracted COA): row coa_pm; `signoff sim` at slow: 58.0 deg.
+   * - F-2
+     - coa_loop's DC point on the extracted COA stalled in gmin stepping (a singular matrix at
+       the resistor segments' nodes).
+     - low
+     - rshunt = 1 Tohm in coa_loop (at most 3.5 pA a node).
+     - coa_loop (CI): 23 s a corner.
+   * - F-3
+     - The whole-modulator decks started from the open loop's DC point: both integrators at a
+       rail and X1 far below its level; at slow, 6 uA the loop needed 100 clocks to leave it and
+       density_err read +0.027.
+     - high
+     - The decks set the integrators' outputs, virtual grounds and the photodiode near their
+       running values for the DC point (.ic); the startup bench keeps the supply ramp.
+     - modulator (CI, every corner). `signoff sim` slow 6 uA: density_err 0 after the change.
+   * - F-4
+     - The first loop-level dac_char (a reference COA with only 10 Mohm from OUTN to X)
+       oscillated, and on the extracted COA it ran over 20 minutes.
+     - low
+     - OUT1 and OUT2 held at the bias cell's X-stage replica.
+     - dac_char (CI).
+   * - F-5
+     - The planted C_Z fault on the schematic would no longer reach the sign-off, which
+       simulates the extracted COA.
+     - medium
+     - The fault's patch changes the netlist and its build redraws the COA from it, so the
+       extracted cell carries the fault.
+     - [[fault]] coa_comp_cap_wrong_node (CI faults check).
+   * - F-6
+     - Whole-modulator runs on the extracted COA stopped now and then with "timestep too small"
+       at node vdd.
+     - medium
+     - With the .ic start (F-3) the runs checked went through; the stop is numerical and moves
+       with the step history (design failures).
+     - modulator, startup, power, agreement (CI).
