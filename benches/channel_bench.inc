@@ -10,11 +10,11 @@
 * abstol 10 pA, vntol 10 uV: with the defaults (1 pA, 1 uV) the step collapsed at a clock
 * edge at slow and fast, 6 uA, and in startup at slow (design failures); 10 pA over a clock
 * is 2e-18 C against 1.6 pC
-* cshunt 0.1 fF from every node to ground: the extracted COA's resistor segments bring internal
+* cshunt 1 fF from every node to ground: the extracted COA's resistor segments bring internal
 * nodes with no capacitance of their own, and a run at fast, 6 uA stopped with "timestep too
-* small" at node vdd at 24.9 us without it and went through with it (0.1 fF is below any real
-* node's wiring)
-.options method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5 cshunt=1e-16
+* small" at node vdd at 24.9 us without it, and at typical, 4 uA with 5 ns clock edges 0.1 fF was
+* not enough (1 fF is about 10 um of wire, below any real node's own)
+.options method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5 cshunt=1e-15
 .param tper = 195.3125n
 * supplies through 1 ohm, clock from 50 ohm
 Rvdd vdd_s vdd 1

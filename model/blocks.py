@@ -1,0 +1,276 @@
+"""Block figures of the real-number model, simulated at the corner a bench runs.
+
+Each figure comes from an ngspice run made here, on the cells of $SIGNOFF_NETLIST with
+the corner's $SIGNOFF_HEADER (models, temperature, vdd, vddl):
+- COA current gain and unity-gain frequency, and X1's DC level: benches/coa_ac.sp as it
+  stands (COA1 loaded as integrator 1);
+- DAC currents, inter-symbol charge and switching delay: benches/dac_char.sp as it stands
+  with a coarser step limit and the DAC's delay measured too (dac_deck);
+- comparator offset and delay: benches/comparator_char.sp as it stands;
+- input-referred noise: benches/model_sndr.noise.sp (noise.sp's set-up, the spectrum
+  written), fitted over 100 Hz to 20 kHz as white plus flicker,
+  S(f)^2 = W^2 + F^2 (1 kHz / f)^alpha (fit_noise); the flicker corner is where the two
+  meet.
+Nothing is read from another bench's results; no result is kept between runs. A deck
+that exits non-zero, prints an error, a failed measure or a time step too small, or
+leaves a figure unprinted or not finite stops the bench (BlockError). (A singular-matrix
+warning that gmin stepping then resolves is not an error: the run goes on to its figures.)
+"""
+import math
+import os
+import pathlib
+import re
+import subprocess
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise BlockError(f"${name} is not set (run under signoff, or set it by hand)")
+    return v
+
+
+def run_deck(name, deck_path, wanted, workdir, root=ROOT, params=""):
+    """Run one deck (title line dropped) after the corner's header and the cells.
+
+    Returns {figure: value} for the names in `wanted`, each printed as `name = number`.
+    """
+    header = env("SIGNOFF_HEADER")
+    netlist = env("SIGNOFF_NETLIST")
+    body = pathlib.Path(deck_path).read_text().splitlines()[1:]
+    body = [l.replace("$ROOT/", f"{root}/").replace("ROOT/", f"{root}/") if l.startswith(".include") else l
+            for l in body]
+    d = pathlib.Path(workdir) / name
+    d.mkdir(parents=True, exist_ok=True)
+    deck = [f"{name}: {pathlib.Path(deck_path).name} at corner {os.environ.get('SIGNOFF_CORNER', '?')}",
+            f".include {header}", f".include {netlist}"]
+    if params:
+        deck.append(params)
+    deck += body
+    (d / "run.sp").write_text("\n".join(deck) + "\n")
+    t0 = time.time()
+    p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, capture_output=True, text=True)
+    secs = time.time() - t0
+    log = p.stdout + p.stderr
+    (d / "run.log").write_text(log)
+    if p.returncode != 0:
+        raise BlockError(f"{name}: ngspice exit {p.returncode} (log {d / 'run.log'})")
+    bad = [l for l in log.splitlines()
+           if re.search(r"\berror\b|failed|no such|not found|too small", l, re.I)]
+    if bad:
+        raise BlockError(f"{name}: {bad[0].strip()} (log {d / 'run.log'})")
+    out = {}
+    for w in wanted:
+        m = re.findall(rf"^\s*{re.escape(w)}\s*=\s*({NUM})(?:\s|$)", log, re.M)
+        if not m:
+            raise BlockError(f"{name}: no figure {w} (log {d / 'run.log'})")
+        v = float(m[-1])
+        if not math.isfinite(v):
+            raise BlockError(f"{name}: {w} = {v}")
+        out[w] = v
+    out["_seconds"] = secs
+    out["_dir"] = d
+    return out
+
+
+ALPHAS = np.round(np.arange(0.5, 1.8001, 0.01), 2)
+
+
+def _nnls2(A, y):
+    """Least squares of A @ [a, b] = y with a, b >= 0 (two unknowns: free or an edge)."""
+    cands = []
+    sol, *_ = np.linalg.lstsq(A, y, rcond=None)
+    if sol[0] >= 0 and sol[1] >= 0:
+        cands.append(sol)
+    for i in (0, 1):
+        c = np.zeros(2)
+        c[i] = max(0.0, np.sum(A[:, i] * y) / np.sum(A[:, i] ** 2))
+        cands.append(c)
+    return min(cands, key=lambda c: np.sum((A @ c - y) ** 2))
+
+
+def fit_noise(f, s):
+    """White level W, flicker density at 1 kHz F and slope alpha of
+    S(f)^2 = W^2 + F^2 (1 kHz / f)^alpha  (s in A/rtHz, f in Hz).
+
+    For each alpha of 0.5 to 1.8 in steps of 0.01, W^2 and F^2 (both >= 0) by least squares
+    on the relative error of the power density; the alpha of least residual is kept.
+    Returns (W, F, alpha, largest error in dB over the points).
+    """
+    f = np.asarray(f, float)
+    s = np.asarray(s, float)
+    if f.size < 5 or f.size != s.size or not np.all(np.isfinite(s)) or np.any(s <= 0) \
+            or not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise BlockError("noise spectrum: too few points, or not positive and finite")
+    p = s ** 2
+    y = np.ones_like(f)
+    best = None
+    for al in ALPHAS:
+        A = np.stack([np.ones_like(f), (1e3 / f) ** al], axis=1) / p[:, None]
+        c = _nnls2(A, y)
+        r = float(np.sum((A @ c - y) ** 2))
+        if best is None or r < best[0]:
+            best = (r, c, al)
+    _, (a, b), al = best
+    if a <= 0 and b <= 0:
+        raise BlockError("noise spectrum: no fit")
+    err = 10 * np.log10((a + b * (1e3 / f) ** al) / p)
+    return math.sqrt(a), math.sqrt(b), float(al), float(np.max(np.abs(err)))
+
+
+def corner(w, fl, alpha):
+    """Flicker corner (Hz), where F^2 (1 kHz / f)^alpha = W^2; None without a white floor."""
+    if w <= 0:
+        return None
+    return 1e3 * (fl / w) ** (2.0 / alpha)
+
+
+def band_rms(w, fl, alpha, f1=100.0, f2=20e3):
+    """rms of S^2 = W^2 + F^2 (1 kHz / f)^alpha over f1..f2."""
+    k = fl ** 2 * 1e3 ** alpha
+    if abs(alpha - 1.0) < 1e-9:
+        fli = k * math.log(f2 / f1)
+    else:
+        fli = k * (f2 ** (1 - alpha) - f1 ** (1 - alpha)) / (1 - alpha)
+    return math.sqrt(w ** 2 * (f2 - f1) + fli)
+
+
+def read_spectrum(path):
+    rows = []
+    for line in pathlib.Path(path).read_text().splitlines():
+        v = line.split()
+        if not v:
+            continue
+        try:
+            rows.append([float(x) for x in v[:2]])
+        except ValueError:
+            continue  # a header of names
+    if len(rows) < 5:
+        raise BlockError(f"{path}: {len(rows)} spectrum points")
+    a = np.array(rows)
+    return a[:, 0], a[:, 1]
+
+
+DAC_TRAN = "tran 0.02n 11803n 0 0.05n"
+DAC_TRAN_MODEL = "tran 0.02n 11803n 0 0.2n"
+DAC_DELAY = """* added for the model: the DAC's delay, D at vdd/2 to I(OUT1) at half of IDAC1, the mean
+* of the pattern's first fall and first rise (the DAC's share of the loop's excess delay)
+let ihalf = $idc1v / 2
+meas tran tdr trig v(d) val=$&vhalf rise=1 targ io val=$&ihalf rise=1
+meas tran tdf trig v(d) val=$&vhalf fall=1 targ io val=$&ihalf fall=1
+let dac_delay_ns = (tdr + tdf) / 2 * 1e9
+print dac_delay_ns
+"""
+
+
+def dac_deck(root, workdir):
+    """benches/dac_char.sp as it stands, with a 0.2 ns step limit for its 0.05 ns and the
+    DAC's delay measured too; written to workdir/dac_char_model.sp.
+
+    dac_char's circuit, pattern, windows and isi_fc definition are kept, so the figures
+    follow that bench as it changes. The coarser limit: on dac_char's pulse train,
+    schematic, the two limits gave the 1 to 8-clock charge errors within 0.006 fC of each
+    other at typical and 0.004 fC at fast (design-time runs), in a quarter of the time.
+    """
+    text = (pathlib.Path(root) / "benches/dac_char.sp").read_text()
+    if text.count(DAC_TRAN) != 1 or text.count(".endc") != 1 or "let io = i(VO1)" not in text \
+            or "set idc1v" not in text:
+        raise BlockError("benches/dac_char.sp: its tran line, io, idc1v or .endc changed; "
+                         "model/blocks.py dac_deck needs a look")
+    text = text.replace(DAC_TRAN, DAC_TRAN_MODEL).replace(".endc", DAC_DELAY + ".endc")
+    d = pathlib.Path(workdir)
+    d.mkdir(parents=True, exist_ok=True)
+    out = d / "dac_char_model.sp"
+    out.write_text(text)
+    return out
+
+
+def measure(workdir, root=ROOT, log=print):
+    """All block figures at this corner: a dict of the model's parameters and the figures."""
+    workdir = pathlib.Path(workdir)
+    fig = {}
+    t = {}
+
+    r = run_deck("coa_ac", root / "benches/coa_ac.sp", ["dc_gain_db", "ugf_mhz", "op_x1_v", "op_n1_v"],
+                 workdir, root)
+    fig["coa_gain_db"] = r["dc_gain_db"]
+    fig["coa_ugf_mhz"] = r["ugf_mhz"]
+    fig["x1_v"] = r["op_x1_v"]
+    # X - Y: coa_ac's servo holds N1 at its VCM (the Y level), which is not vdd/2 at every
+    # corner (the bias makes VCM from VSS)
+    fig["xy_offset_mv"] = (r["op_x1_v"] - r["op_n1_v"]) * 1e3
+    t["coa_ac"] = r["_seconds"]
+
+    r = run_deck("dac", dac_deck(root, workdir),
+                 ["idac1_ua", "idac2_ua", "isink_ua", "isi_fc", "dac_delay_ns"], workdir, root)
+    for k in ("idac1_ua", "idac2_ua", "isink_ua", "isi_fc", "dac_delay_ns"):
+        fig[k] = r[k]
+    t["dac"] = r["_seconds"]
+
+    r = run_deck("comparator", root / "benches/comparator_char.sp", ["offset_mv", "delay_ns", "errors"],
+                 workdir, root)
+    if r["errors"] != 0:
+        raise BlockError(f"comparator_char: {r['errors']:.0f} wrong decisions at +-1 mV")
+    fig["comp_offset_mv"] = r["offset_mv"]
+    fig["comp_delay_ns"] = r["delay_ns"]
+    t["comparator"] = r["_seconds"]
+
+    r = run_deck("noise", root / "benches/model_sndr.noise.sp", ["noise_rms_na"], workdir, root)
+    f, s = read_spectrum(r["_dir"] / "noise_spectrum.dat")
+    w, fl, al, err = fit_noise(f, s)
+    fig["noise_rms_na"] = r["noise_rms_na"]
+    fig["noise_white_pa"] = w * 1e12
+    fig["noise_flicker_1khz_pa"] = fl * 1e12
+    fig["noise_alpha"] = al
+    fc = corner(w, fl, al)
+    if fc is not None:
+        fig["noise_fc_hz"] = fc
+    fig["noise_fit_rms_na"] = band_rms(w, fl, al) * 1e9
+    fig["noise_fit_err_db"] = err
+    t["noise"] = r["_seconds"]
+    fig["_seconds"] = t
+    return fig
+
+
+def model_params(fig):
+    """The model's parameter overrides (SystemVerilog names and values) from the figures."""
+    return {
+        "COA_GAIN_DB": fig["coa_gain_db"],
+        "COA_UGF_MHZ": fig["coa_ugf_mhz"],
+        "VX1": fig["x1_v"],
+        "XY_OFFSET": fig["xy_offset_mv"] * 1e-3,
+        "IDAC1": fig["idac1_ua"] * 1e-6,
+        "IDAC2": fig["idac2_ua"] * 1e-6,
+        "ISINK2": fig["isink_ua"] * 1e-6,
+        "DAC_DELAY_NS": fig["dac_delay_ns"],
+        "ISI_FC": fig["isi_fc"],
+        "COMP_OFFSET_MV": fig["comp_offset_mv"],
+        "COMP_DELAY_NS": fig["comp_delay_ns"],
+        "NOISE_WHITE": fig["noise_white_pa"] * 1e-12,
+        "NOISE_FLICKER": fig["noise_flicker_1khz_pa"] * 1e-12,
+        "NOISE_ALPHA": fig["noise_alpha"],
+    }
+
+
+FIGURE_ORDER = ["coa_gain_db", "coa_ugf_mhz", "x1_v", "xy_offset_mv", "idac1_ua", "idac2_ua",
+                "isink_ua", "isi_fc", "dac_delay_ns", "comp_offset_mv", "comp_delay_ns",
+                "noise_rms_na", "noise_white_pa", "noise_flicker_1khz_pa", "noise_alpha",
+                "noise_fc_hz", "noise_fit_rms_na", "noise_fit_err_db"]
+
+
+def print_figures(fig, out=print):
+    for k in FIGURE_ORDER:
+        if k in fig:
+            out(f"{k} = {fig[k]:.6g}")
+        else:
+            out(f"note: no {k} (the noise fit has no white floor)")

@@ -39,7 +39,7 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
 - Fix: the bench steps the far end of C2 (the virtual-ground node), as the loop does.
 
 ## `signoff sim --samples 30` runs several ngspice processes at once
-- Seen: eight ngspice runs started together, over a helper's share of the cores.
+- Seen: eight ngspice runs started together, over the two cores that a design-time run may take.
 - Fix: for design-time mismatch runs, the generated deck is run by seed, two at a time;
   signoff's own mismatch rows keep their parallel runs.
 
@@ -66,8 +66,8 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
   attempt): R = 110 kohm with the X pair at 2.18 uA gave noise 0.239 / 0.275 / 0.315 nA
   (fast over); 150 kohm with 1.73 uA and the old C_Z gave 52.2 deg at slow (integrator 2).
 
-## COA output polarity taken from the brief's pin names
-- Found in the COA's first cut: the brief put OUTN on the pair driven straight from Z,
+## COA output polarity taken from the first pin mapping
+- Found in the COA's first cut: the first pin mapping put OUTN on the pair driven straight from Z,
   which would make integrator 1's loop through C1 positive feedback.
 - Cause: a CCII+ lowers Z for current into X, so the pair driven from Z sources current:
   it is the non-inverting output.
