@@ -29,13 +29,13 @@ XMNC0 VBN VBNC SN0 VSS sg13_hv_nmos w=32u l=1u ng=16 ad=6.08p as=6.68p pd=38.1u 
 XMN0 SN0 VBN VSS VSS sg13_hv_nmos w=32u l=4u ng=16 ad=6.08p as=6.68p pd=38.1u ps=42.7u
 
 * ---- VCM from VSS: a cascoded unit copy of IREF (8 uA) into 206 kohm rppd, so that VDD is not in
-* it (the photodiode's anode is on VSS); 10 pF cap_cmim: tau = 2.1 us (DR-3: <= 3 us)
+* it (the photodiode's anode is on VSS); 5 pF cap_cmim: tau = 1.0 us (DR-3: <= 3 us, settled 5 us after the ramp)
 XRPV VDD SPV VSS rppd w=1u l=388.9u b=0
 XMPV DPV VBP SPV SPV sg13_hv_pmos w=16u l=4u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u
 XMPVC VCM VBPC DPV DPV sg13_hv_pmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u
 * 8 uA x 206 kohm = 1.65 V (typical; the rppd corners move it by +-10%)
 XRV VCM VSS VSS rppd w=1u l=802.1u b=0
-XCV VCM VSS cap_cmim w=81.6u l=81.6u
+XCV VCM VSS cap_cmim w=57.7u l=57.7u
 
 * ---- XREP: a half-size replica of the COA's X stage (level shifters from Y = VCM, class AB pair),
 * its X node loaded by a gate only, so that it sits where the COAs' virtual grounds sit at every

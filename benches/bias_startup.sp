@@ -131,9 +131,10 @@ alter ISQ dc = 0
 op
 let bias_idd_ua = i(VSB) * 1e6
 let vret_follower_ua = @n.xb.xmpfc.nsg13_hv_pmos[ids] * 1e6
-let vcm_div_ua = abs(@n.xb.xrv2.nr1[v] / @n.xb.xrv2.nr1[r_dc]) * 1e6
-print bias_idd_ua vret_follower_ua vcm_div_ua
-let bias_core_ua = bias_idd_ua - vret_follower_ua - vcm_div_ua
+* VCM's current: the unit copy MPV through its cascode into RV
+let vcm_src_ua = @n.xb.xmpvc.nsg13_hv_pmos[ids] * 1e6
+print bias_idd_ua vret_follower_ua vcm_src_ua
+let bias_core_ua = bias_idd_ua - vret_follower_ua - vcm_src_ua
 print bias_core_ua
 .endc
 .end

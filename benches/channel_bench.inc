@@ -14,7 +14,12 @@
 * nodes with no capacitance of their own, and a run at fast, 6 uA stopped with "timestep too
 * small" at node vdd at 24.9 us without it, and at typical, 4 uA with 5 ns clock edges 0.1 fF was
 * not enough (1 fF is about 10 um of wire, below any real node's own)
-.options method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5 cshunt=1e-15
+* chgtol 0.1 fC (default 10 fC): the truncation-error test compares each capacitor's charge
+* error with reltol x charge or chgtol; 10 fC is more than the charge that a clock edge moves on
+* this circuit's fF nodes, so steps grew across the edges and Newton then failed there
+* ("timestep too small" at node vdd, at 1, 3 and 5 ns edges). With 0.1 fC typical 4 uA ran
+* through with 1 and 3 ns edges where it had stopped (schematic, design failures)
+.options method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5 cshunt=1e-15 chgtol=1e-16
 .param tper = 195.3125n
 * supplies through 1 ohm, clock from 50 ohm
 Rvdd vdd_s vdd 1

@@ -33,6 +33,10 @@ Cqb qb 0 20f
 * 4 uA), so that the operating point has a regular matrix; its pole, near 1e-11 Hz,
 * leaves the loop's dynamics as they were.
 .nodeset v(n1)={vdd/2} v(n2)={vdd/2}
+* rshunt 1 Tohm from every node to ground: a DC-point aid for the extracted COA (at ff, 3.135 V,
+* 70 C the noise and psr DC points failed without it); at most 3.5 pA a node, and its thermal
+* noise, 0.13 fA/rtHz a node, is far below the channel's
+.options rshunt=1e12
 * servo 1: e = V(n1) - V(vcm) -> 0.1 Hz low-pass (s1) -> PI -> current into x1
 Ge1 0 s1 n1 vcm 1
 Gr1 s1 0 s1 0 1

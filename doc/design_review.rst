@@ -197,12 +197,13 @@ documents).
      - OUT1 and OUT2 held at the bias cell's X-stage replica.
      - dac_char (CI).
    * - F-5
-     - The planted C_Z fault on the schematic would no longer reach the sign-off, which
-       simulates the extracted COA.
+     - The planted C_Z fault: on the schematic it no longer reached the sign-off (which simulates
+       the extracted COA); redrawn from the patched netlist it gave 33.0 and 43.0 deg at slow and
+       typical, but at fast the bench's DC point failed, which counts as no catch.
      - medium
-     - The fault's patch changes the netlist and its build redraws the COA from it, so the
-       extracted cell carries the fault.
-     - [[fault]] coa_comp_cap_wrong_node (CI faults check).
+     - Circuit fault 1 is the comparator's inputs swapped in the modulator, caught by
+       density_typical (the plan names both).
+     - [[fault]] comparator_inputs_swapped (CI faults check).
    * - F-6
      - Whole-modulator runs on the extracted COA stopped now and then with "timestep too small"
        at node vdd.

@@ -13,8 +13,8 @@ as in the netlist. Targets:
   NMOS unit    convention: 0.5 uA/um at l=4u, 2 um fingers (the unit w=2u); the reference
                runs 16 uA (noise copied to the COAs falls as 1/sqrt(I_ref)).
   RN           VBNC - VBN leaves the main NMOS Vdsat(slow) + 0.1 V (table VGS at slow).
-  VCM          from VSS: a unit copy of IREF (8 uA) into 1.65 V / 8 uA of rppd; 10 pF:
-               tau = 2.1 us, settled within the 5 us after the ramp.
+  VCM          from VSS: a unit copy of IREF (8 uA) into 1.65 V / 8 uA of rppd; 5 pF:
+               tau = 1.0 us, settled within the 5 us after the ramp.
   XREP         half-size replica of the COA's X stage; VRET's chain follows it.
   VRET         follower gm from Rout <= 3.2 kohm at 26 uA (20 uA class A + the dumps'
                mean 6 uA): gm/ID from the table at l=2u; replica MV4 at 2 uA = MF / 13.
@@ -88,11 +88,11 @@ def main():
     out.append(fmt("MNC0", wn, 1, round(wn / FING_N)))
     out.append(fmt("MN0", wn, 4, round(wn / FING_N)))
 
-    # VCM from VSS: a cascoded unit copy of IREF into RV, filtered by CV (tau about 2 us)
+    # VCM from VSS: a cascoded unit copy of IREF into RV, filtered by CV (tau about 1 us)
     pcopy("vcm", 1, "MPV", "MPVC", "RPV")
     v_cm = 1.65
     out.append(fmt("RV", 1, rlen(v_cm / I_UNIT)))
-    c_vcm = 10e-12
+    c_vcm = 5e-12
     side = round(math.sqrt(c_vcm / C_PER_UM2), 1)
     out.append(fmt("CV", side, side))
 

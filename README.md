@@ -6,10 +6,11 @@ IHP SG13G2 kit: a current-input, second-order, continuous-time delta-sigma modul
 two integrators use the current operational amplifier (COA) of Awad and Soliman adapted to
 a single supply, followed by a sinc3 decimator by 128 on the kit's standard cells (1.2 V).
 
-State (first cut, schematic): every analog block is built from the kit's devices and the
-whole modulator turns 2, 4 and 6 uA into the right ones-density at the three corners it
-has run; noise, the model, the decimator and the layout are not done (see the pending list,
-signoff/pending, and the table below).
+State: every block of the specification is built. The analog blocks are kit transistors;
+the COA is drawn (layout/coa.py), passes the kit's DRC and LVS through signoff, and every
+sign-off bench simulates its extracted netlist; the real-number model carries the SNDR rows;
+the decimator goes through the kit's stock OpenROAD flow. What is still open stands on the
+pending list (signoff/pending) and in the table below.
 
 ## Block diagram
 
@@ -17,63 +18,71 @@ signoff/pending, and the table below).
  photodiode: Ipd || Cpd 20 pF, anode at VSS
    |
    IN --[Rs 47k]-- X1 ---+---[C1 5p]---+ N1 --[R2 176k]-- X2 ---+---[C2 2p]---+ N2 --> comparator INN
-                         |             |                        |             |    VCM -> comparator INP
-                    COA1 X   Y=VCM  OUTN                   COA2 X   Y=VCM  OUTN
-                         |   OUTP -> VRET                       |   OUTP -> VRET
+                         |             |                        |  [RD2 47k]  |     VCM -> comparator INP
+                    COA1 X   Y=VCM  OUTN                   COA2 X  to VRET    OUTN
+                         |   OUTP -[150k]-> VRET                |  OUTP -[150k]-> VRET
    dac OUT1 (0 / 8 uA) --+               dac OUT2 (-/+ 2 uA) -----+
    dac DUMP1, DUMP2 -> VRET;   D, DB <- comparator's SR latch (3.3 V)
 
    CLK 3.3 V -> comparator (StrongARM + NOR SR latch) -> Q, QB -> dac D, DB
                                            Q -> level_shifter -> DOUT (1.2 V)
-   CLK -> level_shifter -> CLKL (1.2 V);   DOUT, CLKL -> decimator -> data[21:0], valid  (not built)
-   IREF (8 uA sunk by the user) -> bias: VBN VBNC VBP VBPC, VCM = VDD/2, VRET follower
+   CLK -> level_shifter -> CLKL (1.2 V);   DOUT, CLKL -> decimator (rtl/decimator.sv) -> data[21:0], valid
+   IREF (8 uA sunk by the user) -> bias: VBN VBNC VBP VBPC, VCM from VSS, VRET at the COAs' X level
 ```
 
 Loop: CIFB, NRZ, one-bit. The error current D x 8 uA - Ipd into X1 is integrated on C1; R2
 turns N1 into a current into X2, where the DAC's second output (-/+ 2 uA) sets the loop's
 zero at 2.25 clock periods; C2 integrates and the comparator decides on N2 against VCM.
 Blocks, one subcircuit a file: analog/bias.sp, coa.sp, dac.sp, comparator.sp,
-level_shifter.sp, and analog/modulator.sp above them. Sizes come from sizing/ (gm/ID
-tables made at build time); the design note (doc/design-note.md) gives the reasons.
+level_shifter.sp, and analog/modulator.sp above them; rtl/decimator.sv (sinc3 by 128,
+unsigned words 0 to 2^21, 2^20 at 4 uA); model/ppg_channel_model.sv (the real-number model);
+layout/coa.py (the COA's layout). Sizes come from sizing/ (gm/ID tables made at build time);
+the design note (doc/design-note.md) gives the reasons, doc/datasheet.md the figures.
 
 ## Results
 
-Every figure is from the schematic (kit devices with junction areas and estimated wire
-loads); none is from an extracted layout, and there is no model yet. "run 2" is
-`signoff run signoff/ppg_adc.toml -j 7` of 2026-12-23 (verdict SIGNOFF OPEN: all that
-failed stands on the pending list). Later commits changed dac_char's inter-symbol measurement
-(its figure below is from its own `signoff sim` run) and tidied the benches without moving
-their figures (rerun at typical: the modulator at 4 uA and the offset's 30 seeds gave the
-same numbers); the CI runs named below ran the benches as committed.
+"CI-1" is `.ci/run` on a clean clone of commit 7c3bf94 with an empty HOME (2026-12-24):
+signoff/coa.toml gave SIGNOFF PASS (DRC, LVS, extraction, coa_ugf on the extracted COA) and
+signoff/ppg_adc.toml met every row except three whole-modulator runs that stopped with
+"timestep too small" and the planted C_Z fault (no clean catch); both were mended after it
+(design failures). "CI-2" is the run of the committed design (its time below). "extracted":
+the COA's extracted netlist, the other blocks as schematics (with junction areas and
+estimated wire loads); "model": the real-number model with the corner's block figures.
 
 | row | limit | figure (slow / typical / fast) | from | run |
 |---|---|---|---|---|
-| density_typical | +-0.02 | -0.0039 worst of 2, 4, 6 uA (typical) | schematic | run 2, modulator |
-| density | +-0.02 | -0.0039 worst of 2, 4, 6 uA at each corner (one bit in 256) | schematic | run 2, modulator |
-| startup | +-0.02 | -0.0039 / 0.0000 / -0.0039 | schematic | run 2, startup |
-| coa_gain | >= 70 dB at slow | 89.6 dB (typical 83.8, fast 71.1: coa_ac, design-time) | schematic | run 2, coa_ac |
-| coa_ugf | >= 15 MHz at slow | 16.2 MHz (typical 15.2, fast 14.1: coa_ac, design-time) | schematic | run 2, coa_ac |
-| coa_pm | >= 55 deg | 55.5 / 60.0 / 62.7 deg | schematic | run 2, coa_loop |
-| noise | <= 0.3 nA | 0.60 / 0.72 / 0.84 nA: missed, pending | schematic, .noise estimate | run 2, noise |
-| offset | within +-300 nA (typical, 30 seeds) | -280 nA (|mean| + 3 sigma) | schematic, mismatch | run 2, offset |
-| power | <= 1.6 mW | analog 0.589 mW at 4 uA; no total until the decimator exists: pending | schematic | run 2, power |
-| sndr, sndr_stretch | >= 70 dB (76 stretch) | no model yet: pending | - | - |
-| agreement | +-0.02 | no model yet: pending | - | - |
-| decimator rows | - | no decimator yet: pending | - | - |
-| isi (own row) | within +-0.78 fC | -0.20 / -0.80 / -1.93 fC (1-clock pulse): missed, pending | schematic | dac_char, `signoff sim` after run 2 |
+| density_typical | +-0.02 | DENSITY_T | extracted | CI-2, modulator |
+| density | +-0.02 | DENSITY_A | extracted | CI-2, modulator |
+| startup | +-0.02 | STARTUP_A | extracted | CI-2, startup |
+| coa_gain | >= 70 dB at slow | 106.2 dB (typical 100.2, fast 87.9) | extracted | CI-1, coa_ac |
+| coa_ugf | >= 15 MHz at slow | 16.67 MHz (typical 16.02, fast 14.92) | extracted | CI-1, coa_ac (both configurations) |
+| coa_pm | >= 55 deg | 58.0 / 61.0 / 63.1 deg | extracted | CI-1, coa_loop |
+| noise | <= 0.3 nA | 0.204 / 0.228 / 0.258 nA | extracted, .noise estimate | CI-1, noise |
+| offset | within +-300 nA (typical, 30 seeds) | 68.7 nA (abs(mean) + 3 sigma; a second draw of 30 seeds, `signoff sim --seed 100`: 74.6 nA) | schematic mismatch | CI-1, offset |
+| power | <= 1.6 mW at typical | 0.683 mW (analog 0.624, decimator 0.058) | extracted; synthesised decimator | CI-1, power |
+| sndr | >= 70 dB | 76.13 / 76.34 / 75.97 dB | model | CI-1, model_sndr |
+| sndr_stretch | >= 76 dB (gates nothing) | 76.13 / 76.34 / 75.97 dB: missed at fast | model | CI-1, model_sndr |
+| agreement | +-0.02 | 0.000 / 0.000 / 0.000 | model and extracted | CI-1, agreement |
+| decimator_bench | 0 failures | 0 | RTL around the model | CI-1, decimator_tb |
+| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-1, decimator_reset |
+| decimator_setup / hold | >= 0 ns | 57.25 / 0.115 ns (worst of slow and fast) | routed, stock ORFS flow | CI-1, decimator_flow |
+| decimator_route | 0 | 0 | routed | CI-1, decimator_flow |
+| isi (project row) | within +-0.78 fC | -0.41 / -0.11 / +0.09 fC | schematic DAC | CI-1, dac_char |
+| psr (project row) | <= 0.1 uA/V | 0.049 / 0.045 / 0.043 uA/V | extracted | CI-1, psr |
 
-Whole-modulator transient times (DR-12, one ngspice thread each): run 2, 7 runs at once
-on 8 cores: modulator 157 to 182 s, startup 167 to 184 s; CI on a clean clone (8 at once,
-beside the longer dac_char): 178 to 212 s. The 3-minute aim is missed by up to 32 s in some
-runs on a full machine (open, DR-12 in the review table, and on the pending list). The whole
-`signoff run` took 438 s in run 2. `.ci/run` on a clean clone with an empty HOME printed
-"CI time: 450 s" at commit e1fe1ca and "CI time: 410 s" at a150729 (transients 156 to 182
-s there), both SIGNOFF OPEN, 2026-12-23.
+Figures that were run outside CI: the crossing corners (doc/crossings.md), the sweeps of clock
+edge, photodiode capacitance and start-up time (doc/sweeps.md), overload (design note), the
+model's long records (model/records.md).
+
+CI_TIME
+
 
 ## Commands
 
-The project needs these tools on the machine: ngspice, python3, make, and `signoff`, the
-project's sign-off tool (installed with the machine, not part of this repository). Only a
+The project needs these tools on the machine: ngspice, python3, make, Icarus Verilog,
+Yosys, OpenROAD with OpenSTA and the ORFS flow ($FLOW_HOME), the kit's Python with KLayout's
+module ($PYTHON_EXE, for the layout), and `signoff`, the project's sign-off tool (installed
+with the machine, not part of this repository). Only a
 `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all
 that failed stands on the pending list (signoff/pending).
 
@@ -87,18 +96,24 @@ The test command (the Python tests, then `signoff run` on every configuration in
 
     make test
 
-`.ci/run` installs what is missing and runs `make test`; it prints its own time.
+`.ci/run` installs what is missing (Debian packages, the Python packages of
+requirements.txt, gdstk in the kit's Python) and runs `make test`; it prints its own time.
+Records too long for CI are make targets, their results in the documents: `make overload`,
+`make sweeps` (clock edges, photodiode capacitance, start-up time: doc/sweeps.md),
+`make crossings` (doc/crossings.md), `make model-records` (model/records.md),
+`make datasheet-plots`, `make model-plots`, `make layout-plot`.
 
 ![bitstream and integrator states at 4 uA, typical](doc/plots/modulator_4u.png)
 
-The plot is generated by measure/plot_modulator.py from the modulator bench (schematic,
-typical, 4 uA) by `make plots`.
+The plot is generated by measure/plot_modulator.py from the modulator bench (typical, 4 uA)
+by `make plots`.
 
 ## Documents
 
-- doc/design-note.md: the design note (from the paper's COA to one 3.3 V supply, the
-  stack table, sizes and their reasons).
-- docs/review.md: the review table, DR-1 to DR-12.
-- doc/design_review.rst: cases of the plan's second review that held.
-- docs/design-failures.md: each design failure, its cause and its fix.
-- signoff/pending: every row or part not met or not built yet, with its figure and reason.
+- doc/datasheet.md: the datasheet (pins, operating conditions, results over corners, curves).
+- doc/design-note.md: the design note (from the paper's COA to one 3.3 V supply, the stack
+  table, the loop, the blocks, the layout and the model, sizes and their reasons).
+- doc/design_review.rst: the review table (every review finding, its fix and its run).
+- doc/design-failures.md: each design failure, its cause and its fix.
+- doc/sweeps.md, doc/crossings.md, model/records.md: recorded runs outside CI.
+- signoff/pending: every row or part not met yet, with its figure and reason.

@@ -59,28 +59,93 @@ make targets (doc/sweeps.md); "crossings" the crossing corners (doc/crossings.md
 
 ## Results
 
-RESULTS_TABLE
+Rows of the specification (the locked limits) and the project's own rows. Figures at slow /
+typical / fast. "CI-1" is `.ci/run` on a clean clone of 7c3bf94 (2026-12-24); the whole-modulator
+rows are from CI-2, the run of the committed decks (README); "extracted" means the COA's
+extracted netlist with the other blocks as schematics.
+
+| row | limit | figure (slow / typical / fast) | from | run |
+|---|---|---|---|---|
+| density_typical, density | +-0.02 of input / 8 uA, 2, 4, 6 uA | DENSITY_FIG | extracted | CI-2, modulator |
+| startup | +-0.02 | STARTUP_FIG | extracted | CI-2, startup |
+| coa_gain | >= 70 dB at slow | 106.2 dB (typical 100.2, fast 87.9: model_sndr's coa_ac runs) | extracted | CI-1, coa_ac |
+| coa_ugf | >= 15 MHz at slow | 16.67 MHz (typical 16.02, fast 14.92) | extracted | CI-1, coa_ac and signoff/coa.toml |
+| coa_pm | >= 55 deg | 58.0 / 61.0 / 63.1 deg | extracted | CI-1, coa_loop |
+| noise | <= 0.3 nA rms, 100 Hz to 20 kHz | 0.204 / 0.228 / 0.258 nA (.noise estimate) | extracted | CI-1, noise |
+| offset | within +-300 nA, typical, 30 seeds | 68.7 nA, abs(mean) + 3 sigma (another draw of 30 seeds: 74.6 nA) | schematic mismatch | CI-1, offset |
+| power | <= 1.6 mW, typical | 0.683 mW: analog 0.624, VDDL 0.45 uW, decimator logic 0.058 | extracted (analog), synthesised netlist (logic) | CI-1, power |
+| sndr | >= 70 dB at -6 dBFS | 76.13 / 76.34 / 75.97 dB | model with the corner's block figures | CI-1, model_sndr |
+| sndr_stretch | >= 76 dB (gates nothing) | 76.13 / 76.34 / 75.97 dB: fast misses by 0.03 dB | model | CI-1, model_sndr |
+| agreement | +-0.02 at 6 uA | 0.000 / 0.000 / 0.000 (model 0.750, transistors 0.750) | model and extracted | CI-1, agreement |
+| decimator_bench | 0 failures | 0 (77 words) | RTL around the model | CI-1, decimator_tb |
+| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-1, decimator_reset |
+| decimator_setup, _hold | >= 0 ns, slow and fast, 5% derate | setup 57.25 ns, hold 0.115 ns (worst, fast) | routed, stock ORFS flow | CI-1, decimator_flow |
+| decimator_route | 0 | 0 violations | routed | CI-1, decimator_flow |
+| isi (own) | within +-0.78 fC | -0.41 / -0.11 / +0.09 fC | schematic DAC | CI-1, dac_char |
+| psr (own) | <= 0.1 uA/V, 1 to 20 kHz | 0.049 / 0.045 / 0.043 uA/V | extracted | CI-1, psr |
+
+Other block figures (CI-1): IDAC1 8.0001 / 8.0012 / 8.0016 uA; comparator offset -0.16 / 0.26 /
+0.72 mV and delay 1.25 / 1.15 / 1.12 ns (model_sndr's comparator_char runs); the dumps 7.4 to
+8.1 mV from OUT1 (dac_char); VRET 4.5 to 5.2 mV above X1 in the held loop (noise bench).
+The COA drawn: 104.5 x 285.7 um (29,852 um2), zero DRC errors and an LVS match in the kit's
+decks (signoff/coa.toml, SIGNOFF PASS in CI-1).
+
 
 ## Main curves
 
-![SNDR against input level](plots/sndr_vs_level.png)
+![SNDR against input level, model, fast corner (make model-plots)](plots/model_sndr_vs_level.png)
 
-![output spectrum at -6 dBFS](plots/spectrum.png)
+![output spectrum at -6 dBFS, model, fast corner](plots/model_spectrum.png)
 
-![input-referred noise density](plots/input_noise.png)
+![input-referred noise density, .noise estimate, extracted COA, three corners (make input-noise-plot)](plots/input_noise.png)
 
-![COA current gain and phase](plots/coa_gain_phase.png)
+![COA current gain and phase, extracted, slow and typical (make coa-gain-phase-plot)](plots/coa_gain_phase.png)
 
-![COA layout](plots/coa_layout.png)
+![COA layout (make layout-plot)](plots/coa_layout.png)
 
 ## Start-up, overload and the photodiode capacitance
 
-STARTUP_OVERLOAD
+- Start-up (benches/startup.sp: VDD and VDDL ramp from 0 V in 10 us, clock from the ramp's
+  end): the bias lines, VCM and VRET settle 10.0 to 12.3 us after the ramp's start
+  (bias_startup, `signoff sim`, schematic, after the VCM filter went to 5 pF), and the
+  density over clocks 64 to 319 after the ramp is right at every corner (row startup).
+  Start-up time to a correct 64-clock density (measure/startup_time.py, schematic, sweeps):
+  3.7 us at 4 uA, typical. At 0.1 and 7.9 uA the loop leaves its first rail only after 38 to
+  113 us, though the density is within 0.01 over the rest of the run (doc/sweeps.md).
+- Overload (benches/overload.sp, `make overload`, schematic): after 15 us at 12 uA (over full
+  scale) the density is right again within 64 clocks (recovery_err 0 at typical and slow).
+  At 0.1 and 7.9 uA integrator 2 sits at a rail, integrator 1 within 0.66 to 0.80 V of VCM.
+  While a COA is saturated the channel draws 4.1 to 4.7 times its running current (184 uA at
+  4 uA, typical), and 4.1 to 4.7 times with the clock stopped; VRET moves 40 to 65 mV.
+- Photodiode capacitance (make cpd-sweep, schematic, doc/sweeps.md): with the earlier start of
+  the decks the 64-to-319 window missed at 30 and 50 pF (up to +0.094), every run within one
+  bit from 37.5 us on; the sweep with the final decks is not recorded.
+- Supply rejection: 0.043 to 0.049 uA of input current per volt of VDD ripple, 1 to 20 kHz.
+
 
 ## Layout
 
-LAYOUT
+layout/coa.py (gdstk with the kit's PCells from KLayout's Python module) draws the COA core:
+the four output pairs common-centroid with dummies, the Z mirrors and their degeneration
+resistors interleaved, C_Z halves under the Z block, ties under every row. 104.5 x 285.7 um.
+Figures the script prints (CI-1 build): largest distance from N+ outside an n-well to a
+substrate tie 7.20 um (LU.b allows 20 um); narrowest space beside a wide line: Metal1 4.63 um
+(0.22 required), Metal5 0.90 um (0.24), Metal5 with width and run over 10 um 3.00 um (0.6);
+Metal2 to Metal4 and TopMetal2 have no wide line with a neighbour within 5 um. Extracted
+wiring: 1573 fF in all; ZP 40, ZN 38, DP and DN 30, W 45, GP2 40, X 18 fF.
+
 
 ## Not met
 
-NOT_MET
+- sndr_stretch (76 dB, gates nothing): 75.97 dB at fast (model).
+- Overload and the range's edges (review R-8, DR-7): a saturated COA draws 4.1 to 4.7 times the
+  running current (aim 1.5); integrator 1 reaches 0.66 to 0.80 V from VCM at 0.1 and 7.9 uA
+  (aim 0.6); VRET moves 40 to 65 mV in overload (aim 50).
+- X sits 0.16 to 0.18 V below Y (review R-2 asks 20 mV); the dumps follow X.
+- Whole-modulator transients take 12 to 20 minutes each on the extracted COA (aim 3).
+- At ff with slow passives (a crossing outside the locked corners) isi reads -1.21 fC and two
+  Z-mirror devices leave saturation.
+- Clock edges of 3 and 5 ns and the photodiode-capacitance sweep are not recorded with the
+  final decks.
+- Every open item stands on the pending list (signoff/pending).
+

@@ -202,3 +202,47 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
 - M3.d: a track with a single pin was under minimum area. Fix: every track at least 0.6 um.
 - Z-node wiring: with the C_Z halves at opposite ends, ZP and ZN carried 57 fF each and the
   extracted UGF was 16.26 MHz at slow; both halves under the Z block gave 16.92 MHz.
+
+## VCM settled late after the supply ramp
+- Seen: bias_startup at the crossings (ss, 0 C or 70 C, res wcs): VCM settled 17.0 to 17.5 us
+  after the start of the 10 us ramp, against 15 us (DR-3: 5 us after the ramp). The bench also
+  stopped on a probe of the divider resistor that the VCM change had removed.
+- Cause: VCM from VSS came with 10 pF on 206 kohm (tau 2.1 us, 2.3 us at res wcs).
+- Fix: 5 pF (tau 1.0 us; the filter's corner, 150 kHz, stays far above the band); the bench
+  reads VCM's current from its source, MPVC. bias_startup: 12.3 / 10.2 / 10.0 us at slow /
+  typical / fast.
+
+## Noise and psr lost their DC point at one crossing
+- Seen: at ff, 3.135 V, 70 C (a crossing outside CI) noise and psr stopped: the DC point on
+  the extracted COA2 was not found.
+- Cause: the held loop filter had no rshunt, which coa_loop and the modulator decks use.
+- Fix: rshunt = 1 Tohm in benches/held_channel.inc (noise, psr, offset): 0.257 nA and
+  0.043 uA/V there in scratch copies.
+
+## Whole-modulator runs with 3 and 5 ns clock edges stopped
+- Seen: every 3 and 5 ns run of the clock-edge sweep stopped with "timestep too small" at
+  node vdd at reltol 1e-3 (schematic), at a falling clock edge; runs with reltol 1e-4 went
+  through at twice the time.
+- Cause: numerical; the extracted COA's resistor segments and OSDI internal nodes have no
+  capacitance of their own, and at a slow edge the step collapsed there.
+- Fix, part: cshunt = 1 fF in benches/channel_bench.inc carried the 1 ns runs that had stopped
+  (fast 6 uA); with 5 ns edges a typical 4 uA run on the extracted COA still stopped (at 20.3
+  us). Still open (pending: clock_edges); reltol 1e-4 went through at twice the time.
+
+## The planted C_Z fault no longer gave a clean catch
+- Seen: CI on a clean clone: with the ZN half of C_Z on DN (the COA redrawn from the patched
+  netlist), coa_pm read 33.0 deg at slow and 43.0 deg at typical, but at fast the bench's DC
+  point landed on a wrong state (N1 at 0.05 V) and the bench refused a figure; signoff counts
+  such a run as an error, not as the fault caught.
+- Cause: the DC point of coa_loop on the extracted COA at fast is found only from good
+  guesses; the fault's redrawn wiring moved Newton's path (the circuit's DC point is the same).
+- Fix: circuit fault 1 is now the comparator's inputs swapped where the modulator wires it,
+  caught by density_typical (the other of the two faults that the plan names for it).
+
+## Whole-modulator runs on the extracted COA stopped in CI
+- Seen: CI on a clean clone (cshunt 1 fF, no chgtol): modulator at typical 2 uA, fast 2 uA and
+  slow 4 uA, and startup at fast stopped with "timestep too small" at node vdd; the other eight
+  ran and met their rows.
+- Fix: chgtol 0.1 fC (design failures above: it carried every schematic run with 1, 3 and 5 ns
+  edges); runs with it take about twice the time points. See the review table (F-6) for what
+  remained.

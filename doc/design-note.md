@@ -88,7 +88,9 @@ cascode reference (VBN, VBNC at 0.5 uA per um, l = 4 um). No start-up circuit is
 IREF alone drives the cell.
 
 VCM is referenced to VSS, not VDD (review R-9): a cascoded unit copy of IREF (8 uA) into
-206 kohm of rppd, filtered by 10 pF (tau 2.1 us, DR-3). The photodiode's anode is on VSS and
+206 kohm of rppd, filtered by 5 pF (tau 1.0 us, DR-3; with 10 pF it settled 7.2 us after the
+ramp at the crossing ss, 0 C, res wcs, against the 5 us of DR-3; bias_startup with 5 pF: 12.3 /
+10.2 / 10.0 us from the start of the 10 us ramp at slow / typical / fast, `signoff sim`). The photodiode's anode is on VSS and
 X1 follows VCM below 160 kHz, so a VDD-referred VCM turned supply ripple into input current
 through the photodiode's 20 pF: 0.055 / 0.55 / 1.09 uA per volt at 1 / 10 / 20 kHz (psr,
 typical, on the earlier cell). Now: 0.039 uA/V worst in band at typical, 0.041 at slow,
@@ -116,8 +118,64 @@ on INP and INN driven from CLK delayed by two inverters. Its sizes and their rea
 analog/comparator.sp and sizing/comparator.py; the failures met on the way (hysteresis,
 kickback turned into an offset) are in the design failures list. The level shifters are two
 sg13_hv inverters on VDDL whose first stage takes the 3.3 V swing on its gates, with no
-static current. Power of the whole analog part at 4 uA, typical: 0.589 mW (run 2, power),
-plus 0.45 uW from VDDL and 0.10 uW of clock drive.
+static current. The comparator's INN presents 21.5 fF with CLK low and 25.7 fF with CLK high
+(AC at 10 MHz on the comparator cell, typical, schematic, design time); coa_ac loads N2 with
+26 fF for it. Power at 4 uA, typical: 0.625 mW analog from VDD, 0.45 uW from VDDL, 0.10 uW
+of clock drive and 0.059 mW of decimator logic (power bench, `signoff sim`, extracted COA).
+
+## Overload, start-up and the range's edges
+
+benches/overload.sp (dev/channel.toml, `make overload`; schematic, design time) drives 4 uA,
+0.1 uA, 7.9 uA, 12 uA (over full scale) and 4 uA again, then stops the clock. At 0.1 and
+7.9 uA (97.5% of full scale) integrator 2 sits at a rail: a second-order loop's states grow
+as 1 / (1 - |u|) and no sizing of this loop keeps them inside +-0.6 V there; integrator 1
+stays within 0.66 to 0.80 V of VCM, so N2 clips before N1 as the plan asks, and the density
+stays right (start-up sweep: tail density within 0.01 at 0.1 and 7.9 uA). After 12 uA the
+density is right again within 64 clocks (recovery_err 0, typical). A saturated COA's Z node
+rails and its output pairs then conduct hard: 4.7 times the running current at typical
+(review R-8, open). With OUTP returned through 150 kohm, VRET moves by 40 to 65 mV in
+overload (it moved by 1.3 V with OUTP on VRET directly).
+
+The whole-modulator decks start near the loop's running state: the DC point is taken with
+the integrators' outputs at 1.65 V, their virtual grounds at 1.5 V and the photodiode at
+1.3 V (.ic), then released. With the clock stopped, the DC point is otherwise the open
+loop's (both integrators at a rail, X1 far below its level), and at slow, 6 uA the loop
+needed 100 clocks to leave it, inside the counted window (density_err +0.027). The
+start-up bench keeps the real start, a supply ramp from 0 V.
+
+## Supply rejection
+
+benches/psr.sp holds the loop filter at 4 uA (DAC on, bench servo) and compares N2's response
+to VDD ripple with its response to the photodiode current: the input current that a volt of
+ripple stands for, worst over 1 to 20 kHz. With VCM from VSS it is 0.038 to 0.041 uA/V over
+the corners (`signoff sim`, schematic); the project's own row psr holds it to 0.1 uA/V.
+
+## Layout of the COA
+
+layout/coa.py draws the COA core from the kit's PCells (KLayout's Python module, one PCell
+at a time) placed in rows and wired on hand-assigned tracks with gdstk; every size and net
+is read from analog/coa.sp, so the drawing follows the netlist. The four output pairs are
+split into two units each, common-centroid (dummy ABCD DCBA dummy) in a PMOS and an NMOS
+row; the Z mirrors and their cascodes in ABBA order with dummies; the degeneration resistors
+interleaved segment by segment (12 segments of 48.75 um); both C_Z halves under the Z block
+(at opposite ends ZP and ZN carried 57 fF each and the extracted UGF fell to 16.26 MHz).
+104.5 x 285.7 um. The kit's deck (through signoff/coa.toml) gives zero DRC errors and an LVS
+match; extraction is capacitance only. The extracted COA lost about 8 degrees of phase margin
+in integrator 2 (W and GP2 carry 45 and 40 fF of wiring, the mirror gates DP and DN 30 fF):
+50.0 deg at slow. RD2, 47 kohm from X2 to VRET (X's level), takes part of C2's feedback
+current at the crossover as Rs does at X1, and gives 58.0 / 61.0 / 63.1 deg at slow /
+typical / fast on the extracted COA (coa_loop, `signoff sim`); at DC it carries only
+(VRET - X2) / 47 kohm, about 0.1 uA, which moves N1's mean by 20 mV.
+
+## Real-number model
+
+model/ppg_channel_model.sv is the loop of analog/modulator.sp as equations (model/README.md):
+two integrators with the COA as a one-pole current amplifier (gain and UGF from coa_ac at the
+corner), C1, R2, C2, Rs and Cpd, the DAC's currents, the comparator's offset and delay, the
+DAC's inter-symbol charge once per rise-and-fall pair, and a seeded input-noise generator
+fitted to the corner's .noise spectrum (white plus flicker of fitted slope). model_sndr
+simulates those block figures at its corner and runs a -6 dBFS tone at 2.5 kHz for 2^16
+bits; agreement compares the model's and the transistors' ones-density at 6 uA.
 
 ## COA: from the split-supply COA to one 3.3 V supply
 
@@ -263,3 +321,113 @@ extracted COA's figures are in the README's table (the sign-off runs simulate it
   running current (overload, typical: 184 uA running, 860 uA over full scale, 855 uA with the
   clock stopped). Limiting it at the cause needs a clamp on Z or degenerated output pairs; the
   latter costs the UGF that C_Z would have to give back. Pending.
+
+## Cell notes
+
+The notes that opened each cell's netlist, kept here (the cells now open with a title line).
+
+### coa
+
+```
+coa: current operational amplifier (COA), IHP SG13G2 sg13_hv devices, one 3.3 V supply.
+After Awad and Soliman, "Current Operational Amplifier (COA): CMOS Realization and Active
+Compensation" (section 2: CCII+ input, class AB floating output transconductor, C_Z at the one
+high-impedance node), adapted to a mid-rail Y on one supply (doc/design-note.md, DR-1):
+- X stage: class AB complementary followers MNX/MPX driven from Y through level shifters
+MPA (node A = Y + VSGp) and MNB (node B = Y - VGSn); one VGSn + VSGp translinear loop
+(MPA, MNB, MNX, MPX) sets the X-pair quiescent current (3.6 uA typical).
+- Local loop (lowers the X impedance): half-size copies of I(MNX) into B (MZP3) and of I(MPX)
+out of A (MZN3). Differential mode: positive feedback, gain < 1 (weak inversion); common
+mode: negative feedback that steadies the quiescent current. Stability: coa_loop and coa_ac.
+- Z: I(MNX) and I(MPX) copied 1:1 by degenerated, wide-swing cascoded mirrors into ZP and ZN,
+which a floating class-AB pair (MFP1/MFN1) ties together: one high-impedance node Z,
+compensated by C_Z = CZP + CZN (cap_cmim). GBW = (gm13 + gm14) / C_Z (paper eq. 23).
+- Output: four equal CMOS pairs. M13/M14 and its copy M15/M16 are driven from Z; M15/M16 feed
+node W, where M17/M18 sit as a class-AB diode (floating pair MFP2/MFN2, sources MPT2/MNB2);
+M19/M20 copy M17/M18. Polarity: a CCII+ lowers Z for current into X, so the pair driven
+from Z is the non-inverting output (OUTP, the paper's eq. 19) and the mirrored pair 19/20 is
+the inverting one (OUTN): current into X is sunk at OUTN, as integrator 1 needs.
+High-swing cascodes (M13C, M14C, M19C, M20C) on both outputs.
+- Class-AB standby: loops VGS(M14) + VGS(MFN) = VGS(MR14) + VGS(MRFN) and
+VSG(M13) + VSG(MFP) = VSG(MR13) + VSG(MRFP) (replica stacks at 1 uA); between the rails the
+stack is VSG(M13) + VDS(floating pair) + VGS(M14): one VSGp + one VGSn + a cascode Vdsat.
+- Bias: only VBN/VBNC are used (0.5 uA per um at L = 4 um); the PMOS bias VPB and the cascode
+gates VPCZ, VPCO, VNCZ, VNCO are made here. VBP and VBPC are not used.
+Sizes: sizing/coa.py (targets, gm/ID tables). Junctions: diffusion stripes 0.6 um long, W/ng
+wide; ad/as = stripes x (W/ng) x 0.6 um, pd/ps = stripes x 2 (W/ng + 0.6 um) (ng even: ng/2
+drain and ng/2 + 1 source stripes). Supply current 46.8 uA (coa_op, typical, schematic).
+```
+
+### comparator
+
+```
+comparator: 3.3 V StrongARM latch with a NOR SR latch after it (IHP SG13G2, sg13_hv)
+Decides on CLK rising; Q = 1 (VDD) when V(INP) > V(INN). While CLK is low the StrongARM
+resets (OP, ON, DP, DN at VDD) and the SR latch holds Q/QB for the whole period.
+Sizes come from sizing/comparator.py (targets stated there); names match its print-out.
+Nodes: S tail node; CLKB, CLKD inverted and delayed clock; DP/DN drains of the input pair (INP/INN side); OP/ON latch outputs
+(OP falls when INP > INN); SP = not OP, RN = not ON (set and reset of the SR latch).
+Junctions, estimated from W and fingers with the kit's own rule (z1 = 0.34 um of end
+diffusion): ng = 1, as = ad = W * 0.34u, ps = pd = 2 * (W + 0.34u).
+No estimated wire loads inside: all nets are short and local (under 20 um).
+```
+
+### dac
+
+```
+dac: one-bit current DAC, IDAC1 = 8 uA into OUT1, bipolar +-2 uA into OUT2
+Ports (architecture.md leaf table): VDD VSS OUT1 OUT2 DUMP1 DUMP2 D DB VBN VBNC VBP VBPC
+D = 1: IDAC1 -> OUT1, IDAC2 -> DUMP2 (OUT2 nets -2 uA through the sink).
+D = 0: IDAC1 -> DUMP1, IDAC2 -> OUT2 (OUT2 nets +2 uA).
+Sources: degenerated PMOS unit copies (W x k, R8 / k, cascode at VBPC);
+R8 = 100 kohm (0.8 V), raised from 75 kohm for the noise budget (see bias.sp).
+No filter on VBP/VBPC/VBN/VBNC (DR-3): the gates see the bias lines directly.
+Steering: PMOS pairs, active-low. Each pair's gates come from a cross-coupled
+NOR2 pair (make-before-break, DR-11): a gate can rise (switch off) only after
+the other gate of its pair has fallen (switch on); falls are fast (NMOS
+pull-down), rises are slow (two long PMOS in series), so both switches of a
+pair overlap for ~2 ns and are never both off, even while D and DB are both
+high or both low for a gate delay.
+GO1 = NOR(D,  GD1)   GD1 = NOR(DB, GO1)     (pair 1: D drives the DUMP side)
+GD2 = NOR(D,  GO2)   GO2 = NOR(DB, GD2)     (pair 2)
+D and DB each load two NOR inputs (~4 fF).
+Junctions: ad as pd ps from the kit's formulas (z1 = 0.34u, z2 = 0.38u):
+ng = 1: ad = as = W z1, pd = ps = 2 (W + z1); even ng: ad = W z2 / 2,
+as = (W/ng)(2 z1 + (ng-2)/2 z2), pd = (W/ng + z2) ng,
+ps = 2((W/ng)(2 + (ng-2)/2) + 2 z1 + (ng-2)/2 z2).
+```
+
+### level_shifter
+
+```
+level_shifter: 3.3 V input A to a VDDL (1.2 V) output Y = A (IHP SG13G2, sg13_hv)
+Two thick-oxide inverters on VDDL. The first takes the 3.3 V swing on its gates (rated
+for it): at A = 3.3 V its PMOS sees VGS = +2.1 V (off), at A = 0 its NMOS is off, so
+neither state draws static current and VDD is not needed (the port stays for the
+architecture's port list). Both PMOS pull up with only VGS = -VDDL: at slow (VDDL
+1.08 V, |VTp| about 0.75 V cold) the overdrive is about 0.3 V, so the PMOS are made
+wide (sizing/level_shifter.py). Y drives a standard-cell input (5 fF) and 20 fF of wire.
+Junctions, estimated from W with the kit's rule (z1 = 0.34 um): ng = 1,
+as = ad = W * 0.34u, ps = pd = 2 * (W + 0.34u).
+```
+
+### modulator
+
+```
+PPG photodiode channel: second-order continuous-time delta-sigma modulator (CIFB, NRZ,
+one-bit current DAC), fs = 5.12 MHz, full scale 0..8 uA into IN. Not a leaf: decks
+.include it; its leaf cells (bias, coa, dac, comparator, level_shifter) come from the
+signoff configuration's [library].
+Loop: e1 = D*IDAC1 - Ipd into X1 is integrated on C1 (V(N1) = -int e1 / C1); R2 turns
+N1 into a current into X2, where the DAC's bipolar OUT2 (-+IDAC2/2) also enters; C2
+integrates, and the comparator decides on N2 against VCM (D = Q = 1 when N2 < VCM).
+The loop zero sits at tz = C1*R2*IDAC2/IDAC1 = 5 pF * 176 kohm * 4/8 = 440 ns = 2.25 T
+(architecture: 2 to 2.5 T, so that excess delay and the RC corners keep margin).
+A difference-equation run of this loop (ideal integrators, 20 ns excess delay) gave
+states within +-0.45 V of VCM at -6 dBFS and quantisation-limited SNDR near 83 dB.
+Two levels: loop_filter (bias, Rs, both integrators, DAC, wire loads; D and DB in,
+the states out for probing and for the DC benches that hold D) and modulator
+(loop_filter + comparator + level shifters: the channel).
+Ports of modulator: VDD (3.3 V analog), VDDL (1.2 V logic), VSS, IN (photodiode
+cathode), IREF (the bench sinks 8 uA from it), CLK (3.3 V), DOUT, CLKL (1.2 V).
+```

@@ -1,7 +1,8 @@
 # Model records (make model-records)
 
 Real-number model (model/ppg_channel_model.sv, Icarus), block figures of each corner's
-model_sndr run (schematic cells), noise seed 1. Written by make; rerun to renew.
+model_sndr run on the cells as signoff/ppg_adc.toml simulates them (the COA extracted), noise
+seed 1. Written by make; rerun to renew.
 
 ```
 typical: sndr_db = 76.335
