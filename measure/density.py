@@ -66,18 +66,20 @@ def read_wave(path):
     return a[:, 0], a[:, 1], a[:, 3]
 
 
-def sample_bits(t, clk, dout, vth):
-    """DOUT at each falling crossing of CLK through vth, as 0/1."""
+def sample_times_bits(t, clk, dout, vth):
+    """(times, bits): the times of CLK's falling crossings of vth, and DOUT there as 0/1
+    (interpolated at each crossing)."""
     above = clk > vth
     idx = np.nonzero(above[:-1] & ~above[1:])[0]
-    bits = []
-    for i in idx:
-        # time of the crossing, then DOUT interpolated there
-        f = (clk[i] - vth) / (clk[i] - clk[i + 1])
-        tc = t[i] + f * (t[i + 1] - t[i])
-        v = np.interp(tc, t, dout)
-        bits.append(1 if v > vth else 0)
-    return np.array(bits, dtype=int)
+    f = (clk[idx] - vth) / (clk[idx] - clk[idx + 1])
+    tc = t[idx] + f * (t[idx + 1] - t[idx])
+    bits = (np.interp(tc, t, dout) > vth).astype(int)
+    return tc, bits
+
+
+def sample_bits(t, clk, dout, vth):
+    """DOUT at each falling crossing of CLK through vth, as 0/1."""
+    return sample_times_bits(t, clk, dout, vth)[1]
 
 
 def density(bits, settle=SETTLE, count=COUNT):

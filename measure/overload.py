@@ -13,17 +13,7 @@ import sys
 
 import numpy as np
 
-from measure.density import FULL_SCALE, DensityError, parse_si, read_wave
-
-
-def sample_times_bits(t, clk, dout, vth):
-    """Times of CLKL's falling crossings of vth and DOUT there, as 0/1."""
-    above = clk > vth
-    idx = np.nonzero(above[:-1] & ~above[1:])[0]
-    f = (clk[idx] - vth) / (clk[idx] - clk[idx + 1])
-    tc = t[idx] + f * (t[idx + 1] - t[idx])
-    bits = (np.interp(tc, t, dout) > vth).astype(int)
-    return tc, bits
+from measure.density import FULL_SCALE, DensityError, parse_si, read_wave, sample_times_bits
 
 
 def window_density(times, bits, t_step, skip, count):

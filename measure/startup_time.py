@@ -37,22 +37,12 @@ import sys
 
 import numpy as np
 
-from measure.density import FULL_SCALE, DensityError, parse_si, read_wave
+from measure.density import FULL_SCALE, DensityError, parse_si, read_wave, sample_times_bits
 
 WINDOW = 64
 TOL = 0.02 + 1.0 / 64
 CONFIRM = 256
 T0 = 10e-6
-
-
-def sample_bits_times(t, clk, dout, vth):
-    """(times, bits): DOUT at each falling crossing of CLKL through vth, as 0/1."""
-    above = clk > vth
-    idx = np.nonzero(above[:-1] & ~above[1:])[0]
-    f = (clk[idx] - vth) / (clk[idx] - clk[idx + 1])
-    tc = t[idx] + f * (t[idx + 1] - t[idx])
-    bits = (np.interp(tc, t, dout) > vth).astype(int)
-    return tc, bits
 
 
 def window_densities(bits, window=WINDOW):
@@ -111,7 +101,7 @@ def main(argv=None):
         t, clk, dout = read_wave(a.wave)
         if t[-1] <= t0:
             raise DensityError(f"the run ends at {t[-1]:.3e} s, before t0 = {t0:.3e} s")
-        tb, bits = sample_bits_times(t, clk, dout, a.vth)
+        tb, bits = sample_times_bits(t, clk, dout, a.vth)
         keep = tb > t0
         tb, bits = tb[keep], bits[keep]
         r = startup(bits, share, a.window, a.tol, a.confirm)
