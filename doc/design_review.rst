@@ -206,8 +206,10 @@ documents).
      - [[fault]] comparator_inputs_swapped (CI faults check).
    * - F-6
      - Whole-modulator runs on the extracted COA stopped now and then with "timestep too small"
-       at node vdd.
+       at node vdd (CI-1: typical 2 uA, fast 2 uA, slow 4 uA, startup at fast).
      - medium
-     - With the .ic start (F-3) the runs checked went through; the stop is numerical and moves
-       with the step history (design failures).
-     - modulator, startup, power, agreement (CI).
+     - chgtol 0.1 fC (the truncation test's charge floor below the fF nodes' charge) and cshunt
+       1 fF: three of the four then went through; fast 2 uA still stops at 44.0 us, and goes
+       through with gmin 1e-15 as well (density_err -0.0039), not yet tried on every run.
+     - modulator, startup, power, agreement (CI-2). Open: the density row stands on the pending
+       list for its fast 2 uA run.
