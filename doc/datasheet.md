@@ -60,35 +60,34 @@ make targets (doc/sweeps.md); "crossings" the crossing corners (doc/crossings.md
 ## Results
 
 Rows of the specification (the locked limits) and the project's own rows. Figures at slow /
-typical / fast. "CI-1" is `.ci/run` on a clean clone of 7c3bf94 (2026-12-24); the whole-modulator
-rows are from CI-2, the run of the committed decks (README); "extracted" means the COA's
-extracted netlist with the other blocks as schematics.
+typical / fast. "CI-2" is `.ci/run` on a clean clone of b2a007b (2026-12-24, README); "extracted"
+means the COA's extracted netlist with the other blocks as schematics.
 
 | row | limit | figure (slow / typical / fast) | from | run |
 |---|---|---|---|---|
-| density_typical, density | +-0.02 of input / 8 uA, 2, 4, 6 uA | DENSITY_FIG | extracted | CI-2, modulator |
-| startup | +-0.02 | STARTUP_FIG | extracted | CI-2, startup |
-| coa_gain | >= 70 dB at slow | 106.2 dB (typical 100.2, fast 87.9: model_sndr's coa_ac runs) | extracted | CI-1, coa_ac |
-| coa_ugf | >= 15 MHz at slow | 16.67 MHz (typical 16.02, fast 14.92) | extracted | CI-1, coa_ac and signoff/coa.toml |
-| coa_pm | >= 55 deg | 58.0 / 61.0 / 63.1 deg | extracted | CI-1, coa_loop |
-| noise | <= 0.3 nA rms, 100 Hz to 20 kHz | 0.204 / 0.228 / 0.258 nA (.noise estimate) | extracted | CI-1, noise |
-| offset | within +-300 nA, typical, 30 seeds | 68.7 nA, abs(mean) + 3 sigma (another draw of 30 seeds: 74.6 nA) | schematic mismatch | CI-1, offset |
-| power | <= 1.6 mW, typical | 0.683 mW: analog 0.624, VDDL 0.45 uW, decimator logic 0.058 | extracted (analog), synthesised netlist (logic) | CI-1, power |
-| sndr | >= 70 dB at -6 dBFS | 76.13 / 76.34 / 75.97 dB | model with the corner's block figures | CI-1, model_sndr |
-| sndr_stretch | >= 76 dB (gates nothing) | 76.13 / 76.34 / 75.97 dB: fast misses by 0.03 dB | model | CI-1, model_sndr |
-| agreement | +-0.02 at 6 uA | 0.000 / 0.000 / 0.000 (model 0.750, transistors 0.750) | model and extracted | CI-1, agreement |
-| decimator_bench | 0 failures | 0 (77 words) | RTL around the model | CI-1, decimator_tb |
-| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-1, decimator_reset |
-| decimator_setup, _hold | >= 0 ns, slow and fast, 5% derate | setup 57.25 ns, hold 0.115 ns (worst, fast) | routed, stock ORFS flow | CI-1, decimator_flow |
-| decimator_route | 0 | 0 violations | routed | CI-1, decimator_flow |
-| isi (own) | within +-0.78 fC | -0.41 / -0.11 / +0.09 fC | schematic DAC | CI-1, dac_char |
-| psr (own) | <= 0.1 uA/V, 1 to 20 kHz | 0.049 / 0.045 / 0.043 uA/V | extracted | CI-1, psr |
+| density_typical, density | +-0.02 of input / 8 uA, 2, 4, 6 uA | 0.0000 at every input at slow and typical; fast: 4 uA 0.0000, 6 uA +0.0039, 2 uA stopped numerically (pending; with gmin 1e-15 it ran through at -0.0039) | extracted | CI-2, modulator |
+| startup | +-0.02 | 0.0000 / 0.0000 / +0.0039 | extracted | CI-2, startup |
+| coa_gain | >= 70 dB at slow | 106.2 dB (typical 100.2, fast 87.9: model_sndr's coa_ac runs) | extracted | CI-2, coa_ac |
+| coa_ugf | >= 15 MHz at slow | 16.67 MHz (typical 16.02, fast 14.92) | extracted | CI-2, coa_ac and signoff/coa.toml |
+| coa_pm | >= 55 deg | 58.0 / 60.9 / 63.0 deg | extracted | CI-2, coa_loop |
+| noise | <= 0.3 nA rms, 100 Hz to 20 kHz | 0.204 / 0.228 / 0.258 nA (.noise estimate) | extracted | CI-2, noise |
+| offset | within +-300 nA, typical, 30 seeds | 68.7 nA, abs(mean) + 3 sigma (another draw of 30 seeds: 74.6 nA) | schematic mismatch | CI-2, offset |
+| power | <= 1.6 mW, typical | 0.683 mW: analog 0.624, VDDL 0.45 uW, decimator logic 0.059 | extracted (analog), synthesised netlist (logic) | CI-2, power |
+| sndr | >= 70 dB at -6 dBFS | 76.58 / 76.60 / 75.86 dB | model with the corner's block figures | CI-2, model_sndr |
+| sndr_stretch | >= 76 dB (gates nothing) | 76.58 / 76.60 / 75.86 dB: fast misses by 0.14 dB | model | CI-2, model_sndr |
+| agreement | +-0.02 at 6 uA | 0.000 / 0.000 / -0.0039 (model 0.750; transistors 0.750, 0.750, 0.754) | model and extracted | CI-2, agreement |
+| decimator_bench | 0 failures | 0 (77 words) | RTL around the model | CI-2, decimator_tb |
+| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-2, decimator_reset |
+| decimator_setup, _hold | >= 0 ns, slow and fast, 5% derate | setup 57.25 ns, hold 0.115 ns (worst, fast) | routed, stock ORFS flow | CI-2, decimator_flow |
+| decimator_route | 0 | 0 violations | routed | CI-2, decimator_flow |
+| isi (own) | within +-0.78 fC | -0.41 / -0.11 / +0.09 fC | schematic DAC | CI-2, dac_char |
+| psr (own) | <= 0.1 uA/V, 1 to 20 kHz | 0.049 / 0.044 / 0.042 uA/V | extracted | CI-2, psr |
 
-Other block figures (CI-1): IDAC1 8.0001 / 8.0012 / 8.0016 uA; comparator offset -0.16 / 0.26 /
+Other block figures (CI-2): IDAC1 8.0001 / 8.0012 / 8.0016 uA; comparator offset -0.16 / 0.26 /
 0.72 mV and delay 1.25 / 1.15 / 1.12 ns (model_sndr's comparator_char runs); the dumps 7.4 to
 8.1 mV from OUT1 (dac_char); VRET 4.5 to 5.2 mV above X1 in the held loop (noise bench).
 The COA drawn: 104.5 x 285.7 um (29,852 um2), zero DRC errors and an LVS match in the kit's
-decks (signoff/coa.toml, SIGNOFF PASS in CI-1).
+decks (signoff/coa.toml, SIGNOFF PASS in CI-2).
 
 
 ## Main curves
@@ -128,7 +127,7 @@ decks (signoff/coa.toml, SIGNOFF PASS in CI-1).
 layout/coa.py (gdstk with the kit's PCells from KLayout's Python module) draws the COA core:
 the four output pairs common-centroid with dummies, the Z mirrors and their degeneration
 resistors interleaved, C_Z halves under the Z block, ties under every row. 104.5 x 285.7 um.
-Figures the script prints (CI-1 build): largest distance from N+ outside an n-well to a
+Figures the script prints (CI-2 build): largest distance from N+ outside an n-well to a
 substrate tie 7.20 um (LU.b allows 20 um); narrowest space beside a wide line: Metal1 4.63 um
 (0.22 required), Metal5 0.90 um (0.24), Metal5 with width and run over 10 um 3.00 um (0.6);
 Metal2 to Metal4 and TopMetal2 have no wide line with a neighbour within 5 um. Extracted
