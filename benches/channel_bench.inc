@@ -10,16 +10,14 @@
 * abstol 10 pA, vntol 10 uV: with the defaults (1 pA, 1 uV) the step collapsed at a clock
 * edge at slow and fast, 6 uA, and in startup at slow (design failures); 10 pA over a clock
 * is 2e-18 C against 1.6 pC
-* cshunt 1 fF from every node to ground: the extracted COA's resistor segments bring internal
-* nodes with no capacitance of their own, and a run at fast, 6 uA stopped with "timestep too
-* small" at node vdd at 24.9 us without it, and at typical, 4 uA with 5 ns clock edges 0.1 fF was
-* not enough (1 fF is about 10 um of wire, below any real node's own)
-* chgtol 0.1 fC (default 10 fC): the truncation-error test compares each capacitor's charge
-* error with reltol x charge or chgtol; 10 fC is more than the charge that a clock edge moves on
-* this circuit's fF nodes, so steps grew across the edges and Newton then failed there
-* ("timestep too small" at node vdd, at 1, 3 and 5 ns edges). With 0.1 fC typical 4 uA ran
-* through with 1 and 3 ns edges where it had stopped (schematic, design failures)
-.options method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5 cshunt=1e-15 chgtol=1e-16
+* cshunt 10 fF from every circuit node to ground (not the devices' internal nodes): a
+* convergence aid, about 100 um of wire or one small device's junctions, which the schematic
+* blocks' inner nodes lack and the extracted COA's nodes have more of. With 1 fF the runs
+* stopped now and then with "timestep too small" in the middle of a falling clock edge; with
+* 10 fF and the default charge tolerance every run of CI's set went through (design failures)
+* klu: the sparse solver for the extracted COA's 4,000 equations (factor time 23 s to 9 s of
+* 107 s for 10 us at typical, 4 uA; the same time points)
+.options method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5 cshunt=1e-14 klu
 .param tper = 195.3125n
 * supplies through 1 ohm, clock from 50 ohm
 Rvdd vdd_s vdd 1

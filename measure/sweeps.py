@@ -121,11 +121,21 @@ def start_lines(text):
 def run_circuit(d):
     """The same blocks as a run simulated them (cells.spice and the deck's run.sp), and the
     deck's .ic and .nodeset lines under the name 'deck'."""
-    blocks = subckts((d / "cells.spice").read_text(errors="replace"))
+    cells = (d / "cells.spice").read_text(errors="replace")
+    blocks = subckts(cells)
+    if extracted_coa(cells):
+        # the layout's netlist, not analog/coa.sp: its commit's GDS is what it follows
+        blocks.pop("coa", None)
     text = (d / "run.sp").read_text(errors="replace")
     blocks.update(subckts(text, {"modulator", "loop_filter"}))
     blocks["deck"] = start_lines(text)
     return blocks
+
+
+def extracted_coa(cells_text):
+    """True when the run simulated the COA's extracted netlist (signoff writes it with a
+    first comment line '* coa, extracted by Magic')."""
+    return "* coa, extracted by magic" in cells_text.lower()
 
 
 def committed_deck(commit, bench):
@@ -225,8 +235,11 @@ def read_run(folder, bench, corner, params):
             raise SweepError(f"{d}: {e}") from None
     if not (d / "cells.spice").exists() or not (d / "run.sp").exists():
         raise SweepError(f"{d}: no cells.spice or run.sp")
+    netlist = ("COA extracted" if extracted_coa((d / "cells.spice").read_text(errors="replace"))
+               else "schematic")
     r = {"folder": folder, "bench": bench, "corner": corner, "params": params,
-         "seconds": seconds, "stop": stop, "figs": figs, "circuit": run_circuit(d)}
+         "seconds": seconds, "stop": stop, "figs": figs, "circuit": run_circuit(d),
+         "netlist": netlist}
     if stop is None and "density_err" not in figs:
         raise SweepError(f"{d}: no stop message and no density_err (post.log unread?)")
     return r
@@ -248,6 +261,8 @@ def read_set(name):
                 if c not in _COMMITTED:
                     _COMMITTED[c] = committed_circuit(c)
                 ref = dict(_COMMITTED[c], deck=committed_deck(c, bench))
+                if r["netlist"] != "schematic":
+                    ref.pop("coa", None)
                 diff = circuit_change(r["circuit"], ref)
                 if diff:
                     key = (c, tuple(diff))
@@ -347,11 +362,12 @@ def table_edge(runs):
     for r in runs:
         f = r["figs"]
         ok = r["stop"] is None
-        rows.append("| {} | {} | {} | {} | {} | {} | {:.0f} | schematic |".format(
+        rows.append("| {} | {} | {} | {} | {} | {} | {:.0f} | {} |".format(
             run_label(r, ["iin"]), r["params"]["tedge"][:-1] + " ns",
             "yes" if ok else "no, " + stopped_text(r),
             fmt(f.get("density_err") if ok else None, "+.4f"),
-            rng(f, "n1") if ok else "-", rng(f, "n2") if ok else "-", r["seconds"]))
+            rng(f, "n1") if ok else "-", rng(f, "n2") if ok else "-", r["seconds"],
+            r["netlist"]))
     return "\n".join(rows)
 
 
@@ -368,14 +384,15 @@ def table_cpd(runs):
     for r in runs:
         f = r["figs"]
         ok = r["stop"] is None
-        rows.append("| {} | {} pF | {} | {} | {} | {} | {} | {} | {} | {:.0f} | schematic |"
+        rows.append("| {} | {} pF | {} | {} | {} | {} | {} | {} | {} | {:.0f} | {} |"
                     .format(run_label(r, ["iin"]), r["params"]["cpd"][:-1],
                             "yes" if ok else "no, " + stopped_text(r),
                             fmt(f.get("density_err") if ok else None, "+.4f"),
                             fmt(f.get("late_density_err") if ok else None, "+.4f"),
                             fmt(f.get("x1_start") if ok else None, ".2f"),
                             rng(f, "n1") if ok else "-", rng(f, "n2") if ok else "-",
-                            fmt(f.get("vcm_avg") if ok else None, ".3f"), r["seconds"]))
+                            fmt(f.get("vcm_avg") if ok else None, ".3f"), r["seconds"],
+                            r["netlist"]))
     return "\n".join(rows)
 
 
@@ -402,13 +419,14 @@ def table_startup(runs):
         else:
             settled = "no: last bad window at {:.2f} us".format(f.get("last_bad_us", float("nan")))
         states = "-" if not ok else f"{rng(f, 'n1')}; {rng(f, 'n2')}"
-        rows.append("| {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {:.0f} | schematic |"
+        rows.append("| {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {:.0f} | {} |"
                     .format(run_label(r, ["iin"]), through, settled,
                             fmt(f.get("startup_us"), ".2f"), fmt(f.get("ready_us"), ".2f"),
                             fmt(f.get("startup_clocks"), ".0f"),
                             fmt(f.get("first_toggle_us"), ".2f") if measured else "-",
                             fmt(f.get("tail_density_err"), "+.4f"),
-                            fmt(f.get("density_err"), "+.4f"), states, r["seconds"]))
+                            fmt(f.get("density_err"), "+.4f"), states, r["seconds"],
+                            r["netlist"]))
     return "\n".join(rows)
 
 
@@ -515,14 +533,15 @@ def main(argv=None):
         else:
             parts = ["Generated by measure/sweeps.py (`make sweeps-doc`) from the runs in "
                      "build/sweeps/; rerun to renew, do not edit.",
-                     "# Whole-modulator sweeps (schematic)",
-                     "Transistor-level transients of the whole modulator (analog/modulator.sp "
-                     "and its cells as schematics, kit devices with junction areas and "
-                     "estimated wire loads; no extracted layout), dev/sweeps.toml, `signoff "
+                     "# Whole-modulator sweeps",
+                     "Transistor-level transients of the whole modulator (analog/modulator.sp; "
+                     "the COA as its extracted netlist where the netlist column says "
+                     "'COA extracted', the other cells as schematics with junction areas and "
+                     "estimated wire loads), dev/sweeps.toml, `signoff "
                      "sim` at the locked corners (typical: tt, 3.3 V, 27 C; slow: ss, 3.135 V, "
                      "0 C, res and cap wcs; fast: ff, 3.465 V, 70 C, bcs). Every row names its "
                      "run: bench, corner, input and the commit of the cells it ran; run times "
-                     "are one ngspice thread each, two runs at once on a shared machine. "
+                     "are one ngspice thread each, several runs at once on a shared machine. "
                      f"Written {datetime.date.today().isoformat()}."]
             for name in SETS:
                 runs = read_set(name)

@@ -1,7 +1,8 @@
-# Whole-modulator transient sweeps on transistors (schematic), dev/sweeps.toml: clock edge
+# Whole-modulator transient sweeps on transistors (the COA extracted), dev/sweeps.toml: clock edge
 # time, photodiode capacitance, start-up time. Included by the Makefile (-include mk/*.mk).
-# Each sweep is one `signoff sim` with its own --out folder, two simulations at once
-# (-j 2, one ngspice thread each; 2 to 3 minutes a run, start-up runs about twice that).
+# Each sweep is one `signoff sim` with its own --out folder, SWEEP_JOBS simulations at once
+# (default 2, one ngspice thread each; about 6 minutes a run with six at once, start-up runs
+# about twice that).
 #
 #   make edge-sweep      tedge = 1, 3, 5 ns at 4 uA, three corners; and at 6 uA, fast
 #   make cpd-sweep       Cpd = 10, 20, 30, 50 pF at 2, 4, 6 uA, typical; 50 pF at 4 uA, slow and fast
@@ -12,7 +13,8 @@
 # that stopped (e.g. 'timestep too small') is a result and is tabled as stopped.
 
 SWEEPS := build/sweeps
-SWEEP_SIM := signoff sim dev/sweeps.toml -j 2
+SWEEP_JOBS ?= 2
+SWEEP_SIM = signoff sim dev/sweeps.toml -j $(SWEEP_JOBS)
 # the commit and any uncommitted change in analog/ when a sweep starts (the cells it ran)
 STAMP = { echo "commit $$(git log -1 --format=%h)"; echo "started $$(date -Is)"; \
 	  git status --short analog/ | sed 's/^/analog /'; } > $(SWEEPS)/$(1).stamp
@@ -20,7 +22,7 @@ STAMP = { echo "commit $$(git log -1 --format=%h)"; echo "started $$(date -Is)";
 .PHONY: edge-sweep cpd-sweep startup-times sweeps-doc sweeps edge-runs cpd-runs startup-runs
 
 # signoff sim's exit status is not the result here: measure/sweeps.py reads every run
-edge-runs:
+edge-runs: build/gds/coa.gds
 	mkdir -p $(SWEEPS)
 	$(call STAMP,edge_4u)
 	-$(SWEEP_SIM) modulator_edge --corner typical,slow,fast --at iin=4u --at tedge=1n,3n,5n \
@@ -29,7 +31,7 @@ edge-runs:
 	-$(SWEEP_SIM) modulator_edge --corner fast --at iin=6u --at tedge=1n,3n,5n \
 	  --out $(SWEEPS)/edge_6u > $(SWEEPS)/edge_6u.log 2>&1
 
-cpd-runs:
+cpd-runs: build/gds/coa.gds
 	mkdir -p $(SWEEPS)
 	$(call STAMP,cpd_typical)
 	-$(SWEEP_SIM) modulator_cpd --corner typical --at iin=2u,4u,6u --at cpd=10p,20p,30p,50p \
@@ -38,7 +40,7 @@ cpd-runs:
 	-$(SWEEP_SIM) modulator_cpd --corner slow,fast --at iin=4u --at cpd=50p \
 	  --out $(SWEEPS)/cpd_corners > $(SWEEPS)/cpd_corners.log 2>&1
 
-startup-runs:
+startup-runs: build/gds/coa.gds
 	mkdir -p $(SWEEPS)
 	$(call STAMP,startup_typical)
 	-$(SWEEP_SIM) startup_sweep --corner typical --at iin=0.1u,4u,7.9u \

@@ -136,7 +136,7 @@ wiring: 1573 fF in all; ZP 40, ZN 38, DP and DN 30, W 45, GP2 40, X 18 fF.
 
 ## Not met
 
-- sndr_stretch (76 dB, gates nothing): 75.97 dB at fast (model).
+- sndr_stretch (76 dB, gates nothing): 75.86 dB at fast (model, CI-2).
 - Overload and the range's edges (review R-8, DR-7): a saturated COA draws 4.1 to 4.7 times the
   running current (aim 1.5); integrator 1 reaches 0.66 to 0.80 V from VCM at 0.1 and 7.9 uA
   (aim 0.6); VRET moves 40 to 65 mV in overload (aim 50).

@@ -246,3 +246,22 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
 - Fix: chgtol 0.1 fC (design failures above: it carried every schematic run with 1, 3 and 5 ns
   edges); runs with it take about twice the time points. See the review table (F-6) for what
   remained.
+
+## Whole-modulator runs too slow for CI's 30-minute aim
+- Seen: CI-2 took about 75 minutes on 8 cores; one whole-modulator run on the extracted COA
+  took 11 minutes alone (typical, 4 uA; `signoff sim`, 2026-12-24) and 12 to 20 with eight at
+  once. Per 10 us at typical, 4 uA: 107 s, of which 70 s device evaluation and 23 s matrix
+  factoring, 3,997 equations (the schematic COA: 1,783 equations, 34 s); 14,562 time points,
+  70% of them in the 10 ns after each clock edge.
+- Cause: the extracted COA has 216 transistor units (the schematic 56 devices: fingers and
+  common-centroid units are separate devices, with dummies) and 96 resistor segments, each an
+  OSDI device with internal nodes; chgtol 0.1 fC (the fix above) doubled the time points.
+- Fix: KLU as the sparse solver (factor time 23 s to 9 s, the same time points), and cshunt
+  10 fF in place of chgtol 0.1 fC (half the time points). Runs by hand of `signoff sim`'s decks,
+  six at once (2026-12-24): every run of CI's whole-modulator set went through (density 2, 4,
+  6 uA and start-up at the three corners; typical 4 uA with 3 ns edges), 333 to 418 s each,
+  density_err 0 but fast 6 uA +0.0039 and 3 ns edges -0.0039. The same typical 4 uA run with
+  5 ns edges stopped at 58.99 us, 2 ns into a falling edge (pending: clock_edges). Tried on the
+  way, each on the 3 ns edge run at typical, 4 uA: KLU with the default chgtol stopped at 10.35
+  us, with gmin 1e-15 as well at 20.51 us, both in the middle of a falling clock edge; itl4
+  30 and 100 did not change the stop; maxord 1 ran through with 2.4 times the time points.
