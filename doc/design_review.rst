@@ -94,9 +94,11 @@ documents).
      - CI time: about 25 whole-modulator transients.
      - low
      - One thread a run, reltol 1e-3, a 3 ns step limit, few saved nodes; faults aimed at short
-       benches.
+       benches. On the extracted COA: KLU and cshunt 10 fF in place of chgtol 0.1 fC (half the
+       time points, a third of the factor time).
      - CI's own time (README). Open: with the extracted COA a whole-modulator transient takes
-       about 6 minutes, over the 3-minute aim (pending: transient_time).
+       333 to 418 s with six at once (runs by hand of `signoff sim`'s decks), over the 3-minute
+       aim (pending: transient_time).
    * - P-1
      - The SNDR row cannot see the DAC's inter-symbol error (about -55 dB of second harmonic at
        the first budget).
@@ -208,8 +210,9 @@ documents).
      - Whole-modulator runs on the extracted COA stopped now and then with "timestep too small"
        at node vdd (CI-1: typical 2 uA, fast 2 uA, slow 4 uA, startup at fast).
      - medium
-     - chgtol 0.1 fC (the truncation test's charge floor below the fF nodes' charge) and cshunt
-       1 fF: three of the four then went through; fast 2 uA still stops at 44.0 us, and goes
-       through with gmin 1e-15 as well (density_err -0.0039), not yet tried on every run.
-     - modulator, startup, power, agreement (CI-2). Open: the density row stands on the pending
-       list for its fast 2 uA run.
+     - chgtol 0.1 fC and cshunt 1 fF carried three of the four (CI-2), but fast 2 uA still
+       stopped at 44.0 us. Then cshunt 10 fF with KLU and the default chgtol: every run of CI's
+       whole-modulator set went through by hand (density at 2, 4, 6 uA and start-up at the
+       three corners, fast 2 uA density_err 0), and typical 4 uA with 3 ns edges; with 5 ns
+       edges it still stops (pending: clock_edges).
+     - modulator, startup, power, agreement (CI-3, the final run of this change).

@@ -478,7 +478,7 @@ def summary(name, runs):
     times = [r["seconds"] for r in ok]
     if times:
         s.append(f"run times {min(times):.0f} to {max(times):.0f} s (one ngspice thread, "
-                 f"two runs at once)")
+                 f"several runs at once)")
     return "; ".join(s) + "."
 
 

@@ -228,6 +228,15 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
 - Fix, part: cshunt = 1 fF in benches/channel_bench.inc carried the 1 ns runs that had stopped
   (fast 6 uA); with 5 ns edges a typical 4 uA run on the extracted COA still stopped (at 20.3
   us). Still open (pending: clock_edges); reltol 1e-4 went through at twice the time.
+- Attempt 2 (cshunt 10 fF, KLU, default chgtol; edge sweep, extracted COA, 2026-12-24): at
+  4 uA every 1 and 3 ns run and every slow run went through; 5 ns stopped at typical (58.99
+  us, 2.5 ns into a falling edge) and at fast (12.99 us, 3.4 ns into a rising edge); fast 6 uA
+  went through with 5 ns edges (doc/sweeps.md).
+- Attempt 3 (the same with backward Euler, maxord 1, on the typical 5 ns deck, by hand): it
+  stopped at 21.58 us, 1.5 ns into a rising edge. Three attempts: 5 ns edges stay open
+  (pending: clock_edges); each stop falls inside a slow clock edge, where the comparator's
+  clock inverter, its StrongARM's tail and reset devices and the clock level shifter's input
+  pair are all part-way on.
 
 ## The planted C_Z fault no longer gave a clean catch
 - Seen: CI on a clean clone: with the ZN half of C_Z on DN (the COA redrawn from the patched
