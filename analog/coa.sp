@@ -84,11 +84,12 @@ XCBN3 sn3 VSS cap_cmim w=18.3u l=18.3u
 * copies I(MPX)/2 out of A
 XMZN3 A DN sn3 VSS sg13_hv_nmos w=3u l=1u ng=1 ad=1.800e-12 as=1.800e-12 pd=7.200e-06 ps=7.200e-06
 *
-* ---- compensation: C_Z at Z, 0.322 pF to each rail (plus about 0.2 pF of device capacitance) ----
+* ---- compensation: C_Z at Z, 0.231 pF to each rail (plus about 0.2 pF of device capacitance) ----
+* 0.231 pF (was 0.322): gives back the UGF that the limiters of M15/M16 take (UGF 17.4 MHz at slow, coa_ac)
 * C_Z half at ZP, to VDD (the PMOS gates' reference)
-XCZP ZP VDD cap_cmim w=14.65u l=14.65u
+XCZP ZP VDD cap_cmim w=12.4u l=12.4u
 * C_Z half at ZN, to VSS (the NMOS gates' reference)
-XCZN ZN VSS cap_cmim w=14.65u l=14.65u
+XCZN ZN VSS cap_cmim w=12.4u l=12.4u
 *
 * ---- floating class-AB controls (gates from the replica stacks rn1, rp1) ----
 * between ZP and ZN; carry the Z-mirror current (1.73 uA, typical); PMOS well to its source
@@ -126,9 +127,15 @@ XM13C OUTP VPCO o13 VDD sg13_hv_pmos w=6u l=1u ng=1 ad=3.600e-12 as=3.600e-12 pd
 XM14 o14 ZN VSS VSS sg13_hv_nmos w=2.25u l=1u ng=1 ad=1.350e-12 as=1.350e-12 pd=5.700e-06 ps=5.700e-06
 * high-swing cascode (VNCO)
 XM14C OUTP VNCO o14 VSS sg13_hv_nmos w=4.5u l=1u ng=1 ad=2.700e-12 as=2.700e-12 pd=1.020e-05 ps=1.020e-05
-* pair 15/16 (from Z) -> W
-XM15 W ZP VDD VDD sg13_hv_pmos w=6u l=1u ng=1 ad=3.600e-12 as=3.600e-12 pd=1.320e-05 ps=1.320e-05
-XM16 W ZN VSS VSS sg13_hv_nmos w=2.25u l=1u ng=1 ad=1.350e-12 as=1.350e-12 pd=5.700e-06 ps=5.700e-06
+* pair 15/16 (from Z) -> W, each through a current limiter (review R-8)
+XM15 W ZP s15 VDD sg13_hv_pmos w=6u l=1u ng=1 ad=3.600e-12 as=3.600e-12 pd=1.320e-05 ps=1.320e-05
+XM16 W ZN s16 VSS sg13_hv_nmos w=2.25u l=1u ng=1 ad=1.350e-12 as=1.350e-12 pd=5.700e-06 ps=5.700e-06
+* limiters: a railed Z node would drive M15 (M16) into the diode at W with about 0.3 mA; these saturate at
+* about 30 uA, 8 times the standby, above the loop's peaks, and sit in triode (14 mV) at standby
+* PMOS on VPB: 0.81 uA/um at L = 1 um and MBP1's VSG, so 36 um for 30 uA (6 fingers of 6 um)
+XML15 s15 VPB VDD VDD sg13_hv_pmos w=36u l=1u ng=6 ad=1.080e-11 as=1.440e-11 pd=3.960e-05 ps=5.280e-05
+* NMOS on VBN: 1.47 uA/um at L = 1 um and a VBN unit's VGS, so 20 um for 30 uA (4 fingers of 5 um)
+XML16 s16 VBN VSS VSS sg13_hv_nmos w=20u l=1u ng=4 ad=6.000e-12 as=9.000e-12 pd=2.240e-05 ps=3.360e-05
 * pair 17/18: class-AB diode at W
 XM17 W GP2 VDD VDD sg13_hv_pmos w=6u l=1u ng=1 ad=3.600e-12 as=3.600e-12 pd=1.320e-05 ps=1.320e-05
 XM18 W W VSS VSS sg13_hv_nmos w=2.25u l=1u ng=1 ad=1.350e-12 as=1.350e-12 pd=5.700e-06 ps=5.700e-06

@@ -269,13 +269,14 @@ ROWS = [
     # Z block, PMOS: as above; MFP1 (well ZP), MFP2 (well GP2), MPX (well X), MPA (well A) in wells of their own
     ("p", [("cc", ["MZP1", "MZP2"], 2), "|", ("cc", ["MZP1C", "MZP2C"], 2), "MZP3", "|", "MFP1", "|", "MFP2", "|",
            "MPX", "|", "MPA"]),
-    # output NMOS: M14 M16 M18 M20 common-centroid, cascodes beside; W's sink (short W), cascode-gate
-    # diodes, replica stack
-    ("n", [("cc", ["M14", "M16", "M18", "M20"], 2), "|", "M14C", "M20C", "|", "MNB2C", "MNB2", "|", "MCNZ", "MCNO", "|",
-           "MRFN", "MR14"]),
-    # output PMOS: M13 M15 M17 M19 common-centroid, cascodes beside; GP2's source (short GP2),
-    # cascode-gate diodes, replica (MRFP in well rp0)
-    ("p", [("cc", ["M13", "M15", "M17", "M19"], 2), "M13C", "M19C", "|", "MPT2", "MCPZ", "MCPO", "MR13", "|", "MRFP"]),
+    # output NMOS: M14 M16 M18 M20 common-centroid, cascodes and M16's current limiter beside; W's sink
+    # (short W), cascode-gate diodes, replica stack
+    ("n", [("cc", ["M14", "M16", "M18", "M20"], 2), "|", "M14C", "M20C", "ML16", "|", "MNB2C", "MNB2", "|", "MCNZ", "MCNO",
+           "|", "MRFN", "MR14"]),
+    # output PMOS: M13 M15 M17 M19 common-centroid, cascodes and M15's current limiter beside; GP2's
+    # source (short GP2), cascode-gate diodes, replica (MRFP in well rp0)
+    ("p", [("cc", ["M13", "M15", "M17", "M19"], 2), "M13C", "M19C", "ML15", "|", "MPT2", "MCPZ", "MCPO", "MR13", "|",
+           "MRFP"]),
     # Z block, degeneration resistors: each matched pair interleaved segment by segment
     ("r", [("cc", ["RZP1", "RZP2"], 0), "|", "RZP3a", "RZP3b"]),
     ("r", [("cc", ["RZN1", "RZN2"], 0), "|", "RZN3a", "RZN3b"]),

@@ -123,10 +123,10 @@ put("MZP3", S["MZP1"][1] / 2, 0.6, 1, "I(MNX)/2 into B")
 put("MZN3", S["MZN1"][1] / 2, 1, 1, "I(MPX)/2 out of A")
 
 # ---- C_Z ----------------------------------------------------------------------------------------
-CZ = 0.322e-12  # each half; with about 0.2 pF of device capacitance: UGF 16.8 MHz at slow
+CZ = 0.2306e-12  # each half; with about 0.2 pF of device capacitance: UGF 17.4 MHz at slow with the limiters
 side = round(math.sqrt(CZ / 1.5e-15), 2)
-S["CZP"] = ("cap", side, side, 1, "C_Z half, 0.322 pF")
-S["CZN"] = ("cap", side, side, 1, "C_Z half, 0.322 pF")
+S["CZP"] = ("cap", side, side, 1, "C_Z half, 0.231 pF")
+S["CZN"] = ("cap", side, side, 1, "C_Z half, 0.231 pF")
 
 # ---- floating class-AB controls -------------------------------------------------------------------
 put("MFP1", gmid("p", 1, 1.9e-6, 12.5, 1.65, 0, 0.5), 1, 1, "floating PMOS, gm/ID 12.5")
@@ -144,6 +144,27 @@ put("M14C", gmid("n", 1, 3.6e-6, 12.9, 1.35, 0.3, 0.5), 1, 1, "output NMOS casco
 for a, b in (("M15", "M13"), ("M17", "M13"), ("M19", "M13"), ("M16", "M14"), ("M18", "M14"), ("M20", "M14"),
              ("M19C", "M13C"), ("M20C", "M14C")):
     put(a, S[b][1], S[b][2], 1, "equal unit: copy of " + b)
+
+# ---- current limiters of the pair 15/16 (review R-8) ------------------------------------------------
+# In series with the sources of M15 and M16: a PMOS on VPB and an NMOS on VBN at L = 1 um, each sized from
+# its bias diode's VGS (MBP1: 2 uA in 12 um at L = 4 um; a VBN unit: 0.5 uA/um at L = 4 um) to saturate at
+# ILIM, about 8 times the pair's standby, where a saturated COA's Z node would otherwise drive the class-AB
+# diode at W with a few hundred uA. At standby they sit in deep triode (about 14 mV); the gm they take
+# from the pair (about a fifth, with the standby it loses) is given back by a smaller C_Z (above).
+ILIM = 30e-6
+
+
+def limiter(t, i, idw_ref, l=1.0, vds=0.45, grid=1.0):
+    """W at length l that carries i at the VGS of an L = 4 um bias diode run at idw_ref (A/um)."""
+    import numpy as np
+    ref = TAB[t]._curve(4.0, 0.0, 0.75)
+    vgs = float(np.interp(idw_ref, ref["id_w"], ref["vgs"]))
+    c = TAB[t]._curve(l, 0.0, vds)
+    return rnd(i / float(np.interp(vgs, c["vgs"], c["id_w"])), grid)
+
+
+put("ML15", limiter("p", ILIM, I_BP1 / W_BP1, grid=6.0), 1, 6, "M15's limiter on VPB: saturates at ILIM = 30 uA")
+put("ML16", limiter("n", ILIM, 0.5e-6), 1, 4, "M16's limiter on VBN: saturates at ILIM = 30 uA")
 
 # ---- replica stacks (1 uA) ------------------------------------------------------------------------
 vpb("MBP4", 1e-6, "1 uA into the NMOS replica stack")

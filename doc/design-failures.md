@@ -246,3 +246,19 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
 - Fix: chgtol 0.1 fC (design failures above: it carried every schematic run with 1, 3 and 5 ns
   edges); runs with it take about twice the time points. See the review table (F-6) for what
   remained.
+
+## Current limiters in the pair 15/16 cost a fifth of the UGF (review R-8, attempt 1)
+- Seen: with a limiter in series with each source of M15 (PMOS on VPB, 36/1 um) and M16 (NMOS
+  on VBN, 20/1 um), both saturating at about 30 uA, coa_ac (schematic) gave 13.27 / 13.14 /
+  12.67 MHz at slow / typical / fast, against 16.77 / 16.39 / 15.67 MHz before (15 MHz required
+  at slow); DC gain 100.4 dB at slow, 83.2 dB at fast; coa_loop's phase margin rose to 68.5 deg
+  at slow.
+- Cause: the loop's output OUTN is the copy of the pair 15/16's current at W (M19/M20 mirror
+  M17/M18), so the UGF goes with gm15 + gm16. At standby the limiters sit in triode at 3.1 and
+  2.7 kohm (13.7 and 14.0 mV at typical, coa_ac's operating point): that degenerates the pair
+  (gm R about 0.13) and lowers its standby current by 12% (M15 4.97 -> 4.39 uA), about 21% of
+  the pair's gm in all. A limiter's on-resistance is about its overdrive over twice its limit
+  (0.22 V / 60 uA), so a bias-copy limiter cannot be much lighter without a higher limit.
+- Fix: C_Z from 0.322 to 0.231 pF per half (cap_cmim 12.4 x 12.4 um), so the ratio of the
+  pair's gm to C_Z is about what it was: 17.40 / 17.16 / 16.45 MHz (coa_ac, schematic), phase
+  margin 61.6 / 64.1 / 65.9 deg (coa_loop, dev/coa.toml, schematic).
