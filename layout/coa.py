@@ -225,8 +225,12 @@ class Cap:
 
     def __init__(self, name, w, l, top, bottom):
         self.name, self.nets = name, (top, bottom)
-        self.cell, _ = pcell("cmim", w=um(w), l=um(l))
+        self.cell, boxes = pcell("cmim", w=um(w), l=um(l))
         self.width, self.height, self.w, self.l = w + 1.2, l + 4.6, w, l
+        # the PCell's TopMetal1 sits inside the plate by a margin that follows its TopVia1 grid (0.53 um
+        # at 12.4 um): the strap reaches at least 0.1 um onto it
+        tm1 = boxes[L["tm1"]][0]
+        self.tm1_in = max(tm1[1], l - tm1[3])
 
     def draw(self, art, row, x, y, down=False):
         w, l = self.w, self.l
@@ -238,7 +242,7 @@ class Cap:
         y0, y1 = span(-0.1, 2.6)
         art.box("m5", x0 - 0.6, y0, x0 + 1.2, y1)
         self.stack(art, row, x0 + 0.3, e(2.0), self.nets[1], down)
-        y0, y1 = span(-0.5, 4.0)
+        y0, y1 = span(-max(0.5, self.tm1_in + 0.1), 4.0)
         art.box("tm1", x0 + w - 2.18, y0, x0 + w + 0.02, y1)
         y0, y1 = span(1.5, 4.0)
         art.box("m5", x0 + w - 2.2, y0, x0 + w, y1)
