@@ -54,11 +54,16 @@ ES2 s2 0 n2 vcm 1
 RS2 s2 s2f 1G
 CS2 s2f 0 1
 GS2 0 x2 s2f 0 100u
-.nodeset v(n1)={vdd/2} v(n2)={vdd/2} v(s1f)=0 v(s2f)=0 v(q)=0 v(qb)={vdd}
+.nodeset v(n1)={vdd/2} v(n2)={vdd/2} v(x1)={vdd/2-0.15} v(x2)={vdd/2-0.15} v(s1f)=0 v(s2f)=0 v(q)=0 v(qb)={vdd}
 .options method=gear reltol=1e-4
 * rshunt: 1 Tohm from every node to ground, a DC-point aid for the extracted COA (its series
 * resistor segments left the first matrix singular); at most 3.5 pA a node
 .options rshunt=1e12
+* X1 and X2 guessed at X's level (nodeset above) and vntol 10 uV, abstol 10 pA (ten times the defaults):
+* with the limiters of M15/M16 the extracted COA's DC point at fast failed every stepping and fell to a
+* transient op with the servos' 1 F caps at 0 (N1 at the rail, no figure); with both (neither alone) it
+* converges, far finer than the AC analysis needs
+.options vntol=1e-5 abstol=1e-11
 .control
 set num_threads=1
 op
