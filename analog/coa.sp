@@ -131,8 +131,9 @@ XM14C OUTP VNCO o14 VSS sg13_hv_nmos w=4.5u l=1u ng=1 ad=2.700e-12 as=2.700e-12 
 XM15 W ZP s15 VDD sg13_hv_pmos w=6u l=1u ng=1 ad=3.600e-12 as=3.600e-12 pd=1.320e-05 ps=1.320e-05
 XM16 W ZN s16 VSS sg13_hv_nmos w=2.25u l=1u ng=1 ad=1.350e-12 as=1.350e-12 pd=5.700e-06 ps=5.700e-06
 * limiters: a railed Z node would drive M15 (M16) into the diode at W with about 0.3 mA; these saturate at
-* about 30 uA, 8 times the standby, above the loop's peaks, and sit in triode (14 mV) at standby
-* PMOS on VPB: 0.81 uA/um at L = 1 um and MBP1's VSG, so 36 um for 30 uA (6 fingers of 6 um)
+* about 30 uA, 8 times the standby and 1.6 times the largest in-loop peak (18.4 uA: overload, slow, 0.1 uA),
+* and sit in triode (14 mV) at standby; L = 1 um keeps them small (a fifth of the area at the bias's L = 4 um)
+* PMOS on VPB: 0.81 uA/um at L = 1 um and MBP1's VSG, so 36 um, six whole 6 um fingers, for 29 uA
 XML15 s15 VPB VDD VDD sg13_hv_pmos w=36u l=1u ng=6 ad=1.080e-11 as=1.440e-11 pd=3.960e-05 ps=5.280e-05
 * NMOS on VBN: 1.47 uA/um at L = 1 um and a VBN unit's VGS, so 20 um for 30 uA (4 fingers of 5 um)
 XML16 s16 VBN VSS VSS sg13_hv_nmos w=20u l=1u ng=4 ad=6.000e-12 as=9.000e-12 pd=2.240e-05 ps=3.360e-05

@@ -160,10 +160,18 @@ documents).
    * - R-8
      - A saturated COA draws about 0.34 mA in its M15/M16 branch.
      - medium
-     - Not fixed: a clamp on the Z node (or degenerated output pairs, which cost the UGF) is a
-       change of the drawn COA. OUTP's share is capped by the 150 kohm return (R-4).
-     - overload (`signoff sim`, typical, schematic): 4.7 times the running current over full
-       scale and with the clock stopped (aim 1.5). Open (pending: overload).
+     - A current limiter in series with each source of the pair: ML15 (PMOS 36/1 um on VPB)
+       and ML16 (NMOS 20/1 um on VBN) saturate at about 30 uA, 1.6 times the largest in-loop
+       peak of M15/M16 (18.4 uA, slow, 0.1 uA in) and in triode (14 mV) at standby; C_Z from
+       0.322 to 0.231 pF per half gives back the fifth of the pair's gm that they take (one
+       failed attempt without it, design failures). OUTP's share is capped by the 150 kohm
+       return (R-4); the pair 19/20 copies W, which the limiters bound. Drawn (layout/coa.py).
+     - overload (`signoff sim dev/channel.toml`, schematic): over full scale / clock stopped
+       1.24 / 1.23 times the running current (183.5 uA) at typical, 1.22 / 1.18 at slow, 1.26 /
+       1.25 at fast (aim 1.5), recovery_err 0 at each. coa_ac schematic: 17.40 MHz, 100.4 dB
+       at slow; extracted: 16.24 MHz, 103.4 dB (signoff/coa.toml: SIGNOFF PASS, zero DRC
+       errors, LVS match, layout fault caught). coa_loop extracted: 58.8 / 61.0 / 62.6 deg;
+       noise extracted: 0.205 / 0.228 / 0.259 nA (slow / typical / fast). Fixed.
    * - R-9
      - VCM = VDD / 2 turned supply ripple into input current: 0.55 uA per volt at 10 kHz.
      - high

@@ -262,3 +262,15 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
 - Fix: C_Z from 0.322 to 0.231 pF per half (cap_cmim 12.4 x 12.4 um), so the ratio of the
   pair's gm to C_Z is about what it was: 17.40 / 17.16 / 16.45 MHz (coa_ac, schematic), phase
   margin 61.6 / 64.1 / 65.9 deg (coa_loop, dev/coa.toml, schematic).
+
+## coa_loop's DC point on the extracted COA at fast fell to a transient op (review R-8)
+- Seen: with the limiters of M15/M16 drawn, coa_loop at fast on the extracted COA (`signoff sim
+  signoff/ppg_adc.toml`) refused a figure: N1 at 3.25 V, N2 at 0.02 V. Slow and typical ran.
+- Cause: numerical. Direct Newton, dynamic and true gmin stepping and source stepping all
+  failed; ngspice then took a transient op, in which the servos' 1 F caps stay at 0 V, so both
+  integrators were left at a rail (s1f 0 V with N1 1.75 V off VCM). Nodesets of every node of
+  both COAs from the schematic's DC point, itl1 1000, gmin 1e-10 or rshunt 1e11 did not help.
+- Fix: X1 and X2 guessed at X's level (nodeset vdd/2 - 0.15 V) together with vntol 10 uV and
+  abstol 10 pA in benches/coa_loop.sp; neither alone was enough, and a guess of vdd/2 - 0.32 V
+  carried fast but not slow. All three corners then converge directly, extracted and
+  schematic. The DC point of this bench stays sensitive to its start.

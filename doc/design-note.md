@@ -132,9 +132,14 @@ as 1 / (1 - |u|) and no sizing of this loop keeps them inside +-0.6 V there; int
 stays within 0.66 to 0.80 V of VCM, so N2 clips before N1 as the plan asks, and the density
 stays right (start-up sweep: tail density within 0.01 at 0.1 and 7.9 uA). After 12 uA the
 density is right again within 64 clocks (recovery_err 0, typical). A saturated COA's Z node
-rails and its output pairs then conduct hard: 4.7 times the running current at typical
-(review R-8, open). With OUTP returned through 150 kohm, VRET moves by 40 to 65 mV in
-overload (it moved by 1.3 V with OUTP on VRET directly).
+rails; its pair 15/16 is held to about 30 uA by the current limiters ML15/ML16 (review R-8;
+without them it drove the class-AB diode at W with about 0.34 mA and the channel drew 4.7
+times its running current). The channel now draws 1.24 times its running current over full
+scale and 1.23 times with the clock stopped (typical, 183.5 uA running), 1.22 / 1.18 at slow
+and 1.26 / 1.25 at fast; recovery_err 0 at every corner (overload, schematic, design time;
+slow and fast from the same deck with 0 V probes on M15 and M16). With OUTP returned through
+150 kohm, VRET moves by 49 / 59 / 63 mV at typical / slow / fast in overload (it moved by
+1.3 V with OUTP on VRET directly).
 
 The whole-modulator decks start near the loop's running state: the DC point is taken with
 the integrators' outputs at 1.65 V, their virtual grounds at 1.5 V and the photodiode at
@@ -158,14 +163,19 @@ is read from analog/coa.sp, so the drawing follows the netlist. The four output 
 split into two units each, common-centroid (dummy ABCD DCBA dummy) in a PMOS and an NMOS
 row; the Z mirrors and their cascodes in ABBA order with dummies; the degeneration resistors
 interleaved segment by segment (12 segments of 48.75 um); both C_Z halves under the Z block
-(at opposite ends ZP and ZN carried 57 fF each and the extracted UGF fell to 16.26 MHz).
-104.5 x 285.7 um. The kit's deck (through signoff/coa.toml) gives zero DRC errors and an LVS
+(at opposite ends ZP and ZN carried 57 fF each and the extracted UGF fell to 16.26 MHz); the
+current limiters ML15 and ML16 beside the output pairs' cascodes, in the same n-well (PMOS)
+and row (NMOS), so s15 and s16 stay short. 104.5 x 287.2 um. The kit's deck (through signoff/coa.toml) gives zero DRC errors and an LVS
 match; extraction is capacitance only. The extracted COA lost about 8 degrees of phase margin
 in integrator 2 (W and GP2 carry 45 and 40 fF of wiring, the mirror gates DP and DN 30 fF):
 50.0 deg at slow. RD2, 47 kohm from X2 to VRET (X's level), takes part of C2's feedback
 current at the crossover as Rs does at X1, and gives 58.0 / 61.0 / 63.1 deg at slow /
 typical / fast on the extracted COA (coa_loop, `signoff sim`); at DC it carries only
-(VRET - X2) / 47 kohm, about 0.1 uA, which moves N1's mean by 20 mV.
+(VRET - X2) / 47 kohm, about 0.1 uA, which moves N1's mean by 20 mV. With the limiters and
+C_Z at 0.231 pF (review R-8), on the extracted COA: phase margin 58.8 / 61.0 / 62.6 deg, UGF
+16.24 / 15.83 / 14.93 MHz, DC gain 103.4 / 97.7 / 85.6 dB, channel noise 0.205 / 0.228 /
+0.259 nA at slow / typical / fast (coa_loop, coa_ac, noise; `signoff sim
+signoff/ppg_adc.toml`); signoff/coa.toml: SIGNOFF PASS, coa_ugf 16.24 MHz at slow.
 
 ## Real-number model
 
@@ -245,9 +255,11 @@ output gates (eq. 16: VDD - VSS >= 2 VTn + 2 |VTp| + ...). With Y at VCM = VDD/2
   is shown by the whole loop: coa_loop's phase margins below, with no other crossing of |T| = 1.
 - **Z and C_Z**: the PMOS mirror drives ZP, the NMOS mirror ZN; the floating class-AB pair
   MFP1/MFN1 joins them, so ZP and ZN move together as the one high-impedance node Z (paper
-  section 2.1.3). C_Z is split, 0.322 pF cap_cmim from ZP to VDD and 0.322 pF from ZN to VSS
+  section 2.1.3). C_Z is split, 0.231 pF cap_cmim from ZP to VDD and 0.231 pF from ZN to VSS
   (each half referred to the rail of the gates it drives), plus about 0.2 pF of device
-  capacitance; GBW = (gm13 + gm14)/C_Z as in the paper's eq. 23.
+  capacitance; GBW = (gm13 + gm14)/C_Z as in the paper's eq. 23, where in this COA the loop's
+  output OUTN copies the pair 15/16 (through W), so its gm is the one that counts. C_Z was
+  0.322 pF until the limiters of M15/M16 took about a fifth of that gm (design failures).
 - **Transconductor**: the paper's four equal CMOS pairs M13/14, M15/16, M17/18, M19/20 (PMOS
   6/1 um, NMOS 2.25/1 um; standby about 3.7 uA each, typical). The gates are driven by
   Monticelli-type floating class-AB controls instead of the paper's level-shifting composite pairs,
@@ -255,7 +267,8 @@ output gates (eq. 16: VDD - VSS >= 2 VTn + 2 |VTp| + ...). With Y at VCM = VDD/2
   VGSn and the floating device's Vdsat. The standby current is set by replica stacks at 1 uA
   (VGS(M14) + VGS(MFN) = VGS(MR14) + VGS(MRFN), and the PMOS mirror image). M17/M18 sit at node W
   as a class-AB diode (floating pair MFP2/MFN2 with matched 4 uA sources) and M19/M20 copy them.
-  High-swing cascodes on both outputs.
+  High-swing cascodes on both outputs. M15 and M16 reach their rails through current limiters
+  (below, Saturated current).
 - **Polarity** (a change from the first pin mapping): a CCII+ lowers Z for current into X. The
   pair driven straight from Z (13/14) then sources current at its output: it is the paper's
   non-inverting output (its eq. 19 and 17 give i_o+ from gm13 + gm14; its eq. 10 names the same
@@ -341,11 +354,23 @@ extracted COA's figures are in the README's table (the sign-off runs simulate it
 ### Open items of the COA
 
 - **X - Y offset** of -0.16 to -0.18 V (above; pending list).
-- **Saturated current** (review R-8): when an integrator rails, its Z node rails and the pairs
-  15/16 and 17/18 (node W) conduct several hundred uA; the channel then draws 4.7 times its
-  running current (overload, typical: 184 uA running, 860 uA over full scale, 855 uA with the
-  clock stopped). Limiting it at the cause needs a clamp on Z or degenerated output pairs; the
-  latter costs the UGF that C_Z would have to give back. Pending.
+- **Saturated current** (review R-8, fixed): when an integrator rails, its Z node rails. The
+  pair 15/16 drove the class-AB diode M17/M18 at W with full gate drive, about 0.34 mA per
+  saturated COA, and the channel drew 4.7 times its running current (overload, typical: 184 uA
+  running, 858 uA over full scale, 848 uA with the clock stopped). Now a current limiter sits in
+  series with each source: ML15, a PMOS 36/1 um on the local VPB, and ML16, an NMOS 20/1 um on
+  VBN, both saturating at about 30 uA (their bias diode's VGS at L = 1 um: 0.81 and 1.47 uA/um),
+  which tracks the bias over the corners. In-loop peaks of M15/M16 (overload deck with 0 V
+  probes, schematic): at most 10.4 uA at 4 uA in, 18.4 uA at 0.1 uA in (integrator 1 at slow,
+  the largest seen; before the limiters 19.0 uA at typical), so the limit is 1.6 times the
+  largest peak and 2.9 times the 4 uA one; the limiters stay in triode in normal running
+  (they saturate only where integrator 2 rails by design at 0.1 and 7.9 uA: 30 to 35 uA). The
+  pair 13/14 is held by OUTP's 150 kohm return (about 12 uA), and the pair 19/20 copies W,
+  which the limiters now bound. At standby the limiters sit in triode at 14 mV, which takes
+  about a fifth of the pair 15/16's gm (degeneration and 12% less standby): C_Z went from
+  0.322 to 0.231 pF per half to give the UGF back (design failures). The channel: 1.24 times
+  its running current over full scale and 1.23 with the clock stopped (typical), within 1.26
+  at every corner (overload section).
 
 ## Cell notes
 
@@ -369,7 +394,8 @@ which a floating class-AB pair (MFP1/MFN1) ties together: one high-impedance nod
 compensated by C_Z = CZP + CZN (cap_cmim). GBW = (gm13 + gm14) / C_Z (paper eq. 23).
 - Output: four equal CMOS pairs. M13/M14 and its copy M15/M16 are driven from Z; M15/M16 feed
 node W, where M17/M18 sit as a class-AB diode (floating pair MFP2/MFN2, sources MPT2/MNB2);
-M19/M20 copy M17/M18. Polarity: a CCII+ lowers Z for current into X, so the pair driven
+M19/M20 copy M17/M18; M15/M16 reach the rails through current limiters ML15/ML16 (about
+30 uA, review R-8). Polarity: a CCII+ lowers Z for current into X, so the pair driven
 from Z is the non-inverting output (OUTP, the paper's eq. 19) and the mirrored pair 19/20 is
 the inverting one (OUTN): current into X is sunk at OUTN, as integrator 1 needs.
 High-swing cascodes (M13C, M14C, M19C, M20C) on both outputs.
