@@ -274,3 +274,31 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
   way, each on the 3 ns edge run at typical, 4 uA: KLU with the default chgtol stopped at 10.35
   us, with gmin 1e-15 as well at 20.51 us, both in the middle of a falling clock edge; itl4
   30 and 100 did not change the stop; maxord 1 ran through with 2.4 times the time points.
+
+## Current limiters in the pair 15/16 cost a fifth of the UGF (review R-8, attempt 1)
+- Seen: with a limiter in series with each source of M15 (PMOS on VPB, 36/1 um) and M16 (NMOS
+  on VBN, 20/1 um), both saturating at about 30 uA, coa_ac (schematic) gave 13.27 / 13.14 /
+  12.67 MHz at slow / typical / fast, against 16.77 / 16.39 / 15.67 MHz before (15 MHz required
+  at slow); DC gain 100.4 dB at slow, 83.2 dB at fast; coa_loop's phase margin rose to 68.5 deg
+  at slow.
+- Cause: the loop's output OUTN is the copy of the pair 15/16's current at W (M19/M20 mirror
+  M17/M18), so the UGF goes with gm15 + gm16. At standby the limiters sit in triode at 3.1 and
+  2.7 kohm (13.7 and 14.0 mV at typical, coa_ac's operating point): that degenerates the pair
+  (gm R about 0.13) and lowers its standby current by 12% (M15 4.97 -> 4.39 uA), about 21% of
+  the pair's gm in all. A limiter's on-resistance is about its overdrive over twice its limit
+  (0.22 V / 60 uA), so a bias-copy limiter cannot be much lighter without a higher limit.
+- Fix: C_Z from 0.322 to 0.231 pF per half (cap_cmim 12.4 x 12.4 um), so the ratio of the
+  pair's gm to C_Z is about what it was: 17.40 / 17.16 / 16.45 MHz (coa_ac, schematic), phase
+  margin 61.6 / 64.1 / 65.9 deg (coa_loop, dev/coa.toml, schematic).
+
+## coa_loop's DC point on the extracted COA at fast fell to a transient op (review R-8)
+- Seen: with the limiters of M15/M16 drawn, coa_loop at fast on the extracted COA (`signoff sim
+  signoff/ppg_adc.toml`) refused a figure: N1 at 3.25 V, N2 at 0.02 V. Slow and typical ran.
+- Cause: numerical. Direct Newton, dynamic and true gmin stepping and source stepping all
+  failed; ngspice then took a transient op, in which the servos' 1 F caps stay at 0 V, so both
+  integrators were left at a rail (s1f 0 V with N1 1.75 V off VCM). Nodesets of every node of
+  both COAs from the schematic's DC point, itl1 1000, gmin 1e-10 or rshunt 1e11 did not help.
+- Fix: X1 and X2 guessed at X's level (nodeset vdd/2 - 0.15 V) together with vntol 10 uV and
+  abstol 10 pA in benches/coa_loop.sp; neither alone was enough, and a guess of vdd/2 - 0.32 V
+  carried fast but not slow. All three corners then converge directly, extracted and
+  schematic. The DC point of this bench stays sensitive to its start.
