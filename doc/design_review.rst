@@ -146,7 +146,9 @@ documents).
      - medium
      - On-chip decoupling (20 pF on VDD, 5 pF on VDDL); the whole-modulator decks start near
        the loop's running state (.ic), not from the open loop's railed DC point.
-     - sweeps (make edge-runs): 1, 3 and 5 ns edges at every corner (doc/sweeps.md).
+     - sweeps (make edge-runs, extracted COA): 1, 3 and 5 ns edges at 4 uA at every corner
+       and 6 uA at fast (doc/sweeps.md): 10 of 12 through; 5 ns at typical 4 uA and fast 6
+       uA stopped numerically. Open (pending: clock_edges).
    * - R-6
      - Files spoke of who did the work; two review documents in two folders.
      - low
@@ -173,7 +175,9 @@ documents).
        1.25 at fast (aim 1.5), recovery_err 0 at each. coa_ac schematic: 17.40 MHz, 100.4 dB
        at slow; extracted: 16.24 MHz, 103.4 dB (signoff/coa.toml: SIGNOFF PASS, zero DRC
        errors, LVS match, layout fault caught). coa_loop extracted: 58.8 / 61.0 / 62.6 deg;
-       noise extracted: 0.205 / 0.228 / 0.259 nA (slow / typical / fast). Fixed.
+       noise extracted: 0.205 / 0.228 / 0.259 nA (slow / typical / fast). CI-3: coa_ugf
+       16.24 MHz and coa_gain 103.4 dB at slow, coa_pm 58.8 / 61.0 / 62.6 deg, noise 0.205 /
+       0.228 / 0.259 nA, all extracted. Fixed.
    * - R-9
      - VCM = VDD / 2 turned supply ripple into input current: 0.55 uA per volt at 10 kHz.
      - high
@@ -222,5 +226,9 @@ documents).
        stopped at 44.0 us. Then cshunt 10 fF with KLU and the default chgtol: every run of CI's
        whole-modulator set went through by hand (density at 2, 4, 6 uA and start-up at the
        three corners, fast 2 uA density_err 0), and typical 4 uA with 3 ns edges; with 5 ns
-       edges it still stops (pending: clock_edges).
-     - modulator, startup, power, agreement (CI-3, the final run of this change).
+       edges it still stops (pending: clock_edges). Not fixed: with the limiters of R-8 in the
+       COA, CI-3 saw two new stops (start-up at slow, 41.54 us; power at typical, 20.41 us),
+       each 1.2 ns after a rising clock edge while the comparator regenerates; the same decks
+       with a print step of 0.1 ns ran through (design failures).
+     - modulator, startup, power, agreement (CI-3): 14 of the 16 whole-modulator runs of the
+       rows went through. Open (pending: ppg_adc:spec:startup, ppg_adc:spec:power).

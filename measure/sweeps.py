@@ -44,9 +44,10 @@ SETS = {
 
 LATE = (192, 128)      # settle, count: clocks 192 to 319, 37.5 to 62.5 us of the modulator deck
 # fatal ngspice messages, the first found names the stop (a DC point that needed gmin or
-# source stepping and was found in the end is no stop)
+# source stepping and was found in the end is no stop, nor is a "Warning: singular matrix"
+# that ngspice prints on the way to a DC point it then finds)
 STOP_PATTERNS = [r"Transient op failed[^\n]*", r"doAnalyses: TRAN:\s+Timestep too small[^\n]*",
-                 r"tran simulation\(s\) aborted", r"singular matrix[^\n]*"]
+                 r"tran simulation\(s\) aborted", r"^(?!Warning:).*singular matrix[^\n]*"]
 FIG = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 
 
@@ -190,6 +191,15 @@ def grid(params):
     return combos
 
 
+def find_stop(text):
+    """The first fatal ngspice message of a run's log (STOP_PATTERNS' order), or None."""
+    for pat in STOP_PATTERNS:
+        m = re.search(pat, text, re.M)
+        if m:
+            return m.group(0).strip()
+    return None
+
+
 def read_run(folder, bench, corner, params):
     d = SWEEPS / folder / "spec" / bench / run_dir_name(corner, params)
     log = d / "run.log"
@@ -198,12 +208,7 @@ def read_run(folder, bench, corner, params):
         raise SweepError(f"{d}: no run (run.log missing)")
     text = log.read_text(errors="replace")
     seconds = os.path.getmtime(log) - os.path.getmtime(cmd)
-    stop = None
-    for pat in STOP_PATTERNS:
-        m = re.search(pat, text)
-        if m:
-            stop = m.group(0).strip()
-            break
+    stop = find_stop(text)
     # a run stopped by 'Error: incomplete or empty netlist' after an aborted tran: name the
     # first cause found (the list above is in that order)
     figs = figures(text)

@@ -41,46 +41,49 @@ the design note (doc/design-note.md) gives the reasons, doc/datasheet.md the fig
 
 ## Results
 
-"CI-2" is `.ci/run` on a clean clone of commit b2a007b, with an empty HOME and a copy of the
-shared lock beside it (2026-12-24): signoff/coa.toml gave SIGNOFF PASS (lock, DRC, LVS,
-extraction, coa_ugf on the extracted COA, the layout fault caught); in signoff/ppg_adc.toml 17
-of 18 rows were met and one run of the density row (fast, 2 uA) stopped with "timestep too
-small" (pending list). Later commits changed only documents, the pending list and measure/'s
-shared bitstream sampling (outputs checked identical). "CI-1", the run before it (commit
-7c3bf94), gave the same figures but for three more stopped whole-modulator runs and a planted
-fault without a clean catch, mended since (design failures). "extracted": the COA's extracted
-netlist, the other blocks as schematics (with junction areas and estimated wire loads);
-"model": the real-number model with the corner's block figures.
+"CI-3" is `.ci/run` on a clean clone of commit 721bdf3 (the COA with the current limiters of
+review R-8), with an empty HOME and a copy of the shared lock beside it (2026-12-24):
+signoff/coa.toml gave SIGNOFF PASS (lock, DRC, LVS, extraction, coa_ugf on the extracted COA,
+the layout fault caught); in signoff/ppg_adc.toml 16 of 18 rows were met, all four planted
+faults were caught, and two whole-modulator runs stopped with "timestep too small" (start-up
+at slow, the power run at typical: numerical, on the pending list with the figures of the same
+decks run by hand). It ended in SIGNOFF FAIL only because those two rows were not yet on the
+pending list; later commits add them and change documents only (see "CI-4" below).
+"extracted": the COA's extracted netlist, the other blocks as schematics (with junction areas
+and estimated wire loads); "model": the real-number model with the corner's block figures.
 
 | row | limit | figure (slow / typical / fast) | from | run |
 |---|---|---|---|---|
-| density_typical | +-0.02 | 0.0000 at 2, 4 and 6 uA (typical) | extracted | CI-2, modulator |
-| density | +-0.02 | slow 0.0000 at 2, 4, 6 uA; typical 0.0000; fast: 2 uA stopped ("timestep too small", pending), 4 uA 0.0000, 6 uA +0.0039 | extracted | CI-2, modulator |
-| startup | +-0.02 | 0.0000 / 0.0000 / +0.0039 | extracted | CI-2, startup |
-| coa_gain | >= 70 dB at slow | 106.2 dB (typical 100.2, fast 87.9) | extracted | CI-2, coa_ac |
-| coa_ugf | >= 15 MHz at slow | 16.67 MHz (typical 16.02, fast 14.92) | extracted | CI-2, coa_ac (both configurations) |
-| coa_pm | >= 55 deg | 58.0 / 60.9 / 63.0 deg | extracted | CI-2, coa_loop |
-| noise | <= 0.3 nA | 0.204 / 0.228 / 0.258 nA | extracted, .noise estimate | CI-2, noise |
-| offset | within +-300 nA (typical, 30 seeds) | 68.7 nA (abs(mean) + 3 sigma; a second draw of 30 seeds, `signoff sim --seed 100`: 74.6 nA) | schematic mismatch | CI-2, offset |
-| power | <= 1.6 mW at typical | 0.683 mW (analog 0.624, decimator 0.059) | extracted; synthesised decimator | CI-2, power |
-| sndr | >= 70 dB | 76.58 / 76.60 / 75.86 dB | model | CI-2, model_sndr |
-| sndr_stretch | >= 76 dB (gates nothing) | 76.58 / 76.60 / 75.86 dB: missed at fast | model | CI-2, model_sndr |
-| agreement | +-0.02 | 0.000 / 0.000 / -0.0039 | model and extracted | CI-2, agreement |
-| decimator_bench | 0 failures | 0 | RTL around the model | CI-2, decimator_tb |
-| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-2, decimator_reset |
-| decimator_setup / hold | >= 0 ns | 57.25 / 0.115 ns (worst of slow and fast) | routed, stock ORFS flow | CI-2, decimator_flow |
-| decimator_route | 0 | 0 | routed | CI-2, decimator_flow |
-| isi (project row) | within +-0.78 fC | -0.41 / -0.11 / +0.09 fC | schematic DAC | CI-2, dac_char |
-| psr (project row) | <= 0.1 uA/V | 0.049 / 0.044 / 0.042 uA/V | extracted | CI-2, psr |
+| density_typical | +-0.02 | 0.0000 at 2 and 6 uA, -0.0039 at 4 uA (typical) | extracted | CI-3, modulator |
+| density | +-0.02 | slow 0.0000, 0.0000, +0.0039 at 2, 4, 6 uA; typical as above; fast 0.0000 at each | extracted | CI-3, modulator |
+| startup | +-0.02 | slow: stopped at 41.54 us (pending; by hand +0.0039) / +0.0039 / 0.0000 | extracted | CI-3, startup |
+| coa_gain | >= 70 dB at slow | 103.4 dB (typical 97.7, fast 85.6) | extracted | CI-3, coa_ac (model_sndr's runs at typical and fast) |
+| coa_ugf | >= 15 MHz at slow | 16.24 MHz (typical 15.83, fast 14.93) | extracted | CI-3, coa_ac (both configurations) |
+| coa_pm | >= 55 deg | 58.8 / 61.0 / 62.6 deg | extracted | CI-3, coa_loop |
+| noise | <= 0.3 nA | 0.205 / 0.228 / 0.259 nA | extracted, .noise estimate | CI-3, noise |
+| offset | within +-300 nA (typical, 30 seeds) | 52.3 nA (abs(mean) + 3 sigma) | schematic mismatch | CI-3, offset |
+| power | <= 1.6 mW at typical | stopped at 20.41 us (pending); the same deck by hand: analog 0.627 mW; before the limiters 0.689 mW in all (`signoff sim`, e6cae51) | extracted | CI-3, power |
+| sndr | >= 70 dB | 76.47 / 76.54 / 75.69 dB | model | CI-3, model_sndr |
+| sndr_stretch | >= 76 dB (gates nothing) | 76.47 / 76.54 / 75.69 dB: missed at fast | model | CI-3, model_sndr |
+| agreement | +-0.02 | -0.0039 / 0.000 / 0.000 | model and extracted | CI-3, agreement |
+| decimator_bench | 0 failures | 0 | RTL around the model | CI-3, decimator_tb |
+| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-3, decimator_reset |
+| decimator_setup / hold | >= 0 ns | 57.25 / 0.115 ns (worst of slow and fast) | routed, stock ORFS flow | CI-3, decimator_flow |
+| decimator_route | 0 | 0 | routed | CI-3, decimator_flow |
+| isi (project row) | within +-0.78 fC | -0.41 / -0.11 / +0.09 fC | schematic DAC | CI-3, dac_char |
+| psr (project row) | <= 0.1 uA/V | 0.048 / 0.043 / 0.042 uA/V | extracted | CI-3, psr |
 
 Figures that were run outside CI: the crossing corners (doc/crossings.md), the sweeps of clock
 edge, photodiode capacitance and start-up time (doc/sweeps.md), overload (design note), the
 model's long records (model/records.md).
 
-CI time (DR-12): CI-2 took about 75 minutes on 8 cores (the sign-off's rows 43 minutes, of which
-the whole-modulator transients on the extracted COA, 12 to 20 minutes each with chgtol 0.1 fC;
-the planted faults about 25 minutes), over the 30-minute aim and inside the 120 minutes CI
-allows; CI-1 took 58 minutes. A transient over 3 minutes stands on the pending list.
+CI time (DR-12): CI-3 took 39 minutes on 8 cores (signoff/coa.toml about 1.5 minutes, the
+sign-off's rows 24, the planted faults 14; each whole-modulator transient about 410 s with
+eight at once), over the 30-minute aim and inside the 120 minutes CI allows. CI-2 took about
+75 minutes before KLU and cshunt 10 fF replaced chgtol 0.1 fC. Both the transient's time and
+CI's stand on the pending list (transient_time).
+
+CI-4: CI_4_PLACEHOLDER
 
 
 ## Commands

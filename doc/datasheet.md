@@ -60,34 +60,35 @@ make targets (doc/sweeps.md); "crossings" the crossing corners (doc/crossings.md
 ## Results
 
 Rows of the specification (the locked limits) and the project's own rows. Figures at slow /
-typical / fast. "CI-2" is `.ci/run` on a clean clone of b2a007b (2026-12-24, README); "extracted"
-means the COA's extracted netlist with the other blocks as schematics.
+typical / fast. "CI-3" is `.ci/run` on a clean clone of 721bdf3, the COA with the current
+limiters of review R-8 (2026-12-24, README); "extracted" means the COA's extracted netlist with
+the other blocks as schematics.
 
 | row | limit | figure (slow / typical / fast) | from | run |
 |---|---|---|---|---|
-| density_typical, density | +-0.02 of input / 8 uA, 2, 4, 6 uA | 0.0000 at every input at slow and typical; fast: 4 uA 0.0000, 6 uA +0.0039, 2 uA stopped numerically (pending; with gmin 1e-15 it ran through at -0.0039) | extracted | CI-2, modulator |
-| startup | +-0.02 | 0.0000 / 0.0000 / +0.0039 | extracted | CI-2, startup |
-| coa_gain | >= 70 dB at slow | 106.2 dB (typical 100.2, fast 87.9: model_sndr's coa_ac runs) | extracted | CI-2, coa_ac |
-| coa_ugf | >= 15 MHz at slow | 16.67 MHz (typical 16.02, fast 14.92) | extracted | CI-2, coa_ac and signoff/coa.toml |
-| coa_pm | >= 55 deg | 58.0 / 60.9 / 63.0 deg | extracted | CI-2, coa_loop |
-| noise | <= 0.3 nA rms, 100 Hz to 20 kHz | 0.204 / 0.228 / 0.258 nA (.noise estimate) | extracted | CI-2, noise |
-| offset | within +-300 nA, typical, 30 seeds | 68.7 nA, abs(mean) + 3 sigma (another draw of 30 seeds: 74.6 nA) | schematic mismatch | CI-2, offset |
-| power | <= 1.6 mW, typical | 0.683 mW: analog 0.624, VDDL 0.45 uW, decimator logic 0.059 | extracted (analog), synthesised netlist (logic) | CI-2, power |
-| sndr | >= 70 dB at -6 dBFS | 76.58 / 76.60 / 75.86 dB | model with the corner's block figures | CI-2, model_sndr |
-| sndr_stretch | >= 76 dB (gates nothing) | 76.58 / 76.60 / 75.86 dB: fast misses by 0.14 dB | model | CI-2, model_sndr |
-| agreement | +-0.02 at 6 uA | 0.000 / 0.000 / -0.0039 (model 0.750; transistors 0.750, 0.750, 0.754) | model and extracted | CI-2, agreement |
-| decimator_bench | 0 failures | 0 (77 words) | RTL around the model | CI-2, decimator_tb |
-| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-2, decimator_reset |
-| decimator_setup, _hold | >= 0 ns, slow and fast, 5% derate | setup 57.25 ns, hold 0.115 ns (worst, fast) | routed, stock ORFS flow | CI-2, decimator_flow |
-| decimator_route | 0 | 0 violations | routed | CI-2, decimator_flow |
-| isi (own) | within +-0.78 fC | -0.41 / -0.11 / +0.09 fC | schematic DAC | CI-2, dac_char |
-| psr (own) | <= 0.1 uA/V, 1 to 20 kHz | 0.049 / 0.044 / 0.042 uA/V | extracted | CI-2, psr |
+| density_typical, density | +-0.02 of input / 8 uA, 2, 4, 6 uA | within one bit in 256 at every input and corner: slow 0.0000, 0.0000, +0.0039; typical 0.0000, -0.0039, 0.0000; fast 0.0000 at each | extracted | CI-3, modulator |
+| startup | +-0.02 | slow stopped numerically at 41.54 us (pending; the same deck by hand with a 0.1 ns print step: +0.0039) / +0.0039 / 0.0000 | extracted | CI-3, startup |
+| coa_gain | >= 70 dB at slow | 103.4 dB (typical 97.7, fast 85.6: model_sndr's coa_ac runs) | extracted | CI-3, coa_ac |
+| coa_ugf | >= 15 MHz at slow | 16.24 MHz (typical 15.83, fast 14.93) | extracted | CI-3, coa_ac and signoff/coa.toml |
+| coa_pm | >= 55 deg | 58.8 / 61.0 / 62.6 deg | extracted | CI-3, coa_loop |
+| noise | <= 0.3 nA rms, 100 Hz to 20 kHz | 0.205 / 0.228 / 0.259 nA (.noise estimate) | extracted | CI-3, noise |
+| offset | within +-300 nA, typical, 30 seeds | 52.3 nA, abs(mean) + 3 sigma | schematic mismatch | CI-3, offset |
+| power | <= 1.6 mW, typical | stopped numerically at 20.41 us (pending); the same deck by hand with a 0.1 ns print step: analog 0.627 mW; before the limiters 0.689 mW in all (analog 0.629, decimator logic 0.059; `signoff sim`, e6cae51) | extracted (analog), synthesised netlist (logic) | CI-3, power |
+| sndr | >= 70 dB at -6 dBFS | 76.47 / 76.54 / 75.69 dB | model with the corner's block figures | CI-3, model_sndr |
+| sndr_stretch | >= 76 dB (gates nothing) | 76.47 / 76.54 / 75.69 dB: fast misses by 0.31 dB | model | CI-3, model_sndr |
+| agreement | +-0.02 at 6 uA | -0.0039 / 0.000 / 0.000 (model 0.750; transistors 0.754, 0.750, 0.750) | model and extracted | CI-3, agreement |
+| decimator_bench | 0 failures | 0 | RTL around the model | CI-3, decimator_tb |
+| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-3, decimator_reset |
+| decimator_setup, _hold | >= 0 ns, slow and fast, 5% derate | setup 57.25 ns, hold 0.115 ns (worst, fast) | routed, stock ORFS flow | CI-3, decimator_flow |
+| decimator_route | 0 | 0 violations | routed | CI-3, decimator_flow |
+| isi (own) | within +-0.78 fC | -0.41 / -0.11 / +0.09 fC | schematic DAC | CI-3, dac_char |
+| psr (own) | <= 0.1 uA/V, 1 to 20 kHz | 0.048 / 0.043 / 0.042 uA/V | extracted | CI-3, psr |
 
-Other block figures (CI-2): IDAC1 8.0001 / 8.0012 / 8.0016 uA; comparator offset -0.16 / 0.26 /
+Other block figures (CI-3): IDAC1 8.0001 / 8.0012 / 8.0016 uA; comparator offset -0.16 / 0.26 /
 0.72 mV and delay 1.25 / 1.15 / 1.12 ns (model_sndr's comparator_char runs); the dumps 7.4 to
-8.1 mV from OUT1 (dac_char); VRET 4.5 to 5.2 mV above X1 in the held loop (noise bench).
-The COA drawn: 104.5 x 285.7 um (29,852 um2), zero DRC errors and an LVS match in the kit's
-decks (signoff/coa.toml, SIGNOFF PASS in CI-2).
+8.1 mV from OUT1 (dac_char); VRET 4.7 to 5.6 mV above X1 in the held loop (noise bench).
+The COA drawn: 104.5 x 287.2 um (30,009 um2), zero DRC errors and an LVS match in the kit's
+decks (signoff/coa.toml, SIGNOFF PASS in CI-3).
 
 
 ## Main curves
@@ -108,17 +109,24 @@ decks (signoff/coa.toml, SIGNOFF PASS in CI-2).
   end): the bias lines, VCM and VRET settle 10.0 to 12.3 us after the ramp's start
   (bias_startup, `signoff sim`, schematic, after the VCM filter went to 5 pF), and the
   density over clocks 64 to 319 after the ramp is right at every corner (row startup).
-  Start-up time to a correct 64-clock density (measure/startup_time.py, schematic, sweeps):
-  3.7 us at 4 uA, typical. At 0.1 and 7.9 uA the loop leaves its first rail only after 38 to
-  113 us, though the density is within 0.01 over the rest of the run (doc/sweeps.md).
+  Start-up time to a correct 64-clock density (measure/startup_time.py, COA extracted,
+  sweeps): 3.7 us at 4 uA, typical. At 0.1 and 7.9 uA the loop leaves its first rail only
+  after 40 to 98 us, though the tail's density is within 0.007 over the rest of the run
+  (doc/sweeps.md, 7 of 7 runs through).
 - Overload (benches/overload.sp, `make overload`, schematic): after 15 us at 12 uA (over full
-  scale) the density is right again within 64 clocks (recovery_err 0 at typical and slow).
+  scale) the density is right again within 64 clocks (recovery_err 0 at every corner).
   At 0.1 and 7.9 uA integrator 2 sits at a rail, integrator 1 within 0.66 to 0.80 V of VCM.
-  While a COA is saturated the channel draws 4.1 to 4.7 times its running current (184 uA at
-  4 uA, typical), and 4.1 to 4.7 times with the clock stopped; VRET moves 40 to 65 mV.
-- Photodiode capacitance (make cpd-sweep, schematic, doc/sweeps.md): with the earlier start of
-  the decks the 64-to-319 window missed at 30 and 50 pF (up to +0.094), every run within one
-  bit from 37.5 us on; the sweep with the final decks is not recorded.
+  While a COA is saturated the current limiters of its pair 15/16 hold the channel to 1.24
+  times its running current over full scale (183.5 uA at 4 uA, typical) and 1.23 times with
+  the clock stopped; 1.22 / 1.18 at slow, 1.26 / 1.25 at fast (before the limiters, 4.1 to 4.7
+  times). VRET moves 49 / 59 / 63 mV at typical / slow / fast.
+- Photodiode capacitance (make cpd-sweep, COA extracted, doc/sweeps.md): 10, 20, 30 and 50 pF
+  at 2, 4 and 6 uA (typical) and 50 pF at 4 uA (slow, fast): all 14 runs went through,
+  |density_err| at most 0.0039 (one bit in 256), at most 0.0078 over clocks 192 to 319.
+- Clock edges (make edge-sweep, COA extracted, doc/sweeps.md): every 1 and 3 ns run went
+  through at 4 uA (three corners) and 6 uA (fast), |density_err| at most 0.0039; with 5 ns
+  edges slow and fast 4 uA went through, typical 4 uA and fast 6 uA stopped numerically
+  (pending list).
 - Supply rejection: 0.043 to 0.049 uA of input current per volt of VDD ripple, 1 to 20 kHz.
 
 
@@ -126,25 +134,28 @@ decks (signoff/coa.toml, SIGNOFF PASS in CI-2).
 
 layout/coa.py (gdstk with the kit's PCells from KLayout's Python module) draws the COA core:
 the four output pairs common-centroid with dummies, the Z mirrors and their degeneration
-resistors interleaved, C_Z halves under the Z block, ties under every row. 104.5 x 285.7 um.
-Figures the script prints (CI-2 build): largest distance from N+ outside an n-well to a
+resistors interleaved, C_Z halves under the Z block, the current limiters of M15/M16 beside the
+output pairs' cascodes, ties under every row. 104.5 x 287.2 um.
+Figures the script prints (CI-2 and CI-3 builds): largest distance from N+ outside an n-well to a
 substrate tie 7.20 um (LU.b allows 20 um); narrowest space beside a wide line: Metal1 4.63 um
 (0.22 required), Metal5 0.90 um (0.24), Metal5 with width and run over 10 um 3.00 um (0.6);
 Metal2 to Metal4 and TopMetal2 have no wide line with a neighbour within 5 um. Extracted
-wiring: 1573 fF in all; ZP 40, ZN 38, DP and DN 30, W 45, GP2 40, X 18 fF.
+wiring (the sum of the wire capacitors of signoff's extracted netlist, CI-3): 1633 fF in all;
+ZP 41, ZN 38, DP and DN 30, W 48, GP2 36, X 18 fF.
 
 
 ## Not met
 
-- sndr_stretch (76 dB, gates nothing): 75.86 dB at fast (model, CI-2).
-- Overload and the range's edges (review R-8, DR-7): a saturated COA draws 4.1 to 4.7 times the
-  running current (aim 1.5); integrator 1 reaches 0.66 to 0.80 V from VCM at 0.1 and 7.9 uA
-  (aim 0.6); VRET moves 40 to 65 mV in overload (aim 50).
+- power and startup (slow): in CI-3 the power run and the start-up run at slow stopped with
+  "timestep too small" (numerical, 1.2 ns after a rising clock edge); the same decks by hand
+  with a 0.1 ns print step gave analog 0.627 mW and density_err +0.0039 (pending list).
+- sndr_stretch (76 dB, gates nothing): 75.69 dB at fast (model, CI-3).
+- Overload and the range's edges (DR-7): integrator 1 reaches 0.66 to 0.80 V from VCM at 0.1
+  and 7.9 uA (aim 0.6); VRET moves 49 to 63 mV in overload (aim 50). The supply current in
+  overload is within its aim since the limiters of review R-8 (1.26 times at most, aim 1.5).
 - X sits 0.16 to 0.18 V below Y (review R-2 asks 20 mV); the dumps follow X.
-- Whole-modulator transients take 12 to 20 minutes each on the extracted COA (aim 3).
-- At ff with slow passives (a crossing outside the locked corners) isi reads -1.21 fC and two
-  Z-mirror devices leave saturation.
-- Clock edges of 3 and 5 ns and the photodiode-capacitance sweep are not recorded with the
-  final decks.
+- Whole-modulator transients take about 410 s each on the extracted COA with eight at once
+  (aim 3 minutes), and CI takes 39 minutes (aim 30).
+- CROSSINGS_PLACEHOLDER
+- 5 ns clock edges: two of four runs stopped numerically (typical 4 uA, fast 6 uA; sweeps).
 - Every open item stands on the pending list (signoff/pending).
-

@@ -228,10 +228,12 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
 - Fix, part: cshunt = 1 fF in benches/channel_bench.inc carried the 1 ns runs that had stopped
   (fast 6 uA); with 5 ns edges a typical 4 uA run on the extracted COA still stopped (at 20.3
   us). Still open (pending: clock_edges); reltol 1e-4 went through at twice the time.
-- Attempt 2 (cshunt 10 fF, KLU, default chgtol; edge sweep, extracted COA, 2026-12-24): at
-  4 uA every 1 and 3 ns run and every slow run went through; 5 ns stopped at typical (58.99
-  us, 2.5 ns into a falling edge) and at fast (12.99 us, 3.4 ns into a rising edge); fast 6 uA
-  went through with 5 ns edges (doc/sweeps.md).
+- Attempt 2 (cshunt 10 fF, KLU, default chgtol; edge sweep, extracted COA before the limiters
+  of review R-8, 2026-12-24): at 4 uA every 1 and 3 ns run and every slow run went through;
+  5 ns stopped at typical (58.99 us, 2.5 ns into a falling edge) and at fast (12.99 us, 3.4 ns
+  into a rising edge); fast 6 uA went through with 5 ns edges. With the limiters (doc/sweeps.md,
+  721bdf3): 10 of 12 again, 5 ns stopped at typical 4 uA (31.45 us) and fast 6 uA (35.45 us),
+  while fast 4 uA went through: which 5 ns runs stop moves with the circuit.
 - Attempt 3 (the same with backward Euler, maxord 1, on the typical 5 ns deck, by hand): it
   stopped at 21.58 us, 1.5 ns into a rising edge. Three attempts: 5 ns edges stay open
   (pending: clock_edges); each stop falls inside a slow clock edge, where the comparator's
@@ -302,3 +304,18 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
   abstol 10 pA in benches/coa_loop.sp; neither alone was enough, and a guess of vdd/2 - 0.32 V
   carried fast but not slow. All three corners then converge directly, extracted and
   schematic. The DC point of this bench stays sensitive to its start.
+
+## Two whole-modulator runs stopped once the limiters went in (CI-3)
+- Seen: CI-3 (`.ci/run` on a clean clone of 721bdf3, the COA with the limiters of M15/M16):
+  start-up at slow stopped at 41.54 us and the power run (typical, 4 uA) at 20.41 us, both
+  with "timestep too small" at node vdd, 1.2 ns after a rising clock edge, while the
+  comparator's StrongARM regenerates (its output node moved 0.24 V in the last 93 ps step).
+  Every other whole-modulator run met its row. Before the limiters the same decks ran through
+  (power 0.689 mW, agreement at the three corners; `signoff sim`, e6cae51).
+- Cause: numerical, as in the entries above: the stop falls at one clock edge of about 320 in a
+  run and moves with any change of the step sequence (the same power deck with tran's print
+  step 0.1 ns in place of 1 ns ran through, analog 0.627 mW; start-up at slow likewise,
+  density_err +0.0039). Once the step fails, Newton fails at every step down to 4e-21 s, and
+  ngspice names node vdd in every such stop; the mechanism is not found.
+- Fix: none yet. The limiters stay (they meet review R-8's aim); both rows stand on the pending
+  list with the figures of the runs by hand.

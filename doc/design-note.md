@@ -47,8 +47,10 @@ cells met the bench's supply only through its 1 ohm, and whole-modulator runs st
 "timestep too small" at node vdd at clock edges (design failures).
 
 The whole-modulator decks run with reltol 1e-3, abstol 10 pA, vntol 10 uV, a 3 ns step
-limit and rshunt = 1 Tohm (a DC-point aid: at most 3.3 pA a node, 4e-7 of IDAC1); the design
-failures list says why each was needed.
+limit, cshunt 10 fF, KLU and rshunt = 1 Tohm (a DC-point aid: at most 3.3 pA a node, 4e-7 of
+IDAC1); the design failures list says why each was needed. Now and then a run still stops
+with "timestep too small" about 1 ns after a rising clock edge, while the comparator
+regenerates (two of CI-3's sixteen whole-modulator runs of the rows; pending list).
 
 ## DAC
 
