@@ -38,7 +38,8 @@ STOP_PATTERNS = [
     re.compile(r"^\s*error\b.*", re.I),
     re.compile(r"measure .*failed|failed.*measure", re.I),
     re.compile(r"no convergence|iteration limit reached|gmin stepping failed|source stepping failed", re.I),
-    re.compile(r"singular matrix", re.I),
+    # not the "Warning: singular matrix" that ngspice prints on the way to a DC point it finds
+    re.compile(r"^(?!\s*warning:).*singular matrix", re.I),
 ]
 # any of these voids a run even where figures were printed before it (signoff voids a run on
 # any ngspice error)

@@ -92,3 +92,11 @@ def test_reason_prefers_the_benchs_own_words():
     text = ("Warning: singular matrix:  check node xlf.n3\nWarning: source stepping failed\n"
             "noise: N1 is more than 0.1 V from VCM: no figure\n")
     assert "no figure" in cx.stop_reason(text)
+
+
+def test_singular_matrix_warning_is_no_reason():
+    # a run cut short after a DC point that ngspice found past a warning: the warning is not
+    # its reason
+    text = "Warning: singular matrix:  check node n.x#NOI\nNote: Dynamic gmin stepping completed\n"
+    assert cx.stop_reason(text) == "no figure printed"
+    assert "singular matrix" in cx.stop_reason("doAnalyses: singular matrix:  check node x1\n")

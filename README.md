@@ -48,7 +48,8 @@ the layout fault caught); in signoff/ppg_adc.toml 16 of 18 rows were met, all fo
 faults were caught, and two whole-modulator runs stopped with "timestep too small" (start-up
 at slow, the power run at typical: numerical, on the pending list with the figures of the same
 decks run by hand). It ended in SIGNOFF FAIL only because those two rows were not yet on the
-pending list; later commits add them and change documents only (see "CI-4" below).
+pending list; later commits add them, renew documents and the sweeps and crossings records, and
+mend two log readers of those records (measure/sweeps.py, measure/crossings.py).
 "extracted": the COA's extracted netlist, the other blocks as schematics (with junction areas
 and estimated wire loads); "model": the real-number model with the corner's block figures.
 
@@ -82,8 +83,6 @@ sign-off's rows 24, the planted faults 14; each whole-modulator transient about 
 eight at once), over the 30-minute aim and inside the 120 minutes CI allows. CI-2 took about
 75 minutes before KLU and cshunt 10 fF replaced chgtol 0.1 fC. Both the transient's time and
 CI's stand on the pending list (transient_time).
-
-CI-4: CI_4_PLACEHOLDER
 
 
 ## Commands

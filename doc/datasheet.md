@@ -156,6 +156,8 @@ ZP 41, ZN 38, DP and DN 30, W 48, GP2 36, X 18 fF.
 - X sits 0.16 to 0.18 V below Y (review R-2 asks 20 mV); the dumps follow X.
 - Whole-modulator transients take about 410 s each on the extracted COA with eight at once
   (aim 3 minutes), and CI takes 39 minutes (aim 30).
-- CROSSINGS_PLACEHOLDER
+- At ff with slow passives (a crossing outside the locked corners) isi reads -1.21 fC and the
+  Z mirror MZP2 leaves saturation; at ff, 3.135 V, 70 C with fast passives coa_loop's DC point
+  on the extracted COA is not found, so its phase margin there is not measured (crossings).
 - 5 ns clock edges: two of four runs stopped numerically (typical 4 uA, fast 6 uA; sweeps).
 - Every open item stands on the pending list (signoff/pending).

@@ -192,27 +192,30 @@ bits; agreement compares the model's and the transistors' ones-density at 6 uA.
 ## Crossings
 
 Each block's shortest bench once at the crossings of the specification's ranges that the three
-corners leave out (dev/crossings.toml, `signoff sim`, 2026-12-24, COA extracted for coa_ac,
-coa_loop, noise, psr and the modulator; the full table, with every run, is doc/crossings.md,
-written by measure/crossings.py). (a) ss, 3.135 V, 0 C, res/cap wcs; (b) ff, 3.135 V, 70 C, bcs;
-(c) ss, 3.135 V, 70 C, wcs; (d1) ss, 3.3 V, 27 C, bcs; (d2) ff, 3.3 V, 27 C, wcs.
+corners leave out (dev/crossings.toml, `make crossings`, 2026-12-24, commit 721bdf3 with the
+limiters of review R-8; COA extracted for coa_ac, coa_loop, noise, psr and the modulator; the
+full table, with every run, is doc/crossings.md, written by measure/crossings.py). (a) ss,
+3.135 V, 0 C, res/cap wcs; (b) ff, 3.135 V, 70 C, bcs; (c) ss, 3.135 V, 70 C, wcs; (d1) ss,
+3.3 V, 27 C, bcs; (d2) ff, 3.3 V, 27 C, wcs.
 
 | bench | figure | (a) | (b) | (c) | (d1) | (d2) |
 |---|---|---|---|---|---|---|
-| coa_ac | dc_gain_db / ugf_mhz (bind at slow only) | 106.2 / 16.7 | 86.6 / 15.0 | 101.5 / 13.9 | 104.7 / 17.9 | 83.1 / 14.1 |
-| coa_loop | pm_deg (>= 55) | 58.0 | 62.7 | 60.6 | 56.4 | 63.8 |
-| coa_op | least VDS - Vdsat, V | 0.040 | 0.039 | 0.042 | 0.037 | -0.036 (MZP2) |
-| noise | in_rms_na (<= 0.3) | 0.204 | 0.257 (*) | 0.227 | 0.235 | 0.212 |
-| dac_char | isi_fc (within 0.78) | -0.405 | -0.129 | 0.212 | 0.091 | -1.21 MISS |
+| coa_ac | dc_gain_db / ugf_mhz (bind at slow only) | 103.4 / 16.2 | 84.3 / 15.0 | 98.8 / 13.8 | 101.9 / 17.3 | 80.8 / 14.2 |
+| coa_loop | pm_deg (>= 55) | 58.8 | no DC point | 60.5 | 57.3 | 63.2 |
+| coa_op | least VDS - Vdsat, V | 0.037 | 0.038 | 0.039 | 0.034 | -0.036 (MZP2) |
+| noise | in_rms_na (<= 0.3) | 0.205 | 0.258 | 0.228 | 0.236 | 0.212 |
+| dac_char | isi_fc (within 0.78) | -0.41 | -0.129 | 0.195 | 0.091 | -1.21 MISS |
 | comparator_char | offset mV / delay ns | -0.16 / 1.25 | 0.23 / 1.18 | -0.18 / 1.50 | -0.02 / 1.31 | 0.53 / 1.02 |
-| psr | uA/V (<= 0.1) | 0.049 | 0.043 (*) | 0.072 | 0.042 | 0.047 |
-| modulator, 4 uA | density_err (+-0.02) | 0.0000 | +0.0039 | +0.0039 | -0.0039 | 0.0000 |
+| bias_startup | settle_us (aim 15) | 12.3 | 9.98 | 12.6 | 9.98 | 11.9 |
+| psr | uA/V (<= 0.1) | 0.048 | 0.042 | 0.075 | 0.041 | 0.046 |
+| modulator, 4 uA | density_err (+-0.02) | time-out (**) | 0.0000 | 0.0000 | +0.0039 | 0.0000 |
 
-(*) from scratch copies with the rshunt that the held loop filter now has (the bench without
-it lost its DC point there). Misses: isi at (d2), fast transistors with slow passives, and the Z
-mirror MZP2 (MZN2) 36 (22) mV out of saturation there, where the X pair's 2.38 uA drops 0.39 V
-across the 150 kohm of res wcs; both stand on the pending list. The lowest UGF of the range is at
-(c), 13.9 MHz; the limit binds at slow only.
+(**) not finished in 30 minutes on a loaded machine; (a) is the locked slow corner, whose 4 uA
+run went through in CI-3 (0.0000). Misses: isi at (d2), fast transistors with slow passives,
+and the Z mirror MZP2 36 mV out of saturation there, where the X pair's current drops 0.39 V
+across the 150 kohm of res wcs; coa_loop's DC point at (b) on the extracted COA with the
+limiters (N1 1.46 V from VCM, no figure). All three stand on the pending list. The lowest UGF
+of the range is at (c), 13.8 MHz; the limit binds at slow only.
 
 ## COA: from the split-supply COA to one 3.3 V supply
 
