@@ -3,7 +3,7 @@ Design review table
 
 One table for every finding of the channel's reviews: the plan's review (DR-1 to DR-12), the
 plan's second review (cases P-1 and P-2), the review of the first cut (R-1 to R-9), and what
-the project's own runs found later (F-1 to F-6). Each row gives the failing case, its
+the project's own runs found later (F-1 to F-7). Each row gives the failing case, its
 severity, the fix (or why there is none) and the run that covers it, with its figure. "CI" is
 the sign-off run of the committed design on a clean clone (`signoff run` of
 signoff/ppg_adc.toml and signoff/coa.toml from `.ci/run`; figures in the README's table);
@@ -232,3 +232,10 @@ documents).
        with a print step of 0.1 ns ran through (design failures).
      - modulator, startup, power, agreement (CI-3): 14 of the 16 whole-modulator runs of the
        rows went through. Open (pending: ppg_adc:spec:startup, ppg_adc:spec:power).
+   * - F-7
+     - coa_loop's DC point on the extracted COA with the limiters of R-8 is not found at the
+       crossing ff, 3.135 V, 70 C, res and cap bcs (N1 1.46 V from VCM, no figure).
+     - low
+     - Not fixed: the nodeset of X1 and X2 at X's level carries the locked corners and the
+       other crossings only; the bench refuses a figure rather than report a wrong point.
+     - crossings (`make crossings`, doc/crossings.md, 721bdf3). Open (pending: crossings).

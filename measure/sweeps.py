@@ -192,7 +192,9 @@ def grid(params):
 
 
 def find_stop(text):
-    """The first fatal ngspice message of a run's log (STOP_PATTERNS' order), or None."""
+    """The first fatal ngspice message of a run's log, or None. STOP_PATTERNS is in order of
+    cause, so a run stopped by 'Error: incomplete or empty netlist' after an aborted tran is
+    named by what aborted it."""
     for pat in STOP_PATTERNS:
         m = re.search(pat, text, re.M)
         if m:
@@ -209,8 +211,6 @@ def read_run(folder, bench, corner, params):
     text = log.read_text(errors="replace")
     seconds = os.path.getmtime(log) - os.path.getmtime(cmd)
     stop = find_stop(text)
-    # a run stopped by 'Error: incomplete or empty netlist' after an aborted tran: name the
-    # first cause found (the list above is in that order)
     figs = figures(text)
     post = d / "post.log"
     if post.exists():

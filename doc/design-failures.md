@@ -319,3 +319,22 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
   ngspice names node vdd in every such stop; the mechanism is not found.
 - Fix: none yet. The limiters stay (they meet review R-8's aim); both rows stand on the pending
   list with the figures of the runs by hand.
+
+## The sweep and crossings readers took a singular-matrix warning for a stop
+- Seen: `make sweeps-doc` tabled the four slow runs of the edge and Cpd sweeps on the COA with
+  the limiters as stopped ("singular matrix: check node ...xmv4...#NOI"), though each had run
+  to its end and printed its figures; measure/crossings.py named the same warning as the
+  reason of a run that had in fact timed out.
+- Cause: both readers matched "singular matrix" anywhere in the log, and ngspice prints it as a
+  warning on its way to a DC point that gmin stepping then finds.
+- Fix: a line that starts with "Warning:" no longer counts (measure/sweeps.py find_stop,
+  measure/crossings.py stop_reason), with tests on short logs (tests/test_sweeps_stop.py,
+  tests/test_crossings.py). doc/sweeps.md and doc/crossings.md were written again after it.
+
+## coa_loop finds no DC point at one crossing on the COA with the limiters
+- Seen: `make crossings` (721bdf3): at ff, 3.135 V, 70 C, res and cap bcs, coa_loop on the
+  extracted COA left N1 1.46 V from VCM and refused a figure; the locked corners and the other
+  four crossings gave 57.3 to 63.2 deg.
+- Cause: numerical, as at the locked fast corner before (entry above): the guess of X1 and X2
+  at X's level carries the locked corners, not this one.
+- Fix: none yet (pending: crossings).
