@@ -49,7 +49,11 @@ faults were caught, and two whole-modulator runs stopped with "timestep too smal
 at slow, the power run at typical: numerical, on the pending list with the figures of the same
 decks run by hand). It ended in SIGNOFF FAIL only because those two rows were not yet on the
 pending list; later commits add them, renew documents and the sweeps and crossings records, and
-mend two log readers of those records (measure/sweeps.py, measure/crossings.py).
+mend two log readers of those records (measure/sweeps.py, measure/crossings.py). "CI-5" is
+`.ci/run` on a clean clone of 6506055 with an empty HOME and the shared lock beside it
+(2026-12-24): signoff/coa.toml SIGNOFF PASS, signoff/ppg_adc.toml SIGNOFF OPEN (the same 16 of
+18 rows met with the same figures, the same two runs stopped at the same times, both on the
+pending list; 4 of 4 faults caught), in 2510 s.
 "extracted": the COA's extracted netlist, the other blocks as schematics (with junction areas
 and estimated wire loads); "model": the real-number model with the corner's block figures.
 
@@ -78,7 +82,7 @@ Figures that were run outside CI: the crossing corners (doc/crossings.md), the s
 edge, photodiode capacitance and start-up time (doc/sweeps.md), overload (design note), the
 model's long records (model/records.md).
 
-CI time (DR-12): CI-3 took 39 minutes on 8 cores (signoff/coa.toml about 1.5 minutes, the
+CI time (DR-12): CI-5 took 42 minutes (2510 s) on 8 cores, CI-3 39 minutes (signoff/coa.toml about 1.5 minutes, the
 sign-off's rows 24, the planted faults 14; each whole-modulator transient about 410 s with
 eight at once), over the 30-minute aim and inside the 120 minutes CI allows. CI-2 took about
 75 minutes before KLU and cshunt 10 fF replaced chgtol 0.1 fC. Both the transient's time and

@@ -155,7 +155,7 @@ ZP 41, ZN 38, DP and DN 30, W 48, GP2 36, X 18 fF.
   overload is within its aim since the limiters of review R-8 (1.26 times at most, aim 1.5).
 - X sits 0.16 to 0.18 V below Y (review R-2 asks 20 mV); the dumps follow X.
 - Whole-modulator transients take about 410 s each on the extracted COA with eight at once
-  (aim 3 minutes), and CI takes 39 minutes (aim 30).
+  (aim 3 minutes), and CI takes 39 to 42 minutes (CI-3, CI-5; aim 30).
 - At ff with slow passives (a crossing outside the locked corners) isi reads -1.21 fC and the
   Z mirror MZP2 leaves saturation; at ff, 3.135 V, 70 C with fast passives coa_loop's DC point
   on the extracted COA is not found, so its phase margin there is not measured (crossings).
