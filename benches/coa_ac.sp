@@ -51,7 +51,10 @@ RS2 s2 s2f 1G
 CS2 s2f 0 1
 GS2 0 x2 s2f 0 100u
 .nodeset v(n1)={vdd/2} v(n2)={vdd/2} v(s1f)=0 v(s2f)=0
-.options method=gear reltol=1e-4
+* klu: the sparse solver for the extracted COAs' 4,000 equations; at slow the same gain and UGF in
+* 5.7 s against 91 s with the default solver (coa_loop and the held-channel decks keep the default:
+* with KLU their DC points failed at fast and at typical)
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 op

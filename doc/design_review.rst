@@ -229,9 +229,14 @@ documents).
        edges it still stops (pending: clock_edges). Not fixed: with the limiters of R-8 in the
        COA, CI-3 saw two new stops (start-up at slow, 41.54 us; power at typical, 20.41 us),
        each 1.2 ns after a rising clock edge while the comparator regenerates; the same decks
-       with a print step of 0.1 ns ran through (design failures).
-     - modulator, startup, power, agreement (CI-3): 14 of the 16 whole-modulator runs of the
-       rows went through. Open (pending: ppg_adc:spec:startup, ppg_adc:spec:power).
+       with a print step of 0.1 ns ran through (design failures). Mechanism found on CI-3's
+       power deck: a Newton iterate diverges at the decision (VDD at -12 V in it), PSP takes
+       the log of a negative number, and ngspice's OSDI interface evaluates the models at that
+       NaN iterate again on every shorter retry; a rerun of such a stop inside a command bench
+       went through (power 0.686 mW, start-up at slow +0.0039) but was taken out, because the
+       sign-off voids a run that met an ngspice error.
+     - modulator, startup, power, agreement (CI-3, CI-6): 14 of the 16 whole-modulator runs of
+       the rows went through. Open (pending: ppg_adc:spec:startup, ppg_adc:spec:power).
    * - F-7
      - coa_loop's DC point on the extracted COA with the limiters of R-8 is not found at the
        crossing ff, 3.135 V, 70 C, res and cap bcs (N1 1.46 V from VCM, no figure).

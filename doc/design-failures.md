@@ -277,6 +277,31 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
   us, with gmin 1e-15 as well at 20.51 us, both in the middle of a falling clock edge; itl4
   30 and 100 did not change the stop; maxord 1 ran through with 2.4 times the time points.
 
+## CI still over 30 minutes after KLU (CI-3, CI-5)
+- Seen: CI-5 took 2510 s: the sign-off's rows 1535 s, the planted faults 859 s. The rows wait
+  for the last agreement run (its transient 540 s at slow, then 170 s of block figures, of
+  which coa_ac took 81 s); the faults wait for the comparator fault's third density run, which
+  starts only when one of its first two ends (each fault ran two runs at a time).
+- Profile (perf, typical 4 uA, 3 us): 55% in PSP's evaluation and its libm calls, 4% in
+  r3_cmc's, the rest in ngspice (loading, KLU). Per 10 us at typical, 4 uA: 7,548 time points,
+  1,028 rejected, 23,050 Newton iterations; about 60 of the 130 points a clock come from the
+  3 ns step limit, the rest from the clock's four breakpoints and the decision.
+- Tried on that 10 us run, against a reference at reltol 1e-4 and a 1 ns limit (N1, N2 before
+  each clock): step limit 5 ns, iterations -9%, states within 3.3/6.1 mV (3 ns: 1.6/2.7);
+  8 ns, -15%, within 3.1/5.3 mV; 20 ns, -18%, and the bitstream left the reference's after 26
+  clocks; 50 ns stopped at 5.2 us; trtol 14, -13%, the bitstream left it after 49 clocks; a
+  breakpoint-free clock (tanh of a sine) with a 5 ns limit lost a clock edge. On the whole
+  62.7 us run the 8 ns limit took 373 s against 439 s, and the 5 ns limit stopped at 50.68 us.
+  Wider fingers in the COA's layout (6 um to 12 um) would cut its 135 transistor units to 111,
+  about 8% of the run.
+- Fix: KLU in coa_ac (at slow 5.7 s against 91 s, the same gain and UGF): it shortens the
+  agreement and model_sndr runs and the COA's own sign-off. In coa_loop and the held-channel
+  decks (noise, offset, psr) KLU lost the DC point (coa_loop at fast, noise at typical), so they
+  keep the default solver. The whole-modulator decks are left as they are: none of the faster
+  settings is worth the accuracy it gives up, and any change of their step sequence moves the
+  numerical stops above to other runs. Not met: CI stays over 30 minutes (pending:
+  transient_time).
+
 ## Current limiters in the pair 15/16 cost a fifth of the UGF (review R-8, attempt 1)
 - Seen: with a limiter in series with each source of M15 (PMOS on VPB, 36/1 um) and M16 (NMOS
   on VBN, 20/1 um), both saturating at about 30 uA, coa_ac (schematic) gave 13.27 / 13.14 /
@@ -316,9 +341,36 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
   run and moves with any change of the step sequence (the same power deck with tran's print
   step 0.1 ns in place of 1 ns ran through, analog 0.627 mW; start-up at slow likewise,
   density_err +0.0039). Once the step fails, Newton fails at every step down to 4e-21 s, and
-  ngspice names node vdd in every such stop; the mechanism is not found.
-- Fix: none yet. The limiters stay (they meet review R-8's aim); both rows stand on the pending
-  list with the figures of the runs by hand.
+  ngspice names node vdd in every such stop.
+- Mechanism (found 2026-12-24 on CI-3's power deck, which stops at 20.41 us every time it is
+  run): with `set ngdebug` ngspice reports "node vdd is nan", so the named node is only the
+  first node of a solution that is NaN throughout. A trap on the first invalid floating-point
+  operation (a preloaded library outside the project that also records which OSDI instance is
+  being evaluated and the terminal voltages it is handed) shows the sequence: the time point
+  after the last accepted one (20.411355 us, a 186 ps step, during the comparator's decision)
+  reaches a Newton iterate that has diverged, with VDD at -12 V and nodes of COA2 at -1.8 kV
+  and +11.6 kV; PSP's evaluation of COA2's X106 (MCPZ, the diode of VPCZ) then takes the log
+  of a negative number, and the NaN spreads through the solve. ngspice's OSDI interface hands
+  the models the previous Newton iterate (prev_solve is CKTrhsOld, in ngspice's
+  src/osdi/osdiload.c), not a prediction from the accepted states as its built-in models use
+  on a retry, so each shorter retry (23 ps, 2.9 ps, ... 3.75e-21 s) is evaluated at NaN
+  voltages again: no step size can recover. What makes the Newton iterate diverge at that one
+  decision was not found (no limiting of PSP's Newton steps in ngspice's transient; the
+  linear solve reuses its pivot order between reorders).
+- Fix: none in the circuit or the decks. The limiters stay (they meet review R-8's aim); both
+  rows stand on the pending list with the figures of the runs by hand and of the rerun below.
+
+## A rerun of a numerical stop inside a command bench (not kept)
+- Tried: model/blocks.py's run_deck ran a deck once more with tran's print step 0.1 ns when the
+  first run stopped with "timestep too small", the start-up deck became a command bench and the
+  power bench used the same rerun. `signoff sim ... power --corner typical`: the first run
+  stopped at 20.41 us as in CI-3, the rerun ran through (total 0.686 mW: analog 0.627,
+  decimator logic 0.059); `signoff sim ... startup --corner slow`: stopped at 41.54 us, rerun
+  density_err +0.0039 (782 s for both runs).
+- Why not kept: the sign-off voids a run that met an ngspice error, and it voided both (the
+  command printed the first run's stop). A bench that kept the first run's stop out of what it
+  prints would get round that rule, so the rerun was taken out again; the two figures are
+  records of runs by hand, not CI's.
 
 ## The sweep and crossings readers took a singular-matrix warning for a stop
 - Seen: `make sweeps-doc` tabled the four slow runs of the edge and Cpd sweeps on the COA with

@@ -50,7 +50,15 @@ The whole-modulator decks run with reltol 1e-3, abstol 10 pA, vntol 10 uV, a 3 n
 limit, cshunt 10 fF, KLU and rshunt = 1 Tohm (a DC-point aid: at most 3.3 pA a node, 4e-7 of
 IDAC1); the design failures list says why each was needed. Now and then a run still stops
 with "timestep too small" about 1 ns after a rising clock edge, while the comparator
-regenerates (two of CI-3's sixteen whole-modulator runs of the rows; pending list).
+regenerates (two of CI-3's sixteen whole-modulator runs of the rows; pending list). The stop is
+the simulator's, not the circuit's: at the failing time point a Newton iterate diverges (on
+CI-3's power deck VDD reaches -12 V in it), PSP's evaluation of one device then takes the log
+of a negative number, and because ngspice's OSDI interface evaluates the kit's PSP and r3_cmc
+models at the previous Newton iterate on every retry, each shorter retry meets the same NaN
+(design failures: the trap on the first invalid operation that showed it). The states before
+the stop are normal (N2 0.3 V from VCM, no metastable decision), and the same deck with
+another step sequence runs through with figures that meet their rows. A bench that reruns such
+a stop was tried and taken out: the sign-off voids any run that met an ngspice error.
 
 ## DAC
 
