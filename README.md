@@ -41,48 +41,47 @@ the design note (doc/design-note.md) gives the reasons, doc/datasheet.md the fig
 
 ## Results
 
-"CI-3" is `.ci/run` on a clean clone of commit 721bdf3 (the COA with the current limiters of
-review R-8), with an empty HOME and a copy of the shared lock beside it (2026-12-24):
-signoff/coa.toml gave SIGNOFF PASS (lock, DRC, LVS, extraction, coa_ugf on the extracted COA,
-the layout fault caught); in signoff/ppg_adc.toml 16 of 18 rows were met, all four planted
-faults were caught, and two whole-modulator runs stopped with "timestep too small" (start-up
-at slow, the power run at typical: numerical, on the pending list with the figures of the same
-decks run by hand). It ended in SIGNOFF FAIL only because those two rows were not yet on the
-pending list; later commits add them, renew documents and the sweeps and crossings records, and
-mend two log readers of those records (measure/sweeps.py, measure/crossings.py). "CI-5" is
-`.ci/run` on a clean clone of 6506055 with an empty HOME and the shared lock beside it
-(2026-12-24): signoff/coa.toml SIGNOFF PASS, signoff/ppg_adc.toml SIGNOFF OPEN (the same 16 of
-18 rows met with the same figures, the same two runs stopped at the same times, both on the
-pending list; 4 of 4 faults caught), in 2510 s.
+"CI-6" is `.ci/run` on a clean clone of commit a02f12e with an empty HOME and a copy of the
+shared lock beside it (2026-12-24, 2172 s): signoff/coa.toml gave SIGNOFF PASS (lock, DRC, LVS,
+extraction, coa_ugf on the extracted COA, the layout fault caught); signoff/ppg_adc.toml gave
+SIGNOFF OPEN: 16 of 18 rows met, all four planted faults caught, and two whole-modulator runs
+stopped with "timestep too small" (start-up at slow, 41.54 us; the power run at typical,
+20.41 us), both on the pending list. The figures are those of CI-3 (721bdf3) and CI-5
+(6506055), which stopped at the same two times, except model_sndr at typical (76.51 dB against
+76.54: coa_ac now solves with KLU, and the COA's gain moved in its sixth digit). The stops are
+the simulator's (design note, Loop: a diverged Newton iterate, then NaN on every retry in
+ngspice's OSDI interface); the same decks with another print step run through. Commits after
+a02f12e change documents and the pending list's words only.
 "extracted": the COA's extracted netlist, the other blocks as schematics (with junction areas
 and estimated wire loads); "model": the real-number model with the corner's block figures.
 
 | row | limit | figure (slow / typical / fast) | from | run |
 |---|---|---|---|---|
-| density_typical | +-0.02 | 0.0000 at 2 and 6 uA, -0.0039 at 4 uA (typical) | extracted | CI-3, modulator |
-| density | +-0.02 | slow 0.0000, 0.0000, +0.0039 at 2, 4, 6 uA; typical as above; fast 0.0000 at each | extracted | CI-3, modulator |
-| startup | +-0.02 | slow: stopped at 41.54 us (pending; by hand +0.0039) / +0.0039 / 0.0000 | extracted | CI-3, startup |
-| coa_gain | >= 70 dB at slow | 103.4 dB (typical 97.7, fast 85.6) | extracted | CI-3, coa_ac (model_sndr's runs at typical and fast) |
-| coa_ugf | >= 15 MHz at slow | 16.24 MHz (typical 15.83, fast 14.93) | extracted | CI-3, coa_ac (both configurations) |
-| coa_pm | >= 55 deg | 58.8 / 61.0 / 62.6 deg | extracted | CI-3, coa_loop |
-| noise | <= 0.3 nA | 0.205 / 0.228 / 0.259 nA | extracted, .noise estimate | CI-3, noise |
-| offset | within +-300 nA (typical, 30 seeds) | 52.3 nA (abs(mean) + 3 sigma) | schematic mismatch | CI-3, offset |
-| power | <= 1.6 mW at typical | stopped at 20.41 us (pending); the same deck by hand: analog 0.627 mW; before the limiters 0.689 mW in all (`signoff sim`, e6cae51) | extracted | CI-3, power |
-| sndr | >= 70 dB | 76.47 / 76.54 / 75.69 dB | model | CI-3, model_sndr |
-| sndr_stretch | >= 76 dB (gates nothing) | 76.47 / 76.54 / 75.69 dB: missed at fast | model | CI-3, model_sndr |
-| agreement | +-0.02 | -0.0039 / 0.000 / 0.000 | model and extracted | CI-3, agreement |
-| decimator_bench | 0 failures | 0 | RTL around the model | CI-3, decimator_tb |
-| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-3, decimator_reset |
-| decimator_setup / hold | >= 0 ns | 57.25 / 0.115 ns (worst of slow and fast) | routed, stock ORFS flow | CI-3, decimator_flow |
-| decimator_route | 0 | 0 | routed | CI-3, decimator_flow |
-| isi (project row) | within +-0.78 fC | -0.41 / -0.11 / +0.09 fC | schematic DAC | CI-3, dac_char |
-| psr (project row) | <= 0.1 uA/V | 0.048 / 0.043 / 0.042 uA/V | extracted | CI-3, psr |
+| density_typical | +-0.02 | 0.0000 at 2 and 6 uA, -0.0039 at 4 uA (typical) | extracted | CI-6, modulator |
+| density | +-0.02 | slow 0.0000, 0.0000, +0.0039 at 2, 4, 6 uA; typical as above; fast 0.0000 at each | extracted | CI-6, modulator |
+| startup | +-0.02 | slow: stopped at 41.54 us (pending; by hand +0.0039) / +0.0039 / 0.0000 | extracted | CI-6, startup |
+| coa_gain | >= 70 dB at slow | 103.4 dB (typical 97.7, fast 85.6) | extracted | CI-6, coa_ac (model_sndr's runs at typical and fast) |
+| coa_ugf | >= 15 MHz at slow | 16.24 MHz (typical 15.83, fast 14.93) | extracted | CI-6, coa_ac (both configurations) |
+| coa_pm | >= 55 deg | 58.8 / 61.0 / 62.6 deg | extracted | CI-6, coa_loop |
+| noise | <= 0.3 nA | 0.205 / 0.228 / 0.259 nA | extracted, .noise estimate | CI-6, noise |
+| offset | within +-300 nA (typical, 30 seeds) | 52.3 nA (abs(mean) + 3 sigma) | schematic mismatch | CI-6, offset |
+| power | <= 1.6 mW at typical | stopped at 20.41 us (numerical, pending); the same deck with a 0.1 ns print step: 0.686 mW in all (analog 0.627, logic 0.059; a rerun inside the bench, not kept) | extracted | CI-6, power |
+| sndr | >= 70 dB | 76.47 / 76.51 / 75.69 dB | model | CI-6, model_sndr |
+| sndr_stretch | >= 76 dB (gates nothing) | 76.47 / 76.51 / 75.69 dB: missed at fast | model | CI-6, model_sndr |
+| agreement | +-0.02 | -0.0039 / 0.000 / 0.000 | model and extracted | CI-6, agreement |
+| decimator_bench | 0 failures | 0 | RTL around the model | CI-6, decimator_tb |
+| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-6, decimator_reset |
+| decimator_setup / hold | >= 0 ns | 57.25 / 0.115 ns (worst of slow and fast) | routed, stock ORFS flow | CI-6, decimator_flow |
+| decimator_route | 0 | 0 | routed | CI-6, decimator_flow |
+| isi (project row) | within +-0.78 fC | -0.41 / -0.11 / +0.09 fC | schematic DAC | CI-6, dac_char |
+| psr (project row) | <= 0.1 uA/V | 0.048 / 0.043 / 0.042 uA/V | extracted | CI-6, psr |
 
 Figures that were run outside CI: the crossing corners (doc/crossings.md), the sweeps of clock
 edge, photodiode capacitance and start-up time (doc/sweeps.md), overload (design note), the
 model's long records (model/records.md).
 
-CI time (DR-12): CI-5 took 42 minutes (2510 s) on 8 cores, CI-3 39 minutes (signoff/coa.toml about 1.5 minutes, the
+CI time (DR-12): CI-6 took 36 minutes (2172 s) on 8 cores (signoff/coa.toml 8 s of simulation, the rows
+1462 s, the planted faults 675 s); before KLU in coa_ac CI-5 took 42 minutes (2510 s), CI-3 39 minutes (signoff/coa.toml about 1.5 minutes, the
 sign-off's rows 24, the planted faults 14; each whole-modulator transient about 410 s with
 eight at once), over the 30-minute aim and inside the 120 minutes CI allows. CI-2 took about
 75 minutes before KLU and cshunt 10 fF replaced chgtol 0.1 fC. Both the transient's time and

@@ -299,8 +299,9 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
   decks (noise, offset, psr) KLU lost the DC point (coa_loop at fast, noise at typical), so they
   keep the default solver. The whole-modulator decks are left as they are: none of the faster
   settings is worth the accuracy it gives up, and any change of their step sequence moves the
-  numerical stops above to other runs. Not met: CI stays over 30 minutes (pending:
-  transient_time).
+  numerical stops above to other runs. CI-6 with KLU in coa_ac: 2172 s (rows 1462 s, faults
+  675 s, the same figures but model_sndr at typical, 76.51 dB against 76.54). Not met: CI stays
+  over 30 minutes (pending: transient_time).
 
 ## Current limiters in the pair 15/16 cost a fifth of the UGF (review R-8, attempt 1)
 - Seen: with a limiter in series with each source of M15 (PMOS on VPB, 36/1 um) and M16 (NMOS
