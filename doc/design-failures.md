@@ -239,6 +239,12 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
   (pending: clock_edges); each stop falls inside a slow clock edge, where the comparator's
   clock inverter, its StrongARM's tail and reset devices and the clock level shifter's input
   pair are all part-way on.
+- Afterwards (2026-12-24, the two stopped decks of the 721bdf3 sweep by hand, with another
+  print step, a diagnosis): fast 6 uA with 5 ns edges and a 0.1 ns print step ran through,
+  density_err 0; typical 4 uA with 5 ns edges stopped again, at 45.90 us (0.1 ns) and at
+  14.26 us (0.5 ns). The stops are the mechanism of the entry on CI-3's two stops below (a
+  diverged Newton iterate, then NaN on every retry); at typical with 5 ns edges it strikes
+  every few tens of microseconds.
 
 ## The planted C_Z fault no longer gave a clean catch
 - Seen: CI on a clean clone: with the ZN half of C_Z on DN (the COA redrawn from the patched
@@ -390,4 +396,8 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
   four crossings gave 57.3 to 63.2 deg.
 - Cause: numerical, as at the locked fast corner before (entry above): the guess of X1 and X2
   at X's level carries the locked corners, not this one.
+- Tried (`signoff sim dev/crossings.toml coa_loop --corner fast_hot_low`, 2026-12-24): the guess
+  of X1 and X2 at vdd/2 - 0.10, - 0.20 and - 0.25 V in place of - 0.15 V: no DC point at each.
+  KLU as the solver lost the locked fast corner's DC point (design failures, CI over 30
+  minutes), so it was not tried here.
 - Fix: none yet (pending: crossings).
