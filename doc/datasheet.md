@@ -164,6 +164,6 @@ ZP 41, ZN 38, DP and DN 30, W 48, GP2 36, X 18 fF.
   Z mirror MZP2 leaves saturation; at ff, 3.135 V, 70 C with fast passives coa_loop's DC point
   on the extracted COA is not found, so its phase margin there is not measured (crossings).
 - 5 ns clock edges: two of four runs stopped numerically (typical 4 uA, fast 6 uA; sweeps); by
-  hand with a 0.1 ns print step fast 6 uA ran through (density_err 0) and typical 4 uA stopped
+  hand with a 0.1 ns print step (extracted COA) fast 6 uA ran through (density_err 0) and typical 4 uA stopped
   again (design failures).
 - Every open item stands on the pending list (signoff/pending).

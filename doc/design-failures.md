@@ -240,9 +240,9 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
   clock inverter, its StrongARM's tail and reset devices and the clock level shifter's input
   pair are all part-way on.
 - Afterwards (2026-12-24, the two stopped decks of the 721bdf3 sweep by hand, with another
-  print step, a diagnosis): fast 6 uA with 5 ns edges and a 0.1 ns print step ran through,
+  print step, extracted COA, ngspice -b, a diagnosis): fast 6 uA with 5 ns edges and a 0.1 ns print step ran through,
   density_err 0; typical 4 uA with 5 ns edges stopped again, at 45.90 us (0.1 ns) and at
-  14.26 us (0.5 ns). The stops are the mechanism of the entry on CI-3's two stops below (a
+  14.26 us (0.5 ns). These stops have the mechanism of the entry on CI-3's two stops below (a
   diverged Newton iterate, then NaN on every retry); at typical with 5 ns edges it strikes
   every few tens of microseconds.
 
@@ -288,7 +288,8 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
   for the last agreement run (its transient 540 s at slow, then 170 s of block figures, of
   which coa_ac took 81 s); the faults wait for the comparator fault's third density run, which
   starts only when one of its first two ends (each fault ran two runs at a time).
-- Profile (perf, typical 4 uA, 3 us): 55% in PSP's evaluation and its libm calls, 4% in
+- Profile (CI-3's modulator deck at typical, 4 uA, extracted COA, ngspice -b by hand; perf over
+  3 us): 55% in PSP's evaluation and its libm calls, 4% in
   r3_cmc's, the rest in ngspice (loading, KLU). Per 10 us at typical, 4 uA: 7,548 time points,
   1,028 rejected, 23,050 Newton iterations; about 60 of the 130 points a clock come from the
   3 ns step limit, the rest from the clock's four breakpoints and the decision.
@@ -303,7 +304,7 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
 - Fix: KLU in coa_ac (at slow 5.7 s against 91 s, the same gain and UGF): it shortens the
   agreement and model_sndr runs and the COA's own sign-off. In coa_loop and the held-channel
   decks (noise, offset, psr) KLU lost the DC point (coa_loop at fast, noise at typical), so they
-  keep the default solver. The whole-modulator decks are left as they are: none of the faster
+  keep the default solver (`signoff sim` at fast and typical). The whole-modulator decks are left as they are: none of the faster
   settings is worth the accuracy it gives up, and any change of their step sequence moves the
   numerical stops above to other runs. CI-6 with KLU in coa_ac: 2172 s (rows 1462 s, faults
   675 s, the same figures but model_sndr at typical, 76.51 dB against 76.54). Not met: CI stays
@@ -377,7 +378,7 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
 - Why not kept: the sign-off voids a run that met an ngspice error, and it voided both (the
   command printed the first run's stop). A bench that kept the first run's stop out of what it
   prints would get round that rule, so the rerun was taken out again; the two figures are
-  records of runs by hand, not CI's.
+  records of `signoff sim` runs of that bench (extracted COA), not CI's.
 
 ## The sweep and crossings readers took a singular-matrix warning for a stop
 - Seen: `make sweeps-doc` tabled the four slow runs of the edge and Cpd sweeps on the COA with
@@ -398,6 +399,6 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
   at X's level carries the locked corners, not this one.
 - Tried (`signoff sim dev/crossings.toml coa_loop --corner fast_hot_low`, 2026-12-24): the guess
   of X1 and X2 at vdd/2 - 0.10, - 0.20 and - 0.25 V in place of - 0.15 V: no DC point at each.
-  KLU as the solver lost the locked fast corner's DC point (design failures, CI over 30
-  minutes), so it was not tried here.
+  KLU as the solver lost the locked fast corner's DC point (entry "CI still over 30 minutes
+  after KLU"), so it was not tried here.
 - Fix: none yet (pending: crossings).

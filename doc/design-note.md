@@ -55,10 +55,10 @@ the simulator's, not the circuit's: at the failing time point a Newton iterate d
 CI-3's power deck VDD reaches -12 V in it), PSP's evaluation of one device then takes the log
 of a negative number, and because ngspice's OSDI interface evaluates the kit's PSP and r3_cmc
 models at the previous Newton iterate on every retry, each shorter retry meets the same NaN
-(design failures: the trap on the first invalid operation that showed it). The states before
-the stop are normal (N2 0.3 V from VCM, no metastable decision), and the same deck with
-another step sequence runs through with figures that meet their rows. A bench that reruns such
-a stop was tried and taken out: the sign-off voids any run that met an ngspice error.
+(design failures: the trap on the first invalid operation that showed it). The power and
+start-up decks that stop in CI run through with another step sequence, with figures that meet
+their rows (by hand). A bench that reruns such a stop was tried and taken out: the sign-off
+voids any run that met an ngspice error.
 
 ## DAC
 
