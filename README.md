@@ -65,7 +65,7 @@ and estimated wire loads); "model": the real-number model with the corner's bloc
 | coa_pm | >= 55 deg | 58.8 / 61.0 / 62.6 deg | extracted | CI-6, coa_loop |
 | noise | <= 0.3 nA | 0.205 / 0.228 / 0.259 nA | extracted, .noise estimate | CI-6, noise |
 | offset | within +-300 nA (typical, 30 seeds) | 52.3 nA (abs(mean) + 3 sigma) | schematic mismatch | CI-6, offset |
-| power | <= 1.6 mW at typical | stopped at 20.41 us (numerical, pending); the same deck with a 0.1 ns print step: 0.686 mW in all (analog 0.627, logic 0.059; a rerun inside the bench, not kept) | extracted | CI-6, power |
+| power | <= 1.6 mW at typical | stopped at 20.41 us (numerical, pending); the same deck with a 0.1 ns print step: 0.686 mW in all (analog 0.627, logic 0.059; `signoff sim` of a rerun inside the bench, not kept) | extracted | CI-6, power |
 | sndr | >= 70 dB | 76.47 / 76.51 / 75.69 dB | model | CI-6, model_sndr |
 | sndr_stretch | >= 76 dB (gates nothing) | 76.47 / 76.51 / 75.69 dB: missed at fast | model | CI-6, model_sndr |
 | agreement | +-0.02 | -0.0039 / 0.000 / 0.000 | model and extracted | CI-6, agreement |
