@@ -81,7 +81,9 @@ edge, photodiode capacitance and start-up time (doc/sweeps.md), overload (design
 model's long records (model/records.md).
 
 CI time (DR-12): CI-6 took 36 minutes (2172 s) on 8 cores (signoff/coa.toml 8 s of simulation, the rows
-1462 s, the planted faults 675 s); before KLU in coa_ac CI-5 took 42 minutes (2510 s), CI-3 39 minutes (signoff/coa.toml about 1.5 minutes, the
+1462 s, the planted faults 675 s); CI-7 (`.ci/run` in a fresh clone of 7ee7683 with an empty
+HOME and no shared lock beside it, so the lock check was not applicable; 2026-12-24) gave the
+same rows, stops and faults in 45 minutes (2728 s: rows 1742 s, faults 943 s); before KLU in coa_ac CI-5 took 42 minutes (2510 s), CI-3 39 minutes (signoff/coa.toml about 1.5 minutes, the
 sign-off's rows 24, the planted faults 14; each whole-modulator transient about 410 s with
 eight at once), over the 30-minute aim and inside the 120 minutes CI allows. CI-2 took about
 75 minutes before KLU and cshunt 10 fF replaced chgtol 0.1 fC. Both the transient's time and

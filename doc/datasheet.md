@@ -158,7 +158,7 @@ ZP 41, ZN 38, DP and DN 30, W 48, GP2 36, X 18 fF.
   overload is within its aim since the limiters of review R-8 (1.26 times at most, aim 1.5).
 - X sits 0.16 to 0.18 V below Y (review R-2 asks 20 mV); the dumps follow X.
 - Whole-modulator transients take about 410 s each on the extracted COA with eight at once
-  (aim 3 minutes), and CI takes 36 minutes (CI-6, 2172 s; 39 and 42 minutes in CI-3 and CI-5
+  (aim 3 minutes), and CI takes 36 to 45 minutes (CI-6, 2172 s; CI-7, 2728 s; 39 and 42 minutes in CI-3 and CI-5
   before KLU in coa_ac; aim 30).
 - At ff with slow passives (a crossing outside the locked corners) isi reads -1.21 fC and the
   Z mirror MZP2 leaves saturation; at ff, 3.135 V, 70 C with fast passives coa_loop's DC point
