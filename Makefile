@@ -1,5 +1,5 @@
 # PPG photodiode channel on IHP SG13G2: build, design-time runs and the sign-off.
-# Tools (installed on the machine, checked by `make tools`): ngspice, signoff, python3, iverilog, yosys,
+# Tools (installed on the machine, checked by `make tools`): ngspice, signoff, python3, iverilog, verilator, yosys,
 # openroad and sta (the decimator), and the kit's Python with KLayout (the layout).
 # Every simulation runs ngspice on one thread.
 
@@ -15,7 +15,7 @@ setup: tools
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 tools:
-	@for t in ngspice signoff $(PYTHON) iverilog yosys openroad sta; do \
+	@for t in ngspice signoff $(PYTHON) iverilog verilator yosys openroad sta; do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/ihp-sg13g2" || \
 	  { echo "PDK_ROOT does not hold ihp-sg13g2" >&2; exit 1; }

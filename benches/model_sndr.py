@@ -6,7 +6,7 @@ A command bench (signoff/ppg_adc.toml): at the corner that signoff sets, it
    inter-symbol charge and delay (dac_char, 0.2 ns step limit), the comparator's offset and delay
    (comparator_char), and the input-referred noise from .noise (model_sndr.noise.sp),
    fitted as white plus flicker;
-2. runs model/ppg_channel_model.sv in Icarus with those figures on iin = 4 uA + 2 uA
+2. runs model/ppg_channel_model.sv in Verilator with those figures on iin = 4 uA + 2 uA
    sin(2 pi f t) (-6 dBFS of the 8 uA span), f = 2421.875 Hz (bin 31 of 2^16, coherent),
    1024 settling clocks then 2^16 bits, noise seed 1;
 3. measures SNDR by measure/sndr.py (Blackman-Harris, 20 kHz, harmonics counted), the

@@ -12,7 +12,7 @@ within 1.5 dB: a factor of 2 in noise power (3 dB) fails. One record scatters by
 few low bins; seed 1 gave -0.9, +0.7 and +1.1 dB in the three cases); the generator's own
 density, replayed in numpy and averaged over 40 records, was within 0.8 dB of its formula
 from 390 Hz to 19 kHz for slopes 1 and 1.3 (design-time). Exits non-zero on a miss or a
-failed run. About 45 s a case in Icarus.
+failed run. About 12 s a case in Verilator (45 s in Icarus, the same bits).
 """
 import pathlib
 import sys

@@ -3,7 +3,7 @@
 The block figures of a corner come from that corner's model_sndr run, made by the same
 make invocation (`signoff sim ... model_sndr --corner C` writes figures.json in its run
 folder); `worst` picks the corner of lowest sndr_db among those runs. Each record runs
-model/ppg_channel_model.sv in Icarus (noise seed 1) and writes its results as text:
+model/ppg_channel_model.sv in Verilator (noise seed 1; Icarus gives the same bits) and writes its results as text:
 
     python3 -m model.records worst FIG_typical.json FIG_slow.json FIG_fast.json --out W.json
     python3 -m model.records sweep W.json --out sweep.csv        SNDR vs level, -60..0 dBFS

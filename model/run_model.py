@@ -1,11 +1,15 @@
-"""Run ppg_channel_model in Icarus on a tone (or a DC input) and return its bitstream.
+"""Run ppg_channel_model on a tone (or a DC input) and return its bitstream.
 
-    run(workdir, params, idc, iamp, ftone, nsettle, nbits, seed) -> bits (numpy 0/1)
+    run(workdir, params, idc, iamp, ftone, nsettle, nbits, seed, sim) -> bits (numpy 0/1)
 
 writes workdir/model_run.svh (the parameter overrides and the run's settings), compiles
-model/tb_ppg_tone.sv with model/ppg_channel_model.sv (iverilog -g2012) and runs vvp; the
-testbench writes workdir/bits.txt, read back by measure/sndr.py's reader. A compile or
-run that fails, or a bit file that is short, raises ModelError.
+model/tb_ppg_tone.sv with model/ppg_channel_model.sv and runs it; the testbench writes
+workdir/bits.txt, read back by measure/sndr.py's reader. sim = "verilator" (the default:
+verilator --binary --timing, one build thread, no -march flag) or "icarus" (iverilog
+-g2012 and vvp). Both give the same bits: 2^16 bits of the -6 dBFS tone at the default
+figures are byte for byte the same file, in 11 s with Verilator (10.6 s of it the C++
+build) against 55 s in Icarus. A compile or run that fails, or a bit file that is short,
+raises ModelError.
 
 Command line (design-time; the benches call run() themselves):
     python3 -m model.run_model --idc 4e-6 --iamp 2e-6 --ftone 2421.875 --nbits 65536 DIR
@@ -48,7 +52,32 @@ def write_svh(path, params, idc, iamp, ftone, nsettle, nbits, seed, outfile):
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run(workdir, params, idc, iamp=0.0, ftone=0.0, nsettle=1024, nbits=65536, seed=1):
+def _build_and_run(d, sim):
+    """Compile the testbench and the model in d with one simulator and run it there."""
+    sources = [str(ROOT / "model/tb_ppg_tone.sv"), str(ROOT / "model/ppg_channel_model.sv")]
+    if sim == "verilator":
+        build = ["verilator", "--binary", "--timing", "-j", "1", "-O3", "-Wno-fatal", "-I.",
+                 "--top-module", "tb_ppg_tone", "-o", "vsim", *sources]
+        run_cmd = ["obj_dir/vsim"]
+    elif sim == "icarus":
+        build = ["iverilog", "-g2012", "-o", "sim", "-I.", *sources]
+        run_cmd = ["vvp", "-n", "sim"]
+    else:
+        raise ModelError(f"unknown simulator {sim!r} (verilator or icarus)")
+    try:
+        c = subprocess.run(build, cwd=d, capture_output=True, text=True)
+    except OSError as e:
+        raise ModelError(f"{build[0]}: {e}") from None
+    (d / "build.log").write_text(c.stdout + c.stderr)
+    if c.returncode != 0:
+        raise ModelError(f"{build[0]} exit {c.returncode}: {(c.stdout + c.stderr)[-400:]}")
+    r = subprocess.run(run_cmd, cwd=d, capture_output=True, text=True)
+    (d / "sim.log").write_text(r.stdout + r.stderr)
+    if r.returncode != 0 or "error" in (r.stdout + r.stderr).lower():
+        raise ModelError(f"{run_cmd[0]} exit {r.returncode}: {(r.stdout + r.stderr)[-400:]}")
+
+
+def run(workdir, params, idc, iamp=0.0, ftone=0.0, nsettle=1024, nbits=65536, seed=1, sim="verilator"):
     d = pathlib.Path(workdir)
     d.mkdir(parents=True, exist_ok=True)
     bitfile = d / "bits.txt"
@@ -56,15 +85,7 @@ def run(workdir, params, idc, iamp=0.0, ftone=0.0, nsettle=1024, nbits=65536, se
         bitfile.unlink()
     write_svh(d / "model_run.svh", params, idc, iamp, ftone, nsettle, nbits, seed, bitfile.resolve())
     t0 = time.time()
-    c = subprocess.run(["iverilog", "-g2012", "-o", "sim", "-I", ".",
-                        str(ROOT / "model/tb_ppg_tone.sv"), str(ROOT / "model/ppg_channel_model.sv")],
-                       cwd=d, capture_output=True, text=True)
-    if c.returncode != 0:
-        raise ModelError(f"iverilog: {c.stdout}{c.stderr}")
-    r = subprocess.run(["vvp", "-n", "sim"], cwd=d, capture_output=True, text=True)
-    (d / "vvp.log").write_text(r.stdout + r.stderr)
-    if r.returncode != 0 or "error" in (r.stdout + r.stderr).lower():
-        raise ModelError(f"vvp exit {r.returncode}: {(r.stdout + r.stderr)[-400:]}")
+    _build_and_run(d, sim)
     try:
         bits, _ = sm.read_bits(bitfile)
     except sm.SndrError as e:
@@ -82,13 +103,14 @@ def main(argv=None):
     ap.add_argument("--nbits", type=int, default=65536)
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--figures", default=None, help="JSON of block figures (model/blocks.py names)")
+    ap.add_argument("--sim", default="verilator", choices=["verilator", "icarus"])
     a = ap.parse_args(argv)
     params = {}
     if a.figures:
         from model import blocks
         params = blocks.model_params(json.loads(pathlib.Path(a.figures).read_text()))
     try:
-        bits, secs = run(a.dir, params, a.idc, a.iamp, a.ftone, a.nsettle, a.nbits, a.seed)
+        bits, secs = run(a.dir, params, a.idc, a.iamp, a.ftone, a.nsettle, a.nbits, a.seed, a.sim)
         r = sm.sndr(bits, sm.FS, a.ftone if a.iamp > 0 else None)
     except (ModelError, sm.SndrError) as e:
         print(f"run_model: {e}", file=sys.stderr)

@@ -93,7 +93,7 @@ CI's stand on the pending list (transient_time).
 ## Commands
 
 The project needs these tools on the machine: ngspice, python3, make, Icarus Verilog,
-Yosys, OpenROAD with OpenSTA and the ORFS flow ($FLOW_HOME), the kit's Python with KLayout's
+Verilator (the real-number model), Yosys, OpenROAD with OpenSTA and the ORFS flow ($FLOW_HOME), the kit's Python with KLayout's
 module ($PYTHON_EXE, for the layout), and `signoff`, the project's sign-off tool (installed
 with the machine, not part of this repository). Only a
 `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all

@@ -1,7 +1,10 @@
 # Real-number model of the channel
 
 `ppg_channel_model.sv` is the modulator of `analog/modulator.sp` written as its equations
-in SystemVerilog `real` arithmetic (Icarus `iverilog -g2012`; Verilator lints it clean):
+in SystemVerilog `real` arithmetic. It runs in Verilator (`verilator --binary --timing`, the
+benches' default) and in Icarus (`iverilog -g2012`, `--sim icarus`); both write the same bits
+(2^16 bits of the -6 dBFS tone at the default figures: the two files are byte for byte the
+same, 11 s against 55 s):
 
     module ppg_channel_model (input logic clk, input real iin, output logic dout);
 
@@ -56,7 +59,8 @@ outputs at the virtual-ground level the error is below 1 fC.
 ## Figures (model)
 
 `signoff sim signoff/ppg_adc.toml model_sndr` (the COA extracted from build/gds/coa.gds, the
-other cells schematic), one ngspice thread and one Icarus run a corner, noise seed 1:
+other cells schematic), one ngspice thread and one Icarus run a corner (before the benches
+moved to Verilator, which gives the same bits), noise seed 1:
 
 | corner | sndr_db | coa_gain_db | coa_ugf_mhz | idac1_ua | isi_fc | comp_offset_mv | comp_delay_ns | noise_rms_na (fit) | bench time |
 |---|---|---|---|---|---|---|---|---|---|
