@@ -96,9 +96,10 @@ documents).
      - One thread a run, reltol 1e-3, a 3 ns step limit, few saved nodes; faults aimed at short
        benches. On the extracted COA: KLU and cshunt 10 fF in place of chgtol 0.1 fC (half the
        time points, a third of the factor time).
-     - CI's own time (README). Open: with the extracted COA a whole-modulator transient takes
-       333 to 418 s with six at once (runs by hand of `signoff sim`'s decks), over the 3-minute
-       aim (pending: transient_time).
+     - CI's own time (README): CI-8 took 1519 s on 8 cores, inside the 30-minute aim, once circuit
+       fault 1 moved to a short bench (coa_ugf) and the model to Verilator. Open: with the
+       extracted COA a whole-modulator transient takes 458 to 514 s with eight at once (CI-8),
+       over the 3-minute aim (pending: transient_time).
    * - P-1
      - The SNDR row cannot see the DAC's inter-symbol error (about -55 dB of second harmonic at
        the first budget).
@@ -215,9 +216,12 @@ documents).
        the extracted COA); redrawn from the patched netlist it gave 33.0 and 43.0 deg at slow and
        typical, but at fast the bench's DC point failed, which counts as no catch.
      - medium
-     - Circuit fault 1 is the comparator's inputs swapped in the modulator, caught by
-       density_typical (the plan names both).
-     - [[fault]] comparator_inputs_swapped (CI faults check).
+     - Circuit fault 1 was then the comparator's inputs swapped in the modulator, caught by
+       density_typical (the plan names both); its three whole-modulator runs took 672 s of CI,
+       and the C_Z-on-DN fault still loses coa_loop's DC point at fast, so circuit fault 1 is
+       now C_Z's ZN half drawn at the bypass caps' size, caught by coa_ugf (9.97 MHz at slow;
+       design failures, "CI over 30 minutes: the sign-off's order and the comparator fault").
+     - [[fault]] coa_comp_cap_size (CI faults check).
    * - F-6
      - Whole-modulator runs on the extracted COA stopped now and then with "timestep too small"
        at node vdd (CI-1: typical 2 uA, fast 2 uA, slow 4 uA, startup at fast).
@@ -235,7 +239,7 @@ documents).
        NaN iterate again on every shorter retry; a rerun of such a stop inside a command bench
        went through (power 0.686 mW, start-up at slow +0.0039) but was taken out, because the
        sign-off voids a run that met an ngspice error.
-     - modulator, startup, power, agreement (CI-3, CI-6): 14 of the 16 whole-modulator runs of
+     - modulator, startup, power, agreement (CI-3, CI-6, CI-8): 14 of the 16 whole-modulator runs of
        the rows went through. Open (pending: ppg_adc:spec:startup, ppg_adc:spec:power).
    * - F-7
      - coa_loop's DC point on the extracted COA with the limiters of R-8 is not found at the

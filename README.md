@@ -41,53 +41,58 @@ the design note (doc/design-note.md) gives the reasons, doc/datasheet.md the fig
 
 ## Results
 
-"CI-6" is `.ci/run` on a clean clone of commit a02f12e with an empty HOME and a copy of the
-shared lock beside it (2026-12-24, 2172 s): signoff/coa.toml gave SIGNOFF PASS (lock, DRC, LVS,
+"CI-8" is `.ci/run` on a clean clone of commit 6d8e66a with an empty HOME and a copy of the
+shared lock beside it (2026-12-24, 1519 s): signoff/coa.toml gave SIGNOFF PASS (lock, DRC, LVS,
 extraction, coa_ugf on the extracted COA, the layout fault caught); signoff/ppg_adc.toml gave
 SIGNOFF OPEN: 16 of 18 rows met, all four planted faults caught, and two whole-modulator runs
 stopped with "timestep too small" (start-up at slow, 41.54 us; the power run at typical,
-20.41 us), both on the pending list. The figures are those of CI-3 (721bdf3) and CI-5
-(6506055), which stopped at the same two times, except model_sndr at typical (76.51 dB against
-76.54: coa_ac now solves with KLU, and the COA's gain moved in its sixth digit). The stops are
-the simulator's (design note, Loop: a diverged Newton iterate, then NaN on every retry in
-ngspice's OSDI interface); the same decks with another print step run through. Commits after
-a02f12e change documents and the pending list's words only.
+20.41 us), both on the pending list. Every row's figure is the same as in CI-6 (a clean clone
+of a02f12e, 2172 s), which stopped at the same two times, as did CI-3 (721bdf3) and CI-5
+(6506055); CI-8 differs from CI-6 in the model's simulator (Verilator, the same bits) and in
+circuit fault 1 (C_Z's ZN half drawn at the bypass caps' size, caught by coa_ugf, in place of
+the comparator's swapped inputs). The stops are the simulator's (design note, Loop: a diverged
+Newton iterate, then NaN on every retry in ngspice's OSDI interface); the same decks with
+another print step run through. Commits after 6d8e66a change documents and the pending
+list's words only.
 "extracted": the COA's extracted netlist, the other blocks as schematics (with junction areas
 and estimated wire loads); "model": the real-number model with the corner's block figures.
 
 | row | limit | figure (slow / typical / fast) | from | run |
 |---|---|---|---|---|
-| density_typical | +-0.02 | 0.0000 at 2 and 6 uA, -0.0039 at 4 uA (typical) | extracted | CI-6, modulator |
-| density | +-0.02 | slow 0.0000, 0.0000, +0.0039 at 2, 4, 6 uA; typical as above; fast 0.0000 at each | extracted | CI-6, modulator |
-| startup | +-0.02 | slow: stopped at 41.54 us (pending; by hand +0.0039) / +0.0039 / 0.0000 | extracted | CI-6, startup |
-| coa_gain | >= 70 dB at slow | 103.4 dB (typical 97.7, fast 85.6) | extracted | CI-6, coa_ac (model_sndr's runs at typical and fast) |
-| coa_ugf | >= 15 MHz at slow | 16.24 MHz (typical 15.83, fast 14.93) | extracted | CI-6, coa_ac (both configurations) |
-| coa_pm | >= 55 deg | 58.8 / 61.0 / 62.6 deg | extracted | CI-6, coa_loop |
-| noise | <= 0.3 nA | 0.205 / 0.228 / 0.259 nA | extracted, .noise estimate | CI-6, noise |
-| offset | within +-300 nA (typical, 30 seeds) | 52.3 nA (abs(mean) + 3 sigma) | schematic mismatch | CI-6, offset |
-| power | <= 1.6 mW at typical | stopped at 20.41 us (numerical, pending); the same deck with a 0.1 ns print step: 0.686 mW in all (analog 0.627, logic 0.059; `signoff sim` of a rerun inside the bench, not kept) | extracted | CI-6, power |
-| sndr | >= 70 dB | 76.47 / 76.51 / 75.69 dB | model | CI-6, model_sndr |
-| sndr_stretch | >= 76 dB (gates nothing) | 76.47 / 76.51 / 75.69 dB: missed at fast | model | CI-6, model_sndr |
-| agreement | +-0.02 | -0.0039 / 0.000 / 0.000 | model and extracted | CI-6, agreement |
-| decimator_bench | 0 failures | 0 | RTL around the model | CI-6, decimator_tb |
-| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-6, decimator_reset |
-| decimator_setup / hold | >= 0 ns | 57.25 / 0.115 ns (worst of slow and fast) | routed, stock ORFS flow | CI-6, decimator_flow |
-| decimator_route | 0 | 0 | routed | CI-6, decimator_flow |
-| isi (project row) | within +-0.78 fC | -0.41 / -0.11 / +0.09 fC | schematic DAC | CI-6, dac_char |
-| psr (project row) | <= 0.1 uA/V | 0.048 / 0.043 / 0.042 uA/V | extracted | CI-6, psr |
+| density_typical | +-0.02 | 0.0000 at 2 and 6 uA, -0.0039 at 4 uA (typical) | extracted | CI-8, modulator |
+| density | +-0.02 | slow 0.0000, 0.0000, +0.0039 at 2, 4, 6 uA; typical as above; fast 0.0000 at each | extracted | CI-8, modulator |
+| startup | +-0.02 | slow: stopped at 41.54 us (pending; by hand +0.0039) / +0.0039 / 0.0000 | extracted | CI-8, startup |
+| coa_gain | >= 70 dB at slow | 103.4 dB (typical 97.7, fast 85.6) | extracted | CI-8, coa_ac (model_sndr's runs at typical and fast) |
+| coa_ugf | >= 15 MHz at slow | 16.24 MHz (typical 15.83, fast 14.93) | extracted | CI-8, coa_ac (both configurations) |
+| coa_pm | >= 55 deg | 58.8 / 61.0 / 62.6 deg | extracted | CI-8, coa_loop |
+| noise | <= 0.3 nA | 0.205 / 0.228 / 0.259 nA | extracted, .noise estimate | CI-8, noise |
+| offset | within +-300 nA (typical, 30 seeds) | 52.3 nA (abs(mean) + 3 sigma) | schematic mismatch | CI-8, offset |
+| power | <= 1.6 mW at typical | stopped at 20.41 us (numerical, pending); the same deck with a 0.1 ns print step: 0.686 mW in all (analog 0.627, logic 0.059; `signoff sim` of a rerun inside the bench, not kept) | extracted | CI-8, power |
+| sndr | >= 70 dB | 76.47 / 76.51 / 75.69 dB | model | CI-8, model_sndr |
+| sndr_stretch | >= 76 dB (gates nothing) | 76.47 / 76.51 / 75.69 dB: missed at fast | model | CI-8, model_sndr |
+| agreement | +-0.02 | -0.0039 / 0.000 / 0.000 | model and extracted | CI-8, agreement |
+| decimator_bench | 0 failures | 0 | RTL around the model | CI-8, decimator_tb |
+| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-8, decimator_reset |
+| decimator_setup / hold | >= 0 ns | 57.25 / 0.115 ns (worst of slow and fast) | routed, stock ORFS flow | CI-8, decimator_flow |
+| decimator_route | 0 | 0 | routed | CI-8, decimator_flow |
+| isi (project row) | within +-0.78 fC | -0.41 / -0.11 / +0.09 fC | schematic DAC | CI-8, dac_char |
+| psr (project row) | <= 0.1 uA/V | 0.048 / 0.043 / 0.042 uA/V | extracted | CI-8, psr |
 
 Figures that were run outside CI: the crossing corners (doc/crossings.md), the sweeps of clock
 edge, photodiode capacitance and start-up time (doc/sweeps.md), overload (design note), the
 model's long records (model/records.md).
 
-CI time (DR-12): CI-6 took 36 minutes (2172 s) on 8 cores (signoff/coa.toml 8 s of simulation, the rows
-1462 s, the planted faults 675 s); CI-7 (`.ci/run` in a fresh clone of 7ee7683 with an empty
-HOME and no shared lock beside it, so the lock check was not applicable; 2026-12-24) gave the
-same rows, stops and faults in 45 minutes (2728 s: rows 1742 s, faults 943 s); before KLU in coa_ac CI-5 took 42 minutes (2510 s), CI-3 39 minutes (signoff/coa.toml about 1.5 minutes, the
-sign-off's rows 24, the planted faults 14; each whole-modulator transient about 410 s with
-eight at once), over the 30-minute aim and inside the 120 minutes CI allows. CI-2 took about
-75 minutes before KLU and cshunt 10 fF replaced chgtol 0.1 fC. Both the transient's time and
-CI's stand on the pending list (transient_time).
+CI time (DR-12): CI-8 took 25 minutes (1519 s) on 8 cores: signoff/coa.toml about 20 s, the
+sign-off's rows 1295 s, the planted faults 182 s. The rows wait for the last agreement run,
+which the sign-off starts only once the runs of the rows before it have started; the faults
+wait for the DAC fault's three model_sndr runs (each fault gets two cores). Before circuit
+fault 1 became a short bench and the model moved to Verilator, CI-6 took 36 minutes (2172 s:
+rows 1462 s, faults 675 s, of which the comparator fault's two rounds of whole-modulator runs
+took 672 s) and CI-7 (a fresh clone of 7ee7683, no shared lock beside it) 45 minutes (2728 s);
+before KLU in coa_ac CI-5 took 42 minutes (2510 s) and CI-3 39; CI-2 took about 75 minutes
+before KLU and cshunt 10 fF replaced chgtol 0.1 fC. A whole-modulator transient on the
+extracted COA still takes 458 to 514 s with eight at once (CI-8's density runs), over the
+3-minute aim of DR-12, which stands on the pending list (transient_time).
 
 
 ## Commands

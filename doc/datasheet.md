@@ -60,35 +60,35 @@ make targets (doc/sweeps.md); "crossings" the crossing corners (doc/crossings.md
 ## Results
 
 Rows of the specification (the locked limits) and the project's own rows. Figures at slow /
-typical / fast. "CI-6" is `.ci/run` on a clean clone of a02f12e (2026-12-24, README; the same
-figures as CI-3 on 721bdf3, the COA with the current limiters of review R-8, but model_sndr at
-typical); "extracted" means the COA's extracted netlist with the other blocks as schematics.
+typical / fast. "CI-8" is `.ci/run` on a clean clone of 6d8e66a (2026-12-24, README; every
+figure the same as CI-6 on a02f12e, and as CI-3 on 721bdf3, the COA with the current limiters
+of review R-8, but model_sndr at typical); "extracted" means the COA's extracted netlist with the other blocks as schematics.
 
 | row | limit | figure (slow / typical / fast) | from | run |
 |---|---|---|---|---|
-| density_typical, density | +-0.02 of input / 8 uA, 2, 4, 6 uA | within one bit in 256 at every input and corner: slow 0.0000, 0.0000, +0.0039; typical 0.0000, -0.0039, 0.0000; fast 0.0000 at each | extracted | CI-6, modulator |
-| startup | +-0.02 | slow stopped numerically at 41.54 us (pending; the same deck by hand with a 0.1 ns print step: +0.0039) / +0.0039 / 0.0000 | extracted | CI-6, startup |
-| coa_gain | >= 70 dB at slow | 103.4 dB (typical 97.7, fast 85.6: model_sndr's coa_ac runs) | extracted | CI-6, coa_ac |
-| coa_ugf | >= 15 MHz at slow | 16.24 MHz (typical 15.83, fast 14.93) | extracted | CI-6, coa_ac and signoff/coa.toml |
-| coa_pm | >= 55 deg | 58.8 / 61.0 / 62.6 deg | extracted | CI-6, coa_loop |
-| noise | <= 0.3 nA rms, 100 Hz to 20 kHz | 0.205 / 0.228 / 0.259 nA (.noise estimate) | extracted | CI-6, noise |
-| offset | within +-300 nA, typical, 30 seeds | 52.3 nA, abs(mean) + 3 sigma | schematic mismatch | CI-6, offset |
-| power | <= 1.6 mW, typical | stopped numerically at 20.41 us (pending); the same deck with a 0.1 ns print step: 0.686 mW in all (analog 0.627, decimator logic 0.059; a rerun inside the bench, `signoff sim`, not kept: the sign-off voids a run that met an ngspice error) | extracted (analog), synthesised netlist (logic) | CI-6, power |
-| sndr | >= 70 dB at -6 dBFS | 76.47 / 76.51 / 75.69 dB | model with the corner's block figures | CI-6, model_sndr |
-| sndr_stretch | >= 76 dB (gates nothing) | 76.47 / 76.51 / 75.69 dB: fast misses by 0.31 dB | model | CI-6, model_sndr |
-| agreement | +-0.02 at 6 uA | -0.0039 / 0.000 / 0.000 (model 0.750; transistors 0.754, 0.750, 0.750) | model and extracted | CI-6, agreement |
-| decimator_bench | 0 failures | 0 | RTL around the model | CI-6, decimator_tb |
-| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-6, decimator_reset |
-| decimator_setup, _hold | >= 0 ns, slow and fast, 5% derate | setup 57.25 ns, hold 0.115 ns (worst, fast) | routed, stock ORFS flow | CI-6, decimator_flow |
-| decimator_route | 0 | 0 violations | routed | CI-6, decimator_flow |
-| isi (own) | within +-0.78 fC | -0.41 / -0.11 / +0.09 fC | schematic DAC | CI-6, dac_char |
-| psr (own) | <= 0.1 uA/V, 1 to 20 kHz | 0.048 / 0.043 / 0.042 uA/V | extracted | CI-6, psr |
+| density_typical, density | +-0.02 of input / 8 uA, 2, 4, 6 uA | within one bit in 256 at every input and corner: slow 0.0000, 0.0000, +0.0039; typical 0.0000, -0.0039, 0.0000; fast 0.0000 at each | extracted | CI-8, modulator |
+| startup | +-0.02 | slow stopped numerically at 41.54 us (pending; the same deck by hand with a 0.1 ns print step: +0.0039) / +0.0039 / 0.0000 | extracted | CI-8, startup |
+| coa_gain | >= 70 dB at slow | 103.4 dB (typical 97.7, fast 85.6: model_sndr's coa_ac runs) | extracted | CI-8, coa_ac |
+| coa_ugf | >= 15 MHz at slow | 16.24 MHz (typical 15.83, fast 14.93) | extracted | CI-8, coa_ac and signoff/coa.toml |
+| coa_pm | >= 55 deg | 58.8 / 61.0 / 62.6 deg | extracted | CI-8, coa_loop |
+| noise | <= 0.3 nA rms, 100 Hz to 20 kHz | 0.205 / 0.228 / 0.259 nA (.noise estimate) | extracted | CI-8, noise |
+| offset | within +-300 nA, typical, 30 seeds | 52.3 nA, abs(mean) + 3 sigma | schematic mismatch | CI-8, offset |
+| power | <= 1.6 mW, typical | stopped numerically at 20.41 us (pending); the same deck with a 0.1 ns print step: 0.686 mW in all (analog 0.627, decimator logic 0.059; a rerun inside the bench, `signoff sim`, not kept: the sign-off voids a run that met an ngspice error) | extracted (analog), synthesised netlist (logic) | CI-8, power |
+| sndr | >= 70 dB at -6 dBFS | 76.47 / 76.51 / 75.69 dB | model with the corner's block figures | CI-8, model_sndr |
+| sndr_stretch | >= 76 dB (gates nothing) | 76.47 / 76.51 / 75.69 dB: fast misses by 0.31 dB | model | CI-8, model_sndr |
+| agreement | +-0.02 at 6 uA | -0.0039 / 0.000 / 0.000 (model 0.750; transistors 0.754, 0.750, 0.750) | model and extracted | CI-8, agreement |
+| decimator_bench | 0 failures | 0 | RTL around the model | CI-8, decimator_tb |
+| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-8, decimator_reset |
+| decimator_setup, _hold | >= 0 ns, slow and fast, 5% derate | setup 57.25 ns, hold 0.115 ns (worst, fast) | routed, stock ORFS flow | CI-8, decimator_flow |
+| decimator_route | 0 | 0 violations | routed | CI-8, decimator_flow |
+| isi (own) | within +-0.78 fC | -0.41 / -0.11 / +0.09 fC | schematic DAC | CI-8, dac_char |
+| psr (own) | <= 0.1 uA/V, 1 to 20 kHz | 0.048 / 0.043 / 0.042 uA/V | extracted | CI-8, psr |
 
 Other block figures (CI-3): IDAC1 8.0001 / 8.0012 / 8.0016 uA; comparator offset -0.16 / 0.26 /
 0.72 mV and delay 1.25 / 1.15 / 1.12 ns (model_sndr's comparator_char runs); the dumps 7.4 to
 8.1 mV from OUT1 (dac_char); VRET 4.7 to 5.6 mV above X1 in the held loop (noise bench).
 The COA drawn: 104.5 x 287.2 um (30,009 um2), zero DRC errors and an LVS match in the kit's
-decks (signoff/coa.toml, SIGNOFF PASS in CI-3 and CI-6).
+decks (signoff/coa.toml, SIGNOFF PASS in CI-3, CI-6 and CI-8).
 
 
 ## Main curves
@@ -146,20 +146,20 @@ ZP 41, ZN 38, DP and DN 30, W 48, GP2 36, X 18 fF.
 
 ## Not met
 
-- power and startup (slow): in CI-3, CI-5 and CI-6 the power run and the start-up run at slow
+- power and startup (slow): in CI-3, CI-5, CI-6 and CI-8 the power run and the start-up run at slow
   stopped with "timestep too small" (1.2 ns after a rising clock edge, at the same times in
   each): a Newton iterate diverges at the comparator's decision and ngspice's OSDI interface
   evaluates the models at the resulting NaN on every retry (design note, Loop). The same decks
   with a 0.1 ns print step gave 0.686 mW in all (analog 0.627) and density_err +0.0039
   (pending list).
-- sndr_stretch (76 dB, gates nothing): 75.69 dB at fast (model, CI-6).
+- sndr_stretch (76 dB, gates nothing): 75.69 dB at fast (model, CI-8).
 - Overload and the range's edges (DR-7): integrator 1 reaches 0.66 to 0.80 V from VCM at 0.1
   and 7.9 uA (aim 0.6); VRET moves 49 to 63 mV in overload (aim 50). The supply current in
   overload is within its aim since the limiters of review R-8 (1.26 times at most, aim 1.5).
 - X sits 0.16 to 0.18 V below Y (review R-2 asks 20 mV); the dumps follow X.
-- Whole-modulator transients take about 410 s each on the extracted COA with eight at once
-  (aim 3 minutes), and CI takes 36 to 45 minutes (CI-6, 2172 s; CI-7, 2728 s; 39 and 42 minutes in CI-3 and CI-5
-  before KLU in coa_ac; aim 30).
+- Whole-modulator transients take 458 to 514 s each on the extracted COA with eight at once
+  (CI-8's density runs; aim 3 minutes). CI itself took 25 minutes in CI-8 (1519 s; aim 30),
+  36 and 45 minutes in CI-6 and CI-7 before circuit fault 1 moved to a short bench.
 - At ff with slow passives (a crossing outside the locked corners) isi reads -1.21 fC and the
   Z mirror MZP2 leaves saturation; at ff, 3.135 V, 70 C with fast passives coa_loop's DC point
   on the extracted COA is not found, so its phase margin there is not measured (crossings).

@@ -402,3 +402,32 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
   KLU as the solver lost the locked fast corner's DC point (entry "CI still over 30 minutes
   after KLU"), so it was not tried here.
 - Fix: none yet (pending: crossings).
+
+## CI over 30 minutes: the sign-off's order and the comparator fault (attempt 3)
+- Seen: CI-6's run folders (start and end of each run, 8 at once): the sign-off starts the
+  runs in the order of the specification's rows, so the first eight are whole-modulator runs
+  (553 to 597 s), the last agreement run starts only at 883 s, when the shorter runs queued
+  before it (coa_loop, noise, 30 offset samples, power, model_sndr) have drained, and ends at
+  1462 s. Each planted fault gets 8 / 4 = 2 cores: the comparator fault's three density runs
+  (346, 358 and 326 s) took two rounds, 672 s, after the rows; the next fault, the DAC's
+  source at minimum length through sndr, took 274 s (three model_sndr runs, two at a time).
+- Tried: (1) the whole-modulator decks (modulator, startup, power) with an 8 ns step limit in
+  place of 3 ns (a clone of bae04e2, `signoff run --only spec`, 2026-12-24): the first eight
+  runs took 434 to 489 s, but modulator at fast, 4 uA stopped with "timestep too small" at
+  40.72 us (the mechanism of review F-6), so a met row would have failed; taken out. (2) The
+  plan's other circuit fault, C_Z's ZN half on DN, caught by coa_pm: 46.4 and 38.8 deg at
+  typical and slow, but at fast coa_loop's DC point left N1 1.75 V from VCM and the bench
+  refused a figure (`signoff sim` on a patched copy), as in the entry "The planted C_Z fault no
+  longer gave a clean catch"; not usable.
+- Fix: circuit fault 1 is now C_Z's ZN half drawn at the size of the 1 pF bypass caps beside it
+  (a copied line), caught by coa_ugf: 9.97 MHz at slow against 15 (`signoff sim` on a patched
+  copy, the COA redrawn; 16.24 MHz without it). It is a slip in the COA caught by a short bench,
+  as the plan asks where it can be; the comparator fault needed three whole-modulator runs.
+  The real-number model runs in Verilator instead of Icarus: the same bits (2^16 bits of the
+  -6 dBFS tone at the default figures, the two files byte for byte equal; a test,
+  tests/test_run_model.py, compares 1,024 bits), 11 s against 55 s, so model_sndr at typical
+  took 106 s against 154 s with the same 76.514 dB (`signoff sim`, empty HOME).
+  CI-8 (`.ci/run` on a clean clone of 6d8e66a, empty HOME, the shared lock beside it): 1519 s
+  (signoff/coa.toml about 20 s, rows 1295 s, faults 182 s), every row's figure as in CI-6, the
+  same two numerical stops, 4 of 4 faults caught. The 3-minute aim for one whole-modulator
+  transient stays unmet (pending: transient_time).
