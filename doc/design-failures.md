@@ -412,8 +412,8 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
   (346, 358 and 326 s) took two rounds, 672 s, after the rows; the next fault, the DAC's
   source at minimum length through sndr, took 274 s (three model_sndr runs, two at a time).
 - Tried: (1) the whole-modulator decks (modulator, startup, power) with an 8 ns step limit in
-  place of 3 ns (a clone of bae04e2, `signoff run --only spec`, 2026-12-24): the first eight
-  runs took 434 to 489 s, but modulator at fast, 4 uA stopped with "timestep too small" at
+  place of 3 ns (a clone of bae04e2, `signoff run --only spec`, 2026-12-24): seven of the first
+  eight runs took 434 to 489 s, but modulator at fast, 4 uA stopped with "timestep too small" at
   40.72 us (the mechanism of review F-6), so a met row would have failed; taken out. (2) The
   plan's other circuit fault, C_Z's ZN half on DN, caught by coa_pm: 46.4 and 38.8 deg at
   typical and slow, but at fast coa_loop's DC point left N1 1.75 V from VCM and the bench
