@@ -96,7 +96,7 @@ documents).
      - One thread a run, reltol 1e-3, a 3 ns step limit, few saved nodes; faults aimed at short
        benches. On the extracted COA: KLU and cshunt 10 fF in place of chgtol 0.1 fC (half the
        time points, a third of the factor time).
-     - CI's own time (README): CI-8 took 1519 s on 8 cores, inside the 30-minute aim, once circuit
+     - CI's own time (README): CI-8 took 1519 s on 8 cores (CI-9 1736 s), inside the 30-minute aim, once circuit
        fault 1 moved to a short bench (coa_ugf) and the model to Verilator. Open: with the
        extracted COA a whole-modulator transient takes 458 to 514 s with eight at once (CI-8),
        over the 3-minute aim (pending: transient_time).

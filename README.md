@@ -83,7 +83,12 @@ edge, photodiode capacitance and start-up time (doc/sweeps.md), overload (design
 model's long records (model/records.md).
 
 CI time (DR-12): CI-8 took 25 minutes (1519 s) on 8 cores: signoff/coa.toml about 20 s, the
-sign-off's rows 1295 s, the planted faults 182 s. The rows wait for the last agreement run,
+sign-off's rows 1295 s, the planted faults 182 s. CI-9 (`.ci/run` on a clean clone of 6e96f5e,
+which changes documents only, with an empty HOME and the shared lock beside it) gave the same
+verdicts and every figure of CI-8 in 29 minutes (1736 s: rows 1463 s, faults 231 s): every
+simulation ran slower on the machine that hour (the agreement runs' whole-modulator
+transients 554 to 589 s against 448 to 461 s in CI-8, the same decks), so CI's time on 8 cores
+spreads by about 15% with the machine's load. The rows wait for the last agreement run,
 which the sign-off starts only once the runs of the rows before it have started; the faults
 wait for the DAC fault's three model_sndr runs (each fault gets two cores). Before circuit
 fault 1 became a short bench and the model moved to Verilator, CI-6 took 36 minutes (2172 s:

@@ -158,7 +158,8 @@ ZP 41, ZN 38, DP and DN 30, W 48, GP2 36, X 18 fF.
   overload is within its aim since the limiters of review R-8 (1.26 times at most, aim 1.5).
 - X sits 0.16 to 0.18 V below Y (review R-2 asks 20 mV); the dumps follow X.
 - Whole-modulator transients take 458 to 514 s each on the extracted COA with eight at once
-  (CI-8's density runs; aim 3 minutes). CI itself took 25 minutes in CI-8 (1519 s; aim 30),
+  (CI-8's density runs; aim 3 minutes). CI itself took 25 and 29 minutes in CI-8 and CI-9 (1519
+  and 1736 s, the same figures; aim 30),
   36 and 45 minutes in CI-6 and CI-7 before circuit fault 1 moved to a short bench.
 - At ff with slow passives (a crossing outside the locked corners) isi reads -1.21 fC and the
   Z mirror MZP2 leaves saturation; at ff, 3.135 V, 70 C with fast passives coa_loop's DC point
