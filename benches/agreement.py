@@ -5,7 +5,7 @@ A command bench (signoff/ppg_adc.toml): at the corner that signoff sets, it
    iin = 6 uA, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST; measure/density.py reads
    its DOUT at each falling CLKL edge: 64 clocks settle, 256 counted;
 2. simulates the block figures of the same corner (model/blocks.py, as model_sndr does);
-3. runs model/ppg_channel_model.sv with them at 6 uA DC (its measured noise in, seed 1),
+3. runs model/ppg_channel_model.sv in Icarus with them at 6 uA DC (its measured noise in, seed 1),
    the same 64 settling and 256 counted bits;
 4. prints density_transistors, density_model and density_diff = model minus transistors.
 Exits non-zero, with no density_diff, when any simulation or reading fails.
@@ -41,8 +41,10 @@ def main():
         blocks.print_figures(fig)
         for k, s in fig["_seconds"].items():
             print(f"time_{k}_s = {s:.1f}")
+        # 320 bits: Icarus runs them in well under a second, where Verilator's C++ build alone
+        # takes about 10 s (both give the same bits: tests/test_run_model.py)
         bits, secs = run_model.run(work / "model", blocks.model_params(fig), IIN, 0.0, 0.0,
-                                   nsettle=dm.SETTLE, nbits=dm.COUNT, seed=1)
+                                   nsettle=dm.SETTLE, nbits=dm.COUNT, seed=1, sim="icarus")
         print(f"time_model_s = {secs:.1f}")
         d_mod = float(bits.mean())
     except (blocks.BlockError, run_model.ModelError, dm.DensityError, OSError) as e:

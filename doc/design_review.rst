@@ -219,8 +219,8 @@ documents).
      - Circuit fault 1 was then the comparator's inputs swapped in the modulator, caught by
        density_typical (the plan names both); its three whole-modulator runs took 672 s of CI,
        and the C_Z-on-DN fault still loses coa_loop's DC point at fast, so circuit fault 1 is
-       now C_Z's ZN half drawn at the bypass caps' size, caught by coa_ugf (9.97 MHz at slow;
-       design failures, "CI over 30 minutes: the sign-off's order and the comparator fault").
+       now C_Z's ZN half drawn at the bypass caps' size, caught by coa_ugf (9.97 MHz at slow,
+       extracted, CI-8; design failures, "CI over 30 minutes: the sign-off's order and the comparator fault").
      - [[fault]] coa_comp_cap_size (CI faults check).
    * - F-6
      - Whole-modulator runs on the extracted COA stopped now and then with "timestep too small"

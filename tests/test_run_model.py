@@ -10,6 +10,7 @@ import pytest
 
 from model import run_model
 
+
 def test_verilator_and_icarus_give_the_same_bits(tmp_path):
     got = {}
     for sim in ("verilator", "icarus"):

@@ -404,7 +404,8 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
 - Fix: none yet (pending: crossings).
 
 ## CI over 30 minutes: the sign-off's order and the comparator fault (attempt 3)
-- Seen: CI-6's run folders (start and end of each run, 8 at once): the sign-off starts the
+- Seen: CI-6 took 2172 s (rows 1462 s, planted faults 675 s), over the 30-minute aim.
+- Cause (CI-6's run folders, start and end of each run, 8 at once): the sign-off starts the
   runs in the order of the specification's rows, so the first eight are whole-modulator runs
   (553 to 597 s), the last agreement run starts only at 883 s, when the shorter runs queued
   before it (coa_loop, noise, 30 offset samples, power, model_sndr) have drained, and ends at
@@ -420,8 +421,8 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
   refused a figure (`signoff sim` on a patched copy), as in the entry "The planted C_Z fault no
   longer gave a clean catch"; not usable.
 - Fix: circuit fault 1 is now C_Z's ZN half drawn at the size of the 1 pF bypass caps beside it
-  (a copied line), caught by coa_ugf: 9.97 MHz at slow against 15 (`signoff sim` on a patched
-  copy, the COA redrawn; 16.24 MHz without it). It is a slip in the COA caught by a short bench,
+  (a copied line), caught by coa_ugf: 9.97 MHz at slow against 15 (extracted, `signoff sim` on
+  a patched copy with the COA redrawn, and CI-8's faults check; 16.24 MHz without it). It is a slip in the COA caught by a short bench,
   as the plan asks where it can be; the comparator fault needed three whole-modulator runs.
   The real-number model runs in Verilator instead of Icarus: the same bits (2^16 bits of the
   -6 dBFS tone at the default figures, the two files byte for byte equal; a test,
@@ -429,5 +430,7 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
   took 106 s against 154 s with the same 76.514 dB (`signoff sim`, empty HOME).
   CI-8 (`.ci/run` on a clean clone of 6d8e66a, empty HOME, the shared lock beside it): 1519 s
   (signoff/coa.toml about 20 s, rows 1295 s, faults 182 s), every row's figure as in CI-6, the
-  same two numerical stops, 4 of 4 faults caught. The 3-minute aim for one whole-modulator
-  transient stays unmet (pending: transient_time).
+  same two numerical stops, 4 of 4 faults caught; CI-9 (6e96f5e, documents only after it) the
+  same in 1736 s, on a slower hour of the machine. The model of the agreement bench (320 bits)
+  then moved back to Icarus, where it takes under a second against Verilator's 10 s build.
+  The 3-minute aim for one whole-modulator transient stays unmet (pending: transient_time).

@@ -2,7 +2,8 @@
 
 `ppg_channel_model.sv` is the modulator of `analog/modulator.sp` written as its equations
 in SystemVerilog `real` arithmetic. It runs in Verilator (`verilator --binary --timing`, the
-benches' default) and in Icarus (`iverilog -g2012`, `--sim icarus`); both write the same bits
+default, used by model_sndr) and in Icarus (`iverilog -g2012`, `--sim icarus`, used by agreement
+for its 320 bits); both write the same bits
 (2^16 bits of the -6 dBFS tone at the default figures: the two files are byte for byte the
 same, 11 s against 55 s):
 
