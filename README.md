@@ -88,7 +88,10 @@ which changes documents only, with an empty HOME and the shared lock beside it) 
 verdicts and every figure of CI-8 in 29 minutes (1736 s: rows 1463 s, faults 231 s): every
 simulation ran slower on the machine that hour (the agreement runs' whole-modulator
 transients 554 to 589 s against 448 to 461 s in CI-8, the same decks), so CI's time on 8 cores
-spreads by about 15% with the machine's load. The rows wait for the last agreement run,
+spreads by about 15% with the machine's load. CI-10 (`.ci/run` in a fresh clone of 32bb34d,
+where agreement's 320-bit model runs in Icarus, the same bits; empty HOME, no shared lock
+beside it, so the lock check was not applicable) gave the same verdicts and every figure in
+24 minutes (1461 s: rows 1247 s, faults 170 s). The rows wait for the last agreement run,
 which the sign-off starts only once the runs of the rows before it have started; the faults
 wait for the DAC fault's three model_sndr runs (each fault gets two cores). Before circuit
 fault 1 became a short bench and the model moved to Verilator, CI-6 took 36 minutes (2172 s:
