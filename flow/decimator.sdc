@@ -11,9 +11,14 @@ set_clock_uncertainty -hold 0.05 [get_clocks clkl]
 # with margin. The decimator takes it on the falling edge, half a period later.
 set_input_delay -max 40.0 -clock clkl [get_ports din]
 set_input_delay -min 2.0  -clock clkl [get_ports din]
-# rst_n: released from a register clocked by CLKL elsewhere on the chip
-set_input_delay -max [expr 0.2 * $clk_period] -clock clkl [get_ports rst_n]
-set_input_delay -min 1.0 -clock clkl [get_ports rst_n]
+# rst_n: asynchronous at the pin, in both directions. Its release is taken by the reset
+# synchroniser of rtl/decimator.sv (two registers on the rising edge): the first of them is
+# the only register that samples it asynchronously (its metastability has a period to
+# resolve), and the core's reset comes from the second, a register path that STA times
+# as recovery and removal like any other. The assert clears the registers through the
+# synchroniser without a clock; its delay has only the reset's length of clocks to meet,
+# so no path from the pin is timed. The driving cell stays, for the repair of its slew.
+set_false_path -from [get_ports rst_n]
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports {din rst_n}]
 
 # data and valid go to registers clocked by CLKL: a fifth of the period for their wires

@@ -4,7 +4,9 @@
 // (1 + z^-1 + ... + z^-127)^3, built at time 0 by convolving three 128-tap boxcars.
 // The bench keeps its own copy of the bit stream, taken at each falling edge of clk as
 // the decimator takes it, and follows the timing stated in the decimator's header:
-// word w is stored on rising edge 128 w + 127 after reset, valid only from w = 3.
+// counting rising edges from the release (edge 0 the first after rst_n rises), the
+// synchroniser holds the core in reset over edges 0 and 1, x[m] is din_q at edge m + 2,
+// and word w is stored on rising edge 128 w + 129, valid only from w = 3.
 //
 // Stimulus, in one run with a 5.12 MHz clock:
 //   1. reset, then an all-zeros stream (each word whose 382 bits are all 0 must be 0);
@@ -65,6 +67,7 @@ module decimator_tb;
     int     failures = 0;
     int     words_checked = 0;
     int     const_words = 0;
+    localparam int SYNC = 2;         // the reset synchroniser's edges before the core runs
     int     edge_idx = 0;            // rising edges since reset was released
     logic   ref_bit = 1'b0;          // din as the decimator registers it
     byte    bits [NBITS];
@@ -83,12 +86,12 @@ module decimator_tb;
         if (failures <= 20) $display("FAIL t=%0.1f ns edge %0d: %s", $realtime, edge_idx, what);
     endfunction
 
-    // one rising edge after reset: outputs seen here were stored on the edge before
+    // the core's rising edge edge_idx - SYNC: outputs seen here were stored on the edge before
     function automatic void check_edge();
         int     s, w, last, ones;
         bit     strobe;
         longint acc;
-        s = edge_idx - 1;
+        s = edge_idx - SYNC - 1;
         strobe = (s >= 0) && (s % M == M-1) && (s / M >= 3);
         if (valid !== strobe)
             fail($sformatf("valid %b, expected %b", valid, strobe));
@@ -121,11 +124,16 @@ module decimator_tb;
         if (!rst_n) begin
             if (valid !== 1'b0 || data !== 22'd0)
                 fail($sformatf("in reset: valid %b data %h", valid, data));
+        end else if (edge_idx < SYNC) begin
+            // the synchroniser still holds the core in reset
+            if (valid !== 1'b0 || data !== 22'd0)
+                fail($sformatf("synchroniser edge %0d: valid %b data %h", edge_idx, valid, data));
+            edge_idx++;
         end else begin
             check_edge();
-            if (edge_idx >= NBITS) $fatal(1, "stream between resets longer than NBITS");
+            if (edge_idx - SYNC >= NBITS) $fatal(1, "stream between resets longer than NBITS");
             if ($isunknown(ref_bit)) fail("din unknown");
-            bits[edge_idx] = (ref_bit === 1'b1) ? 8'd1 : 8'd0;
+            bits[edge_idx - SYNC] = (ref_bit === 1'b1) ? 8'd1 : 8'd0;
             edge_idx++;
         end
     end
@@ -161,7 +169,7 @@ module decimator_tb;
         // 1. all zeros from reset, 10 words
         use_model = 1'b0; forced_bit = 1'b0;
         reset_for(4);
-        clocks(10*M);
+        clocks(10*M + SYNC);     // the core starts SYNC edges after the release
         // 2. all ones, no reset, 10 words (3 words of ramp, then 2^21)
         @(posedge clk); #1 forced_bit = 1'b1;
         clocks(10*M);

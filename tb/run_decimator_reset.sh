@@ -1,8 +1,10 @@
 #!/bin/sh
 # Bench decimator_reset: compiles rtl/decimator.sv and tb/decimator_reset.sv with Icarus
-# (iverilog -g2012), runs it, and passes on its `unknowns = N`. Exits non-zero, printing
-# no figure, when a file or a tool is missing, the compile or the run fails, or the run
-# ends without its figure.
+# (iverilog -g2012), runs it, and passes on its two figures, `unknowns = N` (unknown
+# output bits in and after reset) and `phase_mismatches = N` (releases, at 24 phases of
+# the clock, whose words are not those of the decimator's header at most one clock
+# apart). Exits non-zero, printing no figure, when a file or a tool is missing, the
+# compile or the run fails, or the run ends without both figures, once each.
 set -u
 WORK=${SIGNOFF_DIR:-build/decimator/reset}
 mkdir -p "$WORK" || exit 1
@@ -18,8 +20,10 @@ cat "$WORK/compile.log" >&2
 [ $rc -eq 0 ] || { echo "decimator_reset: compile failed ($rc)" >&2; exit 1; }
 vvp -n "$WORK/decimator_reset.vvp" > "$WORK/run.log" 2>&1
 rc=$?
-grep -v '^unknowns = ' "$WORK/run.log"
+grep -v -e '^unknowns = ' -e '^phase_mismatches = ' "$WORK/run.log"
 [ $rc -eq 0 ] || { echo "decimator_reset: run failed ($rc)" >&2; exit 1; }
-n=$(grep -c '^unknowns = [0-9][0-9]*$' "$WORK/run.log")
-[ "$n" = 1 ] || { echo "decimator_reset: no single 'unknowns = N' line in the run" >&2; exit 1; }
-grep '^unknowns = ' "$WORK/run.log"
+for key in unknowns phase_mismatches; do
+    n=$(grep -c "^$key = [0-9][0-9]*\$" "$WORK/run.log")
+    [ "$n" = 1 ] || { echo "decimator_reset: no single '$key = N' line in the run" >&2; exit 1; }
+done
+grep -e '^unknowns = ' -e '^phase_mismatches = ' "$WORK/run.log"
