@@ -2,7 +2,7 @@ Design review table
 ===================
 
 One table for every finding of the channel's reviews: the plan's review (DR-1 to DR-12), the
-plan's second review (cases P-1 and P-2), the review of the first cut (R-1 to R-9), and what
+plan's second review (cases P-1 and P-2), the review of the first cut (R-1 to R-9), later review findings (R-14), and what
 the project's own runs found later (F-1 to F-7). Each row gives the failing case, its
 severity, the fix (or why there is none) and the run that covers it, with its figure. "CI" is
 the sign-off run of the committed design on a clean clone (`signoff run` of
@@ -184,6 +184,31 @@ documents).
      - high
      - VCM from VSS: a unit copy of IREF into 206 kohm of rppd.
      - psr (CI, every corner): the project's row psr, at most 0.1 uA/V.
+   * - R-14
+     - The decimator's reset release was stated three ways: the RTL header asked for a
+       release away from a falling edge, flow/decimator.sdc assumed rst_n from a register
+       0.2 T after the rising edge, the datasheet said "asynchronous". A user's
+       asynchronous release near a rising edge violates recovery on the integrators and the
+       phase counter (near a falling edge, on din_q), and the reset bench released only at
+       T/4.
+     - medium
+     - A two-register reset synchroniser in rtl/decimator.sv (asynchronous assert, release
+       on clk's rising edge); every other register, din_q on the falling edge included, is
+       reset by its output, which rises a period before the next rising edge and half a
+       period before the next falling one. The header counts edges from the release: words
+       on edge 128 w + 129, the first valid one on 513 (two clocks later than before). The
+       SDC makes rst_n a false path (asynchronous at the pin; the synchroniser's first
+       register is its only asynchronous sampler); the core's reset is timed as recovery and
+       removal from the synchroniser. One rule in the datasheet. decimator_reset releases at
+       24 phases, at and 1 fs either side of both edges, and prints phase_mismatches (the
+       project's row decimator_release, max 0).
+     - decimator_reset (`signoff sim`, RTL in Icarus, branch reset): phase_mismatches 0 of
+       24, unknowns 0; the at-edge releases locked in at the edge itself (2) or the next (22
+       in all), as allowed. decimator_tb: failures 0. decimator_flow (`signoff sim`, 2
+       threads): setup 57.250 ns, hold 0.115 ns (worst, fast), removal from the synchroniser
+       0.229 ns, route 0, against 57.254 and 0.115 ns before. Planted fault
+       decimator_comb_delay (patch regenerated for the moved RTL): decimator_tb failures 76
+       (`signoff sim` on a patched copy). Handled.
    * - F-1
      - The extracted COA lost about 8 degrees of phase margin in integrator 2 (50.0 deg at
        slow; W and GP2 carry 45 and 40 fF of wiring, DP and DN 30 fF).

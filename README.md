@@ -73,6 +73,7 @@ and estimated wire loads); "model": the real-number model with the corner's bloc
 | agreement | +-0.02 | -0.0039 / 0.000 / 0.000 | model and extracted | CI-8, agreement |
 | decimator_bench | 0 failures | 0 | RTL around the model | CI-8, decimator_tb |
 | decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-8, decimator_reset |
+| decimator_release (project row) | 0 | 0 of 24 releases (review R-14, reset synchroniser) | RTL, Icarus | `signoff sim` decimator_reset, branch reset |
 | decimator_setup / hold | >= 0 ns | 57.25 / 0.115 ns (worst of slow and fast) | routed, stock ORFS flow | CI-8, decimator_flow |
 | decimator_route | 0 | 0 | routed | CI-8, decimator_flow |
 | isi (project row) | within +-0.78 fC | -0.41 / -0.11 / +0.09 fC | schematic DAC | CI-8, dac_char |

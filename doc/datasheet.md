@@ -42,8 +42,19 @@ make targets (doc/sweeps.md); "crossings" the crossing corners (doc/crossings.md
 | CLK | input | 3.3 V | 5.12 MHz clock, 1 to 5 ns edges; the comparator decides on its rising edge |
 | DOUT | output | 1.2 V | the bitstream, 1 = DAC on (ones-density = Ipd / 8 uA), valid half a period after CLK rises |
 | CLKL | output | 1.2 V | CLK shifted to 1.2 V, for the decimator |
-| clk, rst_n, din | decimator inputs | 1.2 V | CLKL, asynchronous active-low reset, DOUT (registered on clk's falling edge) |
+| clk, rst_n, din | decimator inputs | 1.2 V | CLKL; reset, active low, asserted at once and released at any phase (below); DOUT (registered on clk's falling edge) |
 | data[21:0], valid | decimator outputs | 1.2 V | unsigned sinc3 word, 0 (dark) to 2^21 (8 uA), 2^20 at 4 uA; valid a one-clock pulse with each word, 40 kS/s |
+
+Decimator reset: rst_n low clears every register at once, with or without clk (data = 0,
+valid = 0). rst_n may rise at any phase of clk: a two-register synchroniser inside takes
+the release on clk's rising edge and frees the rest of the decimator one edge later.
+Counting rising edges from the first one after the release (edge 0; a release on a rising
+edge may be taken at that edge itself, one clock earlier), word w is stored on edge
+128 w + 129 and the first valid word (w = 3) on edge 513: valid first rises 513 clocks after
+edge 0, 100.2 to 100.4 us after the release. Releases at 24 phases of the clock give the
+words of the RTL header's equation on those edges, at most one clock apart
+(phase_mismatches 0, unknowns 0: decimator_reset, `signoff sim`, RTL in Icarus, branch
+reset, 2026-12-25).
 
 ## Operating conditions
 
@@ -77,10 +88,11 @@ of review R-8, but model_sndr at typical); "extracted" means the COA's extracted
 | sndr | >= 70 dB at -6 dBFS | 76.47 / 76.51 / 75.69 dB | model with the corner's block figures | CI-8, model_sndr |
 | sndr_stretch | >= 76 dB (gates nothing) | 76.47 / 76.51 / 75.69 dB: fast misses by 0.31 dB | model | CI-8, model_sndr |
 | agreement | +-0.02 at 6 uA | -0.0039 / 0.000 / 0.000 (model 0.750; transistors 0.754, 0.750, 0.750) | model and extracted | CI-8, agreement |
-| decimator_bench | 0 failures | 0 | RTL around the model | CI-8, decimator_tb |
-| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-8, decimator_reset |
-| decimator_setup, _hold | >= 0 ns, slow and fast, 5% derate | setup 57.25 ns, hold 0.115 ns (worst, fast) | routed, stock ORFS flow | CI-8, decimator_flow |
-| decimator_route | 0 | 0 violations | routed | CI-8, decimator_flow |
+| decimator_bench | 0 failures | 0 (0 with the reset synchroniser) | RTL around the model | CI-8, decimator_tb (`signoff sim`, branch reset) |
+| decimator_reset | 0 unknowns | 0 (0 with the reset synchroniser, 24 releases) | RTL, Icarus | CI-8, decimator_reset (`signoff sim`, branch reset) |
+| decimator_release (own) | 0 releases off the header's words | 0 of 24 (phases of the clock, at and 1 fs either side of both edges) | RTL, Icarus | `signoff sim` decimator_reset, branch reset |
+| decimator_setup, _hold | >= 0 ns, slow and fast, 5% derate | setup 57.25 ns, hold 0.115 ns (worst, fast); with the reset synchroniser 57.250 and 0.115 ns (removal 0.229 ns) | routed, stock ORFS flow | CI-8, decimator_flow (`signoff sim`, branch reset) |
+| decimator_route | 0 | 0 violations (0 with the synchroniser) | routed | CI-8, decimator_flow (`signoff sim`, branch reset) |
 | isi (own) | within +-0.78 fC | -0.41 / -0.11 / +0.09 fC | schematic DAC | CI-8, dac_char |
 | psr (own) | <= 0.1 uA/V, 1 to 20 kHz | 0.048 / 0.043 / 0.042 uA/V | extracted | CI-8, psr |
 

@@ -434,3 +434,27 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
   same in 1736 s, on a slower hour of the machine. The model of the agreement bench (320 bits)
   then moved back to Icarus, where it takes under a second against Verilator's 10 s build.
   The 3-minute aim for one whole-modulator transient stays unmet (pending: transient_time).
+
+## Decimator reset synchroniser (review R-14)
+- Seen: after the synchroniser, decimator_tb gave `failures = 1`: 15 words over a constant
+  span, expected 14 (`tb/run_decimator_tb.sh`, branch reset).
+- Cause: the core now starts two edges after the release, so the bench's stimulus segments
+  (zeros, ones, tone, the mid-tone reset), placed in clocks from the release, sat two clocks
+  later on the word grid; one more word fell wholly inside the all-ones span.
+- Fix: the first segment is two clocks longer (10 M + SYNC), so every later segment sits on
+  the grid as before: 77 words checked, 14 over a constant span, failures 0.
+
+- Seen: the new reset bench would not compile in Icarus 13 (syntax error at a function
+  named `matches`), then vvp stopped with a segmentation fault before any output.
+- Cause: `matches` is a SystemVerilog keyword; the fault came from a `return` inside a `for`
+  loop with block-local variables in an automatic function, taken only when a lock-in
+  failed (the release at the rising edge, checked first against the later lock-in).
+- Fix: the function is `fits_lockin`, its variables declared at its top, one flag and a
+  single `return` after the loop.
+
+- Seen: tests/faults/decimator_comb_delay.patch no longer applied (`git apply --check`: patch
+  failed at rtl/decimator.sv:34).
+- Cause: the synchroniser moved the RTL's lines and renamed the core's reset (rst_core_n) in
+  the patch's context.
+- Fix: regenerated with the same deliberate bug (the third comb subtracts its input of two
+  words ago); decimator_tb on a patched copy: failures 76 (`signoff sim`).
