@@ -9,6 +9,10 @@
 #   make startup-times   0.1, 4, 7.9 uA at typical; 0.1 and 7.9 uA at slow and fast (150 us runs)
 #   make sweeps-doc      doc/sweeps.md from the three tables (measure/sweeps.py)
 #   make sweeps          all of the above
+#   make overload        benches/overload.sp (dev/channel.toml, schematic): 4, 0.1, 7.9, 12 uA
+#                        (over full scale), 4 uA again, then the clock stopped; typical, slow,
+#                        fast (138 us runs, about 15 minutes each); build/sweeps/overload.md
+#                        (measure/overload.py table). Its figures are in the design note.
 # A sweep whose runs are missing or unread fails (measure/sweeps.py exits non-zero); a run
 # that stopped (e.g. 'timestep too small') is a result and is tabled as stopped.
 
@@ -19,7 +23,8 @@ SWEEP_SIM = signoff sim dev/sweeps.toml -j $(SWEEP_JOBS)
 STAMP = { echo "commit $$(git log -1 --format=%h)"; echo "started $$(date -Is)"; \
 	  git status --short analog/ | sed 's/^/analog /'; } > $(SWEEPS)/$(1).stamp
 
-.PHONY: edge-sweep cpd-sweep startup-times sweeps-doc sweeps edge-runs cpd-runs startup-runs
+.PHONY: edge-sweep cpd-sweep startup-times sweeps-doc sweeps edge-runs cpd-runs startup-runs \
+        overload overload-runs
 
 # signoff sim's exit status is not the result here: measure/sweeps.py reads every run
 edge-runs: build/gds/coa.gds
@@ -63,3 +68,13 @@ sweeps-doc:
 
 sweeps: edge-sweep cpd-sweep startup-times
 	$(MAKE) sweeps-doc
+
+# the design-time overload bench of dev/channel.toml: the schematic (no layout there), so no GDS
+overload-runs:
+	mkdir -p $(SWEEPS)
+	$(call STAMP,overload)
+	-signoff sim dev/channel.toml -j $(SWEEP_JOBS) overload --corner typical,slow,fast \
+	  --out $(SWEEPS)/overload > $(SWEEPS)/overload.log 2>&1
+
+overload: overload-runs
+	$(PYTHON) -m measure.overload table $(SWEEPS)/overload --out $(SWEEPS)/overload.md

@@ -49,3 +49,40 @@ def test_missing_and_garbled_input_fail(tmp_path):
     p = tmp_path / "bad.dat"
     p.write_text("t clk t dout\n1e-9 0 1e-9 x\n")
     assert ov.main([str(p), "--t-step", "1u", "--iin", "4u"]) == 2
+
+
+FIGS = {"recovery_err": 0.0, "idd_run_ua": 183.5, "idd_over_ratio": 1.24, "idd_stop_ratio": 1.23,
+        "n1_dev_v": 0.80, "n2_dev_v": 1.6, "vret_dev_mv": 49.0, "vcm_dev_mv": 3.0,
+        "vbn_dev_mv": 2.0, "vbp_dev_mv": 4.0}
+
+
+def run_folder(root, corner, log, post=None):
+    d = root / "spec" / "overload" / corner
+    d.mkdir(parents=True)
+    (d / "run.log.cmd").write_text("ngspice -b run.sp\n")
+    (d / "run.log").write_text(log)
+    if post is not None:
+        (d / "post.log").write_text(post)
+    return d
+
+
+def test_table_reads_deck_and_post_figures_and_a_stop(tmp_path, capsys):
+    deck = "\n".join(f"{k} = {v}" for k, v in FIGS.items() if k != "recovery_err")
+    run_folder(tmp_path, "typical", deck + "\n", "bits_after = 300\nrecovery_err = 0.000000\n")
+    run_folder(tmp_path, "slow", "doAnalyses: TRAN:  Timestep too small; time = 4.1e-05\n")
+    out = tmp_path / "table.md"
+    assert ov.main(["table", str(tmp_path), "--corners", "typical,slow", "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "| typical | +0.0000 | 183.5 | 1.24 / 1.23 | 0.80 / 1.60 | 49 / 3 / 2 / 4 |" in text
+    assert "| slow | stopped: doAnalyses: TRAN:  Timestep too small" in text
+
+
+def test_table_refuses_a_missing_run_or_missing_figures(tmp_path):
+    out = tmp_path / "table.md"
+    # no run at all
+    assert ov.main(["table", str(tmp_path), "--corners", "typical", "--out", str(out)]) == 2
+    # a run with no stop message whose post script gave nothing (recovery_err missing)
+    deck = "\n".join(f"{k} = {v}" for k, v in FIGS.items() if k != "recovery_err")
+    run_folder(tmp_path, "typical", deck + "\n", "overload: 10 bits after the step\n")
+    assert ov.main(["table", str(tmp_path), "--corners", "typical", "--out", str(out)]) == 2
+    assert not out.exists()
