@@ -2,8 +2,9 @@ Design review table
 ===================
 
 One table for every finding of the channel's reviews: the plan's review (DR-1 to DR-12), the
-plan's second review (cases P-1 and P-2), the review of the first cut (R-1 to R-9), and what
-the project's own runs found later (F-1 to F-7). Each row gives the failing case, its
+plan's second review (cases P-1 and P-2), the review of the first cut (R-1 to R-9) and the
+later review of its commands (R-16, R-18), and what the project's own runs found later (F-1
+to F-7). Each row gives the failing case, its
 severity, the fix (or why there is none) and the run that covers it, with its figure. "CI" is
 the sign-off run of the committed design on a clean clone (`signoff run` of
 signoff/ppg_adc.toml and signoff/coa.toml from `.ci/run`; figures in the README's table);
@@ -184,6 +185,50 @@ documents).
      - high
      - VCM from VSS: a unit copy of IREF into 206 kohm of rppd.
      - psr (CI, every corner): the project's row psr, at most 0.1 uA/V.
+   * - R-16
+     - The README, the datasheet, the design note and this table name `make overload`; there was
+       no such target. The other named targets existed, but the design-time runs on the
+       extracted COA (crossings, datasheet plots, model figures) did not wait for its GDS.
+     - low
+     - `make overload` in mk/sweeps.mk, run as the sweeps are: a stamp, `signoff sim
+       dev/channel.toml overload` at typical, slow and fast (SWEEP_JOBS at once; schematic, so
+       no GDS), then build/sweeps/overload.md by `measure/overload.py table`, which refuses a
+       missing run or one without its figures (tests/test_overload.py). crossings-runs,
+       coa-gain-phase-plot, input-noise-plot and the model's figures depend on
+       build/gds/coa.gds. Every target that a document names was checked.
+     - A fresh clone of e8b5f5e, empty HOME (2026-12-25): `make overload` (SWEEP_JOBS=1, 16.5
+       min) ran through: recovery_err 0 at each corner; over full scale / clock stopped 1.24 /
+       1.18, 1.22 / 1.17, 1.25 / 1.24 times the running current (typical / slow / fast); N1
+       0.74 / 0.91 / 0.78 V from VCM; VRET moved 39 / 59 / 62 mV. Run fully: setup, tools,
+       gmid, sizing, the Python tests (111 passed), model-test, layout, layout-plot (the
+       committed PNG byte for byte), datasheet-plots (40 s: 16.23 MHz and 103.41 dB at slow;
+       0.205 / 0.228 / 0.259 nA), decimator-tb (failures 0), decimator-reset (unknowns 0),
+       decimator-flow (57.254 / 0.115 ns, 0 violations), decimator-power (0.0657 mW on a
+       random stream), demo and plots (611 s, the README's plot renewed: the one before was
+       from a run before F-3's start-up aids). Started until their first runs were in transient, then
+       stopped: sweeps, crossings (coa_ac's five crossings went through), model-records
+       (model_sndr at typical: 76.514 dB). `make -n` of each; crossings-table and sweeps-doc
+       refuse partial runs. Fixed. Open: the design note's overload figures (N1 within 0.66
+       to 0.80 V of VCM, 1.23 times with the clock stopped and VRET 49 mV at typical) differ
+       from this run and are to be renewed.
+   * - R-18
+     - The README's main command failed on a fresh clone (`git clone`, then `make setup` and
+       `make demo` with an empty HOME): "layout of coa: there is no file build/gds/coa.gds".
+       demo simulates the extracted COA (signoff/ppg_adc.toml gives coa a layout) but depended
+       only on the gm/ID tables; `make setup` left the kit's Python without gdstk, which only
+       .ci/run installed, so CI passed where a user failed.
+     - high
+     - demo (and plots through it) depends on build/gds/coa.gds, not on the gm/ID tables,
+       which it does not read; the GDS waits for gdstk in
+       the kit's Python (kit-gdstk, installed if missing); `make setup` installs
+       requirements.txt into python3 and gdstk into $PYTHON_EXE, and `make tools` checks
+       KLayout's module there. .ci/run installs the Debian packages it uses if missing, then
+       runs `make setup` and `make test` as the README says, and prints its time on any exit.
+     - A fresh clone of e8b5f5e with an empty HOME: `make setup` (3 s), then `make demo`
+       (469 s, the GDS built first, extracted COA): density 0.496094, density_err -0.003906
+       at 4 uA, typical; plot build/plots/modulator_4u.png. gdstk: a copy of the kit's Python
+       without it got it from `make setup` (7 s) and, removed again, from `make -B
+       build/gds/coa.gds`. Fixed.
    * - F-1
      - The extracted COA lost about 8 degrees of phase margin in integrator 2 (50.0 deg at
        slow; W and GP2 carry 45 and 40 fF of wiring, DP and DN 30 fF).

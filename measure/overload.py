@@ -38,14 +38,15 @@ def window_density(times, bits, t_step, skip, count):
 TABLE_FIGS = ["recovery_err", "idd_run_ua", "idd_over_ratio", "idd_stop_ratio", "n1_dev_v",
               "n2_dev_v", "vret_dev_mv", "vcm_dev_mv", "vbn_dev_mv", "vbp_dev_mv"]
 HEAD = ("| corner | recovery_err | running current (uA) | over full scale / clock stopped "
-        "(x running) | N1 / N2 from VCM (V) | VRET / VCM / VBN / VBP moved (mV) | run (s) |")
+        "(x running) | N1 / N2 from VCM (V) | VRET / VCM / VBN / VBP moved (mV) |")
 
 
 def read_overload_run(d):
-    """{'stop': str or None, 'figs': {...}, 'seconds': float} of one run folder."""
+    """{'stop': str or None, 'figs': {...}} of one run folder. No run time: signoff writes a
+    run's files when it queues it, not when its ngspice starts."""
     from measure.sweeps import figures, find_stop
     d = pathlib.Path(d)
-    log, cmd = d / "run.log", d / "run.log.cmd"
+    log = d / "run.log"
     if not log.exists():
         raise DensityError(f"{d}: no run (run.log missing)")
     text = log.read_text(errors="replace")
@@ -57,19 +58,17 @@ def read_overload_run(d):
     missing = [k for k in TABLE_FIGS if k not in figs]
     if stop is None and missing:
         raise DensityError(f"{d}: no stop message and no {', '.join(missing)}")
-    seconds = os.path.getmtime(log) - os.path.getmtime(cmd) if cmd.exists() else None
-    return {"stop": stop, "figs": figs, "seconds": seconds}
+    return {"stop": stop, "figs": figs}
 
 
 def table_line(corner, r):
-    f, secs = r["figs"], r["seconds"]
-    run = "-" if secs is None else f"{secs:.0f}"
+    f = r["figs"]
     if r["stop"]:
-        return f"| {corner} | stopped: {r['stop']} | | | | | {run} |"
+        return f"| {corner} | stopped: {r['stop']} | | | | |"
     return (f"| {corner} | {f['recovery_err']:+.4f} | {f['idd_run_ua']:.1f} | "
             f"{f['idd_over_ratio']:.2f} / {f['idd_stop_ratio']:.2f} | "
             f"{f['n1_dev_v']:.2f} / {f['n2_dev_v']:.2f} | {f['vret_dev_mv']:.0f} / "
-            f"{f['vcm_dev_mv']:.0f} / {f['vbn_dev_mv']:.0f} / {f['vbp_dev_mv']:.0f} | {run} |")
+            f"{f['vcm_dev_mv']:.0f} / {f['vbn_dev_mv']:.0f} / {f['vbp_dev_mv']:.0f} |")
 
 
 def table(rundir, corners, stamp=None):
@@ -80,7 +79,7 @@ def table(rundir, corners, stamp=None):
     if stamp is not None and stamp.exists():
         lines += ["Run: " + "; ".join(x.strip() for x in stamp.read_text().splitlines()
                                       if x.strip()), ""]
-    lines += [HEAD, "|---|---|---|---|---|---|---|"]
+    lines += [HEAD, "|---|---|---|---|---|---|"]
     for c in corners:
         lines.append(table_line(c, read_overload_run(rundir / "spec" / "overload" / c)))
     return "\n".join(lines) + "\n"

@@ -11,8 +11,8 @@
 #   make sweeps          all of the above
 #   make overload        benches/overload.sp (dev/channel.toml, schematic): 4, 0.1, 7.9, 12 uA
 #                        (over full scale), 4 uA again, then the clock stopped; typical, slow,
-#                        fast (138 us runs, about 15 minutes each); build/sweeps/overload.md
-#                        (measure/overload.py table). Its figures are in the design note.
+#                        fast (138 us runs, about 6 minutes each: 16.5 min one at a time);
+#                        build/sweeps/overload.md (measure/overload.py table)
 # A sweep whose runs are missing or unread fails (measure/sweeps.py exits non-zero); a run
 # that stopped (e.g. 'timestep too small') is a result and is tabled as stopped.
 

@@ -434,3 +434,16 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
   same in 1736 s, on a slower hour of the machine. The model of the agreement bench (320 bits)
   then moved back to Icarus, where it takes under a second against Verilator's 10 s build.
   The 3-minute aim for one whole-modulator transient stays unmet (pending: transient_time).
+
+## The README's main command failed on a fresh clone (review R-18)
+- Seen: `git clone`, then `make setup` and `make demo` with an empty HOME stopped at once:
+  "layout of coa: there is no file build/gds/coa.gds". CI passed on the same commit.
+- Cause: demo simulates the extracted COA (signoff/ppg_adc.toml gives coa a layout), but
+  depended only on the gm/ID tables, so nothing built the GDS; only `make signoff` did, and
+  CI runs that. The GDS needs gdstk in the kit's Python, which `make setup` did not install:
+  .ci/run installed it with its own copy of the set-up, so CI never tried what a user does.
+- Fix: demo (and plots through it), the crossings, datasheet plots and model figures depend
+  on build/gds/coa.gds (demo no longer waits for the gm/ID tables, which it does not read); the GDS waits for gdstk in the kit's Python (installed if missing);
+  `make setup` installs requirements.txt into python3 and gdstk into $PYTHON_EXE; .ci/run
+  calls `make setup`. A fresh clone of e8b5f5e with an empty HOME: `make setup` 3 s, `make
+  demo` 469 s, density 0.496094 at 4 uA, typical, on the extracted COA.
