@@ -3,21 +3,22 @@
 * photodiode's DC current), drives vdd_s, vddl_s and clk_s, and instantiates
 *   XMOD vdd vddl 0 in iref clk dout clkl modulator
 * Simulator tolerances of the whole-modulator transients (the 3 ns step limit is on each
-* deck's tran line). reltol 1e-3 and the 3 ns limit (DR-12): at 4 uA,
-* typical, 1e-3 ran in 184 s against 353 s at 1e-4 (2 ns limit), the same 256 bits, states
-* within 12 mV; at 2 uA the 3 ns limit ran in 180 s against 221 s at 2 ns, the density
-* one bit in 256 apart (the window's own grain)
+* deck's tran line). reltol 1e-4 (review R-15): at a clock edge the comparator's latch
+* regenerates (and is reset) with a time constant of tens of picoseconds; with reltol 1e-3 the
+* step control proposed steps of 170 to 280 ps there, Newton swung between the latch's two
+* states, and with no voltage limiting in the kit's PSP models (OSDI) an iterate ran to
+* kilovolts; ngspice then retries from that iterate and every shorter step fails ("timestep
+* too small", design failures). With 1e-4 every run of the clock-cluster deck (three corners,
+* 3 and 5 ns edges) and of the sign-off went through.
 * abstol 10 pA, vntol 10 uV: with the defaults (1 pA, 1 uV) the step collapsed at a clock
 * edge at slow and fast, 6 uA, and in startup at slow (design failures); 10 pA over a clock
 * is 2e-18 C against 1.6 pC
-* cshunt 10 fF from every circuit node to ground (not the devices' internal nodes): a
-* convergence aid, about 100 um of wire or one small device's junctions, which the schematic
-* blocks' inner nodes lack and the extracted COA's nodes have more of. With 1 fF the runs
-* stopped now and then with "timestep too small" in the middle of a falling clock edge; with
-* 10 fF and the default charge tolerance every run of CI's set went through (design failures)
+* No cshunt: every node carries only the capacitance that it has (devices' junction areas,
+* the extracted COA's wiring, the estimated wire loads in analog/modulator.sp), the same
+* circuit as the block benches that feed the model (review R-11).
 * klu: the sparse solver for the extracted COA's 4,000 equations (factor time 23 s to 9 s of
 * 107 s for 10 us at typical, 4 uA; the same time points)
-.options method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5 cshunt=1e-14 klu
+.options method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 klu
 .param tper = 195.3125n
 * supplies through 1 ohm, clock from 50 ohm
 Rvdd vdd_s vdd 1
