@@ -2,10 +2,12 @@
 
 A command bench (signoff/ppg_adc.toml): at the corner that signoff sets, it
 1. simulates the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (model/blocks.py):
-   the COA's current gain and unity-gain frequency (coa_ac), the DAC's currents,
-   inter-symbol charge and delay (dac_char, 0.2 ns step limit), the comparator's offset and delay
-   (comparator_char), and the input-referred noise from .noise (model_sndr.noise.sp),
-   fitted as white plus flicker;
+   the COA's current gain, unity-gain frequency and Y-to-X following (coa_ac), the DAC's
+   currents, inter-symbol charge and delay (dac_char, 0.2 ns step limit), the comparator's
+   offset, delay and kickback on VCM with VCM's time constant (comparator_char), the
+   input-referred noise from .noise (model_sndr.noise.sp), fitted as white plus flicker and
+   scaled to its total, VRET - X2 (RD2's current), and each integrator's output swing limits
+   (model_sndr.clip.sp);
 2. runs model/ppg_channel_model.sv in Verilator with those figures on iin = 4 uA + 2 uA
    sin(2 pi f t) (-6 dBFS of the 8 uA span), f = 2421.875 Hz (bin 31 of 2^16, coherent),
    1024 settling clocks then 2^16 bits, noise seed 1;

@@ -1,8 +1,8 @@
 # The real-number model (model/): its tests and the records too long for CI.
 # Included by the Makefile (-include mk/*.mk). Every simulation runs on one thread.
 #
-#   make model-test      measure/sndr.py tests, the model compiled in Icarus and linted by
-#                        Verilator, its noise generator against known answers (about 2 min)
+#   make model-test      measure/sndr.py and noise-fit tests, the model compiled in Icarus and
+#                        linted by Verilator, its noise generator against known answers (about 2 min)
 #   make model-figures   model_sndr at typical, slow and fast (signoff sim, one after another):
 #                        each run's block figures and sndr_db; the worst corner picked
 #   make model-records   at the worst corner: SNDR vs level (-60 to 0 dBFS), a 2^18-bit
@@ -14,12 +14,13 @@
 
 MODEL_REC := build/model/records
 MODEL_SRC := model/ppg_channel_model.sv model/tb_ppg_tone.sv model/run_model.py model/blocks.py \
-             measure/sndr.py benches/model_sndr.py benches/model_sndr.noise.sp
+             measure/sndr.py benches/model_sndr.py benches/model_sndr.noise.sp benches/model_sndr.clip.sp \
+             benches/comparator_char.sp
 
 .PHONY: model-test model-figures model-records model-plots
 
 model-test:
-	$(PYTHON) -m pytest -q tests/test_sndr.py
+	$(PYTHON) -m pytest -q tests/test_sndr.py tests/test_noise_fit.py
 	mkdir -p build/model/lint
 	iverilog -g2012 -o build/model/lint/model.vvp model/ppg_channel_model.sv
 	# BLKSEQ: the model's state is updated in order inside its clock process, on purpose
@@ -53,7 +54,7 @@ $(MODEL_REC)/tone_7k.txt: $(MODEL_REC)/worst.json
 
 model-records: $(MODEL_REC)/sweep.csv $(MODEL_REC)/spectrum.csv $(MODEL_REC)/tone_7k.txt
 	{ echo "# Model records (make model-records)"; echo; \
-	  echo "Real-number model (model/ppg_channel_model.sv, Icarus), block figures of each corner's"; \
+	  echo "Real-number model (model/ppg_channel_model.sv, Verilator), block figures of each corner's"; \
 	  echo "model_sndr run on the cells as signoff/ppg_adc.toml simulates them, noise seed 1."; \
 	  echo "Written by make; rerun to renew."; echo; \
 	  echo '```'; for c in typical slow fast; do grep -h "^Not a sign-off" $(MODEL_REC)/model_sndr_$$c.log | \

@@ -3,14 +3,19 @@
 Each figure comes from an ngspice run made here, on the cells of $SIGNOFF_NETLIST with
 the corner's $SIGNOFF_HEADER (models, temperature, vdd, vddl):
 - COA current gain and unity-gain frequency, and X1's DC level: benches/coa_ac.sp as it
-  stands (COA1 loaded as integrator 1);
+  stands (COA1 loaded as integrator 1), with how far X1 and X2 follow a move of Y (VCM)
+  measured too (coa_deck);
 - DAC currents, inter-symbol charge and switching delay: benches/dac_char.sp as it stands
   with a coarser step limit and the DAC's delay measured too (dac_deck);
-- comparator offset and delay: benches/comparator_char.sp as it stands;
+- comparator offset, delay and kickback on VCM, with VCM's time constant and capacitance:
+  benches/comparator_char.sp as it stands (INP on the bias cell's VCM);
 - input-referred noise: benches/model_sndr.noise.sp (noise.sp's set-up, the spectrum
   written), fitted over 100 Hz to 20 kHz as white plus flicker,
-  S(f)^2 = W^2 + F^2 (1 kHz / f)^alpha (fit_noise); the flicker corner is where the two
-  meet.
+  S(f)^2 = W^2 + F^2 (1 kHz / f)^alpha (fit_shape), then scaled so that its in-band rms is
+  the .noise run's total (fit_noise); the flicker corner is where the two meet. The same
+  run gives VRET - X2 at the loop's operating point (RD2's current);
+- each integrator's output swing limits: benches/model_sndr.clip.sp (the loop filter with D
+  held and no servo, so that both integrators rail).
 Nothing is read from another bench's results; no result is kept between runs. A deck
 that exits non-zero, prints an error, a failed measure or a time step too small, or
 leaves a figure unprinted or not finite stops the bench (BlockError). (A singular-matrix
@@ -99,7 +104,7 @@ def _nnls2(A, y):
     return min(cands, key=lambda c: np.sum((A @ c - y) ** 2))
 
 
-def fit_noise(f, s):
+def fit_shape(f, s):
     """White level W, flicker density at 1 kHz F and slope alpha of
     S(f)^2 = W^2 + F^2 (1 kHz / f)^alpha  (s in A/rtHz, f in Hz).
 
@@ -145,9 +150,56 @@ def band_rms(w, fl, alpha, f1=100.0, f2=20e3):
     return math.sqrt(w ** 2 * (f2 - f1) + fli)
 
 
+def spectrum_rms(f, s):
+    """rms of a sampled density s (A/rtHz) over its own points, trapezoidal in f."""
+    f = np.asarray(f, float)
+    p = np.asarray(s, float) ** 2
+    return math.sqrt(float(np.sum((p[1:] + p[:-1]) / 2 * np.diff(f))))
+
+
+# The .noise total and the integral of the spectrum the same run writes differ: 4.5% (rms) at
+# each locked corner (0.2284 against 0.2181 nA at typical, extracted COA). A total more than
+# SCALE_TOL from the spectrum's own integral is taken for a garbled or mismatched input (a
+# factor of 2 in power is 41% in rms).
+SCALE_TOL = 0.10
+
+
+def fit_noise(f, s, rms, f1=100.0, f2=20e3):
+    """The model's noise spectrum: fit_shape's W, F and alpha with W and F both scaled by
+    rms / band_rms, so that its rms over f1..f2 is the measured .noise total `rms` (A): never
+    below it, whatever the shape fit gives. Returns a dict: white, flicker (A/rtHz), alpha,
+    scale, rms (of the result over f1..f2), err_db (the largest error of the result over the
+    points), shape_rms and shape_err_db (the least-squares fit before the scale).
+
+    Fails (BlockError) on a spectrum that fit_shape refuses, a total that is not positive and
+    finite, or one more than SCALE_TOL away from the integral of the spectrum itself (a total
+    and a spectrum that do not belong together, or a unit slip).
+    """
+    w, fl, al, shape_err = fit_shape(f, s)
+    if not (isinstance(rms, (int, float)) and math.isfinite(rms) and rms > 0):
+        raise BlockError(f"noise total {rms!r}: not positive and finite")
+    own = spectrum_rms(f, s)
+    if abs(rms / own - 1) > SCALE_TOL:
+        raise BlockError(f"noise total {rms:.4g} A against {own:.4g} A integrated from its spectrum: "
+                         f"more than {SCALE_TOL:.0%} apart")
+    shape = band_rms(w, fl, al, f1, f2)
+    if not shape > 0:
+        raise BlockError("noise fit: no power in band")
+    k = rms / shape
+    w2, fl2 = w * k, fl * k
+    f = np.asarray(f, float)
+    err = 10 * np.log10((w2 ** 2 + fl2 ** 2 * (1e3 / f) ** al) / np.asarray(s, float) ** 2)
+    return {"white": w2, "flicker": fl2, "alpha": al, "scale": k, "rms": band_rms(w2, fl2, al, f1, f2),
+            "err_db": float(np.max(np.abs(err))), "shape_rms": shape, "shape_err_db": shape_err}
+
+
 def read_spectrum(path):
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as e:
+        raise BlockError(f"noise spectrum: {e}") from None
     rows = []
-    for line in pathlib.Path(path).read_text().splitlines():
+    for line in text.splitlines():
         v = line.split()
         if not v:
             continue
@@ -155,8 +207,8 @@ def read_spectrum(path):
             rows.append([float(x) for x in v[:2]])
         except ValueError:
             continue  # a header of names
-    if len(rows) < 5:
-        raise BlockError(f"{path}: {len(rows)} spectrum points")
+    if len(rows) < 5 or any(len(r) < 2 for r in rows):
+        raise BlockError(f"{path}: {len(rows)} spectrum points of two columns")
     a = np.array(rows)
     return a[:, 0], a[:, 1]
 
@@ -195,20 +247,56 @@ def dac_deck(root, workdir):
     return out
 
 
+COA_YX = """* added for the model: how far X1 and X2 follow a move of Y (VCM), the COAs' Y-to-X
+* followers (an NMOS follower's body effect): the AC drive moved from X1 into VCM, |V(X) / V(VCM)|
+* at 1 kHz, where the servos are out and the integrators' loops hold X
+alter @IAC[acmag] = 0
+alter @IVCM[acmag] = 1
+ac lin 1 1k 1k
+let coa_yx1 = vm(x1)/vm(vcm)
+let coa_yx2 = vm(x2)/vm(vcm)
+echo "coa_yx1 = $&coa_yx1"
+echo "coa_yx2 = $&coa_yx2"
+"""
+
+
+def coa_deck(root, workdir):
+    """benches/coa_ac.sp as it stands, with the COAs' Y-to-X following measured after its
+    figures (an AC run with the drive moved into VCM); written to workdir/coa_ac_model.sp."""
+    text = (pathlib.Path(root) / "benches/coa_ac.sp").read_text()
+    if text.count("IVCM 0 vcm 8u\n") != 1 or text.count("IAC 0 x1 dc 0 ac 1\n") != 1 \
+            or text.count(".endc") != 1:
+        raise BlockError("benches/coa_ac.sp: its IVCM, IAC or .endc changed; "
+                         "model/blocks.py coa_deck needs a look")
+    text = text.replace("IVCM 0 vcm 8u\n", "IVCM 0 vcm dc 8u ac 0\n").replace(".endc", COA_YX + ".endc")
+    d = pathlib.Path(workdir)
+    d.mkdir(parents=True, exist_ok=True)
+    out = d / "coa_ac_model.sp"
+    out.write_text(text)
+    return out
+
+
+COMP_FIGURES = ["offset_mv", "delay_ns", "errors", "kick_fc", "iavg_ua", "kick_vcm_q0_fc", "kick_vcm_q1_fc",
+                "kick_vcm_r0_fc", "kick_vcm_r1_fc", "vcm_kick_mv", "vcm_next_mv", "vcm_r_kohm",
+                "vcm_tau_us", "vcm_c_pf", "vcm_vret_gain"]
+
+
 def measure(workdir, root=ROOT, log=print):
     """All block figures at this corner: a dict of the model's parameters and the figures."""
     workdir = pathlib.Path(workdir)
     fig = {}
     t = {}
 
-    r = run_deck("coa_ac", root / "benches/coa_ac.sp", ["dc_gain_db", "ugf_mhz", "op_x1_v", "op_n1_v"],
-                 workdir, root)
+    r = run_deck("coa_ac", coa_deck(root, workdir),
+                 ["dc_gain_db", "ugf_mhz", "op_x1_v", "op_n1_v", "coa_yx1", "coa_yx2"], workdir, root)
     fig["coa_gain_db"] = r["dc_gain_db"]
     fig["coa_ugf_mhz"] = r["ugf_mhz"]
     fig["x1_v"] = r["op_x1_v"]
     # X - Y: coa_ac's servo holds N1 at its VCM (the Y level), which is not vdd/2 at every
     # corner (the bias makes VCM from VSS)
     fig["xy_offset_mv"] = (r["op_x1_v"] - r["op_n1_v"]) * 1e3
+    fig["coa_yx1"] = r["coa_yx1"]
+    fig["coa_yx2"] = r["coa_yx2"]
     t["coa_ac"] = r["_seconds"]
 
     r = run_deck("dac", dac_deck(root, workdir),
@@ -217,27 +305,39 @@ def measure(workdir, root=ROOT, log=print):
         fig[k] = r[k]
     t["dac"] = r["_seconds"]
 
-    r = run_deck("comparator", root / "benches/comparator_char.sp", ["offset_mv", "delay_ns", "errors"],
-                 workdir, root)
+    r = run_deck("comparator", root / "benches/comparator_char.sp", COMP_FIGURES, workdir, root)
     if r["errors"] != 0:
         raise BlockError(f"comparator_char: {r['errors']:.0f} wrong decisions at +-1 mV")
     fig["comp_offset_mv"] = r["offset_mv"]
     fig["comp_delay_ns"] = r["delay_ns"]
+    for k in COMP_FIGURES[3:]:
+        fig[k] = r[k]
     t["comparator"] = r["_seconds"]
 
-    r = run_deck("noise", root / "benches/model_sndr.noise.sp", ["noise_rms_na"], workdir, root)
+    r = run_deck("noise", root / "benches/model_sndr.noise.sp", ["noise_rms_na", "vret_x2_mv"], workdir, root)
     f, s = read_spectrum(r["_dir"] / "noise_spectrum.dat")
-    w, fl, al, err = fit_noise(f, s)
+    n = fit_noise(f, s, r["noise_rms_na"] * 1e-9)
     fig["noise_rms_na"] = r["noise_rms_na"]
-    fig["noise_white_pa"] = w * 1e12
-    fig["noise_flicker_1khz_pa"] = fl * 1e12
-    fig["noise_alpha"] = al
-    fc = corner(w, fl, al)
+    fig["noise_spectrum_rms_na"] = spectrum_rms(f, s) * 1e9
+    fig["noise_shape_rms_na"] = n["shape_rms"] * 1e9
+    fig["noise_shape_err_db"] = n["shape_err_db"]
+    fig["noise_white_pa"] = n["white"] * 1e12
+    fig["noise_flicker_1khz_pa"] = n["flicker"] * 1e12
+    fig["noise_alpha"] = n["alpha"]
+    fc = corner(n["white"], n["flicker"], n["alpha"])
     if fc is not None:
         fig["noise_fc_hz"] = fc
-    fig["noise_fit_rms_na"] = band_rms(w, fl, al) * 1e9
-    fig["noise_fit_err_db"] = err
+    fig["noise_fit_scale"] = n["scale"]
+    fig["noise_fit_rms_na"] = n["rms"] * 1e9
+    fig["noise_fit_err_db"] = n["err_db"]
+    fig["vret_x2_mv"] = r["vret_x2_mv"]
     t["noise"] = r["_seconds"]
+
+    r = run_deck("clip", root / "benches/model_sndr.clip.sp", ["n1_hi_v", "n1_lo_v", "n2_hi_v", "n2_lo_v"],
+                 workdir, root)
+    for k in ("n1_hi_v", "n1_lo_v", "n2_hi_v", "n2_lo_v"):
+        fig[k] = r[k]
+    t["clip"] = r["_seconds"]
     fig["_seconds"] = t
     return fig
 
@@ -249,6 +349,10 @@ def model_params(fig):
         "COA_UGF_MHZ": fig["coa_ugf_mhz"],
         "VX1": fig["x1_v"],
         "XY_OFFSET": fig["xy_offset_mv"] * 1e-3,
+        "GYX1": fig["coa_yx1"],
+        "GYX2": fig["coa_yx2"],
+        "VRET_X2": fig["vret_x2_mv"] * 1e-3,
+        "GRET": fig["vcm_vret_gain"],
         "IDAC1": fig["idac1_ua"] * 1e-6,
         "IDAC2": fig["idac2_ua"] * 1e-6,
         "ISINK2": fig["isink_ua"] * 1e-6,
@@ -256,16 +360,28 @@ def model_params(fig):
         "ISI_FC": fig["isi_fc"],
         "COMP_OFFSET_MV": fig["comp_offset_mv"],
         "COMP_DELAY_NS": fig["comp_delay_ns"],
+        "KICK_Q0_FC": fig["kick_vcm_q0_fc"],
+        "KICK_Q1_FC": fig["kick_vcm_q1_fc"],
+        "VCM_TAU_US": fig["vcm_tau_us"],
+        "VCM_C_PF": fig["vcm_c_pf"],
         "NOISE_WHITE": fig["noise_white_pa"] * 1e-12,
         "NOISE_FLICKER": fig["noise_flicker_1khz_pa"] * 1e-12,
         "NOISE_ALPHA": fig["noise_alpha"],
+        "V1_HI": fig["n1_hi_v"],
+        "V1_LO": fig["n1_lo_v"],
+        "V2_HI": fig["n2_hi_v"],
+        "V2_LO": fig["n2_lo_v"],
     }
 
 
-FIGURE_ORDER = ["coa_gain_db", "coa_ugf_mhz", "x1_v", "xy_offset_mv", "idac1_ua", "idac2_ua",
-                "isink_ua", "isi_fc", "dac_delay_ns", "comp_offset_mv", "comp_delay_ns",
-                "noise_rms_na", "noise_white_pa", "noise_flicker_1khz_pa", "noise_alpha",
-                "noise_fc_hz", "noise_fit_rms_na", "noise_fit_err_db"]
+FIGURE_ORDER = ["coa_gain_db", "coa_ugf_mhz", "x1_v", "xy_offset_mv", "coa_yx1", "coa_yx2", "idac1_ua",
+                "idac2_ua", "isink_ua", "isi_fc", "dac_delay_ns", "comp_offset_mv", "comp_delay_ns",
+                "kick_fc", "iavg_ua", "kick_vcm_q0_fc", "kick_vcm_q1_fc", "kick_vcm_r0_fc", "kick_vcm_r1_fc",
+                "vcm_kick_mv", "vcm_next_mv", "vcm_r_kohm", "vcm_tau_us", "vcm_c_pf", "vcm_vret_gain",
+                "noise_rms_na", "noise_spectrum_rms_na", "noise_shape_rms_na", "noise_shape_err_db",
+                "noise_white_pa", "noise_flicker_1khz_pa", "noise_alpha", "noise_fc_hz", "noise_fit_scale",
+                "noise_fit_rms_na", "noise_fit_err_db", "vret_x2_mv", "n1_hi_v", "n1_lo_v", "n2_hi_v",
+                "n2_lo_v"]
 
 
 def print_figures(fig, out=print):

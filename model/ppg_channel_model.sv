@@ -5,19 +5,33 @@
 //   iin   photodiode current in A (0 to 8e-6), drained from the IN node as Ipd is
 //   dout  the bit decided at the last rising edge (1 = DAC on, D = Q of the SR latch)
 //
-// The loop, in deviations from VCM (v1 = V(N1) - VCM, v2 = V(N2) - VCM), as in
-// analog/modulator.sp:
-//   photodiode   CPD dvin/dt = -(iin + in) - vin/RPD - irs,   irs = (vin - vx)/RS
+// The loop, in deviations from VCM's undisturbed level VCM0 (v1 = V(N1) - VCM0,
+// v2 = V(N2) - VCM0), as in analog/modulator.sp:
+//   photodiode   CPD dvin/dt = -(iin + in) - vin/RPD - irs,   irs = (vin - vx1)/RS
 //   DAC          id1 = D*IDAC1 into X1;  id2 = (1 - D)*IDAC2 - ISINK2 into X2
 //                (D = 1 takes IDAC2/2 out of X2, D = 0 gives IDAC2/2 in)
+//   VCM          VCM = VCM0 + vk, vk the comparator's kickback on the bias cell's VCM node
+//                (206 kohm rppd || 5 pF: time constant VCM_TAU, capacitance VCM_C):
+//                  dvk/dt = -vk / VCM_TAU;  at each decision vk += KICK_QD / VCM_C (D the
+//                  bit decided), at the clock's fall after it vk -= KICK_QD / VCM_C (the reset
+//                  gives the charge back)
+//   X levels     the COAs' Y is VCM; X follows Y through the X stage's followers:
+//                  vx1 = VX1 + GYX1*vk,  vx2 = VCM0 + XY_OFFSET + GYX2*vk
+//                C1 and C2 carry X's moves to N1 and N2 (the COA outputs are current sources):
+//                  dv1 = GYX1*dvk,  dv2 = GYX2*dvk  (besides the integration below)
 //   integrator 1 u1 = irs + id1 - ir2 (all the current X1 receives but C1's),
-//                ir2 = (v1 - XY_OFFSET)/R2 (X2 sits XY_OFFSET from VCM)
+//                ir2 = (v1 - XY_OFFSET - GYX2*vk)/R2 = (V(N1) - V(X2))/R2
 //                COA1: one-pole current amplifier, io1 = A(s) * ix1, ix1 = u1 - io1,
 //                A(s) = A0 / (1 + s/wp), A0 * wp = 2 pi UGF
 //                  dio1/dt = wp * (A0 * (u1 - io1) - io1)
 //                C1 dv1/dt = -(io1 + ir2)        (V(N1) = -int e1 / C1 for A0 -> inf)
-//   integrator 2 u2 = ir2 + id2;  dio2/dt = wp * (A0 * (u2 - io2) - io2);  C2 dv2/dt = -io2
-//   comparator   D = 1 when V(INP) - V(INN) = -v2 > COMP_OFFSET (D = 1 when N2 < VCM);
+//   RD2          ird2 = (V(VRET) - V(X2))/RD2 into X2, VRET following VCM through the bias
+//                cell's X-stage replica: V(VRET) - V(X2) = VRET_X2 + (GRET - GYX2)*vk
+//   integrator 2 u2 = ir2 + id2 + ird2;  dio2/dt = wp * (A0 * (u2 - io2) - io2);
+//                C2 dv2/dt = -io2
+//   outputs      V1_LO <= v1 <= V1_HI, V2_LO <= v2 <= V2_HI (each COA output's swing limit
+//                at the corner: its rails do not move with VCM)
+//   comparator   D = 1 when V(INP) - V(INN) = vk - v2 > COMP_OFFSET (D = 1 when N2 < VCM);
 //                the DAC follows after the loop's excess delay COMP_DELAY + DAC_DELAY
 //   DAC charge   ISI_FC into X1 once per rise-and-fall pair of D (at each fall)
 //   noise        in: the input-referred current noise, one-sided density
@@ -30,8 +44,10 @@
 // by forward Euler (their time constants, RS*CPD = 940 ns and R2*C1 = 880 ns, are
 // hundreds of steps). The DAC's switching instant inside a step is kept as the fraction
 // of the step for which the new bit drives it, so the delay is not rounded to a step.
-// The defaults are design values (docs/design-note.md); the benches model_sndr and
-// agreement set every block figure from their own simulations of the corner.
+// The kick is put on at the first step of the period that follows the decision and taken
+// off at the step holding the clock's fall; vk decays exactly over each step.
+// The defaults are design values (doc/design-note.md) or typical-corner figures; the benches
+// model_sndr and agreement set every block figure from their own simulations of the corner.
 `timescale 1ns / 1fs
 
 module ppg_channel_model #(
@@ -44,6 +60,14 @@ module ppg_channel_model #(
     parameter real RPD = 1.0e9,           // photodiode shunt (bench), ohm
     parameter real VX1 = 1.474,           // DC level of X1 (IN's bias, sets RPD's leak), V
     parameter real XY_OFFSET = -0.176,    // X - Y of a COA, V (drives a DC current in R2)
+    parameter real GYX1 = 0.84,           // X1's share of a move of Y (coa_ac, 1 kHz)
+    parameter real GYX2 = 0.85,           // X2's share of a move of Y
+    parameter real RD2 = 47.0e3,          // X2 to VRET, ohm
+    parameter real VRET_X2 = 0.0068,      // V(VRET) - V(X2) at the operating point, V
+    parameter real GRET = 0.85,           // VRET's share of a move of VCM (the bias cell's replica)
+    // VCM: the bias cell's 206 kohm || 5 pF (comparator_char, INP on it)
+    parameter real VCM_TAU_US = 1.08,     // VCM's time constant, us
+    parameter real VCM_C_PF = 5.26,       // VCM's capacitance, pF
     // COA: one-pole current amplifier (coa_ac: loaded as integrator 1)
     parameter real COA_GAIN_DB = 83.8,    // DC current gain, dB
     parameter real COA_UGF_MHZ = 15.2,    // unity-gain frequency of the current gain, MHz
@@ -56,6 +80,8 @@ module ppg_channel_model #(
     // comparator (comparator_char)
     parameter real COMP_OFFSET_MV = 0.0,  // V(INP) - V(INN) at the trip point, mV
     parameter real COMP_DELAY_NS = 3.0,   // CLK at 50% to Q or QB at 50%, ns
+    parameter real KICK_Q0_FC = 0.0,      // charge put onto VCM by a decision of D = 0, fC
+    parameter real KICK_Q1_FC = 0.0,      // the same for D = 1, fC
     // input-referred current noise (noise: .noise, DAC held on)
     parameter real NOISE_WHITE = 0.0,     // white level, A/sqrt(Hz)
     parameter real NOISE_FLICKER = 0.0,   // flicker density at 1 kHz, A/sqrt(Hz)
@@ -64,7 +90,11 @@ module ppg_channel_model #(
     // time stepping
     parameter int  STEPS = 64,            // steps per clock period
     parameter real TCLK_NS = 195.3125,    // the period assumed before the second edge, ns
-    parameter real V_CLIP = 1.4           // |N - VCM| at which an output saturates, V
+    // output swing limits, V(N) - VCM0 (model_sndr.clip: the loop filter railed, typical)
+    parameter real V1_HI = 1.49,          // N1's upper limit, V
+    parameter real V1_LO = -1.56,         // N1's lower limit, V
+    parameter real V2_HI = 1.61,          // N2's upper limit, V
+    parameter real V2_LO = -1.63          // N2's lower limit, V
 ) (
     input  logic clk,
     input  real  iin,
@@ -80,8 +110,13 @@ module ppg_channel_model #(
     localparam real WP = 2.0 * PI * COA_UGF_MHZ * 1.0e6 / A0;
     localparam real TD_NS = COMP_DELAY_NS + DAC_DELAY_NS;
 
+    localparam real VCM_C = VCM_C_PF * 1.0e-12;
+    localparam real VCM_TAU = VCM_TAU_US * 1.0e-6;
+
     // state
     real vin, v1, v2, io1, io2;
+    real vk;                              // VCM's move from VCM0 (kickback), V
+    real t_fall;                          // the last falling clock edge, ns
     real in_noise;                        // input-referred noise current over the period
     real flick [NFLICK];
     logic d_now;                          // the bit the DAC follows after TD_NS
@@ -131,17 +166,31 @@ module ppg_channel_model #(
 
     // one period of length t (s) ending now, iin held over it
     task automatic integrate_period(real t);
-        real dt, td, frac, d, id1, id2, irs, ir2, u1, u2, k, e, i1inf, i2inf, a1, a2;
+        real dt, td, frac, d, id1, id2, irs, ir2, ird2, u1, u2, k, e, i1inf, i2inf, a1, a2;
+        real q, ak, dvk;
         logic fall;
-        int jsw;
+        int jsw, jfall;
         dt = t / STEPS;
         td = TD_NS * 1.0e-9;
         fall = d_prev & ~d_now;
         jsw = int'($floor(td / dt));        // the step in which D switches
         if (jsw > STEPS - 1) jsw = STEPS - 1;
+        // the step holding the clock's fall (none before the first fall)
+        jfall = -1;
+        if (t_fall > t_last) jfall = int'($floor((t_fall - t_last) * 1.0e-9 / dt));
+        if (jfall > STEPS - 1) jfall = STEPS - 1;
+        q = (d_now ? KICK_Q1_FC : KICK_Q0_FC) * 1.0e-15;
+        ak = $exp(-dt / VCM_TAU);
         k = WP * (A0 + 1.0);
         e = $exp(-k * dt);
         for (int j = 0; j < STEPS; j++) begin
+            // the decision's kick on VCM, and its return at the reset; X and N follow
+            dvk = 0.0;
+            if (j == 0) dvk = q / VCM_C;
+            if (j == jfall) dvk = dvk - q / VCM_C;
+            vk = vk + dvk;
+            v1 = v1 + GYX1 * dvk;
+            v2 = v2 + GYX2 * dvk;
             // share of this step for which the new bit drives the DAC
             frac = ((j + 1) * dt - td) / dt;
             if (frac < 0.0) frac = 0.0;
@@ -152,10 +201,11 @@ module ppg_channel_model #(
             if (fall && j == jsw)
                 id1 = id1 + ISI_FC * 1.0e-15 / dt;
             id2 = (1.0 - d) * IDAC2 - ISINK2;
-            irs = (vin - VX1) / RS;
-            ir2 = (v1 - XY_OFFSET) / R2;
+            irs = (vin - VX1 - GYX1 * vk) / RS;
+            ir2 = (v1 - XY_OFFSET - GYX2 * vk) / R2;
+            ird2 = (VRET_X2 + (GRET - GYX2) * vk) / RD2;
             u1 = irs + id1 - ir2;
-            u2 = ir2 + id2;
+            u2 = ir2 + id2 + ird2;
             // COA outputs: exact over the step for u held; a = their mean over the step
             i1inf = A0 / (A0 + 1.0) * u1;
             i2inf = A0 / (A0 + 1.0) * u2;
@@ -165,10 +215,15 @@ module ppg_channel_model #(
             io2 = i2inf + (io2 - i2inf) * e;
             v1 = v1 - (a1 + ir2) * dt / C1;
             v2 = v2 - a2 * dt / C2;
-            if (v1 > V_CLIP) v1 = V_CLIP;
-            if (v1 < -V_CLIP) v1 = -V_CLIP;
-            if (v2 > V_CLIP) v2 = V_CLIP;
-            if (v2 < -V_CLIP) v2 = -V_CLIP;
+            // VCM's decay over the step, carried to N1 and N2 as above
+            dvk = vk * (ak - 1.0);
+            vk = vk + dvk;
+            v1 = v1 + GYX1 * dvk;
+            v2 = v2 + GYX2 * dvk;
+            if (v1 > V1_HI) v1 = V1_HI;
+            if (v1 < V1_LO) v1 = V1_LO;
+            if (v2 > V2_HI) v2 = V2_HI;
+            if (v2 < V2_LO) v2 = V2_LO;
             vin = vin + (-(iin + in_noise) - vin / RPD - irs) * dt / CPD;
         end
     endtask
@@ -183,12 +238,17 @@ module ppg_channel_model #(
         io1 = 0.0;
         io2 = 0.0;
         vin = VX1;
+        vk = 0.0;
         in_noise = 0.0;
         t_last = 0.0;
+        t_fall = 0.0;
         rng = 64'h9E3779B97F4A7C15 ^ longint'(SEED);
         if (rng == 0) rng = 64'h1;
         for (int k = 0; k < NFLICK; k++) flick[k] = 0.0;
     end
+
+    // the clock's fall: the comparator's reset, when its inputs take back the decision's charge
+    always @(negedge clk) t_fall = $realtime;
 
     always @(posedge clk) begin : edge_k
         real t;
@@ -205,8 +265,8 @@ module ppg_channel_model #(
             in_noise = noise_sample(t);
         end
         t_last = $realtime;
-        // decide on N2 against VCM with the comparator's offset
-        b = (-v2 * 1.0e3 > COMP_OFFSET_MV);
+        // decide on N2 against VCM (VCM0 + vk) with the comparator's offset
+        b = ((vk - v2) * 1.0e3 > COMP_OFFSET_MV);
         d_prev = d_now;
         d_now = b;
         dout <= b;
