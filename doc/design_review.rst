@@ -2,8 +2,9 @@ Design review table
 ===================
 
 One table for every finding of the channel's reviews: the plan's review (DR-1 to DR-12), the
-plan's second review (cases P-1 and P-2), the review of the first cut (R-1 to R-9), and what
-the project's own runs found later (F-1 to F-7). Each row gives the failing case, its
+plan's second review (cases P-1 and P-2), the review of the first cut (R-1 to R-9), the
+review of the model's benches (R-13, R-17), and what the project's own runs found later (F-1 to
+F-7). Each row gives the failing case, its
 severity, the fix (or why there is none) and the run that covers it, with its figure. "CI" is
 the sign-off run of the committed design on a clean clone (`signoff run` of
 signoff/ppg_adc.toml and signoff/coa.toml from `.ci/run`; figures in the README's table);
@@ -184,6 +185,42 @@ documents).
      - high
      - VCM from VSS: a unit copy of IREF into 206 kohm of rppd.
      - psr (CI, every corner): the project's row psr, at most 0.1 uA/V.
+   * - R-13
+     - comparator_char drove INP from 80 kohm and 4 pF (an old divider): a kick recovered in
+       0.32 us there against about 1.03 us on the chip's VCM (the bias cell's 206 kohm rppd with
+       5 pF), and X2 sat at 1.65 V where VCM is 1.81 V at slow; the model had no kickback.
+     - medium
+     - The bench drives INP from the bias cell's VCM itself (IREF sunk at 8 uA, 40 fF of wire and
+       the COAs' Y inputs) and prints the charge a decision puts on VCM, VCM's time constant
+       and capacitance; the model puts that charge on VCM at each decision, takes it back at
+       the reset, lets it decay with VCM's time constant and moves the COAs' X (0.84 of it),
+       N1, N2 and VRET with it; the comparator sees the rest (model/README.md).
+     - model_sndr (`signoff sim`, branch model), slow / typical / fast: offset -0.53 / 0.31 /
+       1.13 mV (before -0.16 / 0.26 / 0.72), delay 1.21 / 1.14 / 1.22 ns (before 1.25 / 1.15 /
+       1.12), kick_fc 2.95 / 5.34 / 7.41 fC (before 3.68 / 5.35 / 7.35), a decision's charge on
+       VCM -1.32 to -1.38 / -1.01 to -1.10 / -0.73 fC, VCM's time constant 1.32 / 1.08 / 0.89 us,
+       errors 0 (schematic comparator and bias). Model: the kick moves the mean SNDR of six
+       seeds at typical by +0.05 dB (seed scatter 0.4 to 0.5 dB). Fixed.
+   * - R-17
+     - The model left RD2 (47 kohm, X2 to VRET) out, clipped both outputs at a fixed 1.4 V, and
+       its fitted noise integrated below the noise row's figure: 0.247 against 0.259 nA at
+       fast. Comments cited a "docs" folder for doc/.
+     - medium
+     - RD2's current (V(VRET) - V(X2)) / RD2 into X2, with VRET - X2 from the noise deck's
+       operating point (4.7 to 5.6 mV); each output's upper and lower limit from a short deck
+       (benches/model_sndr.clip.sp: the loop filter held at 8 uA of error each way, both
+       integrators railed); fit_noise scales the fitted spectrum to the .noise total and
+       refuses a total more than 10% from its spectrum's integral (tests/test_noise_fit.py).
+       The model's citation mended; analog/comparator.sp still cites the "docs" path (the cell is
+       being changed on main).
+     - model_sndr (`signoff sim`, branch model): noise carried 0.2049 / 0.2284 / 0.2586 nA
+       (before 0.1944 / 0.2175 / 0.2468) at slow / typical / fast; limits N2 + 1.29 / - 1.79,
+       + 1.61 / - 1.63, + 1.93 / - 1.47 V from VCM (extracted COA), against the loop's + 1.38 /
+       - 1.81, + 1.71 / - 1.65, + 2.04 / - 1.50 V in overload (schematic); sndr 75.84 / 75.92 /
+       75.30 dB (before 76.47 / 76.51 / 75.69; the noise's scale costs about 0.2 dB, and one seed
+       scatters by 0.5 dB): sndr met, sndr_stretch (gates nothing) missed at each corner.
+       agreement (`signoff sim`, branch model, model against the extracted COA) -0.0039 /
+       0.000 / 0.000, as before. Fixed.
    * - F-1
      - The extracted COA lost about 8 degrees of phase margin in integrator 2 (50.0 deg at
        slow; W and GP2 carry 45 and 40 fF of wiring, DP and DN 30 fF).

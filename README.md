@@ -78,6 +78,13 @@ and estimated wire loads); "model": the real-number model with the corner's bloc
 | isi (project row) | within +-0.78 fC | -0.41 / -0.11 / +0.09 fC | schematic DAC | CI-8, dac_char |
 | psr (project row) | <= 0.1 uA/V | 0.048 / 0.043 / 0.042 uA/V | extracted | CI-8, psr |
 
+Since CI-8 (branch model, reviews R-13 and R-17; `signoff sim` one corner at a time, not yet
+in CI): the comparator's bench drives INP from the bias cell's VCM and the model carries its
+kickback, RD2, each output's swing limits and the .noise total in full (model/README.md).
+sndr 75.84 / 75.92 / 75.30 dB (model; met, 70 dB; sndr_stretch missed at each corner, where
+the noise's scale costs about 0.2 dB and one noise seed scatters by 0.5 dB), agreement
+-0.0039 / 0.000 / 0.000 (model and extracted), as in CI-8.
+
 Figures that were run outside CI: the crossing corners (doc/crossings.md), the sweeps of clock
 edge, photodiode capacitance and start-up time (doc/sweeps.md), overload (design note), the
 model's long records (model/records.md).

@@ -74,9 +74,9 @@ of review R-8, but model_sndr at typical); "extracted" means the COA's extracted
 | noise | <= 0.3 nA rms, 100 Hz to 20 kHz | 0.205 / 0.228 / 0.259 nA (.noise estimate) | extracted | CI-8, noise |
 | offset | within +-300 nA, typical, 30 seeds | 52.3 nA, abs(mean) + 3 sigma | schematic mismatch | CI-8, offset |
 | power | <= 1.6 mW, typical | stopped numerically at 20.41 us (pending); the same deck with a 0.1 ns print step: 0.686 mW in all (analog 0.627, decimator logic 0.059; a rerun inside the bench, `signoff sim`, not kept: the sign-off voids a run that met an ngspice error) | extracted (analog), synthesised netlist (logic) | CI-8, power |
-| sndr | >= 70 dB at -6 dBFS | 76.47 / 76.51 / 75.69 dB | model with the corner's block figures | CI-8, model_sndr |
-| sndr_stretch | >= 76 dB (gates nothing) | 76.47 / 76.51 / 75.69 dB: fast misses by 0.31 dB | model | CI-8, model_sndr |
-| agreement | +-0.02 at 6 uA | -0.0039 / 0.000 / 0.000 (model 0.750; transistors 0.754, 0.750, 0.750) | model and extracted | CI-8, agreement |
+| sndr | >= 70 dB at -6 dBFS | 76.47 / 76.51 / 75.69 dB; after reviews R-13 and R-17 75.84 / 75.92 / 75.30 dB | model with the corner's block figures | CI-8, model_sndr; after: `signoff sim` model_sndr, branch model |
+| sndr_stretch | >= 76 dB (gates nothing) | 76.47 / 76.51 / 75.69 dB: fast misses by 0.31 dB; after R-13 and R-17 missed at each corner | model | CI-8, model_sndr; after: `signoff sim`, branch model |
+| agreement | +-0.02 at 6 uA | -0.0039 / 0.000 / 0.000 (model 0.750; transistors 0.754, 0.750, 0.750); after R-13 and R-17 the same | model and extracted | CI-8, agreement; after: `signoff sim`, branch model |
 | decimator_bench | 0 failures | 0 | RTL around the model | CI-8, decimator_tb |
 | decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-8, decimator_reset |
 | decimator_setup, _hold | >= 0 ns, slow and fast, 5% derate | setup 57.25 ns, hold 0.115 ns (worst, fast) | routed, stock ORFS flow | CI-8, decimator_flow |
@@ -84,9 +84,13 @@ of review R-8, but model_sndr at typical); "extracted" means the COA's extracted
 | isi (own) | within +-0.78 fC | -0.41 / -0.11 / +0.09 fC | schematic DAC | CI-8, dac_char |
 | psr (own) | <= 0.1 uA/V, 1 to 20 kHz | 0.048 / 0.043 / 0.042 uA/V | extracted | CI-8, psr |
 
-Other block figures (CI-3): IDAC1 8.0001 / 8.0012 / 8.0016 uA; comparator offset -0.16 / 0.26 /
-0.72 mV and delay 1.25 / 1.15 / 1.12 ns (model_sndr's comparator_char runs); the dumps 7.4 to
-8.1 mV from OUT1 (dac_char); VRET 4.7 to 5.6 mV above X1 in the held loop (noise bench).
+Other block figures (CI-3): IDAC1 8.0001 / 8.0012 / 8.0016 uA; the dumps 7.4 to 8.1 mV from
+OUT1 (dac_char); VRET 4.7 to 5.6 mV above X1 in the held loop (noise bench). The comparator with
+INP on the bias cell's VCM (review R-13; model_sndr's comparator_char runs, `signoff sim` on
+branch model, schematic comparator and bias): offset -0.53 / 0.31 / 1.13 mV, delay 1.21 / 1.14 /
+1.22 ns, 1.0 to 1.4 fC put on VCM by a decision and given back at the reset, VCM's time constant
+1.32 / 1.08 / 0.89 us (with the old 80 kohm, 4 pF divider on INP, CI-3: -0.16 / 0.26 / 0.72 mV
+and 1.25 / 1.15 / 1.12 ns).
 The COA drawn: 104.5 x 287.2 um (30,009 um2), zero DRC errors and an LVS match in the kit's
 decks (signoff/coa.toml, SIGNOFF PASS in CI-3, CI-6 and CI-8).
 
@@ -152,7 +156,9 @@ ZP 41, ZN 38, DP and DN 30, W 48, GP2 36, X 18 fF.
   evaluates the models at the resulting NaN on every retry (design note, Loop). The same decks
   with a 0.1 ns print step gave 0.686 mW in all (analog 0.627) and density_err +0.0039
   (pending list).
-- sndr_stretch (76 dB, gates nothing): 75.69 dB at fast (model, CI-8).
+- sndr_stretch (76 dB, gates nothing): 75.69 dB at fast (model, CI-8); since the model carries
+  the .noise total in full and the comparator's kickback on VCM (reviews R-13, R-17; `signoff
+  sim` on branch model), 75.84 / 75.92 / 75.30 dB at slow / typical / fast: missed at each corner.
 - Overload and the range's edges (DR-7): integrator 1 reaches 0.66 to 0.80 V from VCM at 0.1
   and 7.9 uA (aim 0.6); VRET moves 49 to 63 mV in overload (aim 50). The supply current in
   overload is within its aim since the limiters of review R-8 (1.26 times at most, aim 1.5).

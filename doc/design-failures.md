@@ -434,3 +434,49 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
   same in 1736 s, on a slower hour of the machine. The model of the agreement bench (320 bits)
   then moved back to Icarus, where it takes under a second against Verilator's 10 s build.
   The 3-minute aim for one whole-modulator transient stays unmet (pending: transient_time).
+
+## The comparator bench drove INP from a divider, not from the chip's VCM (review R-13)
+- Seen: comparator_char fed INP from 80 kohm and 4 pF (an old VCM divider): a kick on INP
+  recovered with 0.32 us there, against VCM's 1.08 us on the chip (the bias cell's 206 kohm
+  rppd with 5 pF and 0.14 pF of loads; 1.32 us at slow, 0.89 us at fast), and INN's X2 sat
+  at a fixed 1.65 V where VCM is 1.81 V at slow and 1.50 V at fast.
+- Fix: INP is the bias cell's VCM itself (IREF sunk at 8 uA, the cell on its own supply so that
+  iavg_ua stays the comparator's), with the modulator's 40 fF of wire and the COAs' Y inputs;
+  X2 sits at VCM's DC level. The bench now also prints the charge a decision puts on VCM and
+  VCM's time constant. Offset then moved from -0.16 / 0.26 / 0.72 mV to -0.53 / 0.31 / 1.13 mV
+  and delay from 1.25 / 1.15 / 1.12 ns to 1.21 / 1.14 / 1.22 ns at slow / typical / fast
+  (model_sndr's comparator_char runs, `signoff sim`, schematic comparator and bias).
+- On the way: the AC figure of VRET failed ('meas ac ... failed') because the deck's .save list
+  did not hold v(vret); the bench stopped model_sndr with no figure, as it should.
+
+## The model clipped its integrators at a fixed 1.4 V (review R-17)
+- Seen: V_CLIP = 1.4 V either side of VCM at every corner, where the COA outputs' limits move
+  with VCM and VDD: N1's upper limit is VCM + 1.21 V at slow (the model let it go 0.19 V further)
+  and N2's upper limit VCM + 1.93 V at fast.
+- Fix: four limits, each output's upper and lower, from benches/model_sndr.clip.sp at the corner
+  (the loop filter with D held and no servo, both integrators railed; DC points, 12 s).
+- On the way: the deck's second DC point replaced the first one's plot, and its figures were
+  gone ('no such variable'); they are kept as control variables between the two.
+
+## The model's noise fell short of the .noise total (review R-17)
+- Seen: the model's fitted spectrum integrated to 0.247 nA in band at fast against the noise
+  row's 0.259 nA (0.218 against 0.228 at typical, 0.194 against 0.205 at slow).
+- Cause: two parts. The least-squares white-plus-flicker shape matches the spectrum it is fitted
+  to within 0.3% in rms; but ngspice's .noise total is 4.5% (rms) above the integral of the
+  spectrum that the same run writes (0.2284 against 0.2181 nA at typical, trapezoidal and
+  power-law integration of the written points agree within 0.1%), so a fit of the spectrum,
+  however good, carried less than the row's figure.
+- Fix: fit_noise scales the fitted shape to the run's .noise total (times 1.050 / 1.054 / 1.048
+  at typical / slow / fast), so the model carries the row's figure; it refuses a total more
+  than 10% (rms) from its spectrum's own integral (tests/test_noise_fit.py).
+
+## X's share of a VCM move read from coa_ac above 10 kHz
+- Seen: the COAs' Y-to-X following, read as |V(X) / V(VCM)| with coa_ac's AC drive moved into
+  VCM, gave X1 0.84 at 1 kHz but 0.78 at 100 kHz and 0.68 at 1 MHz, and X2 0.93 at 100 kHz
+  (typical, extracted COA, design time).
+- Cause: coa_ac holds C1's far plate at an AC ground, so integrator 1 runs open loop; N1 then
+  swings hundreds of times VCM's move and drives current into X1's load and, through R2, into
+  X2. Not X's following.
+- Fix: the model's figure is read at 1 kHz, where the servos are out and X1 and X2 agree (0.841
+  and 0.845 at typical; 0.838 to 0.846 over the corners); VRET follows VCM by the same share
+  (0.844 to 0.845, comparator_char's AC on the bias cell), as its replica of the X stage should.

@@ -191,11 +191,43 @@ signoff/ppg_adc.toml`); signoff/coa.toml: SIGNOFF PASS, coa_ugf 16.24 MHz at slo
 
 model/ppg_channel_model.sv is the loop of analog/modulator.sp as equations (model/README.md):
 two integrators with the COA as a one-pole current amplifier (gain and UGF from coa_ac at the
-corner), C1, R2, C2, Rs and Cpd, the DAC's currents, the comparator's offset and delay, the
-DAC's inter-symbol charge once per rise-and-fall pair, and a seeded input-noise generator
-fitted to the corner's .noise spectrum (white plus flicker of fitted slope). model_sndr
+corner), C1, R2, C2, Rs and Cpd, RD2's current into X2, the DAC's currents, the comparator's
+offset and delay, its kickback on VCM, the DAC's inter-symbol charge once per rise-and-fall
+pair, each output's swing limits, and a seeded input-noise generator fitted to the corner's
+.noise spectrum (white plus flicker of fitted slope) and scaled to its total. model_sndr
 simulates those block figures at its corner and runs a -6 dBFS tone at 2.5 kHz for 2^16
 bits; agreement compares the model's and the transistors' ones-density at 6 uA.
+
+Kickback (review R-13). The comparator's INP is VCM, the bias cell's cascoded 8 uA into 206
+kohm with 5 pF; comparator_char now drives INP from that cell. A decision takes 1.0 to 1.1 fC
+from VCM at typical (1.3 to 1.4 at slow, 0.73 at fast) and the reset gives it back; VCM's peak
+move in a decision is 1.03 mV at typical, and what a decision and its reset leave for the next
+decision is under 0.01 mV, against 0.3 to 1.1 mV of offset. VCM's time constant is 1.08 us at
+typical (1.32 slow, 0.89 fast) where the old bench's 80 kohm and 4 pF recovered in 0.32 us. In
+the model the kick moves VCM, the COAs' Y with it, X1 and X2 by 0.84 of the move (the X stage's
+NMOS follower with its body effect; coa_ac's AC drive moved into VCM, 1 kHz) and N1 and N2
+through C1 and C2; the comparator sees the remaining 0.16 of it, Rs sees X1's move against the
+photodiode's node, and VRET follows VCM by the same 0.84 (the bias cell's replica of the X
+stage), so RD2's current does not move. Over six noise seeds at typical the kick moves the
+model's SNDR by +0.05 dB (76.35 against 76.30 dB, seed scatter 0.4 to 0.5 dB) and ten times the
+kick by -0.15 dB (model, design time, model_sndr's figures of the corner): the kickback on
+VCM does not limit the loop.
+
+RD2 and the output limits (review R-17). RD2 carries (V(VRET) - V(X2)) / 47 kohm into X2: VRET
+sits 5.6 / 5.0 / 4.7 mV above X2 at the loop's operating point at typical / slow / fast
+(model_sndr.noise.sp), about 0.1 uA, which moves N1's mean by about 20 mV. The outputs' limits,
+in place of a fixed 1.4 V either side of VCM, come from model_sndr.clip.sp (the loop filter
+held at 8 uA of error each way, both integrators railed): N1 + 1.49 / - 1.56 V, N2 + 1.61 / -
+1.63 V from VCM at typical; N1 + 1.21 / - 1.72, N2 + 1.29 / - 1.79 at slow; N1 + 1.75 / - 1.39, N2
++ 1.93 / - 1.47 at fast (extracted COA): the rails less a few tens of mV, moving with VCM and
+VDD. The -6 dBFS tone never reaches them; they matter at the range's edges and in overload.
+
+Noise (review R-17). The fit is scaled to the .noise total, the noise row's figure: 0.2284 /
+0.2049 / 0.2586 nA at typical / slow / fast, where the fit alone carried 0.2175 / 0.1944 /
+0.2468 nA. Most of the gap is not the fit's: ngspice's .noise total is 4.5% (rms) above the
+integral of the spectrum that the same run writes. The model is noise-limited at -6 dBFS (82.2 dB
+at typical with the noise off), so the scale costs SNDR: 0.22 dB on the mean of six seeds at
+typical (76.35 against 76.57 dB; model, design time), 0.42 dB were the noise alone to set it.
 
 ## Crossings
 
