@@ -8,7 +8,6 @@ Prints one line per device, `NAME w=..u l=..u ng=..`, as in the netlist. Targets
   tail         in triode at VGS = VDD it must not slow the pair: the same W/L drive as the pair
   latch        regeneration: gm/C from the gm/ID tables, tau well under 1 ns
   reset        R_on C of each reset node << the 97 ns low phase
-  clock buffer two inverters between the CLK pin and the tail/reset gates (review R-15)
   logic        drive rule: inverters and NOR gates sized by mobility ratio for their load
 Estimates (offset, kick, tau) are printed on stderr so the stdout stays the size list.
 Reads the gm/ID tables (make gmid) at typical and slow.
@@ -77,11 +76,6 @@ def main():
     info.append(f"pair channel charge ~{q_kick*1e15:.1f} fC unneutralised; "
                 f"neutraliser {w_d:g}u x {l_in:g}u")
     sizes += [fmt("D1", w_d, l_in), fmt("D2", w_d, l_in)]
-
-    # -- local clock buffer: B1 (the pin's only load, mobility-ratio inverter, trip near
-    # VDD/2) and B2 at twice B1, which drives the tail, four resets and the CLKB chain
-    sizes += [fmt("B1P", 2, LP_MIN), fmt("B1N", 1, LN_MIN),
-              fmt("B2P", 4, LP_MIN), fmt("B2N", 2, LN_MIN)]
 
     # -- tail: same W/L as the pair (its VGS = VDD gives more drive than the pair's VCM)
     l_t = LN_MIN
