@@ -13,6 +13,14 @@
 * abstol 10 pA, vntol 10 uV: with the defaults (1 pA, 1 uV) the step collapsed at a clock
 * edge at slow and fast, 6 uA, and in startup at slow (design failures); 10 pA over a clock
 * is 2e-18 C against 1.6 pC
+* Breakpoints 0.3 ns before each clock edge (Vbrk drives only its own resistor; the including
+* deck sets tclk0, its clock's first rising edge, and its Vclk starts there). After a
+* breakpoint ngspice takes a tenth of the step before it: with the 3 ns limit the first step
+* into a clock edge was 300 ps, across the comparator's whole decision at fast (a run with
+* 1 ns edges, fast, 4 uA stopped there at reltol 1e-4; design failures). Landing 0.3 ns
+* before the edge makes that first step at most 30 ps.
+Vbrk brk 0 pulse(0 1 {tclk0-0.3n} 0.3n 0.3n {tper/2-0.3n} {tper})
+Rbrk brk 0 1meg
 * No cshunt: every node carries only the capacitance that it has (devices' junction areas,
 * the extracted COA's wiring, the estimated wire loads in analog/modulator.sp), the same
 * circuit as the block benches that feed the model (review R-11).

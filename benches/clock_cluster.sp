@@ -14,6 +14,9 @@ Rvdd vdd_s vdd 1
 Rvddl vddl_s vddl 1
 Vclk clk_s 0 pulse(0 {vdd} {tper/2} {tedge} {tedge} {tper/2-tedge} {tper})
 Rclk clk_s clk 50
+* breakpoints 0.3 ns before each clock edge, as in benches/channel_bench.inc
+Vbrk brk 0 pulse(0 1 {tper/2-0.3n} 0.3n 0.3n {tper/2-0.3n} {tper})
+Rbrk brk 0 1meg
 XDCA vdd 0 cap_cmim w=115u l=115u
 XDCL vddl 0 cap_cmim w=58u l=58u
 Vcm vcm 0 1.65
@@ -36,7 +39,8 @@ set num_threads=1
 save v(clk) v(q) v(qb) v(dout) v(clkl) v(vdd) v(vddl) v(xcmp.op) v(xcmp.on)
 tran 1n 60u 0 3n
 meas tran qavg avg v(q) from=1u to=60u
-* figures: mean of Q over the run (the decisions follow the triangle); done = 1 once it ends
+* figures: mean of Q over the run; done = 1 once it ends. With +-5 mV Q stayed low at most
+* corners (not looked into: the deck is for the step sequence, not the comparator's figures)
 echo "done = 1"
 .endc
 .end

@@ -11,7 +11,8 @@ Vddl vddl_s 0 {vddl}
 * (a user's clock tree gives slower edges than 1 ns); the flat top is tper/2 - tedge so that
 * the clock is high for tper/2 at mid-swing and the period stays tper
 .param tedge = 1n
-Vclk clk_s 0 pulse(0 {vdd} {tper/2} {tedge} {tedge} {tper/2-tedge} {tper})
+.param tclk0 = {tper/2}
+Vclk clk_s 0 pulse(0 {vdd} {tclk0} {tedge} {tedge} {tper/2-tedge} {tper})
 * the transient's tolerances are benches/channel_bench.inc's
 * rshunt: 1 Tohm from every node to ground, a convergence aid for the DC point the run
 * starts from (at 2 uA, typical, the saturated loop has no DC solution ngspice finds

@@ -11,7 +11,8 @@ Vddl vddl_s 0 {vddl}
 * the photodiode current, stepped in 100 ns (channel_bench's own Ipd is set to 0 here)
 Ipw in 0 pwl(0 4u 25u 4u 25.1u 0.1u 45u 0.1u 45.1u 7.9u 65u 7.9u 65.1u 12u 80u 12u 80.1u 4u)
 * clock: 5.12 MHz, 1 ns edges, held low from tstop on (a bench source; tstop falls in a low phase)
-Vclkr clk_r 0 pulse(0 {vdd} {tper/2} 1n 1n {tper/2-1n} {tper})
+.param tclk0 = {tper/2}
+Vclkr clk_r 0 pulse(0 {vdd} {tclk0} 1n 1n {tper/2-1n} {tper})
 Bclk clk_s 0 v = v(clk_r) * (time < {tstop} ? 1 : 0)
 .options rshunt=1e12
 .control

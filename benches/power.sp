@@ -7,7 +7,8 @@ PPG channel: power at typical, running at mid-scale (4 uA)
 XMOD vdd vddl 0 in iref clk dout clkl modulator
 Vdd vdd_s 0 {vdd}
 Vddl vddl_s 0 {vddl}
-Vclk clk_s 0 pulse(0 {vdd} {tper/2} 1n 1n {tper/2-1n} {tper})
+.param tclk0 = {tper/2}
+Vclk clk_s 0 pulse(0 {vdd} {tclk0} 1n 1n {tper/2-1n} {tper})
 * the transient's tolerances are benches/channel_bench.inc's
 * rshunt: 1 Tohm from every node to ground, a convergence aid for the DC point the run
 * starts from (at 2 uA, typical, the saturated loop has no DC solution ngspice finds

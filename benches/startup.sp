@@ -11,7 +11,8 @@ Vddl vddl_s 0 pwl(0 0 10u {vddl})
 * clock from 50 ohm: tedge is each edge's 0-100% time, the flat top tper/2 - tedge (high for
 * tper/2 at mid-swing, period tper)
 .param tedge = 1n
-Vclk clk_s 0 pulse(0 {vdd} {10u+tper/2} {tedge} {tedge} {tper/2-tedge} {tper})
+.param tclk0 = {10u+tper/2}
+Vclk clk_s 0 pulse(0 {vdd} {tclk0} {tedge} {tedge} {tper/2-tedge} {tper})
 * the transient's tolerances are benches/channel_bench.inc's (no rshunt: the run starts
 * from 0 V, uic)
 .control

@@ -14,7 +14,8 @@ XMOD vdd vddl 0 in iref clk dout clkl modulator
 Vdd vdd_s 0 pwl(0 0 10u {vdd})
 Vddl vddl_s 0 pwl(0 0 10u {vddl})
 * clock from 50 ohm, as in benches/startup.sp
-Vclk clk_s 0 pulse(0 {vdd} {10u+tper/2} {tedge} {tedge} {tper/2-tedge} {tper})
+.param tclk0 = {10u+tper/2}
+Vclk clk_s 0 pulse(0 {vdd} {tclk0} {tedge} {tedge} {tper/2-tedge} {tper})
 * the transient's tolerances are benches/channel_bench.inc's (no rshunt: the run starts
 * from 0 V, uic)
 .control

@@ -4,7 +4,7 @@
 #   make clock-cluster   the deck at the three corners, 3 and 5 ns clock edges, triangles of
 #                        +-5, 10 and 20 mV (18 runs, about 1 to 10 minutes each); a run that
 #                        stops is voided and shows in the log
-#   make newton-trace    the deck at typical, 5 ns, 10 mV rerun with reltol 1e-3 under
+#   make newton-trace    the deck at fast, 5 ns, 10 mV rerun with reltol 1e-3 under
 #                        dev/newton_trap/osditrap.c: where ngspice stopped and the first
 #                        instances whose Newton iterate left the rails
 
@@ -18,4 +18,4 @@ clock-cluster:
 	  | tee build/clock_cluster/sim.log
 
 newton-trace:
-	sh dev/newton_trap/trace.sh typical 5n 10m
+	sh dev/newton_trap/trace.sh fast 5n 10m

@@ -8,7 +8,7 @@
 # first such instances from the last accepted time point on.
 # Arguments: corner, edge time, triangle amplitude. Exits non-zero if a step fails.
 set -eu
-corner=${1:-typical}; tedge=${2:-5n}; amp=${3:-10m}
+corner=${1:-fast}; tedge=${2:-5n}; amp=${3:-10m}
 out=build/newton_trap/${corner}_${tedge}_${amp}
 mkdir -p "$out"
 cc -O1 -Wall -shared -fPIC -o build/newton_trap/osditrap.so dev/newton_trap/osditrap.c -ldl
