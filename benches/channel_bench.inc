@@ -15,7 +15,8 @@
 * is 2e-18 C against 1.6 pC
 * Breakpoints 0.3 ns before each clock edge (Vbrk drives only its own resistor; the including
 * deck sets tclk0, its clock's first rising edge, and its Vclk starts there). After a
-* breakpoint ngspice takes a tenth of the step before it: with the 3 ns limit the first step
+* breakpoint ngspice limits the step to a tenth of the step it had set before (or of the gap to
+* the next breakpoint it knows): with the 3 ns limit the first step
 * into a clock edge was 300 ps, across the comparator's whole decision at fast (a run with
 * 1 ns edges, fast, 4 uA stopped there at reltol 1e-4; design failures). Landing 0.3 ns
 * before the edge makes that first step at most 30 ps.

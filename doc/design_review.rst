@@ -150,7 +150,8 @@ documents).
        the loop's running state (.ic), not from the open loop's railed DC point.
      - sweeps (make edge-runs, extracted COA): 1, 3 and 5 ns edges at 4 uA at every corner
        and 6 uA at fast (doc/sweeps.md): 10 of 12 through; 5 ns at typical 4 uA and fast 6
-       uA stopped numerically. Open (pending: clock_edges).
+       uA stopped numerically. After R-15's step controls (commit f3c1df2, 2026-12-25): 12 of
+       12 through, density_err within +-0.0039. Fixed.
    * - R-6
      - Files spoke of who did the work; two review documents in two folders.
      - low
@@ -185,6 +186,53 @@ documents).
      - high
      - VCM from VSS: a unit copy of IREF into 206 kohm of rppd.
      - psr (CI, every corner): the project's row psr, at most 0.1 uA/V.
+   * - R-10
+     - The phase margin is measured only where the COA carries no output current: coa_loop's
+       servos leave OUTN at zero, while in the loop OUTN carries up to +-8 uA (integrator 1)
+       and about +-6 uA (integrator 2). With +6 uA sourced (extracted COA): slow 54.5 / 50.5
+       deg, typical 54.0 / 51.0 deg (integrator 1 / 2); fast: no DC point.
+     - high
+     - Not yet fixed: the loop bench with the output currents that the loop gives each COA, and
+       the COA mended to keep 55 degrees there, are the next piece of work ("Margins under load
+       and at every corner").
+     - Open (pending: coa_pm_load).
+   * - R-11
+     - A convergence aid changed the circuit: cshunt = 10 fF on every node of the
+       whole-modulator decks, absent from the block benches that feed the model. model_sndr's
+       block decks at typical without / with it: DAC delay 9.61 / 13.20 ns, isi -0.112 /
+       -0.229 fC, comparator delay 1.141 / 1.923 ns, COA UGF 15.83 / 14.69 MHz.
+     - medium
+     - cshunt removed from benches/channel_bench.inc: every node carries only what it has
+       (junction areas in the cells, the COA's extraction, the estimated wire loads between
+       blocks in analog/modulator.sp), the circuit of the block benches. No node needed more:
+       with reltol 1e-4 (R-15) every run went through without it.
+     - model_sndr at typical (`signoff sim`, 2026-12-25; with cshunt through a copy of the
+       configuration): the figures of the failing case. The whole-modulator rows in CI-11 run
+       without it. Fixed.
+   * - R-12
+     - The COA's UGF is lowest at fast and checked only at slow: 16.24 / 15.83 / 14.93 MHz
+       (extracted; slow / typical / fast); fast also has the lowest model SNDR.
+     - medium
+     - Not yet fixed: a row of the project's own (UGF at least 15 MHz at every corner) and the
+       COA mended at fast are the next piece of work ("Margins under load and at every
+       corner").
+     - Open (pending: coa_ugf_corners).
+   * - R-13
+     - comparator_char drove INP from 80 kohm and 4 pF (an old divider): a kick recovered in
+       0.32 us there against about 1.03 us on the chip's VCM (the bias cell's 206 kohm rppd with
+       5 pF), and X2 sat at 1.65 V where VCM is 1.81 V at slow; the model had no kickback.
+     - medium
+     - The bench drives INP from the bias cell's VCM itself (IREF sunk at 8 uA, 40 fF of wire and
+       the COAs' Y inputs) and prints the charge a decision puts on VCM, VCM's time constant
+       and capacitance; the model puts that charge on VCM at each decision, takes it back at
+       the reset, lets it decay with VCM's time constant and moves the COAs' X (0.84 of it),
+       N1, N2 and VRET with it; the comparator sees the rest (model/README.md).
+     - model_sndr (`signoff sim`, branch model), slow / typical / fast: offset -0.53 / 0.31 /
+       1.13 mV (before -0.16 / 0.26 / 0.72), delay 1.21 / 1.14 / 1.22 ns (before 1.25 / 1.15 /
+       1.12), kick_fc 2.95 / 5.34 / 7.41 fC (before 3.68 / 5.35 / 7.35), a decision's charge on
+       VCM -1.32 to -1.38 / -1.01 to -1.10 / -0.73 fC, VCM's time constant 1.32 / 1.08 / 0.89 us,
+       errors 0 (schematic comparator and bias). Model: the kick moves the mean SNDR of six
+       seeds at typical by +0.05 dB (seed scatter 0.4 to 0.5 dB). Fixed.
    * - R-14
      - The decimator's reset release was stated three ways: the RTL header asked for a
        release away from a falling edge, flow/decimator.sdc assumed rst_n from a register
@@ -210,6 +258,32 @@ documents).
        0.229 ns, route 0, against 57.254 and 0.115 ns before. Planted fault
        decimator_comb_delay (patch regenerated for the moved RTL): decimator_tb failures 76
        (`signoff sim` on a patched copy). Handled.
+   * - R-15
+     - Whole-modulator runs stopped with "timestep too small": start-up at slow (41.54 us) and
+       power at typical (20.41 us) on every CI run; 5 ns clock edges at typical 4 uA every few
+       tens of microseconds; the comparator, level shifters and supplies alone stopped too.
+     - high
+     - Cut down to benches/clock_cluster.sp (`make clock-cluster`: three corners, 3 and 5 ns
+       edges, three triangles on INN) and traced with dev/newton_trap (`make newton-trace`, the
+       Newton iterate handed to each PSP instance). Cause, numerical: at the latch's decision
+       or reset the step control proposed steps several times the latch's time constant,
+       Newton swung between its states, the kit's PSP models have no voltage limiting, an
+       iterate ran to kilovolts and ngspice retried every shorter step from it (design
+       failures). Fix: reltol 1e-4 in the whole-modulator decks (the review's allowed
+       fallback, about twice the time) and a breakpoint 0.3 ns before each clock edge (after
+       a breakpoint ngspice's first step is a tenth of the step before it: 300 ps after the
+       3 ns limit); KLU kept (no run with it stopped). A local clock
+       buffer in the comparator was tried and taken out (16 of 18 cluster runs stopped with it
+       at reltol 1e-3; 20% more time points at 1 ns edges); trtol 1 at reltol 1e-3 left 2,794
+       out-of-rail iterates in the traced run.
+     - Cluster (by hand, 2026-12-25): reltol 1e-3 with cshunt 8 of 18 stopped, without 14 of
+       18; reltol 1e-4 18 of 18 through; traced run 47,035 evaluations beyond +-5 V and a stop
+       at 1e-3, 12 (at most 5.9 V, recovered) at 1e-4; the edge sweep at 1e-4 then stopped
+       once (fast, 4 uA, 1 ns edges, 16.50 us: the first step after a clock edge's breakpoint
+       was 300 ps), so a breakpoint 0.3 ns before each clock edge was added: that deck through
+       with no evaluation beyond +-5 V; cluster 18 of 18 through (17 with none beyond +-5 V;
+       with the breakpoints at 1e-3, 7 of 18 stopped). Edge sweep (commit f3c1df2, doc/sweeps.md):
+       12 of 12 through, density_err within +-0.0039. CI-11: see the README. Fixed.
    * - R-16
      - The README, the datasheet, the design note and this table name `make overload`; there was
        no such target. The other named targets existed, but the design-time runs on the
@@ -236,40 +310,6 @@ documents).
        refuse partial runs. Fixed. Open: the design note's overload figures (N1 within 0.66
        to 0.80 V of VCM, 1.23 times with the clock stopped and VRET 49 mV at typical) differ
        from this run and are to be renewed.
-   * - R-18
-     - The README's main command failed on a fresh clone (`git clone`, then `make setup` and
-       `make demo` with an empty HOME): "layout of coa: there is no file build/gds/coa.gds".
-       demo simulates the extracted COA (signoff/ppg_adc.toml gives coa a layout) but depended
-       only on the gm/ID tables; `make setup` left the kit's Python without gdstk, which only
-       .ci/run installed, so CI passed where a user failed.
-     - high
-     - demo (and plots through it) depends on build/gds/coa.gds, not on the gm/ID tables,
-       which it does not read; the GDS waits for gdstk in
-       the kit's Python (kit-gdstk, installed if missing); `make setup` installs
-       requirements.txt into python3 and gdstk into $PYTHON_EXE, and `make tools` checks
-       KLayout's module there. .ci/run installs the Debian packages it uses if missing, then
-       runs `make setup` and `make test` as the README says, and prints its time on any exit.
-     - A fresh clone of e8b5f5e with an empty HOME: `make setup` (3 s), then `make demo`
-       (469 s, the GDS built first, extracted COA): density 0.496094, density_err -0.003906
-       at 4 uA, typical; plot build/plots/modulator_4u.png. gdstk: a copy of the kit's Python
-       without it got it from `make setup` (7 s) and, removed again, from `make -B
-       build/gds/coa.gds`. Fixed.
-   * - R-13
-     - comparator_char drove INP from 80 kohm and 4 pF (an old divider): a kick recovered in
-       0.32 us there against about 1.03 us on the chip's VCM (the bias cell's 206 kohm rppd with
-       5 pF), and X2 sat at 1.65 V where VCM is 1.81 V at slow; the model had no kickback.
-     - medium
-     - The bench drives INP from the bias cell's VCM itself (IREF sunk at 8 uA, 40 fF of wire and
-       the COAs' Y inputs) and prints the charge a decision puts on VCM, VCM's time constant
-       and capacitance; the model puts that charge on VCM at each decision, takes it back at
-       the reset, lets it decay with VCM's time constant and moves the COAs' X (0.84 of it),
-       N1, N2 and VRET with it; the comparator sees the rest (model/README.md).
-     - model_sndr (`signoff sim`, branch model), slow / typical / fast: offset -0.53 / 0.31 /
-       1.13 mV (before -0.16 / 0.26 / 0.72), delay 1.21 / 1.14 / 1.22 ns (before 1.25 / 1.15 /
-       1.12), kick_fc 2.95 / 5.34 / 7.41 fC (before 3.68 / 5.35 / 7.35), a decision's charge on
-       VCM -1.32 to -1.38 / -1.01 to -1.10 / -0.73 fC, VCM's time constant 1.32 / 1.08 / 0.89 us,
-       errors 0 (schematic comparator and bias). Model: the kick moves the mean SNDR of six
-       seeds at typical by +0.05 dB (seed scatter 0.4 to 0.5 dB). Fixed.
    * - R-17
      - The model left RD2 (47 kohm, X2 to VRET) out, clipped both outputs at a fixed 1.4 V, and
        its fitted noise integrated below the noise row's figure: 0.247 against 0.259 nA at
@@ -290,6 +330,24 @@ documents).
        scatters by 0.5 dB): sndr met, sndr_stretch (gates nothing) missed at each corner.
        agreement (`signoff sim`, branch model, model against the extracted COA) -0.0039 /
        0.000 / 0.000, as before. Fixed.
+   * - R-18
+     - The README's main command failed on a fresh clone (`git clone`, then `make setup` and
+       `make demo` with an empty HOME): "layout of coa: there is no file build/gds/coa.gds".
+       demo simulates the extracted COA (signoff/ppg_adc.toml gives coa a layout) but depended
+       only on the gm/ID tables; `make setup` left the kit's Python without gdstk, which only
+       .ci/run installed, so CI passed where a user failed.
+     - high
+     - demo (and plots through it) depends on build/gds/coa.gds, not on the gm/ID tables,
+       which it does not read; the GDS waits for gdstk in
+       the kit's Python (kit-gdstk, installed if missing); `make setup` installs
+       requirements.txt into python3 and gdstk into $PYTHON_EXE, and `make tools` checks
+       KLayout's module there. .ci/run installs the Debian packages it uses if missing, then
+       runs `make setup` and `make test` as the README says, and prints its time on any exit.
+     - A fresh clone of e8b5f5e with an empty HOME: `make setup` (3 s), then `make demo`
+       (469 s, the GDS built first, extracted COA): density 0.496094, density_err -0.003906
+       at 4 uA, typical; plot build/plots/modulator_4u.png. gdstk: a copy of the kit's Python
+       without it got it from `make setup` (7 s) and, removed again, from `make -B
+       build/gds/coa.gds`. Fixed.
    * - F-1
      - The extracted COA lost about 8 degrees of phase margin in integrator 2 (50.0 deg at
        slow; W and GP2 carry 45 and 40 fF of wiring, DP and DN 30 fF).
@@ -346,7 +404,9 @@ documents).
        went through (power 0.686 mW, start-up at slow +0.0039) but was taken out, because the
        sign-off voids a run that met an ngspice error.
      - modulator, startup, power, agreement (CI-3, CI-6, CI-8): 14 of the 16 whole-modulator runs of
-       the rows went through. Open (pending: ppg_adc:spec:startup, ppg_adc:spec:power).
+       the rows went through. Then R-15: the cause traced (a diverging Newton iterate at the
+       latch's decision or reset, no voltage limiting in PSP, retries from that iterate) and
+       reltol 1e-4 in the decks; see R-15 for its runs.
    * - F-7
      - coa_loop's DC point on the extracted COA with the limiters of R-8 is not found at the
        crossing ff, 3.135 V, 70 C, res and cap bcs (N1 1.46 V from VCM, no figure).

@@ -522,11 +522,30 @@ for a run that ngspice stopped, on the part before the stop (states are then not
 }
 
 
+def old_section(text, heading):
+    """The section of an earlier doc/sweeps.md that starts at the line `heading`, up to the next
+    '## ' heading (or the end), without its trailing blank lines."""
+    lines = text.splitlines()
+    if heading not in lines:
+        raise SweepError(f"the earlier file has no section '{heading}' to keep")
+    i = lines.index(heading)
+    j = next((k for k in range(i + 1, len(lines)) if lines[k].startswith("## ")), len(lines))
+    return "\n".join(lines[i:j]).rstrip()
+
+
+def set_present(name):
+    """True if every run folder's stamp of the set is in build/sweeps."""
+    return all((SWEEPS / f"{folder}.stamp").exists() for folder, *_ in SETS[name])
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="tables of the whole-modulator sweeps")
     ap.add_argument("what", choices=["table", "doc"])
     ap.add_argument("set", nargs="?", choices=list(SETS))
     ap.add_argument("--out", default=None)
+    ap.add_argument("--keep", action="store_true",
+                    help="doc: keep a set's section (and the cells it cites) from the earlier "
+                         "--out file where the set's runs are not in build/sweeps")
     a = ap.parse_args(argv)
     try:
         if a.what == "table":
@@ -548,11 +567,30 @@ def main(argv=None):
                      "run: bench, corner, input and the commit of the cells it ran; run times "
                      "are one ngspice thread each, several runs at once on a shared machine. "
                      f"Written {datetime.date.today().isoformat()}."]
+            earlier = None
+            if a.keep:
+                if not a.out or not pathlib.Path(a.out).exists():
+                    raise SweepError("--keep needs the earlier file as --out")
+                earlier = pathlib.Path(a.out).read_text()
+            kept = []
             for name in SETS:
+                if earlier is not None and not set_present(name):
+                    heading = INTRO[name].splitlines()[0]
+                    kept.append(heading[3:])
+                    parts += [old_section(earlier, heading) + "\n\n(Kept from the earlier "
+                              "file: these runs are not in build/sweeps/ and were not rerun "
+                              "with this file's other sections.)"]
+                    continue
                 runs = read_set(name)
                 parts += [INTRO[name], TABLES[name](runs), summary(name, runs),
                           "Runs:\n\n" + provenance(runs)]
             parts += ["## Cells simulated", changes_text()]
+            if kept:
+                prev = "## Cells simulated by the kept sections"
+                src = prev if prev in earlier.splitlines() else "## Cells simulated"
+                parts += [prev + "\n\n" + old_section(earlier, src).split("\n", 1)[1].strip()]
+                parts[2] += (" Sections kept from the earlier file (" + ", ".join(kept)
+                             + ") keep their own runs and dates.")
             text = "\n\n".join(parts) + "\n"
     except SweepError as e:
         print(f"sweeps: {e}", file=sys.stderr)

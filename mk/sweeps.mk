@@ -8,6 +8,8 @@
 #   make cpd-sweep       Cpd = 10, 20, 30, 50 pF at 2, 4, 6 uA, typical; 50 pF at 4 uA, slow and fast
 #   make startup-times   0.1, 4, 7.9 uA at typical; 0.1 and 7.9 uA at slow and fast (150 us runs)
 #   make sweeps-doc      doc/sweeps.md from the three tables (measure/sweeps.py)
+#   make edge-doc        doc/sweeps.md with a new edge table, the other sections kept from the
+#                        file where their runs are not in build/sweeps (labelled as kept)
 #   make sweeps          all of the above
 #   make overload        benches/overload.sp (dev/channel.toml, schematic): 4, 0.1, 7.9, 12 uA
 #                        (over full scale), 4 uA again, then the clock stopped; typical, slow,
@@ -23,7 +25,7 @@ SWEEP_SIM = signoff sim dev/sweeps.toml -j $(SWEEP_JOBS)
 STAMP = { echo "commit $$(git log -1 --format=%h)"; echo "started $$(date -Is)"; \
 	  git status --short analog/ | sed 's/^/analog /'; } > $(SWEEPS)/$(1).stamp
 
-.PHONY: edge-sweep cpd-sweep startup-times sweeps-doc sweeps edge-runs cpd-runs startup-runs \
+.PHONY: edge-sweep cpd-sweep startup-times sweeps-doc edge-doc sweeps edge-runs cpd-runs startup-runs \
         overload overload-runs
 
 # signoff sim's exit status is not the result here: measure/sweeps.py reads every run
@@ -65,6 +67,9 @@ startup-times: startup-runs
 
 sweeps-doc:
 	$(PYTHON) -m measure.sweeps doc --out doc/sweeps.md
+
+edge-doc: edge-sweep
+	$(PYTHON) -m measure.sweeps doc --keep --out doc/sweeps.md
 
 sweeps: edge-sweep cpd-sweep startup-times
 	$(MAKE) sweeps-doc

@@ -131,8 +131,9 @@ ihp-sg13g2, KLayout's module in the kit's Python $PYTHON_EXE, default /opt/eda/b
 and installs the Python packages a user needs: those of requirements.txt (numpy, scipy,
 matplotlib, pytest, gdstk) into python3, and gdstk into the kit's Python, which draws the
 COA. `make demo` simulates the extracted COA, so it builds build/gds/coa.gds first (`make
-layout`, layout/coa.py; a few seconds); the run takes 8 to 12 minutes on one core (469 s in
-a fresh clone with an empty HOME, density 0.496094 at 4 uA).
+layout`, layout/coa.py; a few seconds); the run took 469 s on one core in a fresh clone with an empty HOME
+(density 0.496094 at 4 uA) before review R-15's step controls, which about doubled the time
+of a whole-modulator run (15 to 22 minutes beside six other simulations).
 
 The test command (the Python tests, then `signoff run` on every configuration in signoff/):
 
@@ -155,6 +156,8 @@ simulations at a time, one ngspice thread each):
 | `make model-figures`, `make model-records` | model_sndr at three corners (block figures from the extracted COA, about 2 min each), then the model's long records | model/records.md | tens of minutes |
 | `make model-plots` | the model's SNDR against level and spectrum (after model-records) | doc/plots/ | seconds after the records |
 | `make datasheet-plots` | `make coa-gain-phase-plot` and `make input-noise-plot` (extracted COA) | doc/plots/ | under a minute |
+| `make clock-cluster` | benches/clock_cluster.sp (dev/comparator.toml, schematic): the comparator, level shifters and supplies alone, three corners, 3 and 5 ns clock edges, three triangles on INN (review R-15) | build/clock_cluster/sim.log (figures in the design failures) | 18 runs of 1 to 10 min |
+| `make newton-trace` | that deck at fast, 5 ns, +-10 mV under dev/newton_trap/osditrap.c, at reltol 1e-3 and 1e-4: where a run stops and how many model evaluations see a node beyond +-5 V | printed | about 3 min |
 | `make layout-plot` | the COA's layout | doc/plots/coa_layout.png | seconds |
 | `make plots` | `make demo`, its plot copied | doc/plots/modulator_4u.png | as demo |
 

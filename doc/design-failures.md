@@ -245,6 +245,8 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
   14.26 us (0.5 ns). These stops have the mechanism of the entry on CI-3's two stops below (a
   diverged Newton iterate, then NaN on every retry); at typical with 5 ns edges it strikes
   every few tens of microseconds.
+- Closed by review R-15 (the entry on the comparator's clock edges below): reltol 1e-4 and a
+  breakpoint before each clock edge; the edge sweep then ran 12 of 12 through.
 
 ## The planted C_Z fault no longer gave a clean catch
 - Seen: CI on a clean clone: with the ZN half of C_Z on DN (the COA redrawn from the patched
@@ -516,3 +518,77 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
 - Fix: the model's figure is read at 1 kHz, where the servos are out and X1 and X2 agree (0.841
   and 0.845 at typical; 0.838 to 0.846 over the corners); VRET follows VCM by the same share
   (0.844 to 0.845, comparator_char's AC on the bias cell), as its replica of the X stage should.
+
+## Whole-modulator runs stopped at the comparator's clock edges (review R-15)
+- Seen: on every CI run the start-up run at slow (41.54 us) and the power run at typical
+  (20.41 us) stopped with "timestep too small" at node vdd; with 5 ns clock edges a typical
+  4 uA run stopped every few tens of microseconds. The review cut the deck down to the
+  comparator, both level shifters and the supplies (no COA), which still stopped.
+- Cut down: benches/clock_cluster.sp (dev/comparator.toml, `make clock-cluster`): that cluster
+  with INN on a triangle about VCM, at three corners, 3 and 5 ns edges, triangles of +-5, 10
+  and 20 mV (18 runs of 60 us, schematic, ngspice by hand, 2026-12-25). With the former
+  whole-modulator tolerances (reltol 1e-3, cshunt 10 fF, KLU) 8 of the 18 stopped; without
+  cshunt 14 of 18.
+- Where: dev/newton_trap/osditrap.c, a preload library that reads the Newton iterate handed
+  to each PSP instance (`make newton-trace`). First stop traced (typical, 5 ns, +-10 mV, cshunt
+  10 fF, stop at 5.96016 us): the last accepted point lies 3.3 ns into a rising edge (CLK at
+  2.25 V) while the StrongARM regenerates. The step control had accepted 171 ps and then tried
+  280 ps; for 100 iterations Newton swung OP and ON between the latch's two states, then an
+  iterate put OP at 5.59 V and ON at -1.30 V, then tens of volts and kilovolts. The retry at a
+  35 ps step started from that last iterate (M3's drain at 4.2 kV), and so did every shorter
+  one: NaN, and "timestep too small" names vdd, the first node. On the deck without cshunt the
+  fatal iterate fell in the reset at a falling edge (the SR latch's RN at 16.6 V, 1.57 us).
+- Cause: numerical, not a circuit fault (no node without capacitance or DC path was found;
+  the level shifters only move the step sequence). A step several times the latch's
+  regeneration time constant makes the implicit (gear) step equation of the regenerating pair
+  nearly singular; the kit's PSP models carry no voltage limiting ($limit), unlike ngspice's
+  built-in MOS models, so an overshooting iterate leaves the rails; and ngspice's OSDI
+  interface evaluates the retry at that last iterate, not at a prediction from the accepted
+  states, so no shorter step recovers.
+- Attempt 1, a local clock buffer in the comparator (two inverters between CLK and the tail
+  and reset gates, as the review proposed for a clock tree's slow edges): with reltol 1e-3 and
+  no cshunt 16 of the 18 cluster runs stopped (the traced stop: the buffer's output at -10 V
+  in the fatal iterate, at a falling edge). With reltol 1e-4 all 18 went through, but the
+  power run took 84,374 time points against 70,101 without the buffer (1190 s against 902 s,
+  four runs at once): the buffer adds a second sharp edge inside each 1 ns clock edge. Not
+  kept: it cures no stop, and the loop meets its density with 5 ns edges without it.
+- Attempt 2, trtol 1 at reltol 1e-3: 18 of 18 cluster runs through (with the buffer); but in
+  the traced run 2,794 model evaluations were handed an iterate beyond +-5 V (Newton
+  recovered), so its margin is thin. Not kept.
+- Attempt 3, reltol 1e-4: 18 of 18 cluster runs through without cshunt, with KLU. In the
+  traced run (typical, 5 ns, +-10 mV) 12 evaluations, all at one time point, saw a node
+  beyond +-5 V (at most 5.9 V) and Newton recovered, against 47,035 and a stop at reltol
+  1e-3. The power deck at typical went through (analog 0.621 mW, by hand, 902 s with four
+  runs at once; CI-8's whole-modulator runs at reltol 1e-3 with cshunt took 458 to 514 s with
+  eight at once). But the edge sweep on it (`signoff sim dev/sweeps.toml modulator_edge`,
+  2026-12-25) stopped once in 12: fast, 4 uA, 1 ns edges at 16.50 us.
+- That stop, traced: the fatal step was the first after the breakpoint at a rising clock
+  edge's start, 300 ps long, and ended with CLK at 1.04 V, where at fast the tail is on and
+  the latch already regenerating (OP and ON at -56 and +54 V in the iterate). After a
+  breakpoint ngspice limits the step to a tenth of the shorter of the step it had set before
+  and the gap to the next breakpoint it knows (its dctran.c), and before an edge that step is
+  the 3 ns limit; every rising edge of that run had begun with a 300 ps step, and Newton had
+  already run beyond +-5 V at several of them and recovered (712,081 such evaluations in the
+  run).
+- Fix: reltol 1e-4, and a breakpoint 0.3 ns before each clock edge (benches/channel_bench.inc:
+  a pulse source that drives only its own resistor, its edges ending where the clock's begin),
+  so the first step into an edge is at most 30 ps. The same fast 4 uA, 1 ns deck then ran
+  through with no evaluation beyond +-5 V (density_err 0, by hand under the trace, 71,508 time
+  points). On the cluster (three corners, 3 and 5 ns edges, three triangles): 18 of 18 through,
+  17 of them with no evaluation beyond +-5 V and one with 15; with the breakpoints at reltol
+  1e-3, 7 of 18 stopped (6,928 to 120,619 evaluations beyond +-5 V in each run), so both parts
+  are needed. The edge sweep with both (`signoff sim dev/sweeps.toml modulator_edge`, commit
+  f3c1df2, 2026-12-25, doc/sweeps.md): 12 of 12 runs through (1, 3 and 5 ns at the three
+  corners at 4 uA, and at fast 6 uA), |density_err| at most 0.0039, 929 to 1363 s each with
+  six to nine at once. KLU stays: every run above used it.
+
+## A convergence aid changed the whole-modulator circuit (review R-11)
+- Seen: cshunt = 10 fF on every node of the whole-modulator decks, absent from the block
+  benches that feed the model, slowed the DAC and the comparator there: model_sndr's block
+  decks at typical (schematic DAC and comparator, extracted COA, `signoff sim`, 2026-12-25)
+  without and with it: DAC delay 9.61 / 13.20 ns, isi -0.112 / -0.229 fC, comparator delay
+  1.141 / 1.923 ns, offset 0.31 / 0.34 mV, COA UGF 15.83 / 14.69 MHz.
+- Fix: cshunt removed from benches/channel_bench.inc; the nodes carry what they have (junction
+  areas in the cells, the COA's extraction, the estimated wire loads between blocks in
+  analog/modulator.sp). No node needed more: with reltol 1e-4 every cluster and
+  whole-modulator run of the edge sweep and of CI went through without it.

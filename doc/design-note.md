@@ -46,79 +46,28 @@ On-chip decoupling: 20 pF cap_cmim on VDD and 5 pF on VDDL in the modulator. Wit
 cells met the bench's supply only through its 1 ohm, and whole-modulator runs stopped with
 "timestep too small" at node vdd at clock edges (design failures).
 
-The whole-modulator decks run with reltol 1e-3, abstol 10 pA, vntol 10 uV, a 3 ns step
-limit, cshunt 10 fF, KLU and rshunt = 1 Tohm (a DC-point aid: at most 3.3 pA a node, 4e-7 of
-IDAC1); the design failures list says why each was needed. Now and then a run still stops
-with "timestep too small" about 1 ns after a rising clock edge, while the comparator
-regenerates (two of CI-3's sixteen whole-modulator runs of the rows; pending list). The stop is
-the simulator's, not the circuit's: at the failing time point a Newton iterate diverges (on
-CI-3's power deck VDD reaches -12 V in it), PSP's evaluation of one device then takes the log
-of a negative number, and because ngspice's OSDI interface evaluates the kit's PSP and r3_cmc
-models at the previous Newton iterate on every retry, each shorter retry meets the same NaN
-(design failures: the trap on the first invalid operation that showed it). The power and
-start-up decks that stop in CI run through with another step sequence, with figures that meet
-their rows (by hand). A bench that reruns such a stop was tried and taken out: the sign-off
-voids any run that met an ngspice error.
-
-## DAC
-
-IDAC1 and IDAC2 are degenerated, cascoded PMOS copies of the bias cell's IREF leg: the unit
-is 8 uA in a w = 16 um, l = 4 um PMOS over 100 kohm of rppd (0.8 V of degeneration, raised
-from 0.6 V for noise), cascode l = 1 um at VBPC; IDAC2 is the half unit (W / 2, R x 2). The
-full scale is IDAC1 alone, a 1:1 copy of the bench's 8 uA, so no R or C corner moves it:
-dac_char (run 2) gives IDAC1 = 8.0006 / 8.0012 / 8.0016 uA at slow / typical / fast (DR-5),
-and 8.0003 to 8.0016 uA with OUT1 50 mV either side of VCM. No filter sits on the bias lines
-(DR-3). The DAC held on gives 0.10 nA of input noise (dac_noise, design-time, typical; its
-share is 0.12 nA).
-
-Steering: PMOS pairs (w = 1 um, l = 0.4 um), active-low, D on the DUMP side. Each gate is
-driven by one of four cross-coupled NOR2 (make-before-break, DR-11): a switch gate falls
-fast (the pull-down through a long limiter NMOS, about 5 ns, so that its Cgs coupling keeps
-the pair's summed current above 0.93 of IDAC1) and rises only after the other gate of its
-pair has fallen. Overlap (dac_char, `signoff sim`, at the loop's levels): 3.1 ns typical, 2.7 ns fast. The dumps go to VRET.
-
-Inter-symbol error: dac_char holds OUT1 and OUT2 where the loop holds them, at a real COA's
-X (wired as integrator 1, 10 Mohm across C1 for its DC point), with the dumps on the bias
-cell's VRET; it refuses a figure unless that COA's OUTN is within 0.1 V of X and the dumps
-within 10 mV of OUT1 (review R-7: with OUT1 at VDD/2 the bench hid +9.2 fC at typical and
-+21 fC at fast per rise and fall, caused by a dump 0.17 V away from OUT1 during the
-make-before-break overlap). After its pattern it drives D on for 1, 2, 3, 5 and 8 clocks,
-each after 4 clocks off, and prints each pulse's charge error against an ideal NRZ pulse, its
-window holding the pulse's rise, fall and settling tail; isi_fc is the largest in magnitude.
-With VRET following the X-stage replica (Bias) the dumps sit 8.1 mV (typical) and 8.4 mV
-(fast) above OUT1, and isi_fc is +0.48 fC at typical and +0.24 fC at fast (dac_char,
-`signoff sim`, schematic), inside the 0.78 fC of the project's isi row. dac_char runs about
-five minutes a corner (0.05 ns steps over 11.8 us).
-
-## Bias
-
-From IREF (8 uA sunk by the user, 1 Gohm of leakage allowed, DR-5): the degenerated PMOS
-unit diode-connected through its cascode (VBP, VBPC), a 2 x copy into a high-swing NMOS
-cascode reference (VBN, VBNC at 0.5 uA per um, l = 4 um). No start-up circuit is needed:
-IREF alone drives the cell.
-
-VCM is referenced to VSS, not VDD (review R-9): a cascoded unit copy of IREF (8 uA) into
-206 kohm of rppd, filtered by 5 pF (tau 1.0 us, DR-3; with 10 pF it settled 7.2 us after the
-ramp at the crossing ss, 0 C, res wcs, against the 5 us of DR-3; bias_startup with 5 pF: 12.3 /
-10.2 / 10.0 us from the start of the 10 us ramp at slow / typical / fast, `signoff sim`). The photodiode's anode is on VSS and
-X1 follows VCM below 160 kHz, so a VDD-referred VCM turned supply ripple into input current
-through the photodiode's 20 pF: 0.055 / 0.55 / 1.09 uA per volt at 1 / 10 / 20 kHz (psr,
-typical, on the earlier cell). Now: 0.039 uA/V worst in band at typical, 0.041 at slow,
-0.038 at fast (psr, `signoff sim`, schematic; the project's row asks 0.1). VCM takes the rppd
-corners: 1.806 V at slow (wcs), 1.649 V typical, 1.497 V at fast (noise bench's operating
-point); the COA's stacks were checked with Y at that VCM (stack table).
-
-XREP: a half-size replica of the COA's X stage (MRA, MRB, MRNX, MRPX from Y = VCM, 3 uA in
-each level shifter, the pair at IQ / 2) whose X node carries no current. It sits where the
-COAs' virtual grounds sit at every corner, X - Y included (review R-2, R-7). VRET is an
-open-loop PMOS source follower at 20 uA class A (DR-10) whose gate comes from a PMOS
-translinear chain from XREP (MV1 follower, MV3 matched diode, MV4 the follower's 1:13
-replica), so VRET = XREP plus a few mV: VRET - X1 = +5.9 / +6.8 / +6.3 mV at slow / typical
-/ fast (noise bench's operating point, schematic). The dumps therefore stay within 10 mV of
-OUT1 and OUT2.
-
-Supply current of the bias cell: IREF's 8 uA, the NMOS reference's 16 uA, VCM's 8 uA, the
-replica's about 7 uA, the chain's 4 uA and the follower's 20 uA.
+The whole-modulator decks run with reltol 1e-4, abstol 10 pA, vntol 10 uV, a 3 ns step
+limit, KLU and rshunt = 1 Tohm (a DC-point aid: at most 3.3 pA a node, 4e-7 of IDAC1); the
+design failures list says why each was needed. No node gets capacitance that it does not have
+(no cshunt, review R-11): the blocks carry their junction areas, the COA its extracted wiring,
+and the nets between blocks their estimated wire loads, as in the block benches that feed the
+model. With reltol 1e-3 runs stopped with "timestep too small" at a clock edge now and then
+(review R-15). The cause, found on the comparator, level shifters and supplies alone
+(benches/clock_cluster.sp, make clock-cluster) with a trace of the Newton iterate that each
+PSP instance is handed (dev/newton_trap, make newton-trace): while the StrongARM regenerates
+(or is reset, at a falling edge), the step control proposed steps (170 to 280 ps in the first
+traced stop) several times the latch's time constant; the
+implicit step equation of the regenerating pair is then nearly singular, Newton swings between
+the latch's two states, and the kit's PSP models have no voltage limiting ($limit), so an
+iterate runs beyond the rails (tens of volts, then kilovolts, then NaN); ngspice retries the shorter step from that same iterate, so no step recovers.
+Two step controls cure it, and both are needed: reltol 1e-4, and a breakpoint 0.3 ns before
+each clock edge (benches/channel_bench.inc), because after a breakpoint ngspice limits the step
+to a tenth of the shorter of the step it had set before and the gap to the next breakpoint it
+knows (its dctran.c): 300 ps after the 3 ns limit, long enough to cross the whole decision at
+fast. With both, the cluster's 18 runs (three corners, 3 and 5 ns edges, three triangles) went
+through, 17 with no model evaluation at a node beyond +-5 V; with reltol 1e-3 and the
+breakpoints 7 of 18 stopped. They cost about twice the time of a whole-modulator run (design
+failures).
 
 ## Comparator and level shifters
 
@@ -126,7 +75,12 @@ The comparator is a 3.3 V StrongARM (input pair W x L = 4 um2, 5 mV sigma of dVT
 inverters on its outputs and a NOR SR latch; kickback is neutralised by NMOS gate capacitors
 on INP and INN driven from CLK delayed by two inverters. Its sizes and their reasons are in
 analog/comparator.sp and sizing/comparator.py; the failures met on the way (hysteresis,
-kickback turned into an offset) are in the design failures list. The level shifters are two
+kickback turned into an offset) are in the design failures list. CLK drives the tail and the
+reset switches directly. A local clock buffer (two inverters) was tried for review R-15 and
+taken out again: the stops it was meant to cure are numerical (Loop, above), and with the
+clock's 1 ns edges it only added a second sharp edge inside each clock edge (20% more time
+points in the power run); the loop meets its density with 1, 3 and 5 ns clock edges without it
+(doc/sweeps.md). The level shifters are two
 sg13_hv inverters on VDDL whose first stage takes the 3.3 V swing on its gates, with no
 static current. The comparator's INN presents 21.5 fF with CLK low and 25.7 fF with CLK high
 (AC at 10 MHz on the comparator cell, typical, schematic, design time); coa_ac loads N2 with
