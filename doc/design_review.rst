@@ -207,8 +207,8 @@ documents).
        blocks in analog/modulator.sp), the circuit of the block benches. No node needed more:
        with reltol 1e-4 (R-15) every run went through without it.
      - model_sndr at typical (`signoff sim`, 2026-12-25; with cshunt through a copy of the
-       configuration): the figures of the failing case. The whole-modulator rows in CI-11 run
-       without it. Fixed.
+       configuration): the figures of the failing case. The whole-modulator rows of CI-11 ran
+       without it and met (SIGNOFF PASS). Fixed.
    * - R-12
      - The COA's UGF is lowest at fast and checked only at slow: 16.24 / 15.83 / 14.93 MHz
        (extracted; slow / typical / fast); fast also has the lowest model SNDR.
@@ -283,7 +283,9 @@ documents).
        was 300 ps), so a breakpoint 0.3 ns before each clock edge was added: that deck through
        with no evaluation beyond +-5 V; cluster 18 of 18 through (17 with none beyond +-5 V;
        with the breakpoints at 1e-3, 7 of 18 stopped). Edge sweep (commit f3c1df2, doc/sweeps.md):
-       12 of 12 through, density_err within +-0.0039. CI-11: see the README. Fixed.
+       12 of 12 through, density_err within +-0.0039. CI-11 (`.ci/run`,
+       clean clone of 288905f): SIGNOFF PASS, every whole-modulator run through (start-up
+       0.0000 at each corner, power 0.681 mW), 2535 s. Fixed.
    * - R-16
      - The README, the datasheet, the design note and this table name `make overload`; there was
        no such target. The other named targets existed, but the design-time runs on the

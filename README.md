@@ -9,8 +9,11 @@ a single supply, followed by a sinc3 decimator by 128 on the kit's standard cell
 State: every block of the specification is built. The analog blocks are kit transistors;
 the COA is drawn (layout/coa.py), passes the kit's DRC and LVS through signoff, and every
 sign-off bench simulates its extracted netlist; the real-number model carries the SNDR rows;
-the decimator goes through the kit's stock OpenROAD flow. What is still open stands on the
-pending list (signoff/pending) and in the table below.
+the decimator goes through the kit's stock OpenROAD flow. Both sign-off configurations give
+SIGNOFF PASS in CI (CI-11, below). What is still open, the project's own aims and review
+findings not built yet (the COA's margin under load and its UGF at every corner, overload
+swing, the X-Y offset, the crossings, one transient's time), stands on the pending list
+(signoff/pending).
 
 ## Block diagram
 
@@ -41,74 +44,59 @@ the design note (doc/design-note.md) gives the reasons, doc/datasheet.md the fig
 
 ## Results
 
-"CI-8" is `.ci/run` on a clean clone of commit 6d8e66a with an empty HOME and a copy of the
-shared lock beside it (2026-12-24, 1519 s): signoff/coa.toml gave SIGNOFF PASS (lock, DRC, LVS,
-extraction, coa_ugf on the extracted COA, the layout fault caught); signoff/ppg_adc.toml gave
-SIGNOFF OPEN: 16 of 18 rows met, all four planted faults caught, and two whole-modulator runs
-stopped with "timestep too small" (start-up at slow, 41.54 us; the power run at typical,
-20.41 us), both on the pending list. Every row's figure is the same as in CI-6 (a clean clone
-of a02f12e, 2172 s), which stopped at the same two times, as did CI-3 (721bdf3) and CI-5
-(6506055); CI-8 differs from CI-6 in the model's simulator (Verilator, the same bits) and in
-circuit fault 1 (C_Z's ZN half drawn at the bypass caps' size, caught by coa_ugf, in place of
-the comparator's swapped inputs). The stops are the simulator's (design note, Loop: a diverged
-Newton iterate, then NaN on every retry in ngspice's OSDI interface); the same decks with
-another print step run through. Commits after 6d8e66a change documents and the pending
-list's words only.
+"CI-11" is `.ci/run` on a clean clone of commit 288905f with an empty HOME and the shared lock
+beside it (2026-12-25, 2535 s): signoff/coa.toml gave SIGNOFF PASS (lock, DRC, LVS,
+extraction, coa_ugf on the extracted COA, the layout fault caught) and signoff/ppg_adc.toml
+gave SIGNOFF PASS: every one of its 19 rows met (the stretch row sndr_stretch, which gates
+nothing, missed at each corner), all four planted faults caught, and every whole-modulator run
+went through. That is new since CI-8 (6d8e66a), where the start-up run at slow and the power run
+at typical stopped with "timestep too small": review R-15 traced the stops to the comparator's
+latch (a step longer than its regeneration, a Newton iterate with no voltage limiting in the
+kit's PSP models, and ngspice retrying from it) and cured them with reltol 1e-4 and a
+breakpoint 0.3 ns before each clock edge (design note, Loop); cshunt, which loaded every node,
+is gone (review R-11). Other changes since CI-8: the comparator's bench drives INP from the bias
+cell's VCM and the model carries kickback, RD2, each output's swing limits and the full .noise
+total (reviews R-13, R-17; sndr about 0.6 dB lower, mostly one noise seed's scatter and the
+noise's 5% scale), and the decimator has a reset synchroniser (R-14). Commits after 288905f
+change documents only.
 "extracted": the COA's extracted netlist, the other blocks as schematics (with junction areas
-and estimated wire loads); "model": the real-number model with the corner's block figures.
+and estimated wire loads; the sign-off's table says "schematic" for these rows because the DAC,
+comparator, bias and level shifters are not drawn yet); "model": the real-number model with
+the corner's block figures.
 
 | row | limit | figure (slow / typical / fast) | from | run |
 |---|---|---|---|---|
-| density_typical | +-0.02 | 0.0000 at 2 and 6 uA, -0.0039 at 4 uA (typical) | extracted | CI-8, modulator |
-| density | +-0.02 | slow 0.0000, 0.0000, +0.0039 at 2, 4, 6 uA; typical as above; fast 0.0000 at each | extracted | CI-8, modulator |
-| startup | +-0.02 | slow: stopped at 41.54 us (pending; by hand +0.0039) / +0.0039 / 0.0000 | extracted | CI-8, startup |
-| coa_gain | >= 70 dB at slow | 103.4 dB (typical 97.7, fast 85.6) | extracted | CI-8, coa_ac (model_sndr's runs at typical and fast) |
-| coa_ugf | >= 15 MHz at slow | 16.24 MHz (typical 15.83, fast 14.93) | extracted | CI-8, coa_ac (both configurations) |
-| coa_pm | >= 55 deg | 58.8 / 61.0 / 62.6 deg | extracted | CI-8, coa_loop |
-| noise | <= 0.3 nA | 0.205 / 0.228 / 0.259 nA | extracted, .noise estimate | CI-8, noise |
-| offset | within +-300 nA (typical, 30 seeds) | 52.3 nA (abs(mean) + 3 sigma) | schematic mismatch | CI-8, offset |
-| power | <= 1.6 mW at typical | stopped at 20.41 us (numerical, pending); the same deck with a 0.1 ns print step: 0.686 mW in all (analog 0.627, logic 0.059; `signoff sim` of a rerun inside the bench, not kept) | extracted | CI-8, power |
-| sndr | >= 70 dB | 76.47 / 76.51 / 75.69 dB | model | CI-8, model_sndr |
-| sndr_stretch | >= 76 dB (gates nothing) | 76.47 / 76.51 / 75.69 dB: missed at fast | model | CI-8, model_sndr |
-| agreement | +-0.02 | -0.0039 / 0.000 / 0.000 | model and extracted | CI-8, agreement |
-| decimator_bench | 0 failures | 0 | RTL around the model | CI-8, decimator_tb |
-| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-8, decimator_reset |
-| decimator_release (project row) | 0 | 0 of 24 releases (review R-14, reset synchroniser) | RTL, Icarus | `signoff sim` decimator_reset, branch reset |
-| decimator_setup / hold | >= 0 ns | 57.25 / 0.115 ns (worst of slow and fast) | routed, stock ORFS flow | CI-8, decimator_flow |
-| decimator_route | 0 | 0 | routed | CI-8, decimator_flow |
-| isi (project row) | within +-0.78 fC | -0.41 / -0.11 / +0.09 fC | schematic DAC | CI-8, dac_char |
-| psr (project row) | <= 0.1 uA/V | 0.048 / 0.043 / 0.042 uA/V | extracted | CI-8, psr |
+| density_typical | +-0.02 | +0.0039 at 2 and 4 uA, 0.0000 at 6 uA (typical) | extracted | CI-11, modulator |
+| density | +-0.02 | slow 0.0000, -0.0039, +0.0039 at 2, 4, 6 uA; typical as above; fast 0.0000 at each | extracted | CI-11, modulator |
+| startup | +-0.02 | 0.0000 / 0.0000 / 0.0000 | extracted | CI-11, startup |
+| coa_gain | >= 70 dB at slow | 103.4 dB | extracted | CI-11, coa_ac |
+| coa_ugf | >= 15 MHz at slow | 16.24 MHz (typical 15.83, fast 14.93 in CI-8; R-12 open) | extracted | CI-11, coa_ac (both configurations) |
+| coa_pm | >= 55 deg | 58.8 / 61.0 / 62.6 deg (no output current; R-10 open) | extracted | CI-11, coa_loop |
+| noise | <= 0.3 nA | 0.205 / 0.228 / 0.259 nA | extracted, .noise estimate | CI-11, noise |
+| offset | within +-300 nA (typical, 30 seeds) | 52.3 nA (abs(mean) + 3 sigma) | schematic mismatch | CI-11, offset |
+| power | <= 1.6 mW at typical | 0.681 mW in all (analog 0.621, decimator logic 0.059; VDDL 0.47 uW, clock 0.05 uW) | extracted | CI-11, power |
+| sndr | >= 70 dB | 75.84 / 75.92 / 75.30 dB | model | CI-11, model_sndr |
+| sndr_stretch | >= 76 dB (gates nothing) | 75.84 / 75.92 / 75.30 dB: missed at each corner | model | CI-11, model_sndr |
+| agreement | +-0.02 | -0.0039 / 0.000 / 0.000 | model and extracted | CI-11, agreement |
+| decimator_bench | 0 failures | 0 | RTL around the model | CI-11, decimator_tb |
+| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-11, decimator_reset |
+| decimator_release (project row) | 0 | 0 of 24 releases (review R-14) | RTL, Icarus | CI-11, decimator_reset |
+| decimator_setup / hold | >= 0 ns | 57.25 / 0.115 ns (worst of slow and fast) | routed, stock ORFS flow | CI-11, decimator_flow |
+| decimator_route | 0 | 0 | routed | CI-11, decimator_flow |
+| isi (project row) | within +-0.78 fC | -0.41 / -0.11 / +0.09 fC | schematic DAC | CI-11, dac_char |
+| psr (project row) | <= 0.1 uA/V | 0.048 / 0.043 / 0.042 uA/V | extracted | CI-11, psr |
 
-Since CI-8 (branch model, reviews R-13 and R-17; `signoff sim` one corner at a time, not yet
-in CI): the comparator's bench drives INP from the bias cell's VCM and the model carries its
-kickback, RD2, each output's swing limits and the .noise total in full (model/README.md).
-sndr 75.84 / 75.92 / 75.30 dB (model; met, 70 dB; sndr_stretch missed at each corner, where
-the noise's scale costs about 0.2 dB and one noise seed scatters by 0.5 dB), agreement
--0.0039 / 0.000 / 0.000 (model and extracted), as in CI-8.
+Figures that were run outside CI: the clock-edge sweep (doc/sweeps.md: 12 of 12 runs through
+at 1, 3 and 5 ns, density_err within +-0.0039, commit f3c1df2), the photodiode-capacitance and
+start-up sweeps and the crossing corners (doc/sweeps.md, doc/crossings.md; before review R-15's
+step controls), overload (design note), the clock cluster and the Newton trace (design
+failures), the model's long records (model/records.md).
 
-Figures that were run outside CI: the crossing corners (doc/crossings.md), the sweeps of clock
-edge, photodiode capacitance and start-up time (doc/sweeps.md), overload (design note), the
-model's long records (model/records.md).
-
-CI time (DR-12): CI-8 took 25 minutes (1519 s) on 8 cores: signoff/coa.toml about 20 s, the
-sign-off's rows 1295 s, the planted faults 182 s. CI-9 (`.ci/run` on a clean clone of 6e96f5e,
-which changes documents only, with an empty HOME and the shared lock beside it) gave the same
-verdicts and every figure of CI-8 in 29 minutes (1736 s: rows 1463 s, faults 231 s): every
-simulation ran slower on the machine that hour (the agreement runs' whole-modulator
-transients 554 to 589 s against 448 to 461 s in CI-8, the same decks), so CI's time on 8 cores
-spreads by about 15% with the machine's load. CI-10 (`.ci/run` in a fresh clone of 32bb34d,
-where agreement's 320-bit model runs in Icarus, the same bits; empty HOME, no shared lock
-beside it, so the lock check was not applicable) gave the same verdicts and every figure in
-24 minutes (1461 s: rows 1247 s, faults 170 s). The rows wait for the last agreement run,
-which the sign-off starts only once the runs of the rows before it have started; the faults
-wait for the DAC fault's three model_sndr runs (each fault gets two cores). Before circuit
-fault 1 became a short bench and the model moved to Verilator, CI-6 took 36 minutes (2172 s:
-rows 1462 s, faults 675 s, of which the comparator fault's two rounds of whole-modulator runs
-took 672 s) and CI-7 (a fresh clone of 7ee7683, no shared lock beside it) 45 minutes (2728 s);
-before KLU in coa_ac CI-5 took 42 minutes (2510 s) and CI-3 39; CI-2 took about 75 minutes
-before KLU and cshunt 10 fF replaced chgtol 0.1 fC. A whole-modulator transient on the
-extracted COA still takes 458 to 514 s with eight at once (CI-8's density runs), over the
-3-minute aim of DR-12, which stands on the pending list (transient_time).
+CI time (DR-12): CI-11 took 42 minutes (2535 s) on 8 cores: the sign-off's rows 2161 s, the
+planted faults 310 s. Review R-15's step controls about double a whole-modulator transient:
+795 to 958 s each in CI-11 with eight at once (from queueing to the end), against 458 to 514 s
+in CI-8 (1519 s in all, rows 1295 s). The 3-minute aim of DR-12 for one transient stays on the
+pending list (transient_time).
 
 
 ## Commands

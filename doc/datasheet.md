@@ -71,30 +71,30 @@ reset, 2026-12-25).
 ## Results
 
 Rows of the specification (the locked limits) and the project's own rows. Figures at slow /
-typical / fast. "CI-8" is `.ci/run` on a clean clone of 6d8e66a (2026-12-24, README; every
-figure the same as CI-6 on a02f12e, and as CI-3 on 721bdf3, the COA with the current limiters
-of review R-8, but model_sndr at typical); "extracted" means the COA's extracted netlist with the other blocks as schematics.
+typical / fast. "CI-11" is `.ci/run` on a clean clone of 288905f (2026-12-25, README):
+SIGNOFF PASS for the channel and for the COA; "extracted" means the COA's extracted netlist
+with the other blocks as schematics.
 
 | row | limit | figure (slow / typical / fast) | from | run |
 |---|---|---|---|---|
-| density_typical, density | +-0.02 of input / 8 uA, 2, 4, 6 uA | within one bit in 256 at every input and corner: slow 0.0000, 0.0000, +0.0039; typical 0.0000, -0.0039, 0.0000; fast 0.0000 at each | extracted | CI-8, modulator |
-| startup | +-0.02 | slow stopped numerically at 41.54 us (pending; the same deck by hand with a 0.1 ns print step: +0.0039) / +0.0039 / 0.0000 | extracted | CI-8, startup |
-| coa_gain | >= 70 dB at slow | 103.4 dB (typical 97.7, fast 85.6: model_sndr's coa_ac runs) | extracted | CI-8, coa_ac |
-| coa_ugf | >= 15 MHz at slow | 16.24 MHz (typical 15.83, fast 14.93) | extracted | CI-8, coa_ac and signoff/coa.toml |
-| coa_pm | >= 55 deg | 58.8 / 61.0 / 62.6 deg | extracted | CI-8, coa_loop |
-| noise | <= 0.3 nA rms, 100 Hz to 20 kHz | 0.205 / 0.228 / 0.259 nA (.noise estimate) | extracted | CI-8, noise |
-| offset | within +-300 nA, typical, 30 seeds | 52.3 nA, abs(mean) + 3 sigma | schematic mismatch | CI-8, offset |
-| power | <= 1.6 mW, typical | stopped numerically at 20.41 us (pending); the same deck with a 0.1 ns print step: 0.686 mW in all (analog 0.627, decimator logic 0.059; a rerun inside the bench, `signoff sim`, not kept: the sign-off voids a run that met an ngspice error) | extracted (analog), synthesised netlist (logic) | CI-8, power |
-| sndr | >= 70 dB at -6 dBFS | 76.47 / 76.51 / 75.69 dB; after reviews R-13 and R-17 75.84 / 75.92 / 75.30 dB | model with the corner's block figures | CI-8, model_sndr; after: `signoff sim` model_sndr, branch model |
-| sndr_stretch | >= 76 dB (gates nothing) | 76.47 / 76.51 / 75.69 dB: fast misses by 0.31 dB; after R-13 and R-17 missed at each corner | model | CI-8, model_sndr; after: `signoff sim`, branch model |
-| agreement | +-0.02 at 6 uA | -0.0039 / 0.000 / 0.000 (model 0.750; transistors 0.754, 0.750, 0.750); after R-13 and R-17 the same | model and extracted | CI-8, agreement; after: `signoff sim`, branch model |
-| decimator_bench | 0 failures | 0 (0 with the reset synchroniser) | RTL around the model | CI-8, decimator_tb (`signoff sim`, branch reset) |
-| decimator_reset | 0 unknowns | 0 (0 with the reset synchroniser, 24 releases) | RTL, Icarus | CI-8, decimator_reset (`signoff sim`, branch reset) |
-| decimator_release (own) | 0 releases off the header's words | 0 of 24 (phases of the clock, at and 1 fs either side of both edges) | RTL, Icarus | `signoff sim` decimator_reset, branch reset |
-| decimator_setup, _hold | >= 0 ns, slow and fast, 5% derate | setup 57.25 ns, hold 0.115 ns (worst, fast); with the reset synchroniser 57.250 and 0.115 ns (removal 0.229 ns) | routed, stock ORFS flow | CI-8, decimator_flow (`signoff sim`, branch reset) |
-| decimator_route | 0 | 0 violations (0 with the synchroniser) | routed | CI-8, decimator_flow (`signoff sim`, branch reset) |
-| isi (own) | within +-0.78 fC | -0.41 / -0.11 / +0.09 fC | schematic DAC | CI-8, dac_char |
-| psr (own) | <= 0.1 uA/V, 1 to 20 kHz | 0.048 / 0.043 / 0.042 uA/V | extracted | CI-8, psr |
+| density_typical, density | +-0.02 of input / 8 uA, 2, 4, 6 uA | within one bit in 256 at every input and corner: slow 0.0000, -0.0039, +0.0039; typical +0.0039, +0.0039, 0.0000; fast 0.0000 at each | extracted | CI-11, modulator |
+| startup | +-0.02 | 0.0000 / 0.0000 / 0.0000 | extracted | CI-11, startup |
+| coa_gain | >= 70 dB at slow | 103.4 dB (typical 97.7, fast 85.6: model_sndr's coa_ac runs, CI-8) | extracted | CI-11, coa_ac |
+| coa_ugf | >= 15 MHz at slow | 16.24 MHz (typical 15.83, fast 14.93, CI-8) | extracted | CI-11, coa_ac and signoff/coa.toml |
+| coa_pm | >= 55 deg | 58.8 / 61.0 / 62.6 deg (OUTN at zero current) | extracted | CI-11, coa_loop |
+| noise | <= 0.3 nA rms, 100 Hz to 20 kHz | 0.205 / 0.228 / 0.259 nA (.noise estimate) | extracted | CI-11, noise |
+| offset | within +-300 nA, typical, 30 seeds | 52.3 nA, abs(mean) + 3 sigma | schematic mismatch | CI-11, offset |
+| power | <= 1.6 mW, typical | 0.681 mW in all (analog 0.621 from VDD, decimator logic 0.059; VDDL 0.47 uW, clock drive 0.05 uW) | extracted (analog), synthesised netlist (logic) | CI-11, power |
+| sndr | >= 70 dB at -6 dBFS | 75.84 / 75.92 / 75.30 dB | model with the corner's block figures | CI-11, model_sndr |
+| sndr_stretch | >= 76 dB (gates nothing) | 75.84 / 75.92 / 75.30 dB: missed at each corner | model | CI-11, model_sndr |
+| agreement | +-0.02 at 6 uA | -0.0039 / 0.000 / 0.000 | model and extracted | CI-11, agreement |
+| decimator_bench | 0 failures | 0 | RTL around the model | CI-11, decimator_tb |
+| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-11, decimator_reset |
+| decimator_release (own) | 0 releases off the header's words | 0 of 24 (phases of the clock, at and 1 fs either side of both edges) | RTL, Icarus | CI-11, decimator_reset |
+| decimator_setup, _hold | >= 0 ns, slow and fast, 5% derate | setup 57.25 ns, hold 0.115 ns (worst, fast); removal from the reset synchroniser 0.229 ns (`signoff sim`, branch reset) | routed, stock ORFS flow | CI-11, decimator_flow |
+| decimator_route | 0 | 0 violations | routed | CI-11, decimator_flow |
+| isi (own) | within +-0.78 fC | -0.41 / -0.11 / +0.09 fC | schematic DAC | CI-11, dac_char |
+| psr (own) | <= 0.1 uA/V, 1 to 20 kHz | 0.048 / 0.043 / 0.042 uA/V | extracted | CI-11, psr |
 
 Other block figures (CI-3): IDAC1 8.0001 / 8.0012 / 8.0016 uA; the dumps 7.4 to 8.1 mV from
 OUT1 (dac_char); VRET 4.7 to 5.6 mV above X1 in the held loop (noise bench). The comparator with
@@ -104,7 +104,7 @@ branch model, schematic comparator and bias): offset -0.53 / 0.31 / 1.13 mV, del
 1.32 / 1.08 / 0.89 us (with the old 80 kohm, 4 pF divider on INP, CI-3: -0.16 / 0.26 / 0.72 mV
 and 1.25 / 1.15 / 1.12 ns).
 The COA drawn: 104.5 x 287.2 um (30,009 um2), zero DRC errors and an LVS match in the kit's
-decks (signoff/coa.toml, SIGNOFF PASS in CI-3, CI-6 and CI-8).
+decks (signoff/coa.toml, SIGNOFF PASS in CI-3, CI-6, CI-8 and CI-11).
 
 
 ## Main curves
@@ -129,20 +129,20 @@ decks (signoff/coa.toml, SIGNOFF PASS in CI-3, CI-6 and CI-8).
   sweeps): 3.7 us at 4 uA, typical. At 0.1 and 7.9 uA the loop leaves its first rail only
   after 40 to 98 us, though the tail's density is within 0.007 over the rest of the run
   (doc/sweeps.md, 7 of 7 runs through).
-- Overload (benches/overload.sp, `make overload`, schematic): after 15 us at 12 uA (over full
-  scale) the density is right again within 64 clocks (recovery_err 0 at every corner).
-  At 0.1 and 7.9 uA integrator 2 sits at a rail, integrator 1 within 0.66 to 0.80 V of VCM.
-  While a COA is saturated the current limiters of its pair 15/16 hold the channel to 1.24
-  times its running current over full scale (183.5 uA at 4 uA, typical) and 1.23 times with
-  the clock stopped; 1.22 / 1.18 at slow, 1.26 / 1.25 at fast (before the limiters, 4.1 to 4.7
-  times). VRET moves 49 / 59 / 63 mV at typical / slow / fast.
+- Overload (benches/overload.sp, `make overload` on a fresh clone of e8b5f5e, schematic COA,
+  before review R-15's step controls): after 15 us at 12 uA (over full scale) the density is
+  right again within 64 clocks (recovery_err 0 at every corner). At 0.1 and 7.9 uA integrator
+  2 sits at a rail, integrator 1 within 0.74 / 0.91 / 0.78 V of VCM (typical / slow / fast).
+  While a COA is saturated the current limiters of its pair 15/16 hold the channel to 1.24 /
+  1.22 / 1.25 times its running current over full scale and 1.18 / 1.17 / 1.24 times with the
+  clock stopped (before the limiters, 4.1 to 4.7 times). VRET moves 39 / 59 / 62 mV.
 - Photodiode capacitance (make cpd-sweep, COA extracted, doc/sweeps.md): 10, 20, 30 and 50 pF
   at 2, 4 and 6 uA (typical) and 50 pF at 4 uA (slow, fast): all 14 runs went through,
   |density_err| at most 0.0039 (one bit in 256), at most 0.0078 over clocks 192 to 319.
-- Clock edges (make edge-sweep, COA extracted, doc/sweeps.md): every 1 and 3 ns run went
-  through at 4 uA (three corners) and 6 uA (fast), |density_err| at most 0.0039; with 5 ns
-  edges slow and fast 4 uA went through, typical 4 uA and fast 6 uA stopped numerically
-  (pending list).
+- Clock edges (make edge-sweep, COA extracted, doc/sweeps.md, commit f3c1df2): 1, 3 and 5 ns
+  edges at 4 uA (three corners) and 6 uA (fast): 12 of 12 runs through, density_err within
+  +-0.0039. The comparator takes CLK on its tail and reset gates directly; no edge time in
+  that range needs a local buffer.
 - Supply rejection: 0.043 to 0.049 uA of input current per volt of VDD ripple, 1 to 20 kHz.
 
 
@@ -162,27 +162,22 @@ ZP 41, ZN 38, DP and DN 30, W 48, GP2 36, X 18 fF.
 
 ## Not met
 
-- power and startup (slow): in CI-3, CI-5, CI-6 and CI-8 the power run and the start-up run at slow
-  stopped with "timestep too small" (1.2 ns after a rising clock edge, at the same times in
-  each): a Newton iterate diverges at the comparator's decision and ngspice's OSDI interface
-  evaluates the models at the resulting NaN on every retry (design note, Loop). The same decks
-  with a 0.1 ns print step gave 0.686 mW in all (analog 0.627) and density_err +0.0039
-  (pending list).
-- sndr_stretch (76 dB, gates nothing): 75.69 dB at fast (model, CI-8); since the model carries
-  the .noise total in full and the comparator's kickback on VCM (reviews R-13, R-17; `signoff
-  sim` on branch model), 75.84 / 75.92 / 75.30 dB at slow / typical / fast: missed at each corner.
-- Overload and the range's edges (DR-7): integrator 1 reaches 0.66 to 0.80 V from VCM at 0.1
-  and 7.9 uA (aim 0.6); VRET moves 49 to 63 mV in overload (aim 50). The supply current in
-  overload is within its aim since the limiters of review R-8 (1.26 times at most, aim 1.5).
+- sndr_stretch (76 dB, gates nothing): 75.84 / 75.92 / 75.30 dB at slow / typical / fast
+  (model, CI-11); the model carries the .noise total in full and the comparator's kickback on
+  VCM (reviews R-13, R-17). At 75.69 dB at fast before those (CI-8).
+- Overload and the range's edges (DR-7): integrator 1 reaches 0.74 / 0.91 / 0.78 V from VCM at
+  0.1 and 7.9 uA at typical / slow / fast (aim 0.6); VRET moves 39 / 59 / 62 mV in overload (aim
+  50) (`make overload` on a fresh clone of e8b5f5e). The supply current in overload is within
+  its aim since the limiters of review R-8 (1.25 times at most, aim 1.5).
 - X sits 0.16 to 0.18 V below Y (review R-2 asks 20 mV); the dumps follow X.
-- Whole-modulator transients take 458 to 514 s each on the extracted COA with eight at once
-  (CI-8's density runs; aim 3 minutes). CI itself took 25 and 29 minutes in CI-8 and CI-9 (1519
-  and 1736 s, the same figures; aim 30),
-  36 and 45 minutes in CI-6 and CI-7 before circuit fault 1 moved to a short bench.
+- The COA's phase margin is measured with OUTN at zero current; with +6 uA sourced a review
+  run read 54.5 / 50.5 deg at slow (integrator 1 / 2) and found no DC point at fast (review
+  R-10, not built yet). Its UGF is 14.93 MHz at fast (review R-12 asks 15 at every corner).
+- Whole-modulator transients take 795 to 958 s each on the extracted COA with eight at once
+  (CI-11; aim 3 minutes) since review R-15's step controls, which carry every run through;
+  CI took 42 minutes (2535 s) on 8 cores.
 - At ff with slow passives (a crossing outside the locked corners) isi reads -1.21 fC and the
   Z mirror MZP2 leaves saturation; at ff, 3.135 V, 70 C with fast passives coa_loop's DC point
-  on the extracted COA is not found, so its phase margin there is not measured (crossings).
-- 5 ns clock edges: two of four runs stopped numerically (typical 4 uA, fast 6 uA; sweeps); by
-  hand with a 0.1 ns print step (extracted COA) fast 6 uA ran through (density_err 0) and typical 4 uA stopped
-  again (design failures).
+  on the extracted COA is not found, so its phase margin there is not measured (crossings,
+  before review R-15; not rerun).
 - Every open item stands on the pending list (signoff/pending).

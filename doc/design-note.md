@@ -93,17 +93,18 @@ benches/overload.sp (dev/channel.toml, `make overload`; schematic, design time) 
 0.1 uA, 7.9 uA, 12 uA (over full scale) and 4 uA again, then stops the clock. At 0.1 and
 7.9 uA (97.5% of full scale) integrator 2 sits at a rail: a second-order loop's states grow
 as 1 / (1 - |u|) and no sizing of this loop keeps them inside +-0.6 V there; integrator 1
-stays within 0.66 to 0.80 V of VCM, so N2 clips before N1 as the plan asks, and the density
+stays within 0.74 / 0.91 / 0.78 V of VCM (typical / slow / fast), so N2 clips before N1 as the plan asks, and the density
 stays right (start-up sweep: tail density within 0.01 at 0.1 and 7.9 uA). After 12 uA the
 density is right again within 64 clocks (recovery_err 0, typical). A saturated COA's Z node
 rails; its pair 15/16 is held to about 30 uA by the current limiters ML15/ML16 (review R-8;
 without them it drove the class-AB diode at W with about 0.34 mA and the channel drew 4.7
-times its running current). The channel now draws 1.24 times its running current over full
-scale and 1.23 times with the clock stopped (typical, 183.5 uA running), 1.22 / 1.18 at slow
-and 1.26 / 1.25 at fast; recovery_err 0 at every corner (overload, schematic, design time;
-slow and fast from the same deck with 0 V probes on M15 and M16). With OUTP returned through
-150 kohm, VRET moves by 49 / 59 / 63 mV at typical / slow / fast in overload (it moved by
-1.3 V with OUTP on VRET directly).
+times its running current). The channel now draws 1.24 / 1.22 / 1.25 times its
+running current over full scale and 1.18 / 1.17 / 1.24 times with the clock stopped (typical /
+slow / fast); recovery_err 0 at every corner. With OUTP returned through 150 kohm, VRET moves
+by 39 / 59 / 62 mV in overload (it moved by 1.3 V with OUTP on VRET directly). Figures: `make
+overload` on a fresh clone of e8b5f5e (schematic COA, 2026-12-25), before review R-15's step
+controls; an earlier design-time run of this deck read 0.66 to 0.80 V and 49 / 59 /
+63 mV.
 
 The whole-modulator decks start near the loop's running state: the DC point is taken with
 the integrators' outputs at 1.65 V, their virtual grounds at 1.5 V and the photodiode at
