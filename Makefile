@@ -16,9 +16,8 @@ CORNERS := typical slow fast
 all: gmid
 
 # the README's set-up command: everything a user needs besides the tools
-setup: tools
+setup: tools kit-gdstk
 	$(PYTHON) -m pip install $(PIP_FLAGS) -r requirements.txt
-	$(PYTHON_EXE) -m pip install $(PIP_FLAGS) gdstk
 
 # gdstk in the kit's Python, installed if missing (the layout's GDS waits for it)
 kit-gdstk:

@@ -8,8 +8,9 @@
 * step control proposed steps of 170 to 280 ps there, Newton swung between the latch's two
 * states, and with no voltage limiting in the kit's PSP models (OSDI) an iterate ran to
 * kilovolts; ngspice then retries from that iterate and every shorter step fails ("timestep
-* too small", design failures). With 1e-4 every run of the clock-cluster deck (three corners,
-* 3 and 5 ns edges) and of the sign-off went through.
+* too small", design failures). With 1e-4 and the breakpoints below every run of the
+* clock-cluster deck (three corners, 3 and 5 ns edges), of the edge sweep and of the sign-off
+* went through; either alone left stops.
 * abstol 10 pA, vntol 10 uV: with the defaults (1 pA, 1 uV) the step collapsed at a clock
 * edge at slow and fast, 6 uA, and in startup at slow (design failures); 10 pA over a clock
 * is 2e-18 C against 1.6 pC

@@ -4,7 +4,7 @@ clock cluster: comparator, both level shifters and the supply network, 5 ns cloc
 * the loop. Supplies and decoupling as in analog/modulator.sp, tolerances as in
 * benches/channel_bench.inc. Run at each corner with --at tedge=3n,5n --at amp=5m,10m,20m
 * (make clock-cluster); a stop voids its run. With reltol 1e-3 (with or without cshunt
-* 10 fF) 8 to 16 of those 18 runs stopped with "timestep too small" (design failures).
+* 10 fF) 8 to 14 of those 18 runs stopped with "timestep too small" (design failures).
 .param tper = 195.3125n
 .param tedge = 5n
 .param amp = 20m

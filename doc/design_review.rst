@@ -309,9 +309,8 @@ documents).
        from a run before F-3's start-up aids). Started until their first runs were in transient, then
        stopped: sweeps, crossings (coa_ac's five crossings went through), model-records
        (model_sndr at typical: 76.514 dB). `make -n` of each; crossings-table and sweeps-doc
-       refuse partial runs. Fixed. Open: the design note's overload figures (N1 within 0.66
-       to 0.80 V of VCM, 1.23 times with the clock stopped and VRET 49 mV at typical) differ
-       from this run and are to be renewed.
+       refuse partial runs. Fixed. The design note's and the datasheet's overload figures now
+       carry this run's (they had 0.66 to 0.80 V, 1.23 times and 49 mV from an earlier one).
    * - R-17
      - The model left RD2 (47 kohm, X2 to VRET) out, clipped both outputs at a fixed 1.4 V, and
        its fitted noise integrated below the noise row's figure: 0.247 against 0.259 nA at

@@ -9,8 +9,9 @@
  *            in a transient at or after TRAP_T0 seconds; at most TRAP_MAX such lines;
  *   TR  ...  every evaluation of the instances whose name contains TRAP_TRACE (after TRAP_T0).
  * Each line gives the time point, the model, the instance and all its node voltages.
- * It changes nothing in the simulation. Only the descriptor fields up to eval are used; they
- * are laid out alike in OSDI 0.3 to 0.5 (ngspice's src/osdi/osdi.h).
+ * It changes nothing in the simulation. Only the descriptor fields up to eval are used, laid
+ * out as in ngspice's src/osdi/osdi.h (OSDI 0.5); with the kit's .osdi files and this
+ * machine's ngspice 45 the instance names and node voltages it printed were the deck's.
  * Build: cc -O1 -shared -fPIC -o osditrap.so osditrap.c -ldl (dev/newton_trap/trace.sh). */
 #define _GNU_SOURCE
 #include <dlfcn.h>
