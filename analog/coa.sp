@@ -16,8 +16,9 @@ XMCPZ VPCZ VPCZ VDD VDD sg13_hv_pmos w=1u l=11u ng=1 ad=6.000e-13 as=6.000e-13 p
 * 1 uA for VPCO
 XMBN3 nb3 VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ad=1.200e-12 as=1.200e-12 pd=5.200e-06 ps=5.200e-06
 XMBN3C VPCO VBNC nb3 VSS sg13_hv_nmos w=2u l=1u ng=1 ad=1.200e-12 as=1.200e-12 pd=5.200e-06 ps=5.200e-06
-* VPCO = VDD - 1.25 V: output PMOS mains keep VSD about 0.29 V at standby
-XMCPO VPCO VPCO VDD VDD sg13_hv_pmos w=1u l=5.5u ng=1 ad=6.000e-13 as=6.000e-13 pd=3.200e-06 ps=3.200e-06
+* VPCO about VDD - 1.3 V (l = 6.5 um, was 5.5 before the output pairs' standby rose by 1.25 for review R-10):
+* M13 stays 22 mV into saturation at slow (coa_op), OUTN keeps 0.25 V of up-swing there
+XMCPO VPCO VPCO VDD VDD sg13_hv_pmos w=1u l=6.5u ng=1 ad=6.000e-13 as=6.000e-13 pd=3.200e-06 ps=3.200e-06
 * 1 uA for VNCZ
 XMBP2 VNCZ VPB VDD VDD sg13_hv_pmos w=6u l=4u ng=1 ad=3.600e-12 as=3.600e-12 pd=1.320e-05 ps=1.320e-05
 * VNCZ = 1.35 V: long diode; splits the Z side's headroom between mirror and cascode (coa_op, fast)
@@ -90,6 +91,11 @@ XMZN3 A DN sn3 VSS sg13_hv_nmos w=3u l=1u ng=1 ad=1.800e-12 as=1.800e-12 pd=7.20
 XCZP ZP VDD cap_cmim w=12.4u l=12.4u
 * C_Z half at ZN, to VSS (the NMOS gates' reference)
 XCZN ZN VSS cap_cmim w=12.4u l=12.4u
+* 0.46 pF from ZP to ZN (review R-10): the halves above set the common mode, the dominant pole; this one
+* holds ZP and ZN together at the UGF when the floating pair MFP1/MFN1 starves under an output load
+* (OUTN sourcing 4 uA left ZP and ZN 85 deg apart at 15 MHz). Phase margin under load, extracted,
+* slow: 50.5 deg without it, 58.1 with it and the higher standby below (coa_loop_load)
+XCZZ ZP ZN cap_cmim w=17.4u l=17.4u
 *
 * ---- floating class-AB controls (gates from the replica stacks rn1, rp1) ----
 * between ZP and ZN; carry the Z-mirror current (1.73 uA, typical); PMOS well to its source
@@ -104,22 +110,24 @@ XMPT2 GP2 VPB VDD VDD sg13_hv_pmos w=24u l=4u ng=1 ad=1.440e-11 as=1.440e-11 pd=
 XMNB2 nb2b VBN VSS VSS sg13_hv_nmos w=8u l=4u ng=1 ad=4.800e-12 as=4.800e-12 pd=1.720e-05 ps=1.720e-05
 XMNB2C W VBNC nb2b VSS sg13_hv_nmos w=8u l=1u ng=1 ad=4.800e-12 as=4.800e-12 pd=1.720e-05 ps=1.720e-05
 *
-* ---- replica stacks for the floating gates, 1 uA each: MR14/MR13 at the output pairs' density, MRFN/MRFP at the floating pairs' ----
-* 1 uA into the NMOS stack
-XMBP4 rn1 VPB VDD VDD sg13_hv_pmos w=6u l=4u ng=1 ad=3.600e-12 as=3.600e-12 pd=1.320e-05 ps=1.320e-05
-* replica of MFN (2.4 um at 1 uA = MFN's 5 um at about 2 uA)
+* ---- replica stacks for the floating gates, 1.25 uA each: MR14/MR13 at the output pairs' density, MRFN/MRFP at the floating pairs' ----
+* 1.25 uA (was 1 uA): the four output pairs' standby rises by about 1.25, their gm with it (review R-10, R-12):
+* UGF at fast 14.9 -> 16.0 MHz extracted, and an output load of 8 uA moves gm less against the standby
+* 1.25 uA into the NMOS stack
+XMBP4 rn1 VPB VDD VDD sg13_hv_pmos w=7.5u l=4u ng=1 ad=4.500e-12 as=4.500e-12 pd=1.620e-05 ps=1.620e-05
+* replica of MFN (2.4 um at 1.25 uA = MFN's 5 um at about 2.5 uA)
 XMRFN rn1 rn1 rn0 VSS sg13_hv_nmos w=2.4u l=1u ng=1 ad=1.440e-12 as=1.440e-12 pd=6.000e-06 ps=6.000e-06
-* replica of M14 (0.5 um at 1 uA: M14 at about 4 uA)
+* replica of M14 (0.5 um at 1.25 uA: M14 at about 5 uA)
 XMR14 rn0 rn0 VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 ad=3.000e-13 as=3.000e-13 pd=2.200e-06 ps=2.200e-06
-* replica of M13 (1.33 um at 1 uA: M13 at about 4 uA)
+* replica of M13 (1.33 um at 1.25 uA: M13 at about 5 uA)
 XMR13 rp0 rp0 VDD VDD sg13_hv_pmos w=1.33u l=1u ng=1 ad=7.980e-13 as=7.980e-13 pd=3.860e-06 ps=3.860e-06
 * replica of MFP, well to its source
 XMRFP rp1 rp1 rp0 rp0 sg13_hv_pmos w=3.8u l=1u ng=1 ad=2.280e-12 as=2.280e-12 pd=8.800e-06 ps=8.800e-06
-* 1 uA out of the PMOS stack
-XMBN4 nb4 VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ad=1.200e-12 as=1.200e-12 pd=5.200e-06 ps=5.200e-06
-XMBN4C rp1 VBNC nb4 VSS sg13_hv_nmos w=2u l=1u ng=1 ad=1.200e-12 as=1.200e-12 pd=5.200e-06 ps=5.200e-06
+* 1.25 uA out of the PMOS stack
+XMBN4 nb4 VBN VSS VSS sg13_hv_nmos w=2.5u l=4u ng=1 ad=1.500e-12 as=1.500e-12 pd=6.200e-06 ps=6.200e-06
+XMBN4C rp1 VBNC nb4 VSS sg13_hv_nmos w=2.5u l=1u ng=1 ad=1.500e-12 as=1.500e-12 pd=6.200e-06 ps=6.200e-06
 *
-* ---- output: four equal CMOS pairs (PMOS 6/1, NMOS 2.25/1), standby about 3.7 uA each; gm/ID 9 ----
+* ---- output: four equal CMOS pairs (PMOS 6/1, NMOS 2.25/1), standby about 4.6 uA each; gm/ID 9 ----
 * pair 13/14 (from Z) -> OUTP
 XM13 o13 ZP VDD VDD sg13_hv_pmos w=6u l=1u ng=1 ad=3.600e-12 as=3.600e-12 pd=1.320e-05 ps=1.320e-05
 * high-swing cascode (VPCO), L = 1 um
@@ -131,7 +139,7 @@ XM14C OUTP VNCO o14 VSS sg13_hv_nmos w=4.5u l=1u ng=1 ad=2.700e-12 as=2.700e-12 
 XM15 W ZP s15 VDD sg13_hv_pmos w=6u l=1u ng=1 ad=3.600e-12 as=3.600e-12 pd=1.320e-05 ps=1.320e-05
 XM16 W ZN s16 VSS sg13_hv_nmos w=2.25u l=1u ng=1 ad=1.350e-12 as=1.350e-12 pd=5.700e-06 ps=5.700e-06
 * limiters: a railed Z node would drive M15 (M16) into the diode at W with about 0.3 mA; these saturate at
-* about 30 uA, 8 times the standby and 1.6 times the largest in-loop peak (18.4 uA: overload, slow, 0.1 uA),
+* about 30 uA, 6.5 times the standby and 1.6 times the largest in-loop peak (18.4 uA: overload, slow, 0.1 uA),
 * and sit in triode (14 mV) at standby; L = 1 um keeps them small (a fifth of the area at the bias's L = 4 um)
 * PMOS on VPB: 0.81 uA/um at L = 1 um and MBP1's VSG, so 36 um, six whole 6 um fingers, for 29 uA
 XML15 s15 VPB VDD VDD sg13_hv_pmos w=36u l=1u ng=6 ad=1.080e-11 as=1.440e-11 pd=3.960e-05 ps=5.280e-05

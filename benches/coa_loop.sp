@@ -14,56 +14,9 @@ coa_loop: phase margin of both integrators in unity current-gain feedback (Tian'
 *    bench's 8 uA reference (1 Gohm in parallel). Supplies through 1 ohm.
 *  - DC points held by noiseless bench servos below 1 Hz; the run fails (no figure) unless N1 and N2
 *    sit within 0.1 V of VCM.
-VSUP vsup 0 {vdd}
-RSUP vsup vdd 1
-* bias cell from an 8 uA reference sunk out of IREF (1 Gohm in parallel): VBN, VBNC, VBP, VBPC, VCM, VRET
-IREF iref 0 8u
-RIREF iref 0 1G
-XBIAS vdd 0 iref vbn vbnc vbp vbpc vcm vret bias
-* DAC held static with D = 0 (DB high): OUT1 dumps its 8 uA to VRET, OUT2 gives +2 uA into X2
-VD d 0 0
-VDB db 0 {vdd}
-XDAC vdd 0 x1 x2 vret vret d db vbn vbnc vbp vbpc dac
-* comparator on N2, CLK held low
-VCLK clk 0 0
-Xcmp vdd 0 vcm n2 clk q qb comparator
-* ---- integrator 1 ----
-XCOA1 vdd 0 x1 vcm outp1 on1 vbn vbnc vbp vbpc coa
-* OUTP into VRET through 150 kohm rppd, as in the modulator
-XRO1 outp1 vret 0 rppd w=1u l=583.6u b=0
-VI1 on1 n1 0 ac 0
-II1 0 n1 0 ac 0
-XC1 n1 x1 cap_cmim w=57.74u l=57.74u
-XRS x1 in 0 rppd w=1u l=183u b=0
-CPD in 0 20p
-RPD in 0 1G
-ES1 s1 0 n1 vcm 1
-RS1 s1 s1f 1G
-CS1 s1f 0 1
-GS1 0 x1 s1f 0 100u
-XR2 n1 x2 0 rppd w=1u l=685u b=0
-* ---- integrator 2 ----
-XCOA2 vdd 0 x2 vcm outp2 on2 vbn vbnc vbp vbpc coa
-XRO2 outp2 vret 0 rppd w=1u l=583.6u b=0
-* 47 kohm from X2 to VRET, as in the modulator
-XRD2 x2 vret 0 rppd w=1u l=182.7u b=0
-VI2 on2 n2 0 ac 0
-II2 0 n2 0 ac 0
-XC2 n2 x2 cap_cmim w=36.51u l=36.51u
-ES2 s2 0 n2 vcm 1
-RS2 s2 s2f 1G
-CS2 s2f 0 1
-GS2 0 x2 s2f 0 100u
-.nodeset v(n1)={vdd/2} v(n2)={vdd/2} v(x1)={vdd/2-0.15} v(x2)={vdd/2-0.15} v(s1f)=0 v(s2f)=0 v(q)=0 v(qb)={vdd}
-.options method=gear reltol=1e-4
-* rshunt: 1 Tohm from every node to ground, a DC-point aid for the extracted COA (its series
-* resistor segments left the first matrix singular); at most 3.5 pA a node
-.options rshunt=1e12
-* X1 and X2 guessed at X's level (nodeset above) and vntol 10 uV, abstol 10 pA (ten times the defaults):
-* with the limiters of M15/M16 the extracted COA's DC point at fast failed every stepping and fell to a
-* transient op with the servos' 1 F caps at 0 (N1 at the rail, no figure); with both (neither alone) it
-* converges, far finer than the AC analysis needs
-.options vntol=1e-5 abstol=1e-11
+.include $ROOT/benches/coa_loop.inc
+* no DC load on OUTN (coa_loop_load.py runs this deck at its loads)
+.param iload = 0
 .control
 set num_threads=1
 op

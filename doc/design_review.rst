@@ -192,10 +192,16 @@ documents).
        and about +-6 uA (integrator 2). With +6 uA sourced (extracted COA): slow 54.5 / 50.5
        deg, typical 54.0 / 51.0 deg (integrator 1 / 2); fast: no DC point.
      - high
-     - Not yet fixed: the loop bench with the output currents that the loop gives each COA, and
-       the COA mended to keep 55 degrees there, are the next piece of work ("Margins under load
-       and at every corner").
-     - Open (pending: coa_pm_load).
+     - The bench: benches/coa_loop_load.py, coa_loop's circuit with DC loads on each OUTN
+       (integrator 1 -8, -4, +4, +8 uA; integrator 2 three quarters), reached by a DC sweep;
+       the worst margin is the project's row coa_pm_load (at least 55 deg, every corner). The
+       cause: sourcing starves MFN1, ZP and ZN part at the UGF (133 and 48 deg from X at +4 uA,
+       15 MHz, schematic). The COA: 0.46 pF from ZP to ZN (XCZZ), the output pairs' standby up
+       by 1.25 (replica stacks at 1.25 uA), MCPO 6.5 um long (design note, the COA under load;
+       three attempts in the design failures).
+     - coa_loop_load, extracted, slow / typical / fast (`signoff sim`, 2026-12-25): 58.13 /
+       60.57 / 62.12 deg (before 50.46 / 50.95 deg and no figure at fast); coa_pm 59.64 /
+       62.26 / 63.93 deg. In CI since CI-13 (README). Fixed.
    * - R-11
      - A convergence aid changed the circuit: cshunt = 10 fF on every node of the
        whole-modulator decks, absent from the block benches that feed the model. model_sndr's
@@ -213,10 +219,13 @@ documents).
      - The COA's UGF is lowest at fast and checked only at slow: 16.24 / 15.83 / 14.93 MHz
        (extracted; slow / typical / fast); fast also has the lowest model SNDR.
      - medium
-     - Not yet fixed: a row of the project's own (UGF at least 15 MHz at every corner) and the
-       COA mended at fast are the next piece of work ("Margins under load and at every
-       corner").
-     - Open (pending: coa_ugf_corners).
+     - The project's row coa_ugf_corners: coa_ac's UGF at least 15 MHz at every corner (the
+       locked coa_ugf stays at slow). The output pairs' standby up by 1.25 (R-10's mend) raised
+       the UGF at every corner; the ZP-ZN cap took 0.2 MHz back.
+     - coa_ac, extracted, slow / typical / fast (`signoff sim`, 2026-12-25): 17.46 / 17.16 /
+       16.29 MHz (before 16.24 / 15.83 / 14.93). In CI since CI-13. The crossings (13.8 MHz at
+       ss, 3.135 V, 70 C in doc/crossings.md) were not rerun: `make crossings` stays on the
+       pending list. Fixed at the three corners.
    * - R-13
      - comparator_char drove INP from 80 kohm and 4 pF (an old divider): a kick recovered in
        0.32 us there against about 1.03 us on the chip's VCM (the bias cell's 206 kohm rppd with

@@ -265,8 +265,8 @@ class Cap:
 # in an ABCD DCBA order (dummies at both ends for transistors; for resistors, units are segments);
 # "|" starts a new n-well (PMOS) or leaves a gap. Caps in the top row hang below their channel.
 ROWS = [
-    # C_Z (both halves) and the PMOS mirror's bypass caps, right under the Z block
-    ("c", ["CZP", "CZN", "CBP1", "CBP2"]),
+    # C_Z (both halves, and the ZP-ZN cap of review R-10) and the PMOS mirror's bypass caps, right under the Z block
+    ("c", ["CZP", "CZN", "CZZ", "CBP1", "CBP2"]),
     # Z block, NMOS: mirror pair and its cascodes interdigitated, half copy, floating NMOS, X stage
     ("n", [("cc", ["MZN1", "MZN2"], 2), "|", ("cc", ["MZN1C", "MZN2C"], 2), "|", "MZN3", "|", "MFN1", "MFN2", "|",
            "MNX", "|", "MNB"]),

@@ -30,7 +30,8 @@ TAB = {"n": TN, "p": TP}
 IQ = 1.73e-6     # X-pair quiescent current (translinear loop), typical: low for the Z copy's noise
 ISB = 4.5e-6     # output-pair standby design current per device (replica ratio)
 IF2 = 2.1e-6     # current per floating class-AB device
-IREP = 1.0e-6    # replica stacks and bias diodes
+IREP = 1.0e-6    # bias diodes; the replica devices are sized at this current
+IREPS = 1.25e-6  # replica stacks run at 1.25 x IREP: output standby 1.25 x ISB (review R-10, R-12)
 
 
 def rnd(x, grid):
@@ -83,7 +84,7 @@ def vpb(name, i, why):
 unit("MBN2", 1e-6, "1 uA for VPCZ")
 put("MCPZ", 1.0, vbias("p", 1.51), 1, "VPCZ = VDD - 1.51 V at 1 uA")
 unit("MBN3", 1e-6, "1 uA for VPCO")
-put("MCPO", 1.0, vbias("p", 1.25), 1, "VPCO = VDD - 1.25 V at 1 uA")
+put("MCPO", 1.0, vbias("p", 1.30), 1, "VPCO = VDD - 1.30 V at 1 uA: M13 in saturation at 1.25 x ISB, slow")
 vpb("MBP2", 1e-6, "1 uA for VNCZ")
 put("MCNZ", 1.0, vbias("n", 1.35), 1, "VNCZ = 1.35 V at 1 uA")
 vpb("MBP3", 1e-6, "1 uA for VNCO")
@@ -127,6 +128,10 @@ CZ = 0.2306e-12  # each half; with about 0.2 pF of device capacitance: UGF 17.4 
 side = round(math.sqrt(CZ / 1.5e-15), 2)
 S["CZP"] = ("cap", side, side, 1, "C_Z half, 0.231 pF")
 S["CZN"] = ("cap", side, side, 1, "C_Z half, 0.231 pF")
+# ZP to ZN (review R-10): holds the two together at the UGF when the floating pair starves under load
+CZZ = 0.454e-12
+szz = round(math.sqrt(CZZ / 1.5e-15), 1)
+S["CZZ"] = ("cap", szz, szz, 1, "ZP-ZN, 0.45 pF")
 
 # ---- floating class-AB controls -------------------------------------------------------------------
 put("MFP1", gmid("p", 1, 1.9e-6, 12.5, 1.65, 0, 0.5), 1, 1, "floating PMOS, gm/ID 12.5")
@@ -166,9 +171,9 @@ def limiter(t, i, idw_ref, l=1.0, vds=0.45, grid=1.0):
 put("ML15", limiter("p", ILIM, I_BP1 / W_BP1, grid=6.0), 1, 6, "M15's limiter on VPB: saturates at ILIM = 30 uA")
 put("ML16", limiter("n", ILIM, 0.5e-6), 1, 4, "M16's limiter on VBN: saturates at ILIM = 30 uA")
 
-# ---- replica stacks (1 uA) ------------------------------------------------------------------------
-vpb("MBP4", 1e-6, "1 uA into the NMOS replica stack")
-unit("MBN4", 1e-6, "1 uA out of the PMOS replica stack")
+# ---- replica stacks (IREPS; devices sized at IREP) -------------------------------------------------
+put("MBP4", rnd(W_BP1 * IREPS / I_BP1, 0.5), 4, 1, "1.25 uA into the NMOS replica stack (0.5 um grid)")
+unit("MBN4", IREPS, "1.25 uA out of the PMOS replica stack")
 put("MR13", rnd(S["M13"][1] * IREP / ISB, 0.01), 1, 1, "M13 at ISB scaled to 1 uA")
 put("MR14", rnd(S["M14"][1] * IREP / ISB, 0.01), 1, 1, "M14 at ISB scaled to 1 uA")
 put("MRFP", rnd(S["MFP1"][1] * IREP / IF2, 0.1), 1, 1, "MFP at IF2 scaled to 1 uA")

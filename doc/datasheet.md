@@ -129,13 +129,14 @@ decks (signoff/coa.toml, SIGNOFF PASS in CI-3, CI-6, CI-8 and CI-11).
   sweeps): 3.7 us at 4 uA, typical. At 0.1 and 7.9 uA the loop leaves its first rail only
   after 40 to 98 us, though the tail's density is within 0.007 over the rest of the run
   (doc/sweeps.md, 7 of 7 runs through).
-- Overload (benches/overload.sp, `make overload` on a fresh clone of e8b5f5e, schematic COA,
-  before review R-15's step controls): after 15 us at 12 uA (over full scale) the density is
-  right again within 64 clocks (recovery_err 0 at every corner). At 0.1 and 7.9 uA integrator
-  2 sits at a rail, integrator 1 within 0.74 / 0.91 / 0.78 V of VCM (typical / slow / fast).
-  While a COA is saturated the current limiters of its pair 15/16 hold the channel to 1.24 /
-  1.22 / 1.25 times its running current over full scale and 1.18 / 1.17 / 1.24 times with the
-  clock stopped (before the limiters, 4.1 to 4.7 times). VRET moves 39 / 59 / 62 mV.
+- Overload (benches/overload.sp, `make overload` in the work tree on 42a73c5 with the COA of
+  review R-10, schematic COA, 2026-12-25): after 15 us at 12 uA (over full scale) the density is
+  right again within 64 clocks (recovery_err +0.0078 / 0 / 0: one count of the 128-clock window
+  at typical). At 0.1 and 7.9 uA integrator 2 sits at a rail, integrator 1 within 0.77 / 0.91 /
+  0.81 V of VCM (typical / slow / fast). While a COA is saturated the current limiters of its
+  pair 15/16 hold the channel to 1.18 / 1.17 / 1.20 times its running current over full scale
+  and 1.14 / 1.13 / 1.19 times with the clock stopped (before the limiters, 4.1 to 4.7 times).
+  VRET moves 49 / 58 / 61 mV.
 - Photodiode capacitance (make cpd-sweep, COA extracted, doc/sweeps.md): 10, 20, 30 and 50 pF
   at 2, 4 and 6 uA (typical) and 50 pF at 4 uA (slow, fast): all 14 runs went through,
   |density_err| at most 0.0039 (one bit in 256), at most 0.0078 over clocks 192 to 319.
@@ -165,10 +166,10 @@ ZP 41, ZN 38, DP and DN 30, W 48, GP2 36, X 18 fF.
 - sndr_stretch (76 dB, gates nothing): 75.84 / 75.92 / 75.30 dB at slow / typical / fast
   (model, CI-11); the model carries the .noise total in full and the comparator's kickback on
   VCM (reviews R-13, R-17). At 75.69 dB at fast before those (CI-8).
-- Overload and the range's edges (DR-7): integrator 1 reaches 0.74 / 0.91 / 0.78 V from VCM at
-  0.1 and 7.9 uA at typical / slow / fast (aim 0.6); VRET moves 39 / 59 / 62 mV in overload (aim
-  50) (`make overload` on a fresh clone of e8b5f5e). The supply current in overload is within
-  its aim since the limiters of review R-8 (1.25 times at most, aim 1.5).
+- Overload and the range's edges (DR-7): integrator 1 reaches 0.77 / 0.91 / 0.81 V from VCM at
+  0.1 and 7.9 uA at typical / slow / fast (aim 0.6); VRET moves 49 / 58 / 61 mV in overload (aim
+  50) (`make overload`, 2026-12-25, schematic COA of review R-10). The supply current in overload
+  is within its aim since the limiters of review R-8 (1.20 times at most, aim 1.5).
 - X sits 0.16 to 0.18 V below Y (review R-2 asks 20 mV); the dumps follow X.
 - The COA's phase margin is measured with OUTN at zero current; with +6 uA sourced a review
   run read 54.5 / 50.5 deg at slow (integrator 1 / 2) and found no DC point at fast (review

@@ -592,3 +592,44 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
   areas in the cells, the COA's extraction, the estimated wire loads between blocks in
   analog/modulator.sp). No node needed more: with reltol 1e-4 every cluster and
   whole-modulator run of the edge sweep and of CI went through without it.
+
+## The phase margin fell when OUTN sourced current (review R-10)
+- Seen: coa_loop_load (benches/coa_loop_load.py, extracted COA, `signoff sim`, 2026-12-25):
+  with the DC output currents that the loop gives each COA, the worst margin of the two
+  integrators was 50.95 / 50.46 deg at typical / slow (integrator 2 at +6 uA, integrator 1
+  at +4 uA: 51.5 / 50.8), against 61.0 / 58.8 at no load; -8 uA gave 64 to 67 deg.
+- Cause: sourcing, M16 carries more and MFN1 of the floating pair starves, so ZP and ZN are no
+  longer held together at the UGF: at +4 uA, 15 MHz, ZP moved 133 deg and ZN 48 deg from X
+  (91 and 68 deg at no load; schematic, typical, AC of the loop deck). W's drive
+  (M16 from ZN minus M15 from ZP) then lags, and the class-AB gm of M15 + M16 rises with the
+  load (81 to 97 uS at +4 uA), so the crossing moves up into that lag.
+- Attempt 1 (not kept): 0.23 pF from W to GP2 (GP2 following W at high frequency): worst 50.4
+  deg at typical, schematic, unchanged: W's other floating pair was not the cause.
+- Attempt 2: 0.46 pF from ZP to ZN (XCZZ): worst 62.3 / 60.7 / no DC point at typical / slow
+  / fast (schematic; the bench's DC point at fast was the bench's, below). UGF 0.2 MHz lower.
+- Attempt 3 (kept): attempt 2 and the replica stacks at 1.25 uA (the four output pairs'
+  standby up by about 1.25, 7 uA per COA); MCPO 5.5 -> 6.5 um long so that M13 keeps 22 mV
+  of saturation at slow (-11 mV without). Extracted: worst margin under load 60.57 / 58.13 /
+  62.12 deg, no load 62.26 / 59.64 / 63.93 deg, UGF 17.16 / 17.46 / 16.29 MHz, gain 99.3 /
+  104.7 / 90.0 dB (typical / slow / fast).
+
+## The loaded loop bench found no DC point (review R-10)
+- Seen: coa_loop's circuit with a DC load on each OUTN: the operating point failed every
+  stepping at some corner and load (fast -8 uA, then +4 uA, then +8 uA as the deck changed,
+  and the unloaded point at fast once the extracted netlist's node order changed), falling to
+  ngspice's transient op, whose servo caps of 1 F stay at 0 (N1 at VDD, N2 at VSS: no figure).
+  A DC sweep of the load from 0 carried N1 and N2 at VCM all the way: the point exists.
+- Tried and not kept: a servo bounded at +-2 uA (tanh), failed also unloaded; OUTP guessed
+  where the load puts it, moved the failure to another load; an integrating servo; a PI servo
+  with a 3 ms transient op (timestep too small, 7.5 minutes); four starts in one deck
+  (guesses at the unloaded solution or vdd/2, Newton first or gmin stepping first): fast +4 uA
+  failed from all four.
+- Found: the DAC's cross-coupled NOR drivers draw Newton off (the DC point at fast held with
+  the DAC replaced by its 2 uA); a nodeset of their static state (GO1, GD2 high, GD1, GO2 low)
+  fixed the unloaded point. Nodesets on every node at the exact solution still failed at fast
+  +8 uA: the nodes inside the PSP devices can take none.
+- Fix: benches/coa_loop_load.py carries the circuit by a 16-step DC sweep of the load (each
+  step from the one before, each checked at VCM), then runs coa_loop.sp at the load from the
+  first of four starts that holds (every node of the last step; its top-level nodes; those with
+  gmin stepping first; the plain guesses). All 24 loaded points of the three corners held;
+  which start holds changes with the corner, the load and the extraction.

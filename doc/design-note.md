@@ -93,18 +93,19 @@ benches/overload.sp (dev/channel.toml, `make overload`; schematic, design time) 
 0.1 uA, 7.9 uA, 12 uA (over full scale) and 4 uA again, then stops the clock. At 0.1 and
 7.9 uA (97.5% of full scale) integrator 2 sits at a rail: a second-order loop's states grow
 as 1 / (1 - |u|) and no sizing of this loop keeps them inside +-0.6 V there; integrator 1
-stays within 0.74 / 0.91 / 0.78 V of VCM (typical / slow / fast), so N2 clips before N1 as the plan asks, and the density
+stays within 0.77 / 0.91 / 0.81 V of VCM (typical / slow / fast), so N2 clips before N1 as the plan asks, and the density
 stays right (start-up sweep: tail density within 0.01 at 0.1 and 7.9 uA). After 12 uA the
-density is right again within 64 clocks (recovery_err 0, typical). A saturated COA's Z node
+density is right again within 64 clocks (recovery_err within one count of the 128-clock window). A saturated COA's Z node
 rails; its pair 15/16 is held to about 30 uA by the current limiters ML15/ML16 (review R-8;
 without them it drove the class-AB diode at W with about 0.34 mA and the channel drew 4.7
-times its running current). The channel now draws 1.24 / 1.22 / 1.25 times its
-running current over full scale and 1.18 / 1.17 / 1.24 times with the clock stopped (typical /
-slow / fast); recovery_err 0 at every corner. With OUTP returned through 150 kohm, VRET moves
-by 39 / 59 / 62 mV in overload (it moved by 1.3 V with OUTP on VRET directly). Figures: `make
-overload` on a fresh clone of e8b5f5e (schematic COA, 2026-12-25), before review R-15's step
-controls; an earlier design-time run of this deck read 0.66 to 0.80 V and 49 / 59 /
-63 mV.
+times its running current). The channel now draws 1.18 / 1.17 / 1.20 times its
+running current over full scale and 1.14 / 1.13 / 1.19 times with the clock stopped (typical /
+slow / fast); recovery_err +0.0078 / 0 / 0 (one count in 128 at typical). With OUTP returned
+through 150 kohm, VRET moves by 49 / 58 / 61 mV in overload (it moved by 1.3 V with OUTP on VRET
+directly). Figures: `make overload` in the work tree on 42a73c5 with the COA of review R-10
+(schematic COA, reltol 1e-4 and the clock-edge breakpoints, 2026-12-25); before that COA, on a
+fresh clone of e8b5f5e: 0.74 / 0.91 / 0.78 V, 39 / 59 / 62 mV, 1.24 / 1.22 / 1.25 and 1.18 / 1.17
+/ 1.24 times.
 
 The whole-modulator decks start near the loop's running state: the DC point is taken with
 the integrators' outputs at 1.65 V, their virtual grounds at 1.5 V and the photodiode at
@@ -375,6 +376,40 @@ extracted COA's figures are in the README's table (the sign-off runs simulate it
   its running current over full scale and 1.23 with the clock stopped (typical), within 1.26
   at every corner (overload section).
 
+### The COA under load and at every corner (reviews R-10, R-12)
+
+coa_loop holds each OUTN at no current, but in the loop OUTN carries the error current every
+clock: integrator 1 D x 8 uA - Ipd (-8 to +8 uA), integrator 2 R2's current and IDAC2. The
+project's row coa_pm_load reads benches/coa_loop_load.py: coa_loop's circuit with a DC load
+on each OUTN (IL1 = -8, -4, +4, +8 uA, IL2 = 0.75 IL1), the worst margin of the eight.
+
+- What fell: sourcing, M16 takes the load and MFN1 of the floating pair starves, so the
+  floating pair no longer holds ZP and ZN together at the UGF (at +4 uA, 15 MHz: ZP 133 deg and
+  ZN 48 deg from X, against 91 and 68 deg at no load; schematic, typical). M15 + M16's class-AB
+  gm also rises with the load (81 to 97 uS at +4 uA), moving the crossing up into that lag.
+  Extracted, the worst margin was 50.95 / 50.46 deg at typical / slow.
+- Mend (design failures, three attempts): XCZZ, 0.46 pF from ZP to ZN, ties the two at high
+  frequency whatever the floating pair carries; C_Z's halves to the rails still set the
+  common mode, the dominant pole. The replica stacks went from 1 to 1.25 uA, so the four
+  output pairs' standby rose by about 1.25 (about 4.6 uA): more gm (UGF), and an 8 uA load
+  moves the class-AB gm less against it. MCPO went from 5.5 to 6.5 um long (VPCO about 50 mV
+  lower) so that M13 stays 22 mV in saturation at slow. Cost: 6.8 uA more per COA (coa_op,
+  typical, schematic: 52.2 against 45.4 uA), 0.45 pF of MIM (17.4 x 17.4 um in the C_Z row).
+- Figures (extracted COA, `signoff sim`, 2026-12-25, slow / typical / fast): worst margin
+  under load 58.13 / 60.57 / 62.12 deg (before 50.46 / 50.95 / no DC point); no load 59.64 /
+  62.26 / 63.93 deg; coa_ac UGF 17.46 / 17.16 / 16.29 MHz (before 16.24 / 15.83 / 14.93), the
+  project's row coa_ugf_corners (at least 15 MHz at every corner, review R-12); gain 104.7 /
+  99.3 / 90.0 dB. Noise 0.205 / 0.228 / 0.258 nA, psr 0.047 / 0.042 / 0.040 uA/V, model SNDR
+  75.84 / 76.31 / 75.41 dB (`signoff sim`, same day).
+- The loaded bench's DC point: ngspice failed to find it from the plain guesses at some corners
+  and loads (design failures), so the bench reaches each load by a 16-step DC sweep and starts
+  coa_loop.sp's own DC point from it. The DAC's cross-coupled NOR drivers take a nodeset of
+  their static state in coa_loop.inc: without it the unloaded point at fast failed too.
+- The stretch row (76 dB, model) is now met at typical and missed at slow (75.84) and fast
+  (75.41 dB). At fast the model's SNDR follows its noise: 0.258 nA (.noise) and 0.247 nA in
+  the fitted shape give about 75.2 dB on their own at -6 dBFS; 76 dB there needs about
+  0.225 nA, about 25% less noise power. Not attempted here.
+
 ## Cell notes
 
 The notes that opened each cell's netlist, kept here (the cells now open with a title line).
@@ -403,13 +438,13 @@ from Z is the non-inverting output (OUTP, the paper's eq. 19) and the mirrored p
 the inverting one (OUTN): current into X is sunk at OUTN, as integrator 1 needs.
 High-swing cascodes (M13C, M14C, M19C, M20C) on both outputs.
 - Class-AB standby: loops VGS(M14) + VGS(MFN) = VGS(MR14) + VGS(MRFN) and
-VSG(M13) + VSG(MFP) = VSG(MR13) + VSG(MRFP) (replica stacks at 1 uA); between the rails the
+VSG(M13) + VSG(MFP) = VSG(MR13) + VSG(MRFP) (replica stacks at 1.25 uA since review R-10); between the rails the
 stack is VSG(M13) + VDS(floating pair) + VGS(M14): one VSGp + one VGSn + a cascode Vdsat.
 - Bias: only VBN/VBNC are used (0.5 uA per um at L = 4 um); the PMOS bias VPB and the cascode
 gates VPCZ, VPCO, VNCZ, VNCO are made here. VBP and VBPC are not used.
 Sizes: sizing/coa.py (targets, gm/ID tables). Junctions: diffusion stripes 0.6 um long, W/ng
 wide; ad/as = stripes x (W/ng) x 0.6 um, pd/ps = stripes x 2 (W/ng + 0.6 um) (ng even: ng/2
-drain and ng/2 + 1 source stripes). Supply current 46.8 uA (coa_op, typical, schematic).
+drain and ng/2 + 1 source stripes). Supply current 52.2 uA (coa_op, typical, schematic; 45.4 uA before review R-10).
 ```
 
 ### comparator
