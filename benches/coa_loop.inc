@@ -1,5 +1,5 @@
 * coa_loop's circuit: both integrators in the loop, broken at each COA's OUTN for Tian's double
-* injection; .included by coa_loop.sp (no load) and coa_loop_load.sp (DC loads on OUTN)
+* injection; .included by coa_loop.sp (no load, or a load from coa_loop_load.py) and coa_loop_load_dc.sp
 VSUP vsup 0 {vdd}
 RSUP vsup vdd 1
 * bias cell from an 8 uA reference sunk out of IREF (1 Gohm in parallel): VBN, VBNC, VBP, VBPC, VCM, VRET

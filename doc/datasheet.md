@@ -71,30 +71,32 @@ reset, 2026-12-25).
 ## Results
 
 Rows of the specification (the locked limits) and the project's own rows. Figures at slow /
-typical / fast. "CI-11" is `.ci/run` on a clean clone of 288905f (2026-12-25, README):
+typical / fast. "CI-13" is `.ci/run` on a clean clone of a9e46f2 (2026-12-25, README):
 SIGNOFF PASS for the channel and for the COA; "extracted" means the COA's extracted netlist
 with the other blocks as schematics.
 
 | row | limit | figure (slow / typical / fast) | from | run |
 |---|---|---|---|---|
-| density_typical, density | +-0.02 of input / 8 uA, 2, 4, 6 uA | within one bit in 256 at every input and corner: slow 0.0000, -0.0039, +0.0039; typical +0.0039, +0.0039, 0.0000; fast 0.0000 at each | extracted | CI-11, modulator |
-| startup | +-0.02 | 0.0000 / 0.0000 / 0.0000 | extracted | CI-11, startup |
-| coa_gain | >= 70 dB at slow | 103.4 dB (typical 97.7, fast 85.6: model_sndr's coa_ac runs, CI-8) | extracted | CI-11, coa_ac |
-| coa_ugf | >= 15 MHz at slow | 16.24 MHz (typical 15.83, fast 14.93, CI-8) | extracted | CI-11, coa_ac and signoff/coa.toml |
-| coa_pm | >= 55 deg | 58.8 / 61.0 / 62.6 deg (OUTN at zero current) | extracted | CI-11, coa_loop |
-| noise | <= 0.3 nA rms, 100 Hz to 20 kHz | 0.205 / 0.228 / 0.259 nA (.noise estimate) | extracted | CI-11, noise |
-| offset | within +-300 nA, typical, 30 seeds | 52.3 nA, abs(mean) + 3 sigma | schematic mismatch | CI-11, offset |
-| power | <= 1.6 mW, typical | 0.681 mW in all (analog 0.621 from VDD, decimator logic 0.059; VDDL 0.47 uW, clock drive 0.05 uW) | extracted (analog), synthesised netlist (logic) | CI-11, power |
-| sndr | >= 70 dB at -6 dBFS | 75.84 / 75.92 / 75.30 dB | model with the corner's block figures | CI-11, model_sndr |
-| sndr_stretch | >= 76 dB (gates nothing) | 75.84 / 75.92 / 75.30 dB: missed at each corner | model | CI-11, model_sndr |
-| agreement | +-0.02 at 6 uA | -0.0039 / 0.000 / 0.000 | model and extracted | CI-11, agreement |
-| decimator_bench | 0 failures | 0 | RTL around the model | CI-11, decimator_tb |
-| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-11, decimator_reset |
-| decimator_release (own) | 0 releases off the header's words | 0 of 24 (phases of the clock, at and 1 fs either side of both edges) | RTL, Icarus | CI-11, decimator_reset |
-| decimator_setup, _hold | >= 0 ns, slow and fast, 5% derate | setup 57.25 ns, hold 0.115 ns (worst, fast); removal from the reset synchroniser 0.229 ns (`signoff sim`, branch reset) | routed, stock ORFS flow | CI-11, decimator_flow |
-| decimator_route | 0 | 0 violations | routed | CI-11, decimator_flow |
-| isi (own) | within +-0.78 fC | -0.41 / -0.11 / +0.09 fC | schematic DAC | CI-11, dac_char |
-| psr (own) | <= 0.1 uA/V, 1 to 20 kHz | 0.048 / 0.043 / 0.042 uA/V | extracted | CI-11, psr |
+| density_typical, density | +-0.02 of input / 8 uA, 2, 4, 6 uA | within one bit in 256 at every input and corner: slow -0.0039, -0.0039, 0.0000; typical +0.0039, 0.0000, 0.0000; fast 0.0000 at each | extracted | CI-13, modulator |
+| startup | +-0.02 | 0.0000 / +0.0039 / 0.0000 | extracted | CI-13, startup |
+| coa_gain | >= 70 dB at slow | 104.7 dB (typical 99.3, fast 90.0: model_sndr's coa_ac runs, CI-13) | extracted | CI-13, coa_ac |
+| coa_ugf | >= 15 MHz at slow | 17.46 MHz | extracted | CI-13, coa_ac and signoff/coa.toml |
+| coa_ugf_corners (own, R-12) | >= 15 MHz at every corner | 17.46 / 17.16 / 16.29 MHz | extracted | CI-13, coa_ac |
+| coa_pm | >= 55 deg | 59.6 / 62.3 / 63.9 deg (OUTN at zero current) | extracted | CI-13, coa_loop |
+| coa_pm_load (own, R-10) | >= 55 deg at every corner | 58.1 / 60.6 / 62.1 deg: the worst of both integrators with OUTN carrying -8, -4, +4, +8 uA (integrator 2: three quarters) | extracted | CI-13, coa_loop_load |
+| noise | <= 0.3 nA rms, 100 Hz to 20 kHz | 0.205 / 0.228 / 0.258 nA (.noise estimate) | extracted | CI-13, noise |
+| offset | within +-300 nA, typical, 30 seeds | 80.7 nA, abs(mean) + 3 sigma (52.3 in CI-11, before the COA of review R-10) | schematic mismatch | CI-13, offset |
+| power | <= 1.6 mW, typical | 0.735 mW in all (analog 0.676 from VDD, decimator logic 0.059; VDDL 0.49 uW) | extracted (analog), synthesised netlist (logic) | CI-13, power |
+| sndr | >= 70 dB at -6 dBFS | 75.84 / 76.31 / 75.41 dB | model with the corner's block figures | CI-13, model_sndr |
+| sndr_stretch | >= 76 dB (gates nothing) | 75.84 / 76.31 / 75.41 dB: met at typical, missed at slow and fast | model | CI-13, model_sndr |
+| agreement | +-0.02 at 6 uA | 0.000 / 0.000 / 0.000 | model and extracted | CI-13, agreement |
+| decimator_bench | 0 failures | 0 | RTL around the model | CI-13, decimator_tb |
+| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-13, decimator_reset |
+| decimator_release (own) | 0 releases off the header's words | 0 of 24 (phases of the clock, at and 1 fs either side of both edges) | RTL, Icarus | CI-13, decimator_reset |
+| decimator_setup, _hold | >= 0 ns, slow and fast, 5% derate | setup 57.25 ns, hold 0.115 ns (worst, fast); removal from the reset synchroniser 0.229 ns (`signoff sim`, branch reset) | routed, stock ORFS flow | CI-13, decimator_flow |
+| decimator_route | 0 | 0 violations | routed | CI-13, decimator_flow |
+| isi (own) | within +-0.78 fC | -0.41 / -0.11 / +0.09 fC | schematic DAC | CI-13, dac_char |
+| psr (own) | <= 0.1 uA/V, 1 to 20 kHz | 0.047 / 0.042 / 0.040 uA/V | extracted | CI-13, psr |
 
 Other block figures (CI-3): IDAC1 8.0001 / 8.0012 / 8.0016 uA; the dumps 7.4 to 8.1 mV from
 OUT1 (dac_char); VRET 4.7 to 5.6 mV above X1 in the held loop (noise bench). The comparator with
@@ -103,8 +105,9 @@ branch model, schematic comparator and bias): offset -0.53 / 0.31 / 1.13 mV, del
 1.22 ns, 1.0 to 1.4 fC put on VCM by a decision and given back at the reset, VCM's time constant
 1.32 / 1.08 / 0.89 us (with the old 80 kohm, 4 pF divider on INP, CI-3: -0.16 / 0.26 / 0.72 mV
 and 1.25 / 1.15 / 1.12 ns).
-The COA drawn: 104.5 x 287.2 um (30,009 um2), zero DRC errors and an LVS match in the kit's
-decks (signoff/coa.toml, SIGNOFF PASS in CI-3, CI-6, CI-8 and CI-11).
+The COA drawn: 112.6 x 287.2 um (32,335 um2; 30,009 um2 before the ZP-ZN cap of review R-10),
+largest distance to a substrate tie 7.2 um (LU.b, 20 um), zero DRC errors and an LVS match in
+the kit's decks (signoff/coa.toml, SIGNOFF PASS in CI-3, CI-6, CI-8, CI-11 and CI-13).
 
 
 ## Main curves
@@ -144,16 +147,17 @@ decks (signoff/coa.toml, SIGNOFF PASS in CI-3, CI-6, CI-8 and CI-11).
   edges at 4 uA (three corners) and 6 uA (fast): 12 of 12 runs through, density_err within
   +-0.0039. The comparator takes CLK on its tail and reset gates directly; no edge time in
   that range needs a local buffer.
-- Supply rejection: 0.043 to 0.049 uA of input current per volt of VDD ripple, 1 to 20 kHz.
+- Supply rejection: 0.040 to 0.047 uA of input current per volt of VDD ripple, 1 to 20 kHz (CI-13).
 
 
 ## Layout
 
 layout/coa.py (gdstk with the kit's PCells from KLayout's Python module) draws the COA core:
 the four output pairs common-centroid with dummies, the Z mirrors and their degeneration
-resistors interleaved, C_Z halves under the Z block, the current limiters of M15/M16 beside the
-output pairs' cascodes, ties under every row. 104.5 x 287.2 um.
-Figures the script prints (CI-2 and CI-3 builds): largest distance from N+ outside an n-well to a
+resistors interleaved, C_Z halves and the ZP-ZN cap (review R-10) under the Z block, the current
+limiters of M15/M16 beside the output pairs' cascodes, ties under every row. 112.6 x 287.2 um
+(104.5 x 287.2 before the ZP-ZN cap).
+Figures the script prints (CI-2 and CI-3 builds; the same in CI-13's build): largest distance from N+ outside an n-well to a
 substrate tie 7.20 um (LU.b allows 20 um); narrowest space beside a wide line: Metal1 4.63 um
 (0.22 required), Metal5 0.90 um (0.24), Metal5 with width and run over 10 um 3.00 um (0.6);
 Metal2 to Metal4 and TopMetal2 have no wide line with a neighbour within 5 um. Extracted
@@ -163,22 +167,20 @@ ZP 41, ZN 38, DP and DN 30, W 48, GP2 36, X 18 fF.
 
 ## Not met
 
-- sndr_stretch (76 dB, gates nothing): 75.84 / 75.92 / 75.30 dB at slow / typical / fast
-  (model, CI-11); the model carries the .noise total in full and the comparator's kickback on
-  VCM (reviews R-13, R-17). At 75.69 dB at fast before those (CI-8).
 - Overload and the range's edges (DR-7): integrator 1 reaches 0.77 / 0.91 / 0.81 V from VCM at
   0.1 and 7.9 uA at typical / slow / fast (aim 0.6); VRET moves 49 / 58 / 61 mV in overload (aim
   50) (`make overload`, 2026-12-25, schematic COA of review R-10). The supply current in overload
   is within its aim since the limiters of review R-8 (1.20 times at most, aim 1.5).
 - X sits 0.16 to 0.18 V below Y (review R-2 asks 20 mV); the dumps follow X.
-- The COA's phase margin is measured with OUTN at zero current; with +6 uA sourced a review
-  run read 54.5 / 50.5 deg at slow (integrator 1 / 2) and found no DC point at fast (review
-  R-10, not built yet). Its UGF is 14.93 MHz at fast (review R-12 asks 15 at every corner).
-- Whole-modulator transients take 795 to 958 s each on the extracted COA with eight at once
-  (CI-11; aim 3 minutes) since review R-15's step controls, which carry every run through;
-  CI took 42 minutes (2535 s) on 8 cores.
+- sndr_stretch (76 dB, gates nothing): 75.84 / 76.31 / 75.41 dB at slow / typical / fast
+  (model, CI-13): met at typical, missed at slow and fast. At fast the model follows its
+  input-referred noise (0.258 nA, .noise; 0.247 nA in the fitted shape, about 75.2 dB on its
+  own at -6 dBFS); 76 dB there needs about 0.225 nA.
+- Whole-modulator transients take 855 to 1152 s each on the extracted COA with eight at once
+  (CI-13; aim 3 minutes) since review R-15's step controls, which carry every run through;
+  CI took 48 minutes (2902 s) on 8 cores.
 - At ff with slow passives (a crossing outside the locked corners) isi reads -1.21 fC and the
   Z mirror MZP2 leaves saturation; at ff, 3.135 V, 70 C with fast passives coa_loop's DC point
   on the extracted COA is not found, so its phase margin there is not measured (crossings,
-  before review R-15; not rerun).
+  before review R-15 and the COA of review R-10; not rerun).
 - Every open item stands on the pending list (signoff/pending).

@@ -633,3 +633,7 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
   first of four starts that holds (every node of the last step; its top-level nodes; those with
   gmin stepping first; the plain guesses). All 24 loaded points of the three corners held;
   which start holds changes with the corner, the load and the extraction.
+- Still there: coa_loop.inc keeps `rshunt = 1e12` (1 Tohm from every node, at most 3.5 pA a
+  node), an aid that loads every node. Without it (`signoff sim`, a copy of the work tree with this COA,
+  2026-12-25) the unloaded DC point at slow failed (N1 1.20 V from VCM, no figure); typical and
+  fast held (62.26 and 63.93 deg, as with it). Open: the node that needs it is not found yet.

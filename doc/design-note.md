@@ -400,7 +400,10 @@ on each OUTN (IL1 = -8, -4, +4, +8 uA, IL2 = 0.75 IL1), the worst margin of the 
   62.26 / 63.93 deg; coa_ac UGF 17.46 / 17.16 / 16.29 MHz (before 16.24 / 15.83 / 14.93), the
   project's row coa_ugf_corners (at least 15 MHz at every corner, review R-12); gain 104.7 /
   99.3 / 90.0 dB. Noise 0.205 / 0.228 / 0.258 nA, psr 0.047 / 0.042 / 0.040 uA/V, model SNDR
-  75.84 / 76.31 / 75.41 dB (`signoff sim`, same day).
+  75.84 / 76.31 / 75.41 dB (`signoff sim`, same day). CI-13 (a9e46f2) read the same figures;
+  there the offset row (schematic mismatch, typical, 30 seeds) read 80.7 nA, abs(mean) + 3
+  sigma, against 52.3 in CI-11 (limit 300; the mismatch contributions were not split), and the
+  channel's power 0.735 mW against 0.681.
 - The loaded bench's DC point: ngspice failed to find it from the plain guesses at some corners
   and loads (design failures), so the bench reaches each load by a 16-step DC sweep and starts
   coa_loop.sp's own DC point from it. The DAC's cross-coupled NOR drivers take a nodeset of
