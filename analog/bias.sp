@@ -64,19 +64,20 @@ XMPA A GPD VDD VDD sg13_hv_pmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.
 XMV1 VSS XREP A A sg13_hv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * MV3: diode matched to MV1 (same W/L, same current): B = XREP
 XMV3 B B A A sg13_hv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* MV4: diode, 1:13 replica of MF (same 8u fingers, same L): G = B - VSG(MF)
-* at 26 uA, i.e. 20 uA plus the dumps' mean 6 uA (4 to 8 uA over the range)
-XMV4 G G B B sg13_hv_pmos w=16u l=2u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u
+* MV4: diode at MF's density (same L): G = B - VSG(MF) at 66 uA, i.e. the 60 uA pull-up plus the
+* dumps' mean 6 uA (4 to 8 uA over the range): 208 um x 2 uA / 66 uA = 6.3 um
+XMV4 G G B B sg13_hv_pmos w=6.3u l=2u ng=1 ad=2.14p as=2.14p pd=13.28u ps=13.28u
 * chain sink, NMOS unit x 2 cascoded
 XMNC3 G VBNC SN3 VSS sg13_hv_nmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 XMN3 SN3 VBN VSS VSS sg13_hv_nmos w=4u l=4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-* follower: 20 uA + dumps, 0.1 to 0.13 uA/um: gm ~ 0.4 mS, Rout ~ 2.5 kohm
+* follower: 60 uA + dumps, 0.3 uA/um: Rout about 1 kohm. With 20 uA VRET moved 49 / 58 / 61 mV in
+* overload (saturated COAs' OUTP), 40 uA: 35 / 38 / 52, 60 uA: 31 / 30 / 41 mV (make overload, schematic)
 XMF VSS G VRET VRET sg13_hv_pmos w=208u l=2u ng=26 ad=39.5p as=41.9p pd=218u ps=234u
-* 20 uA pull-up: degenerated unit copy k = 2.5 (W = 40u, R8/2.5 = 40 kohm)
-XRPF VDD SPF VSS rppd w=1u l=155.6u b=0
-XMPF DPF VBP SPF SPF sg13_hv_pmos w=40u l=4u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u
-XMPFC VRET VBPC DPF DPF sg13_hv_pmos w=40u l=1u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u
-* hold-up cap: 20 pF with Rout ~ 2.5 kohm -> 3 MHz, ripple of the 12 uA dumps
+* 60 uA pull-up: degenerated unit copy k = 7.5 (W = 120u, R8/7.5 = 13.3 kohm)
+XRPF VDD SPF VSS rppd w=1u l=51.9u b=0
+XMPF DPF VBP SPF SPF sg13_hv_pmos w=120u l=4u ng=30 ad=22.8p as=24.32p pd=131.4u ps=140.2u
+XMPFC VRET VBPC DPF DPF sg13_hv_pmos w=120u l=1u ng=30 ad=22.8p as=24.32p pd=131.4u ps=140.2u
+* hold-up cap: 20 pF with Rout about 1 kohm -> 8 MHz, ripple of the 12 uA dumps
 XCR VRET VSS cap_cmim w=115.5u l=115.5u
 
 .ends bias

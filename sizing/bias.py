@@ -17,7 +17,8 @@ as in the netlist. Targets:
                tau = 1.0 us, settled within the 5 us after the ramp.
   XREP         half-size replica of the COA's X stage; VRET's chain follows it.
   VRET         follower gm from Rout <= 3.2 kohm at 26 uA (20 uA class A + the dumps'
-               mean 6 uA): gm/ID from the table at l=2u; replica MV4 at 2 uA = MF / 13.
+               mean 6 uA): gm/ID from the table at l=2u. It runs at 66 uA (I_PULL 60 uA + 6 uA:
+               VRET within 50 mV in overload); replica MV4 at 2 uA, MF's density at 66 uA.
                Hold-up cap: 20 pF (pole 2.5 MHz with Rout, above the 50 kHz floor).
 rppd: 257.15 ohm per um of length at w=1u (measured in ngspice, rppd w=1u l=288u =
 74.06 kohm, res_typ); cap_cmim 1.5 fF/um2.
@@ -34,6 +35,7 @@ from common import fmt, rlen  # noqa: E402
 
 C_PER_UM2 = 1.5e-15        # F per um2, cap_cmim
 I_UNIT = 8e-6              # PMOS unit current
+I_PULL = 60e-6             # VRET pull-up: 60 uA (20 uA first; 40 uA still let VRET move 52 mV at fast in overload)
 W_UNIT, L_UNIT, L_CASC = 16.0, 4.0, 1.0
 V_R8 = 0.8                 # degeneration drop, V
 FING_P = 4.0               # um per finger, every PMOS copy of the unit
@@ -128,11 +130,15 @@ def main():
     wf = ngf * fing_f
     print(f"# MF: gm/ID >= {gmid:.1f} -> {i_f / idw:.0f} um -> {ngf} fingers of 8 um; "
           f"replica 1:{ratio}", file=sys.stderr)
-    out.append(fmt("MV4", wf / ratio, 2, ngf // ratio))
+    # the pull-up runs I_PULL (review R-10's overload item: VRET moved 58 / 61 mV at slow / fast
+    # with 20 uA): MF keeps its W (sized at 26 uA above) and runs at I_PULL + the dumps' 6 uA;
+    # MV4 at the same density, 2 uA, so that VRET stays at the replica's X
+    i_run = I_PULL + 6e-6
+    out.append(fmt("MV4", round(wf * i_chain / i_run, 1), 2, 1))
     out.append(fmt("MNC3", w2, 1, round(w2 / FING_N)))
     out.append(fmt("MN3", w2, 4, round(w2 / FING_N)))
     out.append(fmt("MF", wf, 2, ngf))
-    k_f = 20e-6 / I_UNIT
+    k_f = I_PULL / I_UNIT
     out.append(fmt("RPF", 1, rlen(r8 / k_f)))
     out.append(fmt("MPF", W_UNIT * k_f, L_UNIT, int(W_UNIT * k_f / FING_P)))
     out.append(fmt("MPFC", W_UNIT * k_f, L_CASC, int(W_UNIT * k_f / FING_P)))

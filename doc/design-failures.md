@@ -637,3 +637,14 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
   node), an aid that loads every node. Without it (`signoff sim`, a copy of the work tree with this COA,
   2026-12-25) the unloaded DC point at slow failed (N1 1.20 V from VCM, no figure); typical and
   fast held (62.26 and 63.93 deg, as with it). Open: the node that needs it is not found yet.
+
+## VRET moved more than 50 mV in overload
+- Seen: `make overload` (schematic COA and bias, 2026-12-25): with saturated COAs pulling up to
+  about 12 uA through their OUTP returns, VRET moved 49 / 58 / 61 mV at typical / slow / fast
+  (aim 50): the follower MF ran at 26 uA (20 uA pull-up plus the dumps' mean), Rout about
+  2.5 kohm.
+- Attempt 1: pull-up 40 uA, replica MV4 8 um (1:26 of MF): 35 / 38 / 52 mV, and VRET sat 15 mV
+  lower at idle (MV4's density no longer MF's).
+- Attempt 2 (kept): pull-up 60 uA (k = 7.5), MV4 6.3 um at MF's density at 66 uA: 31 / 30 / 41
+  mV; VRET at idle within 3 mV of before. Cost 40 uA, about 0.13 mW. The sizing script keeps MF
+  sized at 26 uA and runs it at I_PULL + 6 uA.
