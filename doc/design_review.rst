@@ -201,8 +201,8 @@ documents).
        three attempts in the design failures).
      - coa_loop_load, extracted, slow / typical / fast (`signoff sim`, 2026-12-25): 58.13 /
        60.57 / 62.12 deg (before 50.46 / 50.95 deg and no figure at fast); coa_pm 59.64 /
-       62.26 / 63.93 deg. CI-13 (a9e46f2, README): the same figures, rows coa_pm_load and coa_pm
-       met at every corner. Fixed.
+       62.26 / 63.93 deg. CI-13 (a9e46f2) and CI-14 (dd63e08, README): the same figures within
+       0.01 deg, rows coa_pm_load and coa_pm met at every corner. Fixed.
    * - R-11
      - A convergence aid changed the circuit: cshunt = 10 fF on every node of the
        whole-modulator decks, absent from the block benches that feed the model. model_sndr's
@@ -224,7 +224,7 @@ documents).
        locked coa_ugf stays at slow). The output pairs' standby up by 1.25 (R-10's mend) raised
        the UGF at every corner; the ZP-ZN cap took 0.2 MHz back.
      - coa_ac, extracted, slow / typical / fast (`signoff sim`, 2026-12-25): 17.46 / 17.16 /
-       16.29 MHz (before 16.24 / 15.83 / 14.93). CI-13: the same, row coa_ugf_corners met. The crossings (13.8 MHz at
+       16.29 MHz (before 16.24 / 15.83 / 14.93). CI-13 and CI-14: the same, row coa_ugf_corners met. The crossings (13.8 MHz at
        ss, 3.135 V, 70 C in doc/crossings.md) were not rerun: `make crossings` stays on the
        pending list. Fixed at the three corners.
    * - R-13

@@ -71,32 +71,32 @@ reset, 2026-12-25).
 ## Results
 
 Rows of the specification (the locked limits) and the project's own rows. Figures at slow /
-typical / fast. "CI-13" is `.ci/run` on a clean clone of a9e46f2 (2026-12-25, README):
+typical / fast. "CI-14" is `.ci/run` on a clean clone of dd63e08 (2026-12-25, README):
 SIGNOFF PASS for the channel and for the COA; "extracted" means the COA's extracted netlist
 with the other blocks as schematics.
 
 | row | limit | figure (slow / typical / fast) | from | run |
 |---|---|---|---|---|
-| density_typical, density | +-0.02 of input / 8 uA, 2, 4, 6 uA | within one bit in 256 at every input and corner: slow -0.0039, -0.0039, 0.0000; typical +0.0039, 0.0000, 0.0000; fast 0.0000 at each | extracted | CI-13, modulator |
-| startup | +-0.02 | 0.0000 / +0.0039 / 0.0000 | extracted | CI-13, startup |
-| coa_gain | >= 70 dB at slow | 104.7 dB (typical 99.3, fast 90.0: model_sndr's coa_ac runs, CI-13) | extracted | CI-13, coa_ac |
-| coa_ugf | >= 15 MHz at slow | 17.46 MHz | extracted | CI-13, coa_ac and signoff/coa.toml |
-| coa_ugf_corners (own, R-12) | >= 15 MHz at every corner | 17.46 / 17.16 / 16.29 MHz | extracted | CI-13, coa_ac |
-| coa_pm | >= 55 deg | 59.6 / 62.3 / 63.9 deg (OUTN at zero current) | extracted | CI-13, coa_loop |
-| coa_pm_load (own, R-10) | >= 55 deg at every corner | 58.1 / 60.6 / 62.1 deg: the worst of both integrators with OUTN carrying -8, -4, +4, +8 uA (integrator 2: three quarters) | extracted | CI-13, coa_loop_load |
-| noise | <= 0.3 nA rms, 100 Hz to 20 kHz | 0.205 / 0.228 / 0.258 nA (.noise estimate) | extracted | CI-13, noise |
-| offset | within +-300 nA, typical, 30 seeds | 80.7 nA, abs(mean) + 3 sigma (52.3 in CI-11, before the COA of review R-10) | schematic mismatch | CI-13, offset |
-| power | <= 1.6 mW, typical | 0.735 mW in all (analog 0.676 from VDD, decimator logic 0.059; VDDL 0.49 uW) | extracted (analog), synthesised netlist (logic) | CI-13, power |
-| sndr | >= 70 dB at -6 dBFS | 75.84 / 76.31 / 75.41 dB | model with the corner's block figures | CI-13, model_sndr |
-| sndr_stretch | >= 76 dB (gates nothing) | 75.84 / 76.31 / 75.41 dB: met at typical, missed at slow and fast | model | CI-13, model_sndr |
-| agreement | +-0.02 at 6 uA | 0.000 / 0.000 / 0.000 | model and extracted | CI-13, agreement |
-| decimator_bench | 0 failures | 0 | RTL around the model | CI-13, decimator_tb |
-| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-13, decimator_reset |
-| decimator_release (own) | 0 releases off the header's words | 0 of 24 (phases of the clock, at and 1 fs either side of both edges) | RTL, Icarus | CI-13, decimator_reset |
-| decimator_setup, _hold | >= 0 ns, slow and fast, 5% derate | setup 57.25 ns, hold 0.115 ns (worst, fast); removal from the reset synchroniser 0.229 ns (`signoff sim`, branch reset) | routed, stock ORFS flow | CI-13, decimator_flow |
-| decimator_route | 0 | 0 violations | routed | CI-13, decimator_flow |
-| isi (own) | within +-0.78 fC | -0.41 / -0.11 / +0.09 fC | schematic DAC | CI-13, dac_char |
-| psr (own) | <= 0.1 uA/V, 1 to 20 kHz | 0.047 / 0.042 / 0.040 uA/V | extracted | CI-13, psr |
+| density_typical, density | +-0.02 of input / 8 uA, 2, 4, 6 uA | within one bit in 256 at every input and corner: slow 0.0000, +0.0039, -0.0039; typical 0.0000 at each; fast 0.0000 at each | extracted | CI-14, modulator |
+| startup | +-0.02 | +0.0039 / 0.0000 / 0.0000 | extracted | CI-14, startup |
+| coa_gain | >= 70 dB at slow | 104.7 dB (typical 99.3, fast 90.0: model_sndr's coa_ac runs, CI-13) | extracted | CI-14, coa_ac |
+| coa_ugf | >= 15 MHz at slow | 17.46 MHz | extracted | CI-14, coa_ac and signoff/coa.toml |
+| coa_ugf_corners (own, R-12) | >= 15 MHz at every corner | 17.46 / 17.16 / 16.29 MHz | extracted | CI-14, coa_ac |
+| coa_pm | >= 55 deg | 59.6 / 62.3 / 63.9 deg (OUTN at zero current) | extracted | CI-14, coa_loop |
+| coa_pm_load (own, R-10) | >= 55 deg at every corner | 58.1 / 60.6 / 62.1 deg: the worst of both integrators with OUTN carrying -8, -4, +4, +8 uA (integrator 2: three quarters) | extracted | CI-14, coa_loop_load |
+| noise | <= 0.3 nA rms, 100 Hz to 20 kHz | 0.205 / 0.229 / 0.259 nA (.noise estimate) | extracted | CI-14, noise |
+| offset | within +-300 nA, typical, 30 seeds | 80.7 nA, abs(mean) + 3 sigma (52.3 in CI-11, before the COA of review R-10) | schematic mismatch | CI-14, offset |
+| power | <= 1.6 mW, typical | 0.866 mW in all (analog 0.807 from VDD, decimator logic 0.059; VDDL 0.48 uW; 0.735 in CI-13, before VRET's 60 uA pull-up) | extracted (analog), synthesised netlist (logic) | CI-14, power |
+| sndr | >= 70 dB at -6 dBFS | 76.69 / 76.16 / 75.54 dB | model with the corner's block figures | CI-14, model_sndr |
+| sndr_stretch | >= 76 dB (gates nothing) | 76.69 / 76.16 / 75.54 dB: met at slow and typical, missed at fast | model | CI-14, model_sndr |
+| agreement | +-0.02 at 6 uA | +0.0039 / 0.000 / 0.000 | model and extracted | CI-14, agreement |
+| decimator_bench | 0 failures | 0 | RTL around the model | CI-14, decimator_tb |
+| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-14, decimator_reset |
+| decimator_release (own) | 0 releases off the header's words | 0 of 24 (phases of the clock, at and 1 fs either side of both edges) | RTL, Icarus | CI-14, decimator_reset |
+| decimator_setup, _hold | >= 0 ns, slow and fast, 5% derate | setup 57.25 ns, hold 0.115 ns (worst, fast); removal from the reset synchroniser 0.229 ns (`signoff sim`, branch reset) | routed, stock ORFS flow | CI-14, decimator_flow |
+| decimator_route | 0 | 0 violations | routed | CI-14, decimator_flow |
+| isi (own) | within +-0.78 fC | +0.45 / +0.27 / +0.27 fC (-0.41 / -0.11 / +0.09 in CI-13) | schematic DAC | CI-14, dac_char |
+| psr (own) | <= 0.1 uA/V, 1 to 20 kHz | 0.046 / 0.041 / 0.040 uA/V | extracted | CI-14, psr |
 
 Other block figures (CI-3): IDAC1 8.0001 / 8.0012 / 8.0016 uA; the dumps 7.4 to 8.1 mV from
 OUT1 (dac_char); VRET 4.7 to 5.6 mV above X1 in the held loop (noise bench). The comparator with
@@ -107,7 +107,7 @@ branch model, schematic comparator and bias): offset -0.53 / 0.31 / 1.13 mV, del
 and 1.25 / 1.15 / 1.12 ns).
 The COA drawn: 112.6 x 287.2 um (32,335 um2; 30,009 um2 before the ZP-ZN cap of review R-10),
 largest distance to a substrate tie 7.2 um (LU.b, 20 um), zero DRC errors and an LVS match in
-the kit's decks (signoff/coa.toml, SIGNOFF PASS in CI-3, CI-6, CI-8, CI-11 and CI-13).
+the kit's decks (signoff/coa.toml, SIGNOFF PASS in CI-3, CI-6, CI-8, CI-11, CI-13 and CI-14).
 
 
 ## Main curves
@@ -132,14 +132,14 @@ the kit's decks (signoff/coa.toml, SIGNOFF PASS in CI-3, CI-6, CI-8, CI-11 and C
   sweeps): 3.7 us at 4 uA, typical. At 0.1 and 7.9 uA the loop leaves its first rail only
   after 40 to 98 us, though the tail's density is within 0.007 over the rest of the run
   (doc/sweeps.md, 7 of 7 runs through).
-- Overload (benches/overload.sp, `make overload` in the work tree on 42a73c5 with the COA of
-  review R-10, schematic COA, 2026-12-25): after 15 us at 12 uA (over full scale) the density is
-  right again within 64 clocks (recovery_err +0.0078 / 0 / 0: one count of the 128-clock window
-  at typical). At 0.1 and 7.9 uA integrator 2 sits at a rail, integrator 1 within 0.77 / 0.91 /
-  0.81 V of VCM (typical / slow / fast). While a COA is saturated the current limiters of its
-  pair 15/16 hold the channel to 1.18 / 1.17 / 1.20 times its running current over full scale
-  and 1.14 / 1.13 / 1.19 times with the clock stopped (before the limiters, 4.1 to 4.7 times).
-  VRET moves 49 / 58 / 61 mV.
+- Overload (benches/overload.sp, `make overload` in the work tree of dd63e08, schematic COA and
+  bias, 2026-12-25): after 15 us at 12 uA (over full scale) the density is right again within
+  64 clocks (recovery_err 0 / 0 / +0.0078: one count of the 128-clock window at fast). At 0.1
+  and 7.9 uA integrator 2 sits at a rail, integrator 1 within 0.85 / 0.87 / 0.83 V of VCM
+  (typical / slow / fast). While a COA is saturated the current limiters of its pair 15/16 hold
+  the channel to 1.16 / 1.14 / 1.17 times its running current over full scale and 1.15 / 1.13 /
+  1.12 times with the clock stopped (before the limiters, 4.1 to 4.7 times). VRET moves 31 / 30
+  / 41 mV (49 / 58 / 61 before its pull-up went from 20 to 60 uA).
 - Photodiode capacitance (make cpd-sweep, COA extracted, doc/sweeps.md): 10, 20, 30 and 50 pF
   at 2, 4 and 6 uA (typical) and 50 pF at 4 uA (slow, fast): all 14 runs went through,
   |density_err| at most 0.0039 (one bit in 256), at most 0.0078 over clocks 192 to 319.
@@ -147,7 +147,7 @@ the kit's decks (signoff/coa.toml, SIGNOFF PASS in CI-3, CI-6, CI-8, CI-11 and C
   edges at 4 uA (three corners) and 6 uA (fast): 12 of 12 runs through, density_err within
   +-0.0039. The comparator takes CLK on its tail and reset gates directly; no edge time in
   that range needs a local buffer.
-- Supply rejection: 0.040 to 0.047 uA of input current per volt of VDD ripple, 1 to 20 kHz (CI-13).
+- Supply rejection: 0.040 to 0.046 uA of input current per volt of VDD ripple, 1 to 20 kHz (CI-14).
 
 
 ## Layout
@@ -167,18 +167,18 @@ ZP 41, ZN 38, DP and DN 30, W 48, GP2 36, X 18 fF.
 
 ## Not met
 
-- Overload and the range's edges (DR-7): integrator 1 reaches 0.77 / 0.91 / 0.81 V from VCM at
-  0.1 and 7.9 uA at typical / slow / fast (aim 0.6); VRET moves 49 / 58 / 61 mV in overload (aim
-  50) (`make overload`, 2026-12-25, schematic COA of review R-10). The supply current in overload
-  is within its aim since the limiters of review R-8 (1.20 times at most, aim 1.5).
+- Overload and the range's edges (DR-7): integrator 1 reaches 0.85 / 0.87 / 0.83 V from VCM at
+  0.1 and 7.9 uA at typical / slow / fast (aim 0.6; `make overload`, 2026-12-25, dd63e08's
+  tree). VRET (31 / 30 / 41 mV, aim 50) and the supply current (1.17 times at most, aim 1.5)
+  meet their aims.
 - X sits 0.16 to 0.18 V below Y (review R-2 asks 20 mV); the dumps follow X.
-- sndr_stretch (76 dB, gates nothing): 75.84 / 76.31 / 75.41 dB at slow / typical / fast
-  (model, CI-13): met at typical, missed at slow and fast. At fast the model follows its
+- sndr_stretch (76 dB, gates nothing): 76.69 / 76.16 / 75.54 dB at slow / typical / fast
+  (model, CI-14): met at slow and typical, missed at fast. At fast the model follows its
   input-referred noise (0.258 nA, .noise; 0.247 nA in the fitted shape, about 75.2 dB on its
   own at -6 dBFS); 76 dB there needs about 0.225 nA.
-- Whole-modulator transients take 855 to 1152 s each on the extracted COA with eight at once
-  (CI-13; aim 3 minutes) since review R-15's step controls, which carry every run through;
-  CI took 48 minutes (2902 s) on 8 cores.
+- Whole-modulator transients take 990 to 1270 s each on the extracted COA with eight at once
+  (CI-14; aim 3 minutes) since review R-15's step controls, which carry every run through;
+  CI took 52 minutes (3094 s) on 8 cores.
 - At ff with slow passives (a crossing outside the locked corners) isi reads -1.21 fC and the
   Z mirror MZP2 leaves saturation; at ff, 3.135 V, 70 C with fast passives coa_loop's DC point
   on the extracted COA is not found, so its phase margin there is not measured (crossings,

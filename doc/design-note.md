@@ -93,19 +93,20 @@ benches/overload.sp (dev/channel.toml, `make overload`; schematic, design time) 
 0.1 uA, 7.9 uA, 12 uA (over full scale) and 4 uA again, then stops the clock. At 0.1 and
 7.9 uA (97.5% of full scale) integrator 2 sits at a rail: a second-order loop's states grow
 as 1 / (1 - |u|) and no sizing of this loop keeps them inside +-0.6 V there; integrator 1
-stays within 0.77 / 0.91 / 0.81 V of VCM (typical / slow / fast), so N2 clips before N1 as the plan asks, and the density
+stays within 0.85 / 0.87 / 0.83 V of VCM (typical / slow / fast), so N2 clips before N1 as the plan asks, and the density
 stays right (start-up sweep: tail density within 0.01 at 0.1 and 7.9 uA). After 12 uA the
 density is right again within 64 clocks (recovery_err within one count of the 128-clock window). A saturated COA's Z node
 rails; its pair 15/16 is held to about 30 uA by the current limiters ML15/ML16 (review R-8;
 without them it drove the class-AB diode at W with about 0.34 mA and the channel drew 4.7
-times its running current). The channel now draws 1.18 / 1.17 / 1.20 times its
-running current over full scale and 1.14 / 1.13 / 1.19 times with the clock stopped (typical /
-slow / fast); recovery_err +0.0078 / 0 / 0 (one count in 128 at typical). With OUTP returned
-through 150 kohm, VRET moves by 49 / 58 / 61 mV in overload (it moved by 1.3 V with OUTP on VRET
-directly). Figures: `make overload` in the work tree on 42a73c5 with the COA of review R-10
-(schematic COA, reltol 1e-4 and the clock-edge breakpoints, 2026-12-25); before that COA, on a
-fresh clone of e8b5f5e: 0.74 / 0.91 / 0.78 V, 39 / 59 / 62 mV, 1.24 / 1.22 / 1.25 and 1.18 / 1.17
-/ 1.24 times.
+times its running current). The channel now draws 1.16 / 1.14 / 1.17 times its
+running current over full scale and 1.15 / 1.13 / 1.12 times with the clock stopped (typical /
+slow / fast); recovery_err 0 / 0 / +0.0078 (one count in 128 at fast). With OUTP returned
+through 150 kohm, VRET moves by 31 / 30 / 41 mV in overload (it moved by 1.3 V with OUTP on VRET
+directly, and by 49 / 58 / 61 mV while VRET's follower ran at 26 uA: its pull-up is now 60 uA,
+design failures); integrator 1 reaches 0.85 / 0.87 / 0.83 V from VCM. Figures: `make overload`
+in the work tree of dd63e08 (schematic COA and bias, reltol 1e-4 and the clock-edge breakpoints,
+2026-12-25); before the COA of review R-10, on a fresh clone of e8b5f5e: 0.74 / 0.91 / 0.78 V,
+39 / 59 / 62 mV, 1.24 / 1.22 / 1.25 and 1.18 / 1.17 / 1.24 times.
 
 The whole-modulator decks start near the loop's running state: the DC point is taken with
 the integrators' outputs at 1.65 V, their virtual grounds at 1.5 V and the photodiode at
@@ -400,7 +401,8 @@ on each OUTN (IL1 = -8, -4, +4, +8 uA, IL2 = 0.75 IL1), the worst margin of the 
   62.26 / 63.93 deg; coa_ac UGF 17.46 / 17.16 / 16.29 MHz (before 16.24 / 15.83 / 14.93), the
   project's row coa_ugf_corners (at least 15 MHz at every corner, review R-12); gain 104.7 /
   99.3 / 90.0 dB. Noise 0.205 / 0.228 / 0.258 nA, psr 0.047 / 0.042 / 0.040 uA/V, model SNDR
-  75.84 / 76.31 / 75.41 dB (`signoff sim`, same day). CI-13 (a9e46f2) read the same figures;
+  75.84 / 76.31 / 75.41 dB (`signoff sim`, same day). CI-13 (a9e46f2) read the same figures (CI-14, with VRET's 60 uA pull-up, the same COA figures and
+  model SNDR 76.69 / 76.16 / 75.54 dB);
   there the offset row (schematic mismatch, typical, 30 seeds) read 80.7 nA, abs(mean) + 3
   sigma, against 52.3 in CI-11 (limit 300; the mismatch contributions were not split), and the
   channel's power 0.735 mW against 0.681.
@@ -408,8 +410,8 @@ on each OUTN (IL1 = -8, -4, +4, +8 uA, IL2 = 0.75 IL1), the worst margin of the 
   and loads (design failures), so the bench reaches each load by a 16-step DC sweep and starts
   coa_loop.sp's own DC point from it. The DAC's cross-coupled NOR drivers take a nodeset of
   their static state in coa_loop.inc: without it the unloaded point at fast failed too.
-- The stretch row (76 dB, model) is now met at typical and missed at slow (75.84) and fast
-  (75.41 dB). At fast the model's SNDR follows its noise: 0.258 nA (.noise) and 0.247 nA in
+- The stretch row (76 dB, model) is met at slow and typical and missed at fast in CI-14 (76.69 /
+  76.16 / 75.54 dB; 75.84 / 76.31 / 75.41 in CI-13, before VRET's pull-up). At fast the model's SNDR follows its noise: 0.258 nA (.noise) and 0.247 nA in
   the fitted shape give about 75.2 dB on their own at -6 dBFS; 76 dB there needs about
   0.225 nA, about 25% less noise power. Not attempted here.
 
