@@ -91,9 +91,9 @@ XMZN3 A DN sn3 VSS sg13_hv_nmos w=3u l=1u ng=1 ad=1.800e-12 as=1.800e-12 pd=7.20
 XCZP ZP VDD cap_cmim w=12.4u l=12.4u
 * C_Z half at ZN, to VSS (the NMOS gates' reference)
 XCZN ZN VSS cap_cmim w=12.4u l=12.4u
-* 0.46 pF from ZP to ZN (review R-10): the halves above set the common mode, the dominant pole; this one
+* 0.45 pF from ZP to ZN (review R-10): the halves above set the common mode, the dominant pole; this one
 * holds ZP and ZN together at the UGF when the floating pair MFP1/MFN1 starves under an output load
-* (OUTN sourcing 4 uA left ZP and ZN 85 deg apart at 15 MHz). Phase margin under load, extracted,
+* (OUTN sourcing 4 uA left ZP and ZN 85 deg apart at 15 MHz, schematic, typical). Phase margin under load, extracted,
 * slow: 50.5 deg without it, 58.1 with it and the higher standby below (coa_loop_load)
 XCZZ ZP ZN cap_cmim w=17.4u l=17.4u
 *
@@ -112,7 +112,7 @@ XMNB2C W VBNC nb2b VSS sg13_hv_nmos w=8u l=1u ng=1 ad=4.800e-12 as=4.800e-12 pd=
 *
 * ---- replica stacks for the floating gates, 1.25 uA each: MR14/MR13 at the output pairs' density, MRFN/MRFP at the floating pairs' ----
 * 1.25 uA (was 1 uA): the four output pairs' standby rises by about 1.25, their gm with it (review R-10, R-12):
-* UGF at fast 14.9 -> 16.0 MHz extracted, and an output load of 8 uA moves gm less against the standby
+* UGF at fast 14.9 -> 16.3 MHz extracted, and an output load of 8 uA moves gm less against the standby
 * 1.25 uA into the NMOS stack
 XMBP4 rn1 VPB VDD VDD sg13_hv_pmos w=7.5u l=4u ng=1 ad=4.500e-12 as=4.500e-12 pd=1.620e-05 ps=1.620e-05
 * replica of MFN (2.4 um at 1.25 uA = MFN's 5 um at about 2.5 uA)

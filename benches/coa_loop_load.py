@@ -67,8 +67,9 @@ def read_raw(path):
 
 
 def node_of(name):
-    """Node name of a voltage vector of the raw file, or None for currents and the sweep."""
-    if name.startswith(("i(", "@")) or name.lower() == "v(v-sweep)":
+    """Node name of a voltage vector of the raw file, or None for currents, the sweep and the
+    nodes inside devices (their names hold '#'; ngspice ignores a nodeset on them)."""
+    if name.startswith(("i(", "@")) or "#" in name or name.lower() == "v(v-sweep)":
         return None
     m = re.fullmatch(r"v\((.+)\)", name)
     return m.group(1) if m else name

@@ -67,8 +67,10 @@ documents).
      - overload (dev/channel.toml, `signoff sim`, three corners, schematic): recovery within
        64 clocks (recovery_err 0 at typical). Integrator 2 rails at 0.1 and 7.9 uA (97.5% of
        full scale, beyond a second-order loop's stable state range); integrator 1 stays
-       within 0.66 to 0.80 V of VCM there, against the plan's 0.6 V. Open in part (pending:
-       overload).
+       within 0.66 to 0.80 V of VCM there, against the plan's 0.6 V. Later (`make overload`,
+       schematic, the tree of dd63e08, 2026-12-25): recovery_err 0 / 0 / +0.0078 (typical /
+       slow / fast), integrator 1 within 0.85 / 0.87 / 0.83 V.
+       Open in part (pending: overload; no attempt on the 0.6 V aim yet).
    * - DR-8
      - Planted circuit fault 2 could not be caught by agreement.
      - medium
@@ -84,7 +86,7 @@ documents).
      - VRET as a class AB buffer was a feedback amplifier with no stability bench.
      - medium
      - VRET an open-loop PMOS follower, 20 uA class A; its gate chain now follows the X-stage
-       replica (R-7).
+       replica (R-7). Its pull-up is 60 uA since dd63e08 (R-4's overload shift).
      - modulator (CI) prints vret_pp. Handled.
    * - DR-11
      - The SR latch can turn both steering switches off at once.
@@ -142,7 +144,10 @@ documents).
      - Each COA's OUTP returns to VRET through 150 kohm: a saturated OUTP draws at most about
        12 uA.
      - overload (`signoff sim`, schematic): VRET moved by 1305 mV before, 40 to 65 mV after
-       (50 mV aim). Open in part (pending: overload).
+       (50 mV aim). Then VRET's pull-up from 20 to 60 uA with MV4 at MF's density (design
+       failures, two attempts): 31 / 30 / 41 mV at typical / slow / fast (`make overload`,
+       schematic, the tree of dd63e08, 2026-12-25), within the aim. Fixed; CI-14 (dd63e08)
+       met every row with it.
    * - R-5
      - A whole-modulator deck aborted with slower clock edges (timestep too small at vdd).
      - medium
@@ -422,6 +427,20 @@ documents).
      - coa_loop's DC point on the extracted COA with the limiters of R-8 is not found at the
        crossing ff, 3.135 V, 70 C, res and cap bcs (N1 1.46 V from VCM, no figure).
      - low
-     - Not fixed: the nodeset of X1 and X2 at X's level carries the locked corners and the
-       other crossings only; the bench refuses a figure rather than report a wrong point.
-     - crossings (`make crossings`, doc/crossings.md, 721bdf3). Open (pending: crossings).
+     - Not fixed at the time: the nodeset of X1 and X2 at X's level carries the locked corners
+       and the other crossings only; the bench refuses a figure rather than report a wrong point.
+       With the COA of R-10 and the DAC drivers' nodeset (benches/coa_loop.inc) the point is
+       found there: 63.6 deg.
+     - crossings (`make crossings`, build/crossings/table.md of the tree of a9e46f2 with the
+       bias before dd63e08, 2026-12-25; doc/crossings.md still holds 721bdf3's run). Handled at
+       that crossing; the crossings stay open (pending: crossings).
+   * - F-8
+     - ngspice found no DC point for coa_loop's circuit under an OUTN load at changing corners
+       and loads (the transient op's servo caps at 0 then left N1 at VDD), and the unloaded
+       point at slow still needs rshunt = 1e12, an aid on every node.
+     - low
+     - coa_loop_load reaches each load by a DC sweep and starts coa_loop.sp there (four
+       starts); the DAC drivers' static state is a nodeset. rshunt: not removed (the node that
+       needs it is not found; design failures).
+     - coa_loop_load at three corners (CI-13, CI-14): 24 of 24 loaded points. Open for
+       rshunt.

@@ -130,8 +130,8 @@ def main():
     wf = ngf * fing_f
     print(f"# MF: gm/ID >= {gmid:.1f} -> {i_f / idw:.0f} um -> {ngf} fingers of 8 um; "
           f"replica 1:{ratio}", file=sys.stderr)
-    # the pull-up runs I_PULL (review R-10's overload item: VRET moved 58 / 61 mV at slow / fast
-    # with 20 uA): MF keeps its W (sized at 26 uA above) and runs at I_PULL + the dumps' 6 uA;
+    # the pull-up runs I_PULL (the overload aim of DR-7 and R-4: VRET moved 58 / 61 mV at slow /
+    # fast with 20 uA): MF keeps its W (sized at 26 uA above) and runs at I_PULL + the dumps' 6 uA;
     # MV4 at the same density, 2 uA, so that VRET stays at the replica's X
     i_run = I_PULL + 6e-6
     out.append(fmt("MV4", round(wf * i_chain / i_run, 1), 2, 1))

@@ -57,6 +57,7 @@ def test_node_filter():
     assert cll.node_of("v(n1)") == "n1"
     assert cll.node_of("i(vsup)") is None
     assert cll.node_of("v(v-sweep)") is None
+    assert cll.node_of("v(n.xcoa1.x3.nsg13_hv_nmos#di)") is None
 
 
 def test_tags_keep_sign():

@@ -647,4 +647,18 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
   lower at idle (MV4's density no longer MF's).
 - Attempt 2 (kept): pull-up 60 uA (k = 7.5), MV4 6.3 um at MF's density at 66 uA: 31 / 30 / 41
   mV; VRET at idle within 3 mV of before. Cost 40 uA, about 0.13 mW. The sizing script keeps MF
-  sized at 26 uA and runs it at I_PULL + 6 uA.
+  sized at 26 uA and runs it at I_PULL + 6 uA. CI-14 (dd63e08) met every row with it.
+
+## The ZP-ZN cap at 17.5 um broke TopMetal1 width
+- Seen: signoff/coa.toml's DRC on the layout with XCZZ at 17.5 x 17.5 um (2026-12-25): two
+  TM1.a errors (width under 1.64 um) where the top-plate strap meets the PCell's TopMetal1.
+- Cause: not traced; the PCell places its TopMetal1 inside the plate by a margin that follows
+  its TopVia1 grid (0.56 um at 17.5 um), and the strap's join there left a narrow piece.
+- Fix: 17.4 um (0.51 um margin), DRC clean (18.3 um was clean too); the simulated 17.5 um and
+  the drawn 17.4 um differ by 1% in capacitance.
+
+## The modulator at the crossings timed out
+- Seen: `make crossings` on the tree of a9e46f2 (2026-12-25): the five whole-modulator runs hit
+  dev/crossings.toml's 10-minute limit (a transient takes 15 to 20 minutes since review R-15's
+  step controls).
+- Fix: 45 minutes in dev/crossings.toml; not rerun yet (pending: crossings).
