@@ -56,7 +56,9 @@ deg there at every corner; coa_ugf_corners asks coa_ac's 15 MHz at every corner.
 load): the worst loaded margin went from 50.5 deg (slow) to 58.1, the UGF at fast from 14.93 to
 16.29 MHz. VRET's follower runs at 60 uA (was 20), so VRET moves 41 mV at most in overload (61
 before). CI-13 (a9e46f2, the COA change alone, 2902 s) also gave SIGNOFF PASS for both. Commits
-after dd63e08 change documents only.
+after dd63e08 change documents and comments, and coa_loop_load.py leaves out the nodesets that
+ngspice ignored (device-internal nodes; the same starts and figures at typical, `signoff sim`);
+`.ci/run` was not rerun on them.
 "extracted": the COA's extracted netlist, the other blocks as schematics (with junction areas
 and estimated wire loads; the sign-off's table says "schematic" for these rows because the DAC,
 comparator, bias and level shifters are not drawn yet); "model": the real-number model with
