@@ -23,17 +23,20 @@ XBIAS VDD VSS IREF VBN VBNC VBP VBPC VCM VRET bias
 * Rs: isolates the photodiode's 20 pF from X1 (DR-6); rppd w=1u: 256.9 ohm/um + 70 ohm
 * heads at res_typ (measured by sizing/modulator.py), so l = (47k - 70)/256.9 = 182.7 um
 XRS IN X1 VSS rppd w=1u l=182.7u b=0
-* integrator 1: COA1 with C1 = 5.0 pF (cap_cmim 1.5 fF/um2 + 40 aF/um edge:
-* 57.7 x 57.7 um); the top plate (PLUS) on the virtual ground X1, the bottom plate,
-* with its larger substrate capacitance, on the driven output N1
+* integrator 1: COA1 with C1 = 10 pF (cap_cmim 1.5 fF/um2 + 40 aF/um edge:
+* 81.6 x 81.6 um); the top plate (PLUS) on the virtual ground X1, the bottom plate,
+* with its larger substrate capacitance, on the driven output N1. C1 doubled and R2 halved
+* from 5 pF and 176 kohm (the same C1 R2, so the same loop): N1's ripple (Q/C1) and its mean's
+* move with the density (R2 IDAC2 (d - 1/2)) both halve, so N1 stays within 0.6 V of VCM at
+* 0.1 and 7.9 uA (overload; design note, Overload)
 XCOA1 VDD VSS X1 VCM OP1 N1 VBN VBNC VBP VBPC coa
 * OUTP returned to VRET through 150 kohm rppd: a saturated COA's OUTP then draws at most about
 * 12 uA and moves VRET (the dumps' node) by tens of mV, not by volts; in normal running OUTP
 * carries the integrator's current (+-8 uA peak) and swings up to +-1.2 V, inside its compliance
 XRO1 OP1 VRET VSS rppd w=1u l=583.6u b=0
-XC1 X1 N1 cap_cmim w=57.7u l=57.7u
-* R2 = 176 kohm: (176k - 70)/256.9 = 684.8 um of w=1u rppd; sets tz with C1 and IDAC2
-XR2 N1 X2 VSS rppd w=1u l=684.8u b=0
+XC1 X1 N1 cap_cmim w=81.6u l=81.6u
+* R2 = 88 kohm: (88k - 70)/256.9 = 342.2 um of w=1u rppd; sets tz with C1 and IDAC2
+XR2 N1 X2 VSS rppd w=1u l=342.2u b=0
 * integrator 2: COA2 (the same cell) with C2 = 2.0 pF (36.5 x 36.5 um)
 XCOA2 VDD VSS X2 VCM OP2 N2 VBN VBNC VBP VBPC coa
 * RD2 = 47 kohm from X2 to VRET (X's level): at the crossover it takes part of C2's feedback

@@ -24,7 +24,7 @@ XCOA1 vdd 0 xp1 vcm outp1 on1 vbn vbnc 0 0 coa
 VMX1 x1 xp1 0 ac 0
 VMO1 n1 on1 0
 RRP1 outp1 vret 150k
-XC1 n1 xg cap_cmim w=57.74u l=57.74u
+XC1 n1 xg cap_cmim w=81.6u l=81.6u
 EXG xg 0 x1f 0 1
 EX1F x1s 0 x1 0 1
 RX1F x1s x1f 1G
@@ -41,7 +41,7 @@ RS1 s1 s1f 1G
 CS1 s1f 0 1
 GS1 0 x1 s1f 0 100u
 * R2 into COA2's X
-XR2 n1 x2 0 rppd w=1u l=685u b=0
+XR2 n1 x2 0 rppd w=1u l=342.2u b=0
 * ---- integrator 2: COA2 ----
 XCOA2 vdd 0 x2 vcm outp2 n2 vbn vbnc 0 0 coa
 RRP2 outp2 vret 150k

@@ -23,7 +23,7 @@ XCOA1 vdd 0 x1 vcm outp1 on1 vbn vbnc vbp vbpc coa
 XRO1 outp1 vret 0 rppd w=1u l=583.6u b=0
 VI1 on1 n1 0 ac 0
 II1 0 n1 0 ac 0
-XC1 n1 x1 cap_cmim w=57.74u l=57.74u
+XC1 n1 x1 cap_cmim w=81.6u l=81.6u
 XRS x1 in 0 rppd w=1u l=183u b=0
 CPD in 0 20p
 RPD in 0 1G
@@ -36,7 +36,7 @@ GS1 0 x1 s1f 0 100u
 * (coa_loop: iload = 0; coa_loop_load.py steps it)
 VLD vld 0 dc {iload}
 GL1 n1 0 vld 0 1
-XR2 n1 x2 0 rppd w=1u l=685u b=0
+XR2 n1 x2 0 rppd w=1u l=342.2u b=0
 * ---- integrator 2 ----
 XCOA2 vdd 0 x2 vcm outp2 on2 vbn vbnc vbp vbpc coa
 XRO2 outp2 vret 0 rppd w=1u l=583.6u b=0

@@ -5,8 +5,8 @@ coa_loop: phase margin of both integrators in unity current-gain feedback (Tian'
 * Tv = -v(pin)/v(load) and Ti = -i(pin->load)/(i(pin->load) + i(inj)). pm_deg is the worse of the two
 * integrators' phase margins (180 + arg T where |T| = 1).
 * Real X sources and loads:
-*  - X1: Rs 47 kohm rppd to IN, 20 pF + 1 Gohm to VSS; the DAC's OUT1; C1 = 5 pF cap_cmim to N1;
-*    R2 = 176 kohm rppd N1 -> X2.
+*  - X1: Rs 47 kohm rppd to IN, 20 pF + 1 Gohm to VSS; the DAC's OUT1; C1 = 10 pF cap_cmim to N1;
+*    R2 = 88 kohm rppd N1 -> X2.
 *  - X2: R2 from N1, the DAC's OUT2; C2 = 2 pF cap_cmim to N2; N2 drives the comparator's INN
 *    (Xcmp VDD VSS VCM N2 CLK Q QB comparator, CLK held low).
 *  - The DAC is held static with D = 0 (OUT1 dumped, +2 uA into X2); its DUMP pins and both OUTP

@@ -17,7 +17,7 @@ IREFC vdd vbnc 2u
 XMBC vbnc vbnc 0 0 sg13_hv_nmos w=1u l=7u ad=0.6e-12 as=0.6e-12 pd=3.2e-6 ps=3.2e-6
 XCOA1 vdd 0 x vcm outp n1 vbn vbnc 0 0 coa
 VRP outp vret 0
-XR2 n1 vcm 0 rppd w=1u l=685u b=0
+XR2 n1 vcm 0 rppd w=1u l=342.2u b=0
 ES1 s1 0 n1 vcm 1
 RS1 s1 s1f 1G
 CS1 s1f 0 1

@@ -69,8 +69,11 @@ documents).
        full scale, beyond a second-order loop's stable state range); integrator 1 stays
        within 0.66 to 0.80 V of VCM there, against the plan's 0.6 V. Later (`make overload`,
        schematic, the tree of dd63e08, 2026-12-25): recovery_err 0 / 0 / +0.0078 (typical /
-       slow / fast), integrator 1 within 0.85 / 0.87 / 0.83 V.
-       Open in part (pending: overload; no attempt on the 0.6 V aim yet).
+       slow / fast), integrator 1 within 0.85 / 0.87 / 0.83 V. Then C1 10 pF and R2 88 kohm
+       (the same C1 R2; design note, Overload): `signoff sim dev/channel.toml overload`, three
+       corners, schematic, 2026-12-25: integrator 1 within 0.52 / 0.56 / 0.44 V, recovery_err
+       0 / 0 / 0, VRET 32 / 29 / 40 mV, supply 1.19 times at most. Handled; whole-channel rows
+       with the new C1 and R2: CI-15.
    * - DR-8
      - Planted circuit fault 2 could not be caught by agreement.
      - medium

@@ -4,8 +4,8 @@
     python3 -m measure.crossings RUNROOT [--out FILE] [--run TEXT]
 
 RUNROOT holds one folder a bench (build/crossings/BENCH, each the --out of one signoff sim),
-with each run's log at BENCH/spec/BENCH/CORNER[_iin_4u]/run.log (and a post script's at post.log
-beside it). Every figure is read from the "name = number" lines that the bench printed. A figure that is missing, or that a run
+with each run's log at BENCH/spec/BENCH/CORNER[_iin_4u]/run.log, or command.log for a command
+bench (and a post script's at post.log beside it). Every figure is read from the "name = number" lines that the bench printed. A figure that is missing, or that a run
 printed before an ngspice error voided it, is tabled as "stopped" with the reason the log gives; a figure outside the specification's limit (or the
 project's own isi and psr rows) is marked MISS, and one outside a design aim (a stack's
 headroom or a device's saturation margin below 0, wrong comparator decisions, bias settling
@@ -119,6 +119,7 @@ ROWS = [
     ("coa_loop", "pm1_deg", "deg", ">= 55", "MISS", at_least(55)),
     ("coa_loop", "pm2_deg", "deg", ">= 55", "MISS", at_least(55)),
     ("coa_loop", "pm_deg", "deg", ">= 55", "MISS", at_least(55)),
+    ("coa_loop_load", "pm_load_deg", "deg", ">= 55", "MISS", at_least(55)),
     ("coa_op", "hr_tl", "V", ">= 0 (0.3 V kept)", "aim", at_least(0)),
     ("coa_op", "least:hr_*", "V", ">= 0", "aim", at_least(0)),
     ("coa_op", "least:*_sat", "V", ">= 0", "aim", at_least(0)),
@@ -190,9 +191,13 @@ def cell(fig, text, figure, kind, limit, corner):
 
 
 def read_run(root, bench, corner):
-    log = run_dir(root, bench, corner) / "run.log"
-    if not log.is_file():
-        raise CrossingsError(f"{log}: missing (the run did not start)")
+    d = run_dir(root, bench, corner)
+    # a deck bench logs to run.log; a command bench (coa_loop_load) to command.log
+    logs = [d / n for n in ("run.log", "command.log") if (d / n).is_file()]
+    if len(logs) != 1:
+        raise CrossingsError(f"{d}: {len(logs)} of run.log and command.log (the run did not start, "
+                             "or the folder holds two runs)")
+    log = logs[0]
     text = log.read_text(errors="replace")
     post = log.with_name("post.log")  # a post script's figures (the modulator's density)
     if post.is_file():

@@ -19,7 +19,7 @@
 CROSS := build/crossings
 CROSS_SIM := signoff sim dev/crossings.toml -j 2
 CROSS_CORNERS := slow,fast_hot_low,slow_hot,ss_rc_bcs,ff_rc_wcs
-CROSS_BENCHES := coa_ac coa_loop noise comparator_char level_shifter_char bias_startup psr dac_char
+CROSS_BENCHES := coa_ac coa_loop coa_loop_load noise comparator_char level_shifter_char bias_startup psr dac_char
 PLOTS := build/plots
 # the commit, the date and whether analog/ or benches/ differ from it, when a run starts
 RUNSTAMP = { echo "$$(date -u +%F), commit $$(git log -1 --format=%h)$$(git status --short analog/ benches/ | grep -q . && echo ' with uncommitted edits')"; } > $(1)

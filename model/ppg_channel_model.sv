@@ -52,9 +52,9 @@
 
 module ppg_channel_model #(
     // loop elements (analog/modulator.sp)
-    parameter real C1 = 5.0e-12,          // integrator 1 capacitor, F
+    parameter real C1 = 10.0e-12,         // integrator 1 capacitor, F
     parameter real C2 = 2.0e-12,          // integrator 2 capacitor, F
-    parameter real R2 = 176.0e3,          // N1 to X2, ohm
+    parameter real R2 = 88.0e3,           // N1 to X2, ohm
     parameter real RS = 47.0e3,           // IN to X1, isolates Cpd, ohm
     parameter real CPD = 20.0e-12,        // photodiode capacitance (bench), F
     parameter real RPD = 1.0e9,           // photodiode shunt (bench), ohm

@@ -3,9 +3,11 @@
 
 Targets, from the loop design (architecture: CIFB, zero at 2 to 2.5 T):
   Rs = 47 kohm   isolates the photodiode's 20 pF from X1 (DR-6)
-  C1 = 5 pF      integrator 1: 4 uA x T / C1 = 0.16 V per clock at mid-scale
+  C1 = 10 pF     integrator 1: 4 uA x T / C1 = 0.08 V per clock at mid-scale; N1's swing is
+                 Q/C1 plus R2 IDAC2 (d - 1/2), so C1 up and R2 down by the same factor keep the
+                 loop and shrink N1's swing (5 pF and 176 kohm left 0.85 V at 0.1 and 7.9 uA)
   C2 = 2 pF      integrator 2
-  R2 = 176 kohm  with IDAC2/IDAC1 = 1/2: tz = C1 R2 IDAC2/IDAC1 = 440 ns = 2.25 T
+  R2 = 88 kohm   with IDAC2/IDAC1 = 1/2: tz = C1 R2 IDAC2/IDAC1 = 440 ns = 2.25 T
 rppd (w = 1 um) is measured here in ngspice at res_typ (two lengths: ohms per um and the
 heads); cap_cmim is sized square from the kit's area and edge coefficients.
 """
@@ -17,9 +19,9 @@ import sys
 import tempfile
 
 T = 1 / 5.12e6
-TARGETS = {"RS": 47e3, "R2": 176e3, "RO1": 150e3, "RO2": 150e3, "RD2": 47e3}
+TARGETS = {"RS": 47e3, "R2": 88e3, "RO1": 150e3, "RO2": 150e3, "RD2": 47e3}
 # RO: OUTP into VRET; RD2: X2 to VRET, integrator 2's feedback share at the crossover
-CAPS = {"C1": 5e-12, "C2": 2e-12}
+CAPS = {"C1": 10e-12, "C2": 2e-12}
 # on-chip supply decoupling: 20 pF on VDD (edge currents of the comparator and the DAC drivers),
 # 5 pF on VDDL (the level shifters)
 DECAPS = {"DCA": 20e-12, "DCL": 5e-12}

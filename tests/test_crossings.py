@@ -100,3 +100,17 @@ def test_singular_matrix_warning_is_no_reason():
     text = "Warning: singular matrix:  check node n.x#NOI\nNote: Dynamic gmin stepping completed\n"
     assert cx.stop_reason(text) == "no figure printed"
     assert "singular matrix" in cx.stop_reason("doAnalyses: singular matrix:  check node x1\n")
+
+
+def test_command_bench_log_is_read_and_two_logs_fail(tmp_path):
+    d = tmp_path / "coa_loop_load" / "spec" / "coa_loop_load" / "slow"
+    d.mkdir(parents=True)
+    (d / "command.log").write_text("pm_m8u_deg = 61.2\npm_load_deg = 54.9\n")
+    fig, text = cx.read_run(tmp_path, "coa_loop_load", "slow")
+    assert fig["pm_load_deg"] == pytest.approx(54.9)
+    b, f, unit, lim, kind, test = row("coa_loop_load", "pm_load_deg")
+    assert cx.cell(fig, text, f, kind, test, "slow")[1] == "MISS"
+    assert cx.cell({"pm_load_deg": 55.1}, "", f, kind, test, "slow")[1] is None
+    (d / "run.log").write_text("pm_load_deg = 60\n")
+    with pytest.raises(cx.CrossingsError):
+        cx.read_run(tmp_path, "coa_loop_load", "slow")

@@ -19,7 +19,7 @@ the DAC's and the comparator's layouts), stands on the pending list (signoff/pen
 ```
  photodiode: Ipd || Cpd 20 pF, anode at VSS
    |
-   IN --[Rs 47k]-- X1 ---+---[C1 5p]---+ N1 --[R2 176k]-- X2 ---+---[C2 2p]---+ N2 --> comparator INN
+   IN --[Rs 47k]-- X1 ---+---[C1 10p]--+ N1 --[R2 88k]--- X2 ---+---[C2 2p]---+ N2 --> comparator INN
                          |             |                        |  [RD2 47k]  |     VCM -> comparator INP
                     COA1 X   Y=VCM  OUTN                   COA2 X  to VRET    OUTN
                          |   OUTP -[150k]-> VRET                |  OUTP -[150k]-> VRET

@@ -17,7 +17,7 @@ make targets (doc/sweeps.md); "crossings" the crossing corners (doc/crossings.md
 ```
  photodiode: Ipd || Cpd (10 to 50 pF), anode at VSS
    |
-   IN --[Rs 47k]-- X1 ---+---[C1 5p]---+ N1 --[R2 176k]-- X2 ---+---[C2 2p]---+ N2 --> comparator INN
+   IN --[Rs 47k]-- X1 ---+---[C1 10p]--+ N1 --[R2 88k]--- X2 ---+---[C2 2p]---+ N2 --> comparator INN
                          |             |                        |  [RD2 47k]  |     VCM -> INP
                     COA1 X  Y=VCM   OUTN                   COA2 X  to VRET    OUTN
                          |  OUTP -[150k]-> VRET                 |  OUTP -[150k]-> VRET
@@ -132,14 +132,15 @@ the kit's decks (signoff/coa.toml, SIGNOFF PASS in CI-3, CI-6, CI-8, CI-11, CI-1
   sweeps): 3.7 us at 4 uA, typical. At 0.1 and 7.9 uA the loop leaves its first rail only
   after 40 to 98 us, though the tail's density is within 0.007 over the rest of the run
   (doc/sweeps.md, 7 of 7 runs through).
-- Overload (benches/overload.sp, `make overload` in the work tree of dd63e08, schematic COA and
-  bias, 2026-12-25): after 15 us at 12 uA (over full scale) the density is right again within
-  64 clocks (recovery_err 0 / 0 / +0.0078: one count of the 128-clock window at fast). At 0.1
-  and 7.9 uA integrator 2 sits at a rail, integrator 1 within 0.85 / 0.87 / 0.83 V of VCM
-  (typical / slow / fast). While a COA is saturated the current limiters of its pair 15/16 hold
-  the channel to 1.16 / 1.14 / 1.17 times its running current over full scale and 1.15 / 1.13 /
-  1.12 times with the clock stopped (before the limiters, 4.1 to 4.7 times). VRET moves 31 / 30
-  / 41 mV (49 / 58 / 61 before its pull-up went from 20 to 60 uA).
+- Overload (benches/overload.sp, `signoff sim dev/channel.toml overload` on the work tree of the
+  C1 change, schematic COA and bias, 2026-12-25): after 15 us at 12 uA (over full scale) the
+  density is right again within 64 clocks (recovery_err 0 at typical, slow and fast). At 0.1
+  and 7.9 uA integrator 2 sits at a rail, integrator 1 within 0.52 / 0.56 / 0.44 V of VCM
+  (typical / slow / fast; 0.85 / 0.87 / 0.83 V with C1 = 5 pF and R2 = 176 kohm). While a COA
+  is saturated the current limiters of its pair 15/16 hold the channel to 1.18 / 1.16 / 1.19
+  times its running current over full scale and 1.12 / 1.15 / 1.18 times with the clock
+  stopped (before the limiters, 4.1 to 4.7 times). VRET moves 32 / 29 / 40 mV (49 / 58 / 61
+  before its pull-up went from 20 to 60 uA).
 - Photodiode capacitance (make cpd-sweep, COA extracted, doc/sweeps.md): 10, 20, 30 and 50 pF
   at 2, 4 and 6 uA (typical) and 50 pF at 4 uA (slow, fast): all 14 runs went through,
   |density_err| at most 0.0039 (one bit in 256), at most 0.0078 over clocks 192 to 319.
@@ -167,10 +168,6 @@ ZP 41, ZN 38, DP and DN 30, W 48, GP2 36, X 18 fF.
 
 ## Not met
 
-- Overload and the range's edges (DR-7): integrator 1 reaches 0.85 / 0.87 / 0.83 V from VCM at
-  0.1 and 7.9 uA at typical / slow / fast (aim 0.6; `make overload`, 2026-12-25, dd63e08's
-  tree). VRET (31 / 30 / 41 mV, aim 50) and the supply current (1.17 times at most, aim 1.5)
-  meet their aims.
 - X sits 0.16 to 0.18 V below Y (review R-2 asks 20 mV); the dumps follow X.
 - sndr_stretch (76 dB, gates nothing): 76.69 / 76.16 / 75.54 dB at slow / typical / fast
   (model, CI-14): met at slow and typical, missed at fast. At fast the model follows its

@@ -662,3 +662,12 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
   dev/crossings.toml's 10-minute limit (a transient takes 15 to 20 minutes since review R-15's
   step controls).
 - Fix: 45 minutes in dev/crossings.toml; not rerun yet (pending: crossings).
+
+## A comment edit in the COA netlist broke the compensation-cap fault patch (CI on 3f0d045)
+- Seen: the project's CI on 3f0d045: ppg_adc SIGNOFF FAIL, faults 3 of 4: the planted patch
+  coa_comp_cap_size no longer applied ("1 out of 1 hunk FAILED", analog/coa.sp).
+- Cause: ee26f3c corrected two comment lines beside XCZN (0.46 to 0.45 pF, "schematic, typical")
+  that are the patch's context, and was committed as a comment change without rerunning CI.
+- Fix: the patch's context rebased on the new comment lines (`patch --dry-run` applies every
+  patch in tests/faults/ on the work tree); from now on a change to a file that a planted patch
+  touches is followed by a dry run of that patch before it is committed.

@@ -12,8 +12,9 @@ are in the README's results table.
 ## Loop
 
 CIFB, NRZ, one bit, fs = 5.12 MHz. Ipd enters X1 through Rs = 47 kohm (rppd), which keeps
-the photodiode's 20 pF off the COA's virtual ground (input pole 170 kHz; DR-6). C1 = 5 pF
-and C2 = 2 pF are cap_cmim (top plate on the virtual ground), R2 = 176 kohm rppd. IDAC1 =
+the photodiode's 20 pF off the COA's virtual ground (input pole 170 kHz; DR-6). C1 = 10 pF
+and C2 = 2 pF are cap_cmim (top plate on the virtual ground), R2 = 88 kohm rppd (5 pF and
+176 kohm, the plan's values, until integrator 1's swing at the range's edges; Overload below). IDAC1 =
 8 uA into X1 sets the full scale; IDAC2 = 4 uA, steered beside a fixed 2 uA sink, gives
 X2 -/+ 2 uA and the loop's zero at tz = C1 R2 IDAC2 / IDAC1 = 440 ns = 2.25 T, inside the
 planned 2 to 2.5 T so that excess delay and the R and C corners keep margin (DR-9). The
@@ -22,8 +23,9 @@ resistance (256.9 ohm per um at w = 1 um, plus 70 ohm of heads, typical).
 
 A difference-equation model of this loop (ideal integrators, 20 ns excess delay, a design-
 time script, not part of the project) kept the states within +-0.45 V of VCM at -6 dBFS.
-On transistors (run 2, modulator, 4 uA) N1 stays within 1.23 to 1.81 V and N2 within 1.30
-to 2.12 V over the three corners, inside the +-0.6 V the COA outputs are sized for.
+On transistors (run 2, modulator, 4 uA, with C1 = 5 pF and R2 = 176 kohm) N1 stayed within
+1.23 to 1.81 V and N2 within 1.30 to 2.12 V over the three corners, inside the +-0.6 V the COA
+outputs are sized for.
 
 Two levels in analog/modulator.sp: `loop_filter` (bias, Rs, both integrators, DAC, wire
 loads, with D and DB as ports, so that the DC benches hold D) and `modulator` (loop_filter,
@@ -92,21 +94,33 @@ of clock drive and 0.059 mW of decimator logic (power bench, `signoff sim`, extr
 benches/overload.sp (dev/channel.toml, `make overload`; schematic, design time) drives 4 uA,
 0.1 uA, 7.9 uA, 12 uA (over full scale) and 4 uA again, then stops the clock. At 0.1 and
 7.9 uA (97.5% of full scale) integrator 2 sits at a rail: a second-order loop's states grow
-as 1 / (1 - |u|) and no sizing of this loop keeps them inside +-0.6 V there; integrator 1
-stays within 0.85 / 0.87 / 0.83 V of VCM (typical / slow / fast), so N2 clips before N1 as the plan asks, and the density
-stays right (start-up sweep: tail density within 0.01 at 0.1 and 7.9 uA). After 12 uA the
-density is right again within 64 clocks (recovery_err within one count of the 128-clock window). A saturated COA's Z node
-rails; its pair 15/16 is held to about 30 uA by the current limiters ML15/ML16 (review R-8;
-without them it drove the class-AB diode at W with about 0.34 mA and the channel drew 4.7
-times its running current). The channel now draws 1.16 / 1.14 / 1.17 times its
-running current over full scale and 1.15 / 1.13 / 1.12 times with the clock stopped (typical /
-slow / fast); recovery_err 0 / 0 / +0.0078 (one count in 128 at fast). With OUTP returned
-through 150 kohm, VRET moves by 31 / 30 / 41 mV in overload (it moved by 1.3 V with OUTP on VRET
-directly, and by 49 / 58 / 61 mV while VRET's follower ran at 26 uA: its pull-up is now 60 uA,
-design failures); integrator 1 reaches 0.85 / 0.87 / 0.83 V from VCM. Figures: `make overload`
-in the work tree of dd63e08 (schematic COA and bias, reltol 1e-4 and the clock-edge breakpoints,
-2026-12-25); before the COA of review R-10, on a fresh clone of e8b5f5e: 0.74 / 0.91 / 0.78 V,
-39 / 59 / 62 mV, 1.24 / 1.22 / 1.25 and 1.18 / 1.17 / 1.24 times.
+as 1 / (1 - |u|), and N2 clips first, as the plan asks.
+
+Integrator 1's excursion there has three parts. With the ones-density d near 0 or 1, N1's
+mean moves by R2 IDAC2 (d - 1/2) (about 0.35 V with 176 kohm); the clock's ripple on it is
+Q / C1 (about 0.25 V with 5 pF); and both sit on COA2's X-Y offset, 0.16 to 0.18 V below VCM
+(pending: coa_x_y_offset). With the plan's C1 = 5 pF and R2 = 176 kohm, N1 reached 0.85 /
+0.87 / 0.83 V from VCM (typical / slow / fast) against the plan's 0.6 V. The first two parts
+scale with R2 and 1 / C1 alike, so C1 doubled to 10 pF and R2 halved to 88 kohm leave C1 R2,
+the loop and its zero unchanged and halve them: N1 now stays within 0.52 / 0.56 / 0.44 V of
+VCM. Costs: 3300 um2 more of MIM (81.6 um square against 57.7 um; R2's rppd is 342 um shorter);
+R2's noise rises by the square root of 2 but enters through integrator 1's gain (about 0.003
+nA in band); the larger C1 raised coa_loop's margin at typical from 62.3 to 63.9 deg and coa_loop_load's
+from 60.6 to 62.9 deg (`signoff sim signoff/ppg_adc.toml`, typical, extracted COA, schematic
+bias, DAC and comparator; before: CI-14).
+
+After 12 uA the density is right again within 64 clocks (recovery_err 0 at the three corners).
+A saturated COA's Z node rails; its pair 15/16 is held to about 30 uA by the current limiters
+ML15/ML16 (review R-8; without them it drove the class-AB diode at W with about 0.34 mA and
+the channel drew 4.7 times its running current). The channel now draws 1.18 / 1.16 / 1.19
+times its running current over full scale and 1.12 / 1.15 / 1.18 times with the clock
+stopped (typical / slow / fast). With OUTP returned through 150 kohm, VRET moves by 32 / 29 /
+40 mV in overload (it moved by 1.3 V with OUTP on VRET directly, and by 49 / 58 / 61 mV while
+VRET's follower ran at 26 uA: its pull-up is now 60 uA, design failures). Figures: `signoff
+sim dev/channel.toml overload`, the three corners, on the work tree of the C1 change
+(schematic COA and bias, reltol 1e-4 and the clock-edge breakpoints, 2026-12-25). Before it
+(`make overload`, the tree of dd63e08): N1 0.85 / 0.87 / 0.83 V, VRET 31 / 30 / 41 mV,
+1.16 / 1.14 / 1.17 and 1.15 / 1.13 / 1.12 times, recovery_err 0 / 0 / +0.0078.
 
 The whole-modulator decks start near the loop's running state: the DC point is taken with
 the integrators' outputs at 1.65 V, their virtual grounds at 1.5 V and the photodiode at
@@ -252,7 +266,7 @@ output gates (eq. 16: VDD - VSS >= 2 VTn + 2 |VTp| + ...). With Y at VCM = VDD/2
   I(MNX) into B (MZP3) and of I(MPX) out of A (MZN3). For a signal at X it is positive feedback
   of gain below one (all four loop devices in weak inversion), which raises the X-pair
   transconductance; for the common mode it is negative feedback that steadies the quiescent
-  current. X impedance, open loop, OUTN into 176 kohm: 3.7 kohm at 1 kHz, 4.2 kohm at 15 MHz
+  current. X impedance, open loop, OUTN into 176 kohm (R2 before it was halved): 3.7 kohm at 1 kHz, 4.2 kohm at 15 MHz
   (a design-time deck, typical, schematic, not kept in the project; no bench here prints it). Its stability
   is shown by the whole loop: coa_loop's phase margins below, with no other crossing of |T| = 1.
 - **Z and C_Z**: the PMOS mirror drives ZP, the NMOS mirror ZN; the floating class-AB pair
@@ -515,7 +529,7 @@ signoff configuration's [library].
 Loop: e1 = D*IDAC1 - Ipd into X1 is integrated on C1 (V(N1) = -int e1 / C1); R2 turns
 N1 into a current into X2, where the DAC's bipolar OUT2 (-+IDAC2/2) also enters; C2
 integrates, and the comparator decides on N2 against VCM (D = Q = 1 when N2 < VCM).
-The loop zero sits at tz = C1*R2*IDAC2/IDAC1 = 5 pF * 176 kohm * 4/8 = 440 ns = 2.25 T
+The loop zero sits at tz = C1*R2*IDAC2/IDAC1 = 10 pF * 88 kohm * 4/8 = 440 ns = 2.25 T
 (architecture: 2 to 2.5 T, so that excess delay and the RC corners keep margin).
 A difference-equation run of this loop (ideal integrators, 20 ns excess delay) gave
 states within +-0.45 V of VCM at -6 dBFS and quantisation-limited SNDR near 83 dB.

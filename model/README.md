@@ -19,8 +19,8 @@ last rising edge (1 = DAC on). The header of the file gives every equation; in s
 | DAC | id1 = D IDAC1 into X1; id2 = (1 - D) IDAC2 - ISINK2 into X2 | IDAC1, IDAC2, ISINK2 |
 | VCM | VCM = VCM0 + vk; dvk/dt = -vk/VCM_TAU; at each decision vk += KICK_QD/VCM_C, at the clock's fall after it vk -= KICK_QD/VCM_C | VCM_TAU_US, VCM_C_PF, KICK_Q0_FC, KICK_Q1_FC |
 | X levels | vx1 = VX1 + GYX1 vk, vx2 = VCM0 + XY_OFFSET + GYX2 vk; C1 and C2 carry X's moves to N: dv1 = GYX1 dvk, dv2 = GYX2 dvk | GYX1, GYX2 |
-| integrator 1 | u1 = irs + id1 - ir2; dio1/dt = wp (A0 (u1 - io1) - io1); C1 dv1/dt = -(io1 + ir2) | C1 5 pF, COA_GAIN_DB, COA_UGF_MHZ |
-| R2 | ir2 = (V(N1) - V(X2))/R2 = (v1 - XY_OFFSET - GYX2 vk)/R2 | R2 176 k, XY_OFFSET |
+| integrator 1 | u1 = irs + id1 - ir2; dio1/dt = wp (A0 (u1 - io1) - io1); C1 dv1/dt = -(io1 + ir2) | C1 10 pF, COA_GAIN_DB, COA_UGF_MHZ |
+| R2 | ir2 = (V(N1) - V(X2))/R2 = (v1 - XY_OFFSET - GYX2 vk)/R2 | R2 88 k, XY_OFFSET |
 | RD2 | ird2 = (V(VRET) - V(X2))/RD2 into X2, V(VRET) - V(X2) = VRET_X2 + (GRET - GYX2) vk | RD2 47 k, VRET_X2, GRET |
 | integrator 2 | u2 = ir2 + id2 + ird2; dio2/dt = wp (A0 (u2 - io2) - io2); C2 dv2/dt = -io2 | C2 2 pF |
 | outputs | V1_LO <= v1 <= V1_HI, V2_LO <= v2 <= V2_HI (the rails do not move with VCM) | V1_HI, V1_LO, V2_HI, V2_LO |
