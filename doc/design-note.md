@@ -158,6 +158,40 @@ C_Z at 0.231 pF (review R-8), on the extracted COA: phase margin 58.8 / 61.0 / 6
 0.259 nA at slow / typical / fast (coa_loop, coa_ac, noise; `signoff sim
 signoff/ppg_adc.toml`); signoff/coa.toml: SIGNOFF PASS, coa_ugf 16.24 MHz at slow.
 
+## Matching plan of the DAC
+
+The full scale is IDAC1 against IREF: today IDAC1's source (dac) copies the IREF leg's
+device (bias) across two cells, and nothing holds the two together on a die. The reference
+leg (its rppd degeneration, the diode-connected PMOS, its cascode, the VBP-VBPC resistor,
+the pin resistor and the IREF clamp) moves from bias into dac, so that the three sources
+that VBP sets sit in one array: IREF (R, four 4 x 4 um fingers), IDAC1 (A, four fingers),
+IDAC2 (B, two fingers), with dummies (D) at the ends and between the rows:
+
+    D  R  A  B  A  R  D        each letter one 4 um x 4 um PMOS finger (l = 4 um),
+    D  A  R  B  R  A  D        one n-well at VDD; gates VBP on one Metal2 strap
+    (centroid of R, A and B: the array's centre; the cascodes, l = 1 um, in the same order above)
+
+The degeneration resistors (R 100 kohm, A 100 kohm, B 200 kohm; rppd w = 1 um) are cut into
+equal segments and interleaved in one row, R A B B A R order repeated, dummy segments at the
+ends. VBP and VBPC leave the DAC for the bias cell's other copies (VCM, the NMOS reference, the
+VRET pull-up). The steering pairs SO1/SD1 and SO2/SD2 sit mirror-symmetric beside their
+cascodes, each pair's two switches with the same drain wiring to OUT and DUMP; the four NOR
+drivers in the same mirror order, so that GO and GD see the same wire.
+
+## Matching plan of the comparator
+
+One vertical axis of symmetry; every device of the P side has its mirror on the N side:
+
+    row 4 (PMOS)   R1  M5  R3 |  R4  M6  R2       reset switches and cross-coupled PMOS
+    row 3 (NMOS)   M3         |         M4       cross-coupled NMOS
+    row 2 (NMOS)   D1  M1a M2a | M2b M1b D2       input pair cross-coupled (ABBA), neutralisers outside
+    row 1 (NMOS)   clock buffer | MT (tail)       tail on the axis, its buffer beside it
+    output inverters and the NOR latch above, I1 / I2 mirror-symmetric
+
+The input pair is split into two units each, A B B A, so a gradient across the pair cancels;
+dummies at the row's ends. OP and ON, DP and DN run as mirror images. The layout script prints
+the extracted capacitance of OP against ON and of DP against DN (signoff's extracted netlist).
+
 ## Real-number model
 
 model/ppg_channel_model.sv is the loop of analog/modulator.sp as equations (model/README.md):
