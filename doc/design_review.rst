@@ -210,7 +210,9 @@ documents).
      - coa_loop_load, extracted, slow / typical / fast (`signoff sim`, 2026-12-25): 58.13 /
        60.57 / 62.12 deg (before 50.46 / 50.95 deg and no figure at fast); coa_pm 59.64 /
        62.26 / 63.93 deg. CI-13 (a9e46f2) and CI-14 (dd63e08, README): the same figures within
-       0.01 deg, rows coa_pm_load and coa_pm met at every corner. Fixed.
+       0.01 deg, rows coa_pm_load and coa_pm met at every corner. CI-15 (8b1af0e, C1 10 pF and
+       R2 88 kohm): coa_pm_load 61.05 / 62.88 / 64.05 deg, coa_pm 62.36 / 63.92 / 65.00 deg. The
+       crossings (doc/crossings.md, 1518326): coa_loop_load 60.5 deg or more at all five. Fixed.
    * - R-11
      - A convergence aid changed the circuit: cshunt = 10 fF on every node of the
        whole-modulator decks, absent from the block benches that feed the model. model_sndr's
@@ -232,9 +234,10 @@ documents).
        locked coa_ugf stays at slow). The output pairs' standby up by 1.25 (R-10's mend) raised
        the UGF at every corner; the ZP-ZN cap took 0.2 MHz back.
      - coa_ac, extracted, slow / typical / fast (`signoff sim`, 2026-12-25): 17.46 / 17.16 /
-       16.29 MHz (before 16.24 / 15.83 / 14.93). CI-13 and CI-14: the same, row coa_ugf_corners met. The crossings (13.8 MHz at
-       ss, 3.135 V, 70 C in doc/crossings.md) were not rerun: `make crossings` stays on the
-       pending list. Fixed at the three corners.
+       16.29 MHz (before 16.24 / 15.83 / 14.93). CI-13 and CI-14: the same, row coa_ugf_corners
+       met; CI-15 (8b1af0e): 17.53 / 17.25 / 16.39 MHz. The crossings (doc/crossings.md, the run
+       of 1518326): 14.8 MHz at ss, 3.135 V, 70 C (13.8 before), 15.8 at ff with slow passives.
+       Fixed at the three corners; the 15 MHz aim at ss hot stays open (pending: crossings).
    * - R-13
      - comparator_char drove INP from 80 kohm and 4 pF (an old divider): a kick recovered in
        0.32 us there against about 1.03 us on the chip's VCM (the bias cell's 206 kohm rppd with
@@ -435,8 +438,9 @@ documents).
        With the COA of R-10 and the DAC drivers' nodeset (benches/coa_loop.inc) the point is
        found there: 63.6 deg.
      - crossings (`make crossings`, build/crossings/table.md of the tree of a9e46f2 with the
-       bias before dd63e08, 2026-12-25; doc/crossings.md still holds 721bdf3's run). Handled at
-       that crossing; the crossings stay open (pending: crossings).
+       bias before dd63e08, 2026-12-25), then doc/crossings.md, the run of 1518326: coa_loop
+       64.7 deg and coa_loop_load 63.7 deg there, every run of the crossings through. Fixed;
+       two other figures at the crossings stay open (pending: crossings).
    * - F-8
      - ngspice found no DC point for coa_loop's circuit under an OUTN load at changing corners
        and loads (the transient op's servo caps at 0 then left N1 at VDD), and the unloaded
@@ -447,3 +451,10 @@ documents).
        needs it is not found; design failures).
      - coa_loop_load at three corners (CI-13, CI-14): 24 of 24 loaded points. Open for
        rshunt.
+   * - F-9
+     - The project's CI on 3f0d045 failed: the planted patch coa_comp_cap_size no longer applied,
+       after a comment edit beside XCZN in its context (ee26f3c, committed without rerunning CI).
+     - high
+     - The patch rebased on the new lines; a dry run of every planted patch on the work tree
+       before a commit that touches a file one of them patches (design failures).
+     - CI-15 (8b1af0e, README): faults 4 of 4 caught, coa_comp_cap_size among them. Fixed.

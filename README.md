@@ -10,8 +10,8 @@ State: every block of the specification is built. The analog blocks are kit tran
 the COA is drawn (layout/coa.py), passes the kit's DRC and LVS through signoff, and every
 sign-off bench simulates its extracted netlist; the real-number model carries the SNDR rows;
 the decimator goes through the kit's stock OpenROAD flow. Both sign-off configurations give
-SIGNOFF PASS in CI (CI-14, below). What is still open, the project's own aims and review
-findings not built yet (overload swing, the X-Y offset, the crossings, one transient's time,
+SIGNOFF PASS in CI (CI-15, below). What is still open, the project's own aims and review
+findings not built yet (the X-Y offset, two figures at the crossings, one transient's time,
 the DAC's and the comparator's layouts), stands on the pending list (signoff/pending).
 
 ## Block diagram
@@ -43,22 +43,20 @@ the design note (doc/design-note.md) gives the reasons, doc/datasheet.md the fig
 
 ## Results
 
-"CI-14" is `.ci/run` on a clean clone of commit dd63e08 with an empty HOME and the shared lock
-beside it (2026-12-25, 3094 s): signoff/coa.toml gave SIGNOFF PASS (lock, DRC, LVS,
+"CI-15" is `.ci/run` on a clean clone of commit 8b1af0e with an empty HOME and the shared lock
+beside it (2026-12-25, 2562 s): signoff/coa.toml gave SIGNOFF PASS (lock, DRC, LVS,
 extraction, coa_ugf on the extracted COA, the layout fault caught) and signoff/ppg_adc.toml
 gave SIGNOFF PASS: every one of its 21 rows met (the stretch row sndr_stretch, which gates
 nothing, met at slow and typical and missed at fast), all four planted faults caught, and every
-whole-modulator run went through. New since CI-11 (288905f): reviews R-10 and R-12. The bench
-coa_loop_load puts on each COA's OUTN the DC output current that the loop gives it (integrator
-1 -8 to +8 uA, integrator 2 three quarters of that) and the project's row coa_pm_load asks 55
-deg there at every corner; coa_ugf_corners asks coa_ac's 15 MHz at every corner. The COA got a
-0.45 pF cap from ZP to ZN and 1.25 times the output pairs' standby (design note, the COA under
-load): the worst loaded margin went from 50.5 deg (slow) to 58.1, the UGF at fast from 14.93 to
-16.29 MHz. VRET's follower runs at 60 uA (was 20), so VRET moves 41 mV at most in overload (61
-before). CI-13 (a9e46f2, the COA change alone, 2902 s) also gave SIGNOFF PASS for both. Commits
-after dd63e08 change documents and comments, and coa_loop_load.py leaves out the nodesets that
-ngspice ignored (device-internal nodes; the same starts and figures at typical, `signoff sim`);
-`.ci/run` was not rerun on them.
+whole-modulator run went through. New since CI-14 (dd63e08): C1 = 10 pF and R2 = 88 kohm (the
+same C1 R2, so the same loop), which keep integrator 1 within 0.52 / 0.56 / 0.44 V of VCM at
+0.1 and 7.9 uA (0.85 / 0.87 / 0.83 V before; design note, Overload); the compensation-cap
+fault patch rebased (the project's CI on 3f0d045 failed on it: a comment edit in its context;
+design failures); layout/kit.py, the layout scripts' shared part (the COA's GDS the same,
+polygon for polygon); the crossings rerun (doc/crossings.md). Before: CI-14 (dd63e08, 3094 s)
+and CI-13 (a9e46f2, 2902 s) gave SIGNOFF PASS for both; reviews R-10 and R-12 came with them
+(coa_loop_load and the rows coa_pm_load and coa_ugf_corners; the COA's 0.45 pF ZP-ZN cap and
+1.25 times the output pairs' standby; VRET's follower at 60 uA).
 "extracted": the COA's extracted netlist, the other blocks as schematics (with junction areas
 and estimated wire loads; the sign-off's table says "schematic" for these rows because the DAC,
 comparator, bias and level shifters are not drawn yet); "model": the real-number model with
@@ -66,39 +64,39 @@ the corner's block figures.
 
 | row | limit | figure (slow / typical / fast) | from | run |
 |---|---|---|---|---|
-| density_typical | +-0.02 | 0.0000 at 2, 4 and 6 uA (typical) | extracted | CI-14, modulator |
-| density | +-0.02 | slow 0.0000, +0.0039, -0.0039 at 2, 4, 6 uA; typical as above; fast 0.0000 at each | extracted | CI-14, modulator |
-| startup | +-0.02 | +0.0039 / 0.0000 / 0.0000 | extracted | CI-14, startup |
-| coa_gain | >= 70 dB at slow | 104.7 dB | extracted | CI-14, coa_ac |
-| coa_ugf | >= 15 MHz at slow | 17.46 MHz | extracted | CI-14, coa_ac (both configurations) |
-| coa_ugf_corners (project row, R-12) | >= 15 MHz at every corner | 17.46 / 17.16 / 16.29 MHz | extracted | CI-14, coa_ac |
-| coa_pm | >= 55 deg | 59.6 / 62.3 / 63.9 deg (no output current) | extracted | CI-14, coa_loop |
-| coa_pm_load (project row, R-10) | >= 55 deg at every corner | 58.1 / 60.6 / 62.1 deg (worst of both integrators over -8, -4, +4, +8 uA) | extracted | CI-14, coa_loop_load |
-| noise | <= 0.3 nA | 0.205 / 0.229 / 0.259 nA | extracted, .noise estimate | CI-14, noise |
-| offset | within +-300 nA (typical, 30 seeds) | 80.7 nA (abs(mean) + 3 sigma: -80.7 and +75.1; 52.3 in CI-11) | schematic mismatch | CI-14, offset |
-| power | <= 1.6 mW at typical | 0.866 mW in all (analog 0.807, decimator logic 0.059; VDDL 0.48 uW; 0.735 in CI-13 before VRET's 60 uA pull-up) | extracted | CI-14, power |
-| sndr | >= 70 dB | 76.69 / 76.16 / 75.54 dB | model | CI-14, model_sndr |
-| sndr_stretch | >= 76 dB (gates nothing) | 76.69 / 76.16 / 75.54 dB: met at slow and typical, missed at fast | model | CI-14, model_sndr |
-| agreement | +-0.02 | +0.0039 / 0.000 / 0.000 | model and extracted | CI-14, agreement |
-| decimator_bench | 0 failures | 0 | RTL around the model | CI-14, decimator_tb |
-| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-14, decimator_reset |
-| decimator_release (project row) | 0 | 0 of 24 releases (review R-14) | RTL, Icarus | CI-14, decimator_reset |
-| decimator_setup / hold | >= 0 ns | 57.25 / 0.115 ns (worst of slow and fast) | routed, stock ORFS flow | CI-14, decimator_flow |
-| decimator_route | 0 | 0 | routed | CI-14, decimator_flow |
-| isi (project row) | within +-0.78 fC | +0.45 / +0.27 / +0.27 fC (-0.41 / -0.11 / +0.09 in CI-13, before VRET's 60 uA pull-up) | schematic DAC | CI-14, dac_char |
-| psr (project row) | <= 0.1 uA/V | 0.046 / 0.041 / 0.040 uA/V | extracted | CI-14, psr |
+| density_typical | +-0.02 | 0.0000, 0.0000, -0.0039 at 2, 4 and 6 uA (typical) | extracted | CI-15, modulator |
+| density | +-0.02 | slow 0.0000 at 2, 4, 6 uA; typical as above; fast 0.0000 at each | extracted | CI-15, modulator |
+| startup | +-0.02 | 0.0000 / -0.0039 / 0.0000 | extracted | CI-15, startup |
+| coa_gain | >= 70 dB at slow | 103.4 dB | extracted | CI-15, coa_ac |
+| coa_ugf | >= 15 MHz at slow | 17.53 MHz | extracted | CI-15, coa_ac (both configurations) |
+| coa_ugf_corners (project row, R-12) | >= 15 MHz at every corner | 17.53 / 17.25 / 16.39 MHz | extracted | CI-15, coa_ac |
+| coa_pm | >= 55 deg | 62.4 / 63.9 / 65.0 deg (no output current) | extracted | CI-15, coa_loop |
+| coa_pm_load (project row, R-10) | >= 55 deg at every corner | 61.1 / 62.9 / 64.0 deg (worst of both integrators over -8, -4, +4, +8 uA) | extracted | CI-15, coa_loop_load |
+| noise | <= 0.3 nA | 0.206 / 0.229 / 0.259 nA | extracted, .noise estimate | CI-15, noise |
+| offset | within +-300 nA (typical, 30 seeds) | 80.6 nA (abs(mean) + 3 sigma: -80.6 and +75.1) | schematic mismatch | CI-15, offset |
+| power | <= 1.6 mW at typical | 0.866 mW in all (analog 0.806, decimator logic 0.059; VDDL 0.47 uW) | extracted | CI-15, power |
+| sndr | >= 70 dB | 76.54 / 76.17 / 75.17 dB | model | CI-15, model_sndr |
+| sndr_stretch | >= 76 dB (gates nothing) | 76.54 / 76.17 / 75.17 dB: met at slow and typical, missed at fast | model | CI-15, model_sndr |
+| agreement | +-0.02 | 0.000 / +0.0039 / 0.000 | model and extracted | CI-15, agreement |
+| decimator_bench | 0 failures | 0 | RTL around the model | CI-15, decimator_tb |
+| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-15, decimator_reset |
+| decimator_release (project row) | 0 | 0 of 24 releases (review R-14) | RTL, Icarus | CI-15, decimator_reset |
+| decimator_setup / hold | >= 0 ns | 57.25 / 0.115 ns (worst of slow and fast) | routed, stock ORFS flow | CI-15, decimator_flow |
+| decimator_route | 0 | 0 | routed | CI-15, decimator_flow |
+| isi (project row) | within +-0.78 fC | +0.45 / +0.27 / +0.27 fC | schematic DAC | CI-15, dac_char |
+| psr (project row) | <= 0.1 uA/V | 0.046 / 0.041 / 0.039 uA/V | extracted | CI-15, psr |
 
 Figures that were run outside CI: the clock-edge sweep (doc/sweeps.md: 12 of 12 runs through
 at 1, 3 and 5 ns, density_err within +-0.0039, commit f3c1df2), the photodiode-capacitance and
-start-up sweeps and the crossing corners (doc/sweeps.md, doc/crossings.md; before review R-15's
-step controls), overload (design note), the clock cluster and the Newton trace (design
-failures), the model's long records (model/records.md).
+start-up sweeps (doc/sweeps.md, before review R-15's step controls), the crossing corners
+(doc/crossings.md, the run of 1518326: every run through), overload (design note: N1 within
+0.52 / 0.56 / 0.44 V, recovery_err 0, VRET within 40 mV), the clock cluster and the Newton
+trace (design failures), the model's long records (model/records.md).
 
-CI time (DR-12): CI-14 took 52 minutes (3094 s) on 8 cores: the sign-off's rows 2732 s, the
-planted faults 297 s (CI-13: 2902 s; CI-11: 2535 s; the new bench coa_loop_load and coa_ac at
-two more corners add runs, and the whole-modulator transients took longer). Review R-15's step
-controls about double a whole-modulator transient: 990 to 1270 s each in CI-14 with eight at
-once (run folder made to log written), 795 to 958 s in CI-11, against 458 to 514 s in CI-8. The
+CI time (DR-12): CI-15 took 43 minutes (2562 s) on 8 cores: the sign-off's rows 2269 s, the
+planted faults 240 s (CI-14: 3094 s; CI-13: 2902 s; CI-11: 2535 s). Review R-15's step controls
+about double a whole-modulator transient: 900 to 985 s each in CI-15 with eight at once (run
+deck written to log written), 990 to 1270 s in CI-14, against 458 to 514 s in CI-8. The
 3-minute aim of DR-12 for one transient stays on the pending list (transient_time).
 
 

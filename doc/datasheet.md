@@ -71,32 +71,32 @@ reset, 2026-12-25).
 ## Results
 
 Rows of the specification (the locked limits) and the project's own rows. Figures at slow /
-typical / fast. "CI-14" is `.ci/run` on a clean clone of dd63e08 (2026-12-25, README):
+typical / fast. "CI-15" is `.ci/run` on a clean clone of 8b1af0e (2026-12-25, README):
 SIGNOFF PASS for the channel and for the COA; "extracted" means the COA's extracted netlist
 with the other blocks as schematics.
 
 | row | limit | figure (slow / typical / fast) | from | run |
 |---|---|---|---|---|
-| density_typical, density | +-0.02 of input / 8 uA, 2, 4, 6 uA | within one bit in 256 at every input and corner: slow 0.0000, +0.0039, -0.0039; typical 0.0000 at each; fast 0.0000 at each | extracted | CI-14, modulator |
-| startup | +-0.02 | +0.0039 / 0.0000 / 0.0000 | extracted | CI-14, startup |
-| coa_gain | >= 70 dB at slow | 104.7 dB (typical 99.3, fast 90.0: model_sndr's coa_ac runs, CI-13) | extracted | CI-14, coa_ac |
-| coa_ugf | >= 15 MHz at slow | 17.46 MHz | extracted | CI-14, coa_ac and signoff/coa.toml |
-| coa_ugf_corners (own, R-12) | >= 15 MHz at every corner | 17.46 / 17.16 / 16.29 MHz | extracted | CI-14, coa_ac |
-| coa_pm | >= 55 deg | 59.6 / 62.3 / 63.9 deg (OUTN at zero current) | extracted | CI-14, coa_loop |
-| coa_pm_load (own, R-10) | >= 55 deg at every corner | 58.1 / 60.6 / 62.1 deg: the worst of both integrators with OUTN carrying -8, -4, +4, +8 uA (integrator 2: three quarters) | extracted | CI-14, coa_loop_load |
-| noise | <= 0.3 nA rms, 100 Hz to 20 kHz | 0.205 / 0.229 / 0.259 nA (.noise estimate) | extracted | CI-14, noise |
-| offset | within +-300 nA, typical, 30 seeds | 80.7 nA, abs(mean) + 3 sigma (52.3 in CI-11, before the COA of review R-10) | schematic mismatch | CI-14, offset |
-| power | <= 1.6 mW, typical | 0.866 mW in all (analog 0.807 from VDD, decimator logic 0.059; VDDL 0.48 uW; 0.735 in CI-13, before VRET's 60 uA pull-up) | extracted (analog), synthesised netlist (logic) | CI-14, power |
-| sndr | >= 70 dB at -6 dBFS | 76.69 / 76.16 / 75.54 dB | model with the corner's block figures | CI-14, model_sndr |
-| sndr_stretch | >= 76 dB (gates nothing) | 76.69 / 76.16 / 75.54 dB: met at slow and typical, missed at fast | model | CI-14, model_sndr |
-| agreement | +-0.02 at 6 uA | +0.0039 / 0.000 / 0.000 | model and extracted | CI-14, agreement |
-| decimator_bench | 0 failures | 0 | RTL around the model | CI-14, decimator_tb |
-| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-14, decimator_reset |
-| decimator_release (own) | 0 releases off the header's words | 0 of 24 (phases of the clock, at and 1 fs either side of both edges) | RTL, Icarus | CI-14, decimator_reset |
-| decimator_setup, _hold | >= 0 ns, slow and fast, 5% derate | setup 57.25 ns, hold 0.115 ns (worst, fast); removal from the reset synchroniser 0.229 ns (`signoff sim`, branch reset) | routed, stock ORFS flow | CI-14, decimator_flow |
-| decimator_route | 0 | 0 violations | routed | CI-14, decimator_flow |
-| isi (own) | within +-0.78 fC | +0.45 / +0.27 / +0.27 fC (-0.41 / -0.11 / +0.09 in CI-13) | schematic DAC | CI-14, dac_char |
-| psr (own) | <= 0.1 uA/V, 1 to 20 kHz | 0.046 / 0.041 / 0.040 uA/V | extracted | CI-14, psr |
+| density_typical, density | +-0.02 of input / 8 uA, 2, 4, 6 uA | within one bit in 256 at every input and corner: slow 0.0000 at each; typical 0.0000, 0.0000, -0.0039; fast 0.0000 at each | extracted | CI-15, modulator |
+| startup | +-0.02 | 0.0000 / -0.0039 / 0.0000 | extracted | CI-15, startup |
+| coa_gain | >= 70 dB at slow | 103.4 dB (typical 98.2, fast 89.6: model_sndr's coa_ac runs) | extracted | CI-15, coa_ac |
+| coa_ugf | >= 15 MHz at slow | 17.53 MHz | extracted | CI-15, coa_ac and signoff/coa.toml |
+| coa_ugf_corners (own, R-12) | >= 15 MHz at every corner | 17.53 / 17.25 / 16.39 MHz | extracted | CI-15, coa_ac |
+| coa_pm | >= 55 deg | 62.4 / 63.9 / 65.0 deg (OUTN at zero current) | extracted | CI-15, coa_loop |
+| coa_pm_load (own, R-10) | >= 55 deg at every corner | 61.1 / 62.9 / 64.0 deg: the worst of both integrators with OUTN carrying -8, -4, +4, +8 uA (integrator 2: three quarters) | extracted | CI-15, coa_loop_load |
+| noise | <= 0.3 nA rms, 100 Hz to 20 kHz | 0.206 / 0.229 / 0.259 nA (.noise estimate) | extracted | CI-15, noise |
+| offset | within +-300 nA, typical, 30 seeds | 80.6 nA, abs(mean) + 3 sigma | schematic mismatch | CI-15, offset |
+| power | <= 1.6 mW, typical | 0.866 mW in all (analog 0.806 from VDD, decimator logic 0.059; VDDL 0.47 uW) | extracted (analog), synthesised netlist (logic) | CI-15, power |
+| sndr | >= 70 dB at -6 dBFS | 76.54 / 76.17 / 75.17 dB | model with the corner's block figures | CI-15, model_sndr |
+| sndr_stretch | >= 76 dB (gates nothing) | 76.54 / 76.17 / 75.17 dB: met at slow and typical, missed at fast | model | CI-15, model_sndr |
+| agreement | +-0.02 at 6 uA | 0.000 / +0.0039 / 0.000 | model and extracted | CI-15, agreement |
+| decimator_bench | 0 failures | 0 | RTL around the model | CI-15, decimator_tb |
+| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-15, decimator_reset |
+| decimator_release (own) | 0 releases off the header's words | 0 of 24 (phases of the clock, at and 1 fs either side of both edges) | RTL, Icarus | CI-15, decimator_reset |
+| decimator_setup, _hold | >= 0 ns, slow and fast, 5% derate | setup 57.25 ns, hold 0.115 ns (worst, fast); removal from the reset synchroniser 0.229 ns (`signoff sim`, branch reset) | routed, stock ORFS flow | CI-15, decimator_flow |
+| decimator_route | 0 | 0 violations | routed | CI-15, decimator_flow |
+| isi (own) | within +-0.78 fC | +0.45 / +0.27 / +0.27 fC | schematic DAC | CI-15, dac_char |
+| psr (own) | <= 0.1 uA/V, 1 to 20 kHz | 0.046 / 0.041 / 0.039 uA/V | extracted | CI-15, psr |
 
 Other block figures (CI-3): IDAC1 8.0001 / 8.0012 / 8.0016 uA; the dumps 7.4 to 8.1 mV from
 OUT1 (dac_char); VRET 4.7 to 5.6 mV above X1 in the held loop (noise bench). The comparator with
@@ -107,7 +107,7 @@ branch model, schematic comparator and bias): offset -0.53 / 0.31 / 1.13 mV, del
 and 1.25 / 1.15 / 1.12 ns).
 The COA drawn: 112.6 x 287.2 um (32,335 um2; 30,009 um2 before the ZP-ZN cap of review R-10),
 largest distance to a substrate tie 7.2 um (LU.b, 20 um), zero DRC errors and an LVS match in
-the kit's decks (signoff/coa.toml, SIGNOFF PASS in CI-3, CI-6, CI-8, CI-11, CI-13 and CI-14).
+the kit's decks (signoff/coa.toml, SIGNOFF PASS in CI-3, CI-6, CI-8, CI-11, CI-13, CI-14 and CI-15).
 
 
 ## Main curves
@@ -148,7 +148,7 @@ the kit's decks (signoff/coa.toml, SIGNOFF PASS in CI-3, CI-6, CI-8, CI-11, CI-1
   edges at 4 uA (three corners) and 6 uA (fast): 12 of 12 runs through, density_err within
   +-0.0039. The comparator takes CLK on its tail and reset gates directly; no edge time in
   that range needs a local buffer.
-- Supply rejection: 0.040 to 0.046 uA of input current per volt of VDD ripple, 1 to 20 kHz (CI-14).
+- Supply rejection: 0.039 to 0.046 uA of input current per volt of VDD ripple, 1 to 20 kHz (CI-15).
 
 
 ## Layout
@@ -169,15 +169,16 @@ ZP 41, ZN 38, DP and DN 30, W 48, GP2 36, X 18 fF.
 ## Not met
 
 - X sits 0.16 to 0.18 V below Y (review R-2 asks 20 mV); the dumps follow X.
-- sndr_stretch (76 dB, gates nothing): 76.69 / 76.16 / 75.54 dB at slow / typical / fast
-  (model, CI-14): met at slow and typical, missed at fast. At fast the model follows its
-  input-referred noise (0.258 nA, .noise; 0.247 nA in the fitted shape, about 75.2 dB on its
-  own at -6 dBFS); 76 dB there needs about 0.225 nA.
-- Whole-modulator transients take 990 to 1270 s each on the extracted COA with eight at once
-  (CI-14; aim 3 minutes) since review R-15's step controls, which carry every run through;
-  CI took 52 minutes (3094 s) on 8 cores.
-- At ff with slow passives (a crossing outside the locked corners) isi reads -1.21 fC and the
-  Z mirror MZP2 leaves saturation; at ff, 3.135 V, 70 C with fast passives coa_loop's DC point
-  on the extracted COA is not found, so its phase margin there is not measured (crossings,
-  before review R-15 and the COA of review R-10; not rerun).
+- sndr_stretch (76 dB, gates nothing): 76.54 / 76.17 / 75.17 dB at slow / typical / fast
+  (model, CI-15; 76.69 / 76.16 / 75.54 in CI-14 with C1 = 5 pF and R2 = 176 kohm; at fast the
+  model's COA figures moved by 0.6% at most and its noise by 0.1%, N1's clip levels by 4 and 9%;
+  the 0.36 dB there was not traced further, one seeded record a corner): met at slow and typical, missed at fast.
+  At fast the model follows its input-referred noise (0.259 nA, .noise); 76 dB there needs
+  about 0.225 nA.
+- Whole-modulator transients take 900 to 985 s each on the extracted COA with eight at once
+  (CI-15; aim 3 minutes) since review R-15's step controls, which carry every run through;
+  CI took 43 minutes (2562 s) on 8 cores.
+- At ff with slow passives (a crossing outside the locked corners) the Z mirrors MZP2 and MZN2
+  sit 36 and 21 mV out of saturation; at ss, 3.135 V, 70 C the COA's UGF is 14.8 MHz against the
+  15 MHz aim at the crossings (doc/crossings.md, the run of 1518326, every run through).
 - Every open item stands on the pending list (signoff/pending).
