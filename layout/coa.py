@@ -21,7 +21,7 @@ import os
 import gdstk
 
 from kit import (COLUMN, GAP, LABEL, PITCH, R_GAP, ROOT, SUPPLY, TIE_GAP, WELL_GAP, Cap, Drawing, Mos, chain,
-                 figures, interleave, join_chains, lu_max, pcell, read_schematic, snap, um)
+                 interleave, join_chains, pcell, read_schematic, report, snap, um, write)
 
 PORTS = "VDD VSS X Y OUTP OUTN VBN VBNC VBP VBPC".split()
 
@@ -266,17 +266,10 @@ def main():
     devices = read_schematic(args.schematic)
     art, rows, channels, widths = draw(devices)
     wire(art, rows, channels)
-    lib = gdstk.Library("coa", unit=1e-6, precision=1e-9)
-    lib.add(art.top, *art.top.dependencies(True))
-    os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
-    lib.write_gds(args.out)
-    (x0, y0), (x1, y1) = art.top.bounding_box()
-    print(f"coa: {len(devices)} instances, {x1 - x0:.2f} x {y1 - y0:.2f} um, area_um2 = {(x1 - x0) * (y1 - y0):.0f}")
+    w, h = write(art, args.out)
+    print(f"coa: {len(devices)} instances, {w:.2f} x {h:.2f} um, area_um2 = {w * h:.0f}")
     print("rows (bottom up): " + ", ".join(f"{k} {w:.0f}" for (k, _), w in zip(rows, widths)) + " um wide")
-    print(f"lu_max_um = {lu_max(art):.2f}")
-    for name, v in figures(args.out).items():  # none: no line that wide and long has a neighbour within 5 um
-        print(f"{name} = {'none' if v is None else f'{v:.3f}'}")
-    print(f"wrote {os.path.relpath(args.out, ROOT)}")
+    report(art, args.out)
 
 
 if __name__ == "__main__":

@@ -145,16 +145,28 @@ class Mos:
         self.stripes = sorted((b[0] + b[2]) / 2 for b in boxes[L["m1"]])
         self.gates = sorted(b[:3:2] for b in boxes[L["poly"]])
 
-    def draw(self, art, row, x, y):
-        art.place(self.cell, x, y)
+    def draw(self, art, row, x, y, flip=False):
+        """flip: mirrored left to right (the source stripe on the right). Where the stripes' Metal2 drops
+        leave no 0.21 um either side of a gate pin between them (L = 0.4 um), the gate's contact goes
+        0.3 um beyond the source stripe's side of the active, in the GAP to the next device."""
+        at = (lambda u: x + self.width - u) if flip else (lambda u: x + u)
+        if flip:
+            art.top.add(gdstk.Reference(self.cell, (snap(x + self.width), snap(y)), rotation=math.pi, x_reflection=True))
+        else:
+            art.place(self.cell, x, y)
         d, g, s = self.nets
         wf = self.height
         for i, cx in enumerate(self.stripes):
-            art.via1(x + cx, y + wf - 0.15)
-            art.pins.append((row, x + cx, y + wf - 0.15, s if i % 2 == 0 else d, False))
+            art.via1(at(cx), y + wf - 0.15)
+            art.pins.append((row, at(cx), y + wf - 0.15, s if i % 2 == 0 else d, False))
         bar = (y + wf + 0.18, y + wf + 0.58)
-        art.box("poly", x + self.gates[0][0], bar[0], x + self.gates[-1][1], bar[1])
-        gx = x + sum(self.gates[len(self.gates) // 2]) / 2
+        mid = sum(self.gates[len(self.gates) // 2]) / 2
+        ends = [self.gates[0][0], self.gates[-1][1]]
+        if min(abs(mid - cx) for cx in self.stripes) < 0.41:
+            mid = -0.3
+            ends[0] = -0.45
+        art.box("poly", min(map(at, ends)), bar[0], max(map(at, ends)), bar[1])
+        gx = at(mid)
         art.square("cont", gx, bar[0] + 0.2, 0.16)
         art.box("m1", gx - 0.13, bar[0] + 0.02, gx + 0.13, bar[0] + 0.38)  # M1.d: 0.09 um2
         art.via1(gx, bar[0] + 0.2)
@@ -314,3 +326,22 @@ def figures(path):
         out[f"wide_space_m{n}_10um_um"] = wide_space(region(L[layer]), 10.0, 10.0, 5.0)
     out["wide_space_tm2_um"] = wide_space(region((134, 0)), 5.0, 50.0, 20.0)
     return out
+
+
+# ---------------------------------------------------------------- output
+def write(art, path):
+    """Writes the drawing's top cell and its PCells to a GDS file; returns the cell's width and height."""
+    lib = gdstk.Library(art.top.name, unit=1e-6, precision=1e-9)
+    lib.add(art.top, *art.top.dependencies(True))
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    lib.write_gds(path)
+    (x0, y0), (x1, y1) = art.top.bounding_box()
+    return x1 - x0, y1 - y0
+
+
+def report(art, path):
+    """Prints the figures of a written drawing: lu_max_um and the wide-metal spaces."""
+    print(f"lu_max_um = {lu_max(art):.2f}")
+    for name, v in figures(path).items():  # none: no line that wide and long has a neighbour within 5 um
+        print(f"{name} = {'none' if v is None else f'{v:.3f}'}")
+    print(f"wrote {os.path.relpath(path, ROOT)}")
