@@ -1,8 +1,9 @@
 * comparator: 3.3 V StrongARM latch with a NOR SR latch; Q = 1 when V(INP) > V(INN), decided on CLK rising
 * Sizes from sizing/comparator.py; structure and junction estimates: design note, Comparator.
 .subckt comparator VDD VSS INP INN CLK Q QB
-* tail switch: the pair's W/L (about 1.1x), so that S falls within the CLK edge
-XMT  S   CLK VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* tail switch: the pair's W/L (about 1.1x), so that S falls within the CLK edge. Two fingers
+* of 1 um: drawn on the layout's axis, S in the middle (0.38 um between the gates), VSS at both ends
+XMT  S   CLK VSS VSS sg13_hv_nmos w=2u l=0.45u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 * input pair, one instance each: W*L = 4 um2 for 5 mV sigma of dVT (AVT 7 mV um)
 XM1  DP  INP S   VSS sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XM2  DN  INN S   VSS sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u

@@ -80,7 +80,8 @@ def main():
     # -- tail: same W/L as the pair (its VGS = VDD gives more drive than the pair's VCM)
     l_t = LN_MIN
     w_t = r(w_in * l_t / l_in * 1.1, 0.5)
-    sizes.append(fmt("MT", w_t, l_t))
+    # two fingers: the tail sits on the layout's axis with S in the middle, VSS at both ends
+    sizes.append(fmt("MT", w_t, l_t, 2))
 
     # -- latch: half the pair's width; NMOS L 0.6 (above minimum for dL matching)
     w_ln, l_ln = w_in / 2, 0.6
