@@ -48,8 +48,8 @@ test: pytest signoff
 pytest: gmid
 	$(PYTHON) -m pytest -q tests
 
-# signoff simulates the drawn COA: its GDS is built first
-signoff: build/gds/coa.gds
+# signoff simulates the drawn COA and comparator: their GDS are built first
+signoff: build/gds/coa.gds build/gds/comparator.gds
 	@rc=0; for c in $(CONFIGS); do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
