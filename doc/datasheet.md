@@ -165,6 +165,17 @@ Metal2 to Metal4 and TopMetal2 have no wide line with a neighbour within 5 um. E
 wiring (the sum of the wire capacitors of signoff's extracted netlist, CI-3): 1633 fF in all;
 ZP 41, ZN 38, DP and DN 30, W 48, GP2 36, X 18 fF.
 
+- Comparator (layout/comparator.py, one axis of symmetry: input pair A B B A with dummies, the
+  cross-coupled pairs and reset switches as mirror images, DP/DN and OP/ON swapping tracks at
+  the axis): 20.64 x 47.39 um, 978 um2; largest distance from N+ outside an n-well to a
+  substrate tie 4.40 um (LU.b allows 20 um); no wide line on Metal1 to Metal5 or TopMetal2 has a
+  neighbour within 5 um. Extracted wiring (`make comparator-caps`, c0160de): OP 15.59 / ON 15.53
+  fF (+0.057 fF), DP 9.60 / DN 9.56 fF (+0.041 fF). signoff/comparator.toml: zero DRC errors, LVS
+  match, offset of the comparator alone 1.02 / 0.34 / 1.55 mV extracted (0.37 / -0.46 / 1.17
+  schematic; typical / slow / fast; row within +-5 mV), SIGNOFF PASS on the tree of f509cfa.
+  With its wiring the decision takes 2.2 to 2.3 ns (1.2 on the schematic).
+
+![comparator layout, drawn (make layout-plot)](plots/comparator_layout.png)
 
 ## Not met
 

@@ -671,3 +671,26 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
 - Fix: the patch's context rebased on the new comment lines (`patch --dry-run` applies every
   patch in tests/faults/ on the work tree); from now on a change to a file that a planted patch
   touches is followed by a dry run of that patch before it is committed.
+
+## The comparator's first drawing kicked INP alone through CLKD
+- Seen: layout/comparator.py's first drawing (channel 1, bottom up: S, CLKD, INP, INN, the DP/DN
+  crossing, VSS), comparator_char on the extracted comparator at typical (`signoff sim
+  signoff/comparator.toml`, 2026-12-25): in the alternating +-1 mV run Q stayed low from edge 7
+  on (the delay measures found nothing), and INP put 5.8 fC onto VCM in a decision (1.0 fC on the
+  schematic).
+- Cause: CLKD's track ran beside INP's across the whole row: 3.2 fF from CLKD to INP against
+  0.6 fF to INN, so CLKD's 3.3 V step kicked one input alone.
+- Fix: channel 1 reordered (CLKD, S, the INP/INN crossing, the DP/DN crossing, VSS): CLKD to INP
+  0.75 fF, to INN 0.72 fF; no wrong decision at the three corners.
+
+## The comparator's row failed on the undrawn cells of its bench
+- Seen: the first `signoff run signoff/comparator.toml` (2026-12-25): DRC, LVS and pex passed;
+  spec failed with "comparator_offset: bias, level_shifter has no layout yet; met on the
+  schematic", though the figures (0.33 to 1.55 mV) were the extracted comparator's. Naming the
+  row's cell (cell = "comparator") did not change it.
+- Cause: signoff judges a row on drawn cells only; comparator_char holds the bias cell (VCM) and
+  the level shifter, which are not drawn.
+- Fix: benches/comparator_offset.sp, the comparator alone: VCM made as the bias cell makes it (8 uA
+  into its rppd and cap_cmim), INN's source and the Q loads as in comparator_char. On the
+  schematic it gives comparator_char's offsets to the last digit (0.37 / -0.46 / 1.17 mV,
+  typical / slow / fast); the row reads it. Second run: SIGNOFF PASS.

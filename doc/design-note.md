@@ -180,17 +180,77 @@ drivers in the same mirror order, so that GO and GD see the same wire.
 
 ## Matching plan of the comparator
 
-One vertical axis of symmetry; every device of the P side has its mirror on the N side:
+One vertical axis of symmetry; the right half is the left half's mirror image, each device
+flipped (layout/comparator.py). Rows bottom up, left and right of the axis (|):
 
-    row 4 (PMOS)   R1  M5  R3 |  R4  M6  R2       reset switches and cross-coupled PMOS
-    row 3 (NMOS)   M3         |         M4       cross-coupled NMOS
-    row 2 (NMOS)   D1  M1a M2a | M2b M1b D2       input pair cross-coupled (ABBA), neutralisers outside
-    row 1 (NMOS)   clock buffer | MT (tail)       tail on the axis, its buffer beside it
-    output inverters and the NOR latch above, I1 / I2 mirror-symmetric
+    row 4 (PMOS)   NB2  NB1  I1P  |  I2P  NA1  NA2         inverters' and SR latch's PMOS
+    row 3 (PMOS)    R3   R1   M5  |  M6   R2   R4          reset switches, cross-coupled PMOS
+    row 2 (NMOS)   NB4 NB3 I1N M3 |  M4 I2N NA3 NA4        set side (OP, SP, QB) left, reset right
+    row 1 (NMOS)   D1 dum M1a M2a | M2b M1b dum D2         A B B A, drains DP DN | DN DP
+    row 0 (both)     C1N C2N  [MT]     (n-well) C1P C2P    tail on the axis, S in its middle
 
-The input pair is split into two units each, A B B A, so a gradient across the pair cancels;
-dummies at the row's ends. OP and ON, DP and DN run as mirror images. The layout script prints
-the extracted capacitance of OP against ON and of DP against DN (signoff's extracted netlist).
+The input pair is split into two units of 2 um each, A B B A, so a gradient across the pair
+cancels; M2a and M1b are drawn flipped, so that each device has one unit of each orientation
+and the drains stand DP DN | DN DP: DP and DN have the same neighbours (their own gate and the
+other drain). Unit-sized dummies (every terminal on VSS) and then the neutralisers D1, D2 close
+the row. M3/M4, M5/M6 and R1..R4 face each other across the axis with the OP and ON drains
+innermost. The tail MT has two fingers with S in the middle, on the axis; the clock delay for
+CLKD sits beside it, its NMOS left and its PMOS in an n-well of their own on the right (the one
+row that is not an image). Ties: a ptap strip under each NMOS row, an ntap strip in each n-well;
+VDD and VSS reach every channel on Metal4.
+
+Wiring: above each row a channel of Metal3 tracks, reached by Metal2 drops from the devices'
+contacts; Metal4 columns, placed as mirror pairs, join a net's tracks in several channels.
+A net pair that must reach both halves swaps tracks at the axis, one net on Metal3 and the
+other on a Metal4 bridge, so each net has half its length on each track:
+
+    channel 1   CLKD | S | INN~INP crossing | DP~DN crossing | VSS
+    channel 2   VSS | Q,QB | QB,Q | SP,RN | DP,DN | OP~ON crossing | VDD   (X,Y: X left, Y right)
+    channel 3   CLK | ON,OP | DP,DN | OP,ON | VDD                        (DP/DN between OP and ON)
+    channel 4   NB,NA | SP,RN | OP,ON | QB~Q crossing | VDD
+
+CLKD is kept off INP and INN (S between); the first drawing had CLKD beside INP alone (design
+failures). The layout script prints the wiring capacitance of OP against ON and of DP against
+DN (measure/netcaps.py on signoff's extracted netlist; `make comparator-caps`).
+
+## Layout of the comparator
+
+layout/comparator.py draws the comparator from the kit's PCells (one at a time) and wires it by
+hand on the tracks above; every size and net comes from analog/comparator.sp, and the script
+refuses a right-half device that is not the image of its left twin. The tail was redrawn as two
+fingers of 1 um (netlist and sizing/comparator.py with it); the other devices are as sized.
+PMOS of L = 0.4 um get their gate contact beside the source stripe, where the Metal2 drops of
+their stripes leave no room between them. 20.64 x 47.39 um, 978 um2. lu_max_um 4.40 (LU.b
+allows 20 um); no wide line on Metal1 to Metal5 or TopMetal2 has a neighbour within 5 um. The
+kit's deck (signoff/comparator.toml) gives zero DRC errors and an LVS match; the extraction is
+capacitance only.
+
+Extracted wiring (`make comparator-caps` on c0160de; the signoff run's extraction is the same):
+OP 15.59 fF and ON 15.53 fF (OP - ON = +0.057 fF; 5.39 fF between them), DP 9.60 fF and DN
+9.56 fF (DP - DN = +0.041 fF; 1.96 fF between them). The residue is the crossings' own: the net
+that crosses on Metal3 has about 1.6 um more Metal3 than the one on the Metal4 bridge. A second
+set of crossings in channel 3 (DP/DN and OP/ON with the roles exchanged) to even this out was
+tried and not kept: DP - DN rose to +0.106 fF and the wiring on DP to 11.9 fF, and the offset
+moved by -1.3 to -1.5 mV from the schematic's against +0.4 to +0.9 mV with one crossing each
+(comparator_char, extracted, three corners, work-tree variants of 2026-12-25).
+
+The project's row comparator_offset (signoff/comparator.toml, bench comparator_offset: the
+comparator alone, VCM made as the bias cell makes it) holds the extracted comparator's offset
+within +-5 mV at every corner; 1 fF more on DP alone moves the schematic's offset by 31 mV, on
+OP alone by 18 mV (hand runs of comparator_char, typical), so the row catches a drawn imbalance
+of about 0.15 fF. `signoff run signoff/comparator.toml` on the tree of f509cfa: SIGNOFF PASS;
+offset 1.02 / 0.34 / 1.55 mV extracted against 0.37 / -0.46 / 1.17 mV schematic (typical /
+slow / fast).
+
+The wiring on OP, ON, DP and DN is large against the devices' own capacitance. comparator_char
+on the extracted comparator (`signoff sim signoff/comparator.toml comparator_char`, the tree of
+f509cfa, three corners) against the schematic (`signoff sim dev/comparator.toml`, the tree of
+c6602bd), typical / slow / fast: decision 2.16 / 2.32 / 2.29 ns against 1.15 / 1.21 / 1.22 ns;
+current 4.12 / 3.71 / 4.68 uA against 2.33 / 2.03 / 2.72 uA; charge that INP puts onto VCM in a
+decision -4.7 / -5.1 / -4.6 fC against -1.0 / -1.4 / -0.7 fC (the wiring from S and CLKD to
+the inputs adds to the neutralisers' share), VCM's excursion 0.94 / 0.90 / 1.00 mV against 1.06
+/ 0.52 / 1.60 mV and what it leaves for the next decision 0.02 mV; no wrong decision. The
+real-number model's comparator figures are the schematic's until it reads the extracted run.
 
 ## Real-number model
 
