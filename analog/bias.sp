@@ -1,22 +1,10 @@
-* bias: bias lines from IREF, VCM from VSS, a replica of the COAs' X stage (XREP) and the VRET follower
-* Ports VDD VSS IREF VBN VBNC VBP VBPC VCM VRET; structure and junction formulas: design note, Bias.
+* bias: NMOS bias lines from VBP/VBPC, VCM from VSS, a replica of the COAs' X stage (XREP) and the VRET follower
+* Ports VDD VSS VBN VBNC VBP VBPC VCM VRET; structure and junction formulas: design note, Bias.
+* VBP and VBPC come in from the DAC, whose reference leg (IREF in) sits in one common-centroid
+* array with IDAC1 and IDAC2 (design note, Matching plan of the DAC); every PMOS here is a
+* degenerated unit copy of that leg (W x k, R8 / k, cascode at VBPC).
 
-.subckt bias VDD VSS IREF VBN VBNC VBP VBPC VCM VRET
-
-* ---- IREF leg: degenerated PMOS unit, diode-connected, high-swing cascode
-* R8 = 100 kohm: 0.8 V of degeneration (noise: R thermal + flicker / (1+gm R)^2)
-XRP0 VDD SP0 VSS rppd w=1u l=388.9u b=0
-* unit 8 uA, gm/ID ~ 5, Vdsat ~ 0.27 V
-XMP0 DP0 VBP SP0 SP0 sg13_hv_pmos w=16u l=4u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u
-* cascode, unit; its source (DP0) sits ~0.40 V below SP0 at slow (Vdsat + 0.14)
-XMPC0 VBP VBPC DP0 DP0 sg13_hv_pmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u
-* VBP - VBPC = 8 uA x RB1 (~23 kohm, 0.185 V) sets the main device's Vsd
-XRB1 VBP VBPC VSS rppd w=1u l=90u b=0
-* pin separation: 8 uA x 2.6 kohm = 21 mV
-XRB2 VBPC IREF VSS rppd w=1u l=10u b=0
-* off NMOS (gate, source at VSS) as an n+/p-sub clamp: holds IREF near -0.6 V
-* while VDD is 0 and the bench already sinks 8 uA (leak < 1 pA at 1.5 V)
-XMDI IREF VSS VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+.subckt bias VDD VSS VBN VBNC VBP VBPC VCM VRET
 
 * ---- NMOS high-swing cascode reference, 16 uA (PMOS copy k = 2)
 XRP1 VDD SP1 VSS rppd w=1u l=194.4u b=0

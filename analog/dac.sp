@@ -1,8 +1,25 @@
 * dac: one-bit current DAC, IDAC1 = 8 uA into OUT1 (D = 1), bipolar -/+2 uA into OUT2
 * Degenerated cascoded PMOS sources, make-before-break steering; design note, DAC.
-.subckt dac VDD VSS OUT1 OUT2 DUMP1 DUMP2 D DB VBN VBNC VBP VBPC
+* The reference leg (IREF in, VBP and VBPC out to the bias cell) lives here, so that the
+* reference device, IDAC1 and IDAC2 sit in one common-centroid array (design note, Matching plan).
+.subckt dac VDD VSS IREF OUT1 OUT2 DUMP1 DUMP2 D DB VBN VBNC VBP VBPC
 
-* ---- IDAC1 = 8 uA: the PMOS unit, a 1:1 copy of the bias's IREF leg
+* ---- reference leg: degenerated PMOS unit, diode-connected, high-swing cascode
+* R8 = 100 kohm: 0.8 V of degeneration (noise: R thermal + flicker / (1+gm R)^2)
+XRP0 VDD SP0 VSS rppd w=1u l=388.9u b=0
+* unit 8 uA, gm/ID ~ 5, Vdsat ~ 0.27 V
+XMP0 DP0 VBP SP0 SP0 sg13_hv_pmos w=16u l=4u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u
+* cascode, unit; its source (DP0) sits ~0.40 V below SP0 at slow (Vdsat + 0.14)
+XMPC0 VBP VBPC DP0 DP0 sg13_hv_pmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u
+* VBP - VBPC = 8 uA x RB1 (~23 kohm, 0.185 V) sets the main device's Vsd
+XRB1 VBP VBPC VSS rppd w=1u l=90u b=0
+* pin separation: 8 uA x 2.6 kohm = 21 mV
+XRB2 VBPC IREF VSS rppd w=1u l=10u b=0
+* off NMOS (gate, source at VSS) as an n+/p-sub clamp: holds IREF near -0.6 V
+* while VDD is 0 and the bench already sinks 8 uA (leak < 1 pA at 1.5 V)
+XMDI IREF VSS VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* ---- IDAC1 = 8 uA: the PMOS unit, a 1:1 copy of the reference leg
 XRS1 VDD S1 VSS rppd w=1u l=388.9u b=0
 * drawn long (l=4u) for flicker noise: never at minimum length (DR-8)
 XMS1 M1 VBP S1 S1 sg13_hv_pmos w=16u l=4u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u

@@ -18,8 +18,8 @@ XDCL VDDL VSS cap_cmim w=58u l=58u
 
 * loop_filter: D = 1 puts IDAC1 into X1 and takes IDAC2/2 out of X2
 .subckt loop_filter VDD VSS IN IREF D DB VCM X1 N1 X2 N2
-* bias: VBN/VBNC/VBP/VBPC from IREF, VCM from VSS, VRET (at the COAs' X level) for the dumps and OUTP
-XBIAS VDD VSS IREF VBN VBNC VBP VBPC VCM VRET bias
+* bias: VBN/VBNC from the DAC's VBP/VBPC, VCM from VSS, VRET (at the COAs' X level) for the dumps and OUTP
+XBIAS VDD VSS VBN VBNC VBP VBPC VCM VRET bias
 * Rs: isolates the photodiode's 20 pF from X1 (DR-6); rppd w=1u: 256.9 ohm/um + 70 ohm
 * heads at res_typ (measured by sizing/modulator.py), so l = (47k - 70)/256.9 = 182.7 um
 XRS IN X1 VSS rppd w=1u l=182.7u b=0
@@ -45,8 +45,9 @@ XCOA2 VDD VSS X2 VCM OP2 N2 VBN VBNC VBP VBPC coa
 XRD2 X2 VRET VSS rppd w=1u l=182.7u b=0
 XRO2 OP2 VRET VSS rppd w=1u l=583.6u b=0
 XC2 X2 N2 cap_cmim w=36.5u l=36.5u
-* DAC: OUT1 (0/8 uA) into X1, OUT2 (-+2 uA) into X2, dumps into VRET
-XDAC VDD VSS X1 X2 VRET VRET D DB VBN VBNC VBP VBPC dac
+* DAC: OUT1 (0/8 uA) into X1, OUT2 (-+2 uA) into X2, dumps into VRET; its reference leg takes
+* IREF and makes VBP, VBPC for the bias cell and the COAs
+XDAC VDD VSS IREF X1 X2 VRET VRET D DB VBN VBNC VBP VBPC dac
 * estimated wire loads (kit cparasitic; about 0.1 fF per um of Metal2 to substrate at
 * minimum width, plus vias and fringe)
 XW_X1 X1 VSS cparasitic c=20f

@@ -1,7 +1,8 @@
 bias_startup: bias lines, VCM and VRET after a 0 -> VDD supply ramp (DR-3); VRET ripple
 * VDD ramps 0 -> vdd in 10 us (through 1 ohm). IREF sinks 8 uA (1 Gohm shunt)
 * from t = 0, before the supply is there: the harsher case for start-up.
-* The DAC is instantiated (D = 1 held, OUT1/OUT2 into VDD/2, dumps into VRET);
+* The DAC is instantiated (D = 1 held, OUT1/OUT2 into VDD/2, dumps into VRET): its
+* reference leg takes IREF and makes VBP, VBPC for the bias cell;
 * the two COAs are estimated as cparasitic on VBN, VBNC, VCM and VRET.
 * Settling: time from t = 0 after which each line stays within
 * min(1% of its final value, 10 mV) of its value at 39 us; settle_us is the worst
@@ -9,7 +10,8 @@ bias_startup: bias lines, VCM and VRET after a 0 -> VDD supply ramp (DR-3); VRET
 * At 40 us a 12 uA square-wave load (5.12 MHz, 1 ns edges) is added into VRET
 * (the DAC dumps switching each clock): vret_ripple_mv is its peak-to-peak over
 * the last 2 us, vret_vcm_sq_mv the mean offset from VCM while it runs.
-* Last, an operating point at full vdd gives the bias cell's supply currents.
+* Last, an operating point at full vdd gives the bias cell's supply currents (the DAC,
+* with the reference leg, is on VDD apart; VIR reads the leg's current at the IREF pin).
 
 .options method=gear reltol=1e-4
 
@@ -18,11 +20,12 @@ VRAMP vr 0 PWL(0 0 10u {vdd})
 VSTEP vr2 vr 0
 RSUP vr2 vdd 1
 VSB vdd vddb 0
-IREF iref 0 8u
-RIREF iref 0 1G
+IREF irefs 0 8u
+RIREF irefs 0 1G
+VIR iref irefs 0
 
-XB vddb 0 iref vbn vbnc vbp vbpc vcm vret bias
-XD vdd 0 out1 out2 dump1 dump2 vdd 0 vbn vbnc vbp vbpc dac
+XB vddb 0 vbn vbnc vbp vbpc vcm vret bias
+XD vdd 0 iref out1 out2 dump1 dump2 vdd 0 vbn vbnc vbp vbpc dac
 
 * virtual grounds follow VDD/2 (the COAs' X nodes track VCM)
 EV1 vc1 0 vdd 0 0.5
@@ -40,7 +43,7 @@ XCL4 vret 0 cparasitic c=0.1p
 * 12 uA square wave into VRET from 40 us
 ISQ vdd vret PULSE(0 12u 40u 1n 1n 96.65625n 195.3125n)
 
-.save v(vbn) v(vbnc) v(vbp) v(vbpc) v(vcm) v(vret) v(vdd) i(VSB) v(iref)
+.save v(vbn) v(vbnc) v(vbp) v(vbpc) v(vcm) v(vret) v(vdd) i(VSB) v(iref) i(VIR)
 
 .control
 set num_threads=1
@@ -136,5 +139,10 @@ let vcm_src_ua = @n.xb.xmpvc.nsg13_hv_pmos[ids] * 1e6
 print bias_idd_ua vret_follower_ua vcm_src_ua
 let bias_core_ua = bias_idd_ua - vret_follower_ua - vcm_src_ua
 print bias_core_ua
+* the reference leg (now in the DAC) and the bias cell with it: the bias_idd_ua of the cell
+* before the leg moved, which the architecture's 45 uA counted
+let iref_leg_ua = i(VIR) * 1e6
+let bias_with_ref_ua = bias_idd_ua + iref_leg_ua
+print iref_leg_ua bias_with_ref_ua
 .endc
 .end

@@ -2,18 +2,23 @@
 * injection; .included by coa_loop.sp (no load, or a load from coa_loop_load.py) and coa_loop_load_dc.sp
 VSUP vsup 0 {vdd}
 RSUP vsup vdd 1
-* bias cell from an 8 uA reference sunk out of IREF (1 Gohm in parallel): VBN, VBNC, VBP, VBPC, VCM, VRET
+* 8 uA reference sunk out of the DAC's IREF (1 Gohm in parallel): VBP, VBPC from the DAC's reference
+* leg, VBN, VBNC, VCM, VRET from the bias cell
 IREF iref 0 8u
 RIREF iref 0 1G
-XBIAS vdd 0 iref vbn vbnc vbp vbpc vcm vret bias
+XBIAS vdd 0 vbn vbnc vbp vbpc vcm vret bias
 * DAC held static with D = 0 (DB high): OUT1 dumps its 8 uA to VRET, OUT2 gives +2 uA into X2
 VD d 0 0
 VDB db 0 {vdd}
-XDAC vdd 0 x1 x2 vret vret d db vbn vbnc vbp vbpc dac
+XDAC vdd 0 iref x1 x2 vret vret d db vbn vbnc vbp vbpc dac
 * the drivers' static state with D = 0 as a first guess: GO1 high (OUT1 off), GD1 low (dumped), GO2
 * low (OUT2 on), GD2 high; without it the cross-coupled NOR pairs drew Newton off and the unloaded
 * DC point at fast failed (extracted COA)
 .nodeset v(xdac.go1)={vdd} v(xdac.gd1)=0 v(xdac.go2)=0 v(xdac.gd2)={vdd}
+* VBP and VBPC guessed at VDD less the reference leg's drop (R8's 0.8 V and VSG, typical): with the
+* leg moved from the bias cell into the DAC (the same circuit, its nodes numbered otherwise) the
+* unloaded DC point at typical failed every stepping without it (N1 at the rail, no figure)
+.nodeset v(vbp)={vdd-1.83} v(vbpc)={vdd-2.02}
 * comparator on N2, CLK held low
 VCLK clk 0 0
 Xcmp vdd 0 vcm n2 clk q qb comparator

@@ -1,6 +1,6 @@
 comparator characterisation: offset, delay at 1 mV overdrive, kickback on the chip's VCM, average current
 * signoff supplies the models, .temp, .param vdd/vddl and the cells (comparator,
-* level_shifter, bias). Figures (names read by the model; keep them):
+* level_shifter, bias, dac). Figures (names read by the model; keep them):
 *   offset_mv  input-referred offset V(INP) - V(INN) at the trip point, by bisection
 *   delay_ns   CLK(50%) -> Q or QB (50%), the worse of rise and fall, 1 mV beyond the trip point
 *   kick_fc    peak charge pushed into INN's 2 pF in a decision (in fC)
@@ -30,15 +30,21 @@ Vclk clks 0 PULSE(0 {vdd} 20n 1n 1n 96.65625n 195.3125n)
 Rclk clks clk 50
 
 * INP: the chip's VCM, made by the bias cell (analog/bias.sp: a cascoded 8 uA copy of IREF
-* into 206 kohm of rppd with 5 pF, tau about 1 us) from IREF sunk at 8 uA with 1 Gohm beside it
-* (as benches/channel_bench.inc), on its own supply so that iavg_ua stays the comparator's.
+* into 206 kohm of rppd with 5 pF, tau about 1 us) from VBP and VBPC, which the DAC's reference
+* leg makes from IREF sunk at 8 uA with 1 Gohm beside it (as benches/channel_bench.inc); both on
+* their own supply so that iavg_ua stays the comparator's. The DAC is held static (D = 0) with
+* its outputs and dumps on a bench source at VDD/2, so that VRET carries no DAC current here.
 * VCM's loads as in analog/modulator.sp: 40 fF of wire (XW_VCM) and the two COAs' Y inputs
 * (about 0.1 pF, dac_char's estimate). Vkp carries INP's current (the kickback charge).
 Vvddb vddbs 0 {vdd}
 Rvddb vddbs vddb 1
 Iref iref 0 8u
 Rref iref 0 1G
-XB   vddb 0 iref vbn vbnc vbp vbpc vcm vret bias
+XB   vddb 0 vbn vbnc vbp vbpc vcm vret bias
+XD   vddb 0 iref dacout dacout dacout dacout dacd dacdb vbn vbnc vbp vbpc dac
+VDACD  dacd 0 0
+VDACDB dacdb 0 {vdd}
+Vdacout dacout 0 {vdd/2}
 XW_VCM vcm 0 cparasitic c=40f
 XCY  vcm 0 cparasitic c=0.1p
 Vkp  vcm inp 0

@@ -4,13 +4,15 @@ dac_char: DAC currents (DC, DR-5), switch currents, make-before-break (DR-11), i
 .csparam vhalf = {vdd/2}
 
 VDD vdd 0 {vdd}
-* DAC supply through its own probe (supply current figure)
+* DAC supply through its own probe (supply current figures): it carries the reference leg too,
+* whose current leaves by the IREF pin and is read there by VIR
 VDDD vdd vddd 0
-IREF iref 0 8u
-RIREF iref 0 1G
+IREF irefs 0 8u
+RIREF irefs 0 1G
+VIR iref irefs 0
 
-XB vdd 0 iref vbn vbnc vbp vbpc vcm vret bias
-XD vddd 0 out1 out2 dump1 dump2 d db vbn vbnc vbp vbpc dac
+XB vdd 0 vbn vbnc vbp vbpc vcm vret bias
+XD vddd 0 iref out1 out2 dump1 dump2 d db vbn vbnc vbp vbpc dac
 
 * the loads that are not instantiated: two COAs on VBN/VBNC (up to 20 NMOS units of w=2u l=4u
 * each, about 13 fF per unit gate; cascodes about 0.15 pF), VCM (COA Y inputs, comparator INP),
@@ -42,7 +44,7 @@ XIP2 db dinb vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps
 XCD d 0 cparasitic c=5f
 XCDB db 0 cparasitic c=5f
 
-.save i(VO1) i(VO2) i(VD1) i(VD2) i(VDDD) v(d) v(db) v(vret) v(vcm) v(vc1) v(xb.xrep) v(out1)
+.save i(VO1) i(VO2) i(VD1) i(VD2) i(VDDD) i(VIR) v(d) v(db) v(vret) v(vcm) v(vc1) v(xb.xrep) v(out1)
 
 .control
 set num_threads=1
@@ -70,6 +72,9 @@ let isk = -i(VO2)
 set idc1v = $&idc1
 set idc2v = $&idc2
 set iskv = $&isk
+* the reference leg's current (out of the IREF pin, into the bench's 8 uA sink)
+let irf = i(VIR)
+set irefv = $&irf
 alter VOF1 dc = 0.05
 op
 let idac1_p50_ua = i(VO1) * 1e6
@@ -144,12 +149,18 @@ if abs(isi_n8_fc) > abs(isi_fc)
 end
 print isi_n1_fc isi_n2_fc isi_n3_fc isi_n5_fc isi_n8_fc
 print isi_fc
-* supply: average over four clocks that toggle every clock (2157.8n .. 2939.1n)
+* supply: average over four clocks that toggle every clock (2157.8n .. 2939.1n). idd_ua: the
+* DAC's VDD current (reference leg, IDAC1, IDAC2, drivers); drv_ua: the drivers alone (IDAC1,
+* IDAC2 and the reference leg taken off); dac_supply_ua: all the DAC takes, with the 2 uA sink
+* (the budget, reference leg included: IREF + IDAC1 + 1.5 IDAC2 + 2 uA);
+* dac_steer_ua: the same without the reference leg (the figure before the leg moved in)
 meas tran idd avg i(VDDD) from=2157.8125n to=2939.0625n
 let idd_ua = idd * 1e6
-let drv_ua = (idd - $idc1v - $idc2v) * 1e6
+let iref_leg_ua = $irefv * 1e6
+let drv_ua = (idd - $idc1v - $idc2v - $irefv) * 1e6
 let dac_supply_ua = (idd + $iskv) * 1e6
-print idd_ua drv_ua dac_supply_ua
+let dac_steer_ua = (idd + $iskv - $irefv) * 1e6
+print idd_ua iref_leg_ua drv_ua dac_supply_ua dac_steer_ua
 * VRET ripple under the real dumps
 meas tran vret_max max v(vret) from=700n to=3500n
 meas tran vret_min min v(vret) from=700n to=3500n

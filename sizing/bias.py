@@ -1,15 +1,11 @@
 #!/usr/bin/env python3
-"""Sizes of analog/bias.sp (IREF leg, NMOS reference, VCM, X-stage replica, VRET follower).
+"""Sizes of analog/bias.sp (NMOS reference, VCM, X-stage replica, VRET follower).
 
 Prints one line per device, `NAME w=..u l=..u ng=..` (rppd and cap_cmim: `NAME w=..u l=..u`),
 as in the netlist. Targets:
-  PMOS unit    convention: 8 uA in w=16u l=4u; R8 = 0.8 V / 8 uA = 100 kohm (raised from
-               75 kohm: the noise of the DAC source plus this leg, 0.117 nA at 75 kohm, must
-               stay under 0.12 nA at fast; 0.8 V is what the slow-corner compliance of the
-               DAC output at VCM + 50 mV leaves); k x 8 uA copies W x k, R8 / k; fingers of
-               4 um in every copy so that the narrow-width effect matches.
-  RB1          VBP - VBPC = the main device's Vsd above its Vdsat: Vdsat(slow) + 0.14 V
-               minus the cascode's VSG deficit, 8 uA through RB1.
+  PMOS unit    convention (sizing/dac.py, whose reference leg makes VBP and VBPC): 8 uA in
+               w=16u l=4u, R8 = 100 kohm; k x 8 uA copies W x k, R8 / k; fingers of 4 um in
+               every copy so that the narrow-width effect matches.
   NMOS unit    convention: 0.5 uA/um at l=4u, 2 um fingers (the unit w=2u); the reference
                runs 16 uA (noise copied to the COAs falls as 1/sqrt(I_ref)).
   RN           VBNC - VBN leaves the main NMOS Vdsat(slow) + 0.1 V (table VGS at slow).
@@ -52,7 +48,6 @@ def main():
     out = []
     n_s = Table.load("sg13_hv_nmos", corner="slow")
     p_t = Table.load("sg13_hv_pmos", corner="typical")
-    p_s = Table.load("sg13_hv_pmos", corner="slow")
     r8 = V_R8 / I_UNIT
 
     def pcopy(tag, k, mname, cname, rname):
@@ -61,18 +56,6 @@ def main():
         out.append(fmt(rname, 1, rlen(r8 / k)))
         out.append(fmt(mname, w, L_UNIT, ng))
         out.append(fmt(cname, w, L_CASC, ng))
-
-    # IREF leg: the unit, diode-connected through its cascode and RB1
-    pcopy("ref", 1, "MP0", "MPC0", "RP0")
-    pm = vgs_at(p_s, L_UNIT, I_UNIT / W_UNIT, 0.45)
-    pc = vgs_at(p_s, L_CASC, I_UNIT / W_UNIT, 0.3, vsb=0.0)
-    vsd_main = pm["vdsat"] + 0.14                        # Vdsat(slow) + margin
-    v_rb1 = vsd_main - (pm["vgs"] - pc["vgs"])           # VBP - VBPC
-    print(f"# RB1: Vsd(main) {vsd_main:.3f} V, VSG main {pm['vgs']:.3f} casc {pc['vgs']:.3f} "
-          f"-> {v_rb1:.3f} V", file=sys.stderr)
-    out.insert(3, fmt("RB1", 1, rlen(v_rb1 / I_UNIT, step=10)))
-    out.insert(4, fmt("RB2", 1, 10))                     # 8 uA x 2.6 kohm: pin separation
-    out.insert(5, fmt("MDI", 1, 0.45, 1))                # n+/p-sub clamp, minimum device
 
     # NMOS reference: PMOS copy k = 2 into the NMOS unit x 16
     i_n = 2 * I_UNIT

@@ -1,10 +1,21 @@
 #!/usr/bin/env python3
-"""Sizes of analog/dac.sp (IDAC1, IDAC2, the 2 uA sink, steering pairs, NOR drivers).
+"""Sizes of analog/dac.sp (reference leg, IDAC1, IDAC2, the 2 uA sink, steering pairs, NOR drivers).
 
 Prints one line per device, `NAME w=..u l=..u ng=..` (rppd: `NAME w=..u l=..u`), as in the
 netlist. Targets:
-  sources   PMOS unit copies (see sizing/bias.py): IDAC1 k = 1, IDAC2 k = 0.5; W x k,
-            R8 / k, 4 um fingers, cascode l=1u at VBPC. Never at minimum length (DR-8).
+  PMOS unit convention: 8 uA in w=16u l=4u; R8 = 0.8 V / 8 uA = 100 kohm (raised from
+            75 kohm: the noise of the DAC source plus the reference leg, 0.117 nA at 75 kohm,
+            must stay under 0.12 nA at fast; 0.8 V is what the slow-corner compliance of
+            the DAC output at VCM + 50 mV leaves); k x 8 uA copies W x k, R8 / k; fingers of
+            4 um in every copy so that the narrow-width effect matches (the bias cell's
+            copies too).
+  reference the unit, diode-connected through its cascode and RB1, from IREF; in this cell
+            so that it shares one common-centroid array with IDAC1 and IDAC2.
+  RB1       VBP - VBPC = the main device's Vsd above its Vdsat: Vdsat(slow) + 0.14 V
+            minus the cascode's VSG deficit, 8 uA through RB1. RB2 separates the pin
+            (21 mV); MDI, an off minimum NMOS, clamps IREF while VDD is 0.
+  sources   PMOS unit copies: IDAC1 k = 1, IDAC2 k = 0.5; W x k, R8 / k, 4 um fingers,
+            cascode l=1u at VBPC. Never at minimum length (DR-8).
   sink      IDAC2 / 2 = 2 uA: the NMOS unit (0.5 uA/um, l=4u, 2 um fingers), cascoded.
   switches  one switch on carries IDAC1 at Vsd <= 0.15 V (typical: Vsg 1.85 V, n-well at
             VDD so Vsb ~ 1.35 V; gm/ID table at l=0.45u, the tabulated length next to the
@@ -39,9 +50,15 @@ NL_RUNS = {5.0: (0.915, 0.963), 8.0: (0.943, 0.937)}
 MIN_SUM_TARGET = 0.93
 
 
+def vgs_at(t, l, id_w, vds, vsb=0.0):
+    g = t.gm_id_at(l=l, id_w=id_w, vds=vds, vsb=vsb)
+    return t.at(l=l, gm_id=g, vds=vds, vsb=vsb)
+
+
 def main():
     out = []
     p = Table.load("sg13_hv_pmos", corner="typical")
+    p_s = Table.load("sg13_hv_pmos", corner="slow")
 
     def source(k, rname, mname, cname):
         w = W_UNIT * k
@@ -52,6 +69,18 @@ def main():
     sw = p.at_vgs(0.45, 1.85, 0.15, vsb=1.35)
     w_sw = math.ceil(IDAC1 / sw["id_w"] / 0.5 - 1e-9) * 0.5
     print(f"# switch: {sw['id_w'] * 1e6:.2f} uA/um at Vsd 0.15 V -> W {w_sw} um", file=sys.stderr)
+
+    # reference leg: the unit, diode-connected through its cascode and RB1
+    source(1, "RP0", "MP0", "MPC0")
+    pm = vgs_at(p_s, L_UNIT, I_UNIT / W_UNIT, 0.45)
+    pc = vgs_at(p_s, L_CASC, I_UNIT / W_UNIT, 0.3, vsb=0.0)
+    vsd_main = pm["vdsat"] + 0.14                        # Vdsat(slow) + margin
+    v_rb1 = vsd_main - (pm["vgs"] - pc["vgs"])           # VBP - VBPC
+    print(f"# RB1: Vsd(main) {vsd_main:.3f} V, VSG main {pm['vgs']:.3f} casc {pc['vgs']:.3f} "
+          f"-> {v_rb1:.3f} V", file=sys.stderr)
+    out.append(fmt("RB1", 1, rlen(v_rb1 / I_UNIT, step=10)))
+    out.append(fmt("RB2", 1, 10))                        # 8 uA x 2.6 kohm: pin separation
+    out.append(fmt("MDI", 1, 0.45, 1))                   # n+/p-sub clamp, minimum device
 
     source(IDAC1 / I_UNIT, "RS1", "MS1", "MC1")
     out.append(fmt("SO1", w_sw, 0.4, 1))

@@ -671,3 +671,16 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
 - Fix: the patch's context rebased on the new comment lines (`patch --dry-run` applies every
   patch in tests/faults/ on the work tree); from now on a change to a file that a planted patch
   touches is followed by a dry run of that patch before it is committed.
+
+## coa_loop's DC point failed after the reference leg moved into the DAC
+- Seen: `signoff sim signoff/ppg_adc.toml coa_loop --corner typical` (extracted COA) on the tree
+  with the reference leg moved from bias into dac (the same devices and nets, only the flat
+  netlist's order and node names changed): dynamic and true gmin stepping and source stepping
+  all failed, the transient op left N1 at 3.04 V (1.39 V from VCM), no figure. The tree before the
+  move converged by dynamic gmin stepping (63.92 deg).
+- Cause: Newton's path through the DC point depends on the matrix order; the bias lines start
+  far from their values and the stiff servo loops of coa_loop follow them. Putting the DAC ahead
+  of the bias cell in the deck did not help.
+- Fix: a first guess for VBP and VBPC in benches/coa_loop.inc (VDD - 1.83 and VDD - 2.02 V, the
+  reference leg's drop at typical), beside the existing ones: 63.92 / 62.36 / 65.00 deg at typical /
+  slow / fast, the figures of the tree before the move.

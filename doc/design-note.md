@@ -160,12 +160,25 @@ signoff/ppg_adc.toml`); signoff/coa.toml: SIGNOFF PASS, coa_ugf 16.24 MHz at slo
 
 ## Matching plan of the DAC
 
-The full scale is IDAC1 against IREF: today IDAC1's source (dac) copies the IREF leg's
-device (bias) across two cells, and nothing holds the two together on a die. The reference
-leg (its rppd degeneration, the diode-connected PMOS, its cascode, the VBP-VBPC resistor,
-the pin resistor and the IREF clamp) moves from bias into dac, so that the three sources
-that VBP sets sit in one array: IREF (R, four 4 x 4 um fingers), IDAC1 (A, four fingers),
-IDAC2 (B, two fingers), with dummies (D) at the ends and between the rows:
+The full scale is IDAC1 against IREF. IDAC1's source (dac) copied the IREF leg's device (bias)
+across two cells, and nothing held the two together on a die. The reference leg (its rppd
+degeneration RP0, the diode-connected PMOS MP0, its cascode MPC0, the VBP-VBPC resistor RB1, the
+pin resistor RB2 and the IREF clamp MDI) has moved from bias into dac, unchanged, so that the three
+sources that VBP sets sit in one array. Ports: dac = VDD VSS IREF OUT1 OUT2 DUMP1 DUMP2 D DB VBN
+VBNC VBP VBPC (VBP and VBPC now made in the DAC and sent to the bias cell and the COAs); bias =
+VDD VSS VBN VBNC VBP VBPC VCM VRET. The architecture's budgets move with the leg's 8 uA: bias
+<= 37 uA (the 45 uA with IREF less the leg), DAC IREF + IDAC1 + 1.5 IDAC2 + <= 2 uA (24 uA).
+The circuit is the same, only its nodes are numbered otherwise: at typical, schematic
+(`signoff sim`, the tree before and after the move, each in its own folder), dac_char
+(idac1 8.0012 uA, isi_fc +0.269 fC, overlap 3.11 ns, min_sum_frac 0.951, drivers 1.355 uA),
+dac_noise (0.1011 nA), bias_startup (settle 9.98 us, VRET ripple 31.3 mV), comparator_char
+(offset 0.308 mV, delay 1.141 ns, vcm_tau_us 1.087), coa_loop (63.92 deg, extracted COA; 62.36
+and 65.00 at slow and fast), noise (0.2290 nA) and psr (0.0410 uA/V) gave the same figures to
+four digits or more. The supply figures follow the leg: bias_startup's bias_idd_ua 105.06 ->
+97.06 uA (iref_leg_ua 8.00; bias_with_ref_ua, the old figure, 105.06), dac_char's idd_ua 13.36
+-> 21.36 uA and dac_supply_ua 15.36 -> 23.36 uA (dac_steer_ua, the old figure, 15.36; drv_ua
+still the drivers alone). coa_loop's DC point needed a first guess for VBP and VBPC after the move
+(design failures). The array:
 
     D  R  A  B  A  R  D        each letter one 4 um x 4 um PMOS finger (l = 4 um),
     D  A  R  B  R  A  D        one n-well at VDD; gates VBP on one Metal2 strap
@@ -518,7 +531,8 @@ No estimated wire loads inside: all nets are short and local (under 20 um).
 
 ```
 dac: one-bit current DAC, IDAC1 = 8 uA into OUT1, bipolar +-2 uA into OUT2
-Ports (architecture.md leaf table): VDD VSS OUT1 OUT2 DUMP1 DUMP2 D DB VBN VBNC VBP VBPC
+Ports (architecture.md leaf table; IREF since the reference leg moved in): VDD VSS IREF OUT1 OUT2
+DUMP1 DUMP2 D DB VBN VBNC VBP VBPC
 D = 1: IDAC1 -> OUT1, IDAC2 -> DUMP2 (OUT2 nets -2 uA through the sink).
 D = 0: IDAC1 -> DUMP1, IDAC2 -> OUT2 (OUT2 nets +2 uA).
 Sources: degenerated PMOS unit copies (W x k, R8 / k, cascode at VBPC);
