@@ -10,6 +10,8 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PIP_FLAGS := -q --disable-pip-version-check --root-user-action=ignore
 CONFIGS := $(wildcard signoff/*.toml)
 CORNERS := typical slow fast
+# the drawn blocks' GDS (mk/layout.mk): every configuration that simulates an extracted block reads them
+DRAWN := build/gds/coa.gds build/gds/dac.gds
 
 .PHONY: all setup tools kit-gdstk gmid sizing test pytest signoff demo plots clean
 
@@ -48,14 +50,14 @@ test: pytest signoff
 pytest: gmid
 	$(PYTHON) -m pytest -q tests
 
-# signoff simulates the drawn COA: its GDS is built first
-signoff: build/gds/coa.gds
+# signoff simulates the drawn COA and DAC: their GDS is built first
+signoff: $(DRAWN)
 	@rc=0; for c in $(CONFIGS); do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
 # the main job: the whole modulator at 4 uA, typical corner, with a plot; it simulates the
-# extracted COA (signoff/ppg_adc.toml gives coa a layout), so the GDS is built first
-demo: build/gds/coa.gds
+# extracted blocks (signoff/ppg_adc.toml gives each drawn block its layout), so the GDS comes first
+demo: $(DRAWN)
 	signoff sim signoff/ppg_adc.toml modulator --corner typical --at iin=4u
 	$(PYTHON) measure/plot_modulator.py build/signoff/ppg_adc.sim.modulator/spec/modulator/typical_iin_4u build/plots/modulator_4u.png
 

@@ -72,10 +72,6 @@ XB2NL GO2 VDD NB2 VSS sg13_hv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u p
 XB2P1 B2 DB VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XB2P2 GO2 GD2 B2 VDD sg13_hv_pmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* estimated wire loads: each gate net ~15 um of metal1/2 at ~0.1 fF/um
-XCW1 GO1 VSS cparasitic c=1.5f
-XCW2 GD1 VSS cparasitic c=1.5f
-XCW3 GO2 VSS cparasitic c=1.5f
-XCW4 GD2 VSS cparasitic c=1.5f
+* no estimated wire loads: the cell is drawn (layout/dac.py), and its extracted netlist carries them
 
 .ends dac

@@ -3,6 +3,7 @@ IHP PCell library, copied into gdstk cells), the schematic read by instance name
 items with their Metal2 pins, and the figures every script prints (LU.b distance, wide-metal spaces).
 Each block's script (coa.py, dac.py, comparator.py) places and wires its own devices.
 """
+import argparse
 import math
 import os
 import re
@@ -119,8 +120,26 @@ class Drawing:
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def place(self, cell, x, y):
-        self.top.add(gdstk.Reference(cell, (snap(x), snap(y))))
+    def place(self, cell, x, y, mirror=False):
+        """A reference to cell at (x, y); mirror: reflected about the vertical line through x."""
+        self.top.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=math.pi if mirror else 0, x_reflection=mirror))
+
+    def track(self, y, xs):
+        """A Metal3 track at y over the x's (at least 0.6 um of them, M3.d); returns its left end."""
+        x0, x1 = min(xs), max(max(xs), min(xs) + 0.6)
+        self.box("m3", x0 - 0.3, y - 0.1, x1 + 0.3, y + 0.1)
+        return x0 - 0.3
+
+    def drop(self, x, y0, y1, ty):
+        """A Metal2 line at x over y0..y1 and its Via2 onto the track at ty."""
+        self.box("m2", x - 0.1, y0 - 0.145, x + 0.1, y1 + 0.145)
+        self.square("v2", x, ty, 0.19)
+
+    def column(self, x, ys):
+        """A Metal4 column at x joining the tracks at the y's."""
+        self.box("m4", x - 0.1, min(ys) - 0.145, x + 0.1, max(ys) + 0.145)
+        for y in ys:
+            self.square("v3", x, y, 0.19)
 
     def via1(self, x, y):
         """Via1 with a Metal1 pad (0.21 x 0.29) and a Metal2 pad."""
@@ -145,16 +164,22 @@ class Mos:
         self.stripes = sorted((b[0] + b[2]) / 2 for b in boxes[L["m1"]])
         self.gates = sorted(b[:3:2] for b in boxes[L["poly"]])
 
-    def draw(self, art, row, x, y):
-        art.place(self.cell, x, y)
+    def draw(self, art, row, x, y, mirror=False, gate_x=None):
+        """The device with its active from (x, y). mirror: reflected about its own vertical centre
+        line (stripe i keeps its net). gate_x: the gate contact's x in the unreflected device, where
+        the middle of the middle gate would leave too little Metal2 space to the stripes' drops."""
+        at = (lambda u: x + self.width - u) if mirror else (lambda u: x + u)
+        art.place(self.cell, at(0), y, mirror)
         d, g, s = self.nets
         wf = self.height
         for i, cx in enumerate(self.stripes):
-            art.via1(x + cx, y + wf - 0.15)
-            art.pins.append((row, x + cx, y + wf - 0.15, s if i % 2 == 0 else d, False))
+            art.via1(at(cx), y + wf - 0.15)
+            art.pins.append((row, at(cx), y + wf - 0.15, s if i % 2 == 0 else d, False))
         bar = (y + wf + 0.18, y + wf + 0.58)
-        art.box("poly", x + self.gates[0][0], bar[0], x + self.gates[-1][1], bar[1])
-        gx = x + sum(self.gates[len(self.gates) // 2]) / 2
+        reach = (self.gates[0][0], self.gates[-1][1]) if gate_x is None else \
+            (min(self.gates[0][0], gate_x - 0.2), max(self.gates[-1][1], gate_x + 0.2))
+        art.box("poly", min(map(at, reach)), bar[0], max(map(at, reach)), bar[1])
+        gx = at(sum(self.gates[len(self.gates) // 2]) / 2 if gate_x is None else gate_x)
         art.square("cont", gx, bar[0] + 0.2, 0.16)
         art.box("m1", gx - 0.13, bar[0] + 0.02, gx + 0.13, bar[0] + 0.38)  # M1.d: 0.09 um2
         art.via1(gx, bar[0] + 0.2)
@@ -181,15 +206,22 @@ class Res:
         return x + self.width / 2, (y + self.l + 0.28) if top else (y - 0.28)
 
 
-def join_chains(art, row, segments):
-    """Segment k ends at its bottom for k even (chains start at a top); links k alternate bottom, top.
-    Neighbours are joined on Metal1, others by a Metal2 hop over the two segments between."""
+def chains_in(segments):
+    """The row's place of each segment (by id) and its chains, each in order of k."""
     place = {id(s): i for i, s in enumerate(segments)}
     chains = {}
     for s in segments:
         chains.setdefault(s.chain, []).append(s)
     for chain in chains.values():
         chain.sort(key=lambda s: s.k)
+    return place, chains
+
+
+def join_chains(art, row, segments):
+    """Segment k ends at its bottom for k even (chains start at a top); links k alternate bottom, top.
+    Neighbours are joined on Metal1, others by a Metal2 hop over the two segments between."""
+    place, chains = chains_in(segments)
+    for chain in chains.values():
         for k in range(len(chain) - 1):
             a, b = chain[k], chain[k + 1]
             top = k % 2 == 1
@@ -292,6 +324,30 @@ def wide_space(region, width, run, probe):
     gaps = [p.distance() / dbu for p in pairs.each()
             if not (kdb.Edges(p.first) & wide_edges).is_empty() or not (kdb.Edges(p.second) & wide_edges).is_empty()]
     return min(gaps) if gaps else None
+
+
+def arguments(doc, cell):
+    """A layout script's command line: --schematic (analog/CELL.sp) and --out (build/gds/CELL.gds)."""
+    parser = argparse.ArgumentParser(description=doc.splitlines()[0])
+    parser.add_argument("--schematic", default=os.path.join(ROOT, "analog", f"{cell}.sp"))
+    parser.add_argument("--out", default=os.path.join(ROOT, "build", "gds", f"{cell}.gds"))
+    return parser.parse_args()
+
+
+def write(art, name, path):
+    """The drawing as a GDS library of one top cell; returns its bounding box."""
+    lib = gdstk.Library(name, unit=1e-6, precision=1e-9)
+    lib.add(art.top, *art.top.dependencies(True))
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    lib.write_gds(path)
+    return art.top.bounding_box()
+
+
+def report(art, path):
+    """Print lu_max_um and the wide-metal spaces of a written drawing."""
+    print(f"lu_max_um = {lu_max(art):.2f}")
+    for name, v in figures(path).items():  # none: no line that wide and long has a neighbour within 5 um
+        print(f"{name} = {'none' if v is None else f'{v:.3f}'}")
 
 
 def figures(path):

@@ -28,8 +28,8 @@ model-test:
 	$(PYTHON) -m model.check_noise
 
 # one model_sndr run a corner; figures.json is written by the bench in its run folder. Its
-# block benches simulate the extracted COA (signoff/ppg_adc.toml), so the GDS comes first.
-$(MODEL_REC)/figures_%.json: $(MODEL_SRC) build/gds/coa.gds
+# block benches simulate the extracted blocks (signoff/ppg_adc.toml), so the GDS comes first.
+$(MODEL_REC)/figures_%.json: $(MODEL_SRC) $(DRAWN)
 	mkdir -p $(MODEL_REC)
 	# signoff sim exits non-zero on a missed row too; the bench writes figures.json only
 	# when its simulations and measurement ran (the folder is emptied first)

@@ -14,7 +14,7 @@
 #   make datasheet-plots      both plots
 # A stopped run is a result and is tabled as stopped (signoff sim's exit status is not the
 # result there); a plot whose data is missing or garbled fails (measure/plots.py exits non-zero).
-# dev/crossings.toml simulates the extracted COA: the runs wait for build/gds/coa.gds.
+# dev/crossings.toml simulates the extracted blocks: the runs wait for their GDS ($(DRAWN)).
 
 CROSS := build/crossings
 CROSS_SIM := signoff sim dev/crossings.toml -j 2
@@ -26,7 +26,7 @@ RUNSTAMP = { echo "$$(date -u +%F), commit $$(git log -1 --format=%h)$$(git stat
 
 .PHONY: crossings crossings-runs crossings-table coa-gain-phase-plot input-noise-plot datasheet-plots
 
-crossings-runs: build/gds/coa.gds
+crossings-runs: $(DRAWN)
 	mkdir -p $(CROSS)
 	$(call RUNSTAMP,$(CROSS)/stamp)
 	for b in $(CROSS_BENCHES); do \
@@ -42,7 +42,7 @@ crossings: crossings-runs
 	$(MAKE) crossings-table
 
 # generator: measure/plots.py (coa-ac), from benches/coa_ac_plot.sp at slow and typical
-coa-gain-phase-plot: build/gds/coa.gds
+coa-gain-phase-plot: $(DRAWN)
 	mkdir -p $(PLOTS)
 	$(call RUNSTAMP,$(PLOTS)/coa_ac_plot.stamp)
 	-$(CROSS_SIM) coa_ac_plot --corner slow,typical --out $(PLOTS)/coa_ac_plot > $(PLOTS)/coa_ac_plot.log 2>&1
@@ -52,7 +52,7 @@ coa-gain-phase-plot: build/gds/coa.gds
 	  "typical (tt 3.3 V 27 C)=$(PLOTS)/coa_ac_plot/spec/coa_ac_plot/typical"
 
 # generator: measure/plots.py (noise), from benches/noise_plot.sp at typical, slow and fast
-input-noise-plot: build/gds/coa.gds
+input-noise-plot: $(DRAWN)
 	mkdir -p $(PLOTS)
 	$(call RUNSTAMP,$(PLOTS)/noise_plot.stamp)
 	-$(CROSS_SIM) noise_plot --corner typical,slow,fast --out $(PLOTS)/noise_plot > $(PLOTS)/noise_plot.log 2>&1

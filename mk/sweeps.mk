@@ -29,7 +29,7 @@ STAMP = { echo "commit $$(git log -1 --format=%h)"; echo "started $$(date -Is)";
         overload overload-runs
 
 # signoff sim's exit status is not the result here: measure/sweeps.py reads every run
-edge-runs: build/gds/coa.gds
+edge-runs: $(DRAWN)
 	mkdir -p $(SWEEPS)
 	$(call STAMP,edge_4u)
 	-$(SWEEP_SIM) modulator_edge --corner typical,slow,fast --at iin=4u --at tedge=1n,3n,5n \
@@ -38,7 +38,7 @@ edge-runs: build/gds/coa.gds
 	-$(SWEEP_SIM) modulator_edge --corner fast --at iin=6u --at tedge=1n,3n,5n \
 	  --out $(SWEEPS)/edge_6u > $(SWEEPS)/edge_6u.log 2>&1
 
-cpd-runs: build/gds/coa.gds
+cpd-runs: $(DRAWN)
 	mkdir -p $(SWEEPS)
 	$(call STAMP,cpd_typical)
 	-$(SWEEP_SIM) modulator_cpd --corner typical --at iin=2u,4u,6u --at cpd=10p,20p,30p,50p \
@@ -47,7 +47,7 @@ cpd-runs: build/gds/coa.gds
 	-$(SWEEP_SIM) modulator_cpd --corner slow,fast --at iin=4u --at cpd=50p \
 	  --out $(SWEEPS)/cpd_corners > $(SWEEPS)/cpd_corners.log 2>&1
 
-startup-runs: build/gds/coa.gds
+startup-runs: $(DRAWN)
 	mkdir -p $(SWEEPS)
 	$(call STAMP,startup_typical)
 	-$(SWEEP_SIM) startup_sweep --corner typical --at iin=0.1u,4u,7.9u \
