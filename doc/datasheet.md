@@ -27,7 +27,8 @@ make targets (doc/sweeps.md); "crossings" the crossing corners (doc/crossings.md
    CLK 3.3 V -> comparator (StrongARM + NOR SR latch) -> Q, QB -> dac D, DB
                                            Q -> level_shifter -> DOUT (1.2 V)
    CLK -> level_shifter -> CLKL (1.2 V);   DOUT, CLKL -> decimator -> data[21:0], valid
-   IREF (8 uA sunk by the user) -> bias: VBN VBNC VBP VBPC, VCM from VSS, VRET at the X level
+   IREF (8 uA sunk by the user) -> dac's reference leg: VBP VBPC -> bias: VBN VBNC, VCM from VSS,
+   VRET at the X level
 ```
 
 ## Pins
@@ -164,6 +165,14 @@ substrate tie 7.20 um (LU.b allows 20 um); narrowest space beside a wide line: M
 Metal2 to Metal4 and TopMetal2 have no wide line with a neighbour within 5 um. Extracted
 wiring (the sum of the wire capacitors of signoff's extracted netlist, CI-3): 1633 fF in all;
 ZP 41, ZN 38, DP and DN 30, W 48, GP2 36, X 18 fF.
+- DAC (layout/dac.py, design note, Layout of the DAC): the reference, IDAC1 and IDAC2 in one
+  common-centroid array with their cascodes and interleaved degeneration resistors, the steering
+  pairs and drivers mirror-symmetric. 84.2 x 144.1 um (12,130 um2); largest distance from N+ to a
+  substrate tie 3.20 um (LU.b, 20 um); no wide line with a neighbour within 5 um on any metal;
+  zero DRC errors and an LVS match (signoff/dac.toml); isi -0.18 / -0.45 / -0.13 fC at typical /
+  slow / fast on the extracted DAC with the bias cell's schematic (signoff run, 2026-12-25).
+
+![DAC layout, drawn (make layout-plot)](plots/dac_layout.png)
 
 
 ## Not met

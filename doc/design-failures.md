@@ -684,3 +684,27 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
 - Fix: a first guess for VBP and VBPC in benches/coa_loop.inc (VDD - 1.83 and VDD - 2.02 V, the
   reference leg's drop at typical), beside the existing ones: 63.92 / 62.36 / 65.00 deg at typical /
   slow / fast, the figures of the tree before the move.
+
+## The DAC's inter-symbol error on its first drawings (extracted)
+- Seen: `signoff sim signoff/dac.toml dac_char --corner typical` (extracted DAC, schematic bias) on
+  the first drawing of layout/dac.py: isi_fc +0.70 fC (limit 0.78; the schematic gives +0.27),
+  min_sum_frac 0.49 (schematic 0.95): for a moment both switches of pair 1 were nearly off.
+- Attempt 1 (the first drawing): D and DB on the tracks beside GO1 and GO2 in both steering
+  channels (DB-GO1 6.4 fF against D-GD1 1.1 fF): a DB edge lifted GO1, the gate of the switch
+  that was on, before GD1 had fallen.
+- Attempt 2: the steering channels re-ordered: D and DB kept from the gates' nets by empty tracks
+  and quiet nets, each net beside its image. min_sum_frac came back (0.92) but isi_fc rose to
+  +2.0 fC; with the two gates of a pair apart (their coupling counts twice, they swing apart)
+  +3.78 fC; with each net's drops as long as its image's (GO1 / GD1 20.9 / 22.3 fF became 22.2 /
+  22.4 fF) +2.95 fC. Cause, found by taking capacitors out of the extracted netlist by hand
+  (ngspice on copies of the run): without the 1.3 fF between the switching nets and IREF, VBP and
+  VBPC the same drawing gave +0.76 fC. The IREF clamp MDI sat on the NMOS row's axis and its IREF
+  track ran beside GO1 and GD2, which fall together at a rise of D: every edge kicked the
+  reference leg's high-impedance node, moved VBP and with it IDAC1 for tens of ns.
+- Attempt 3 (kept): MDI at the NMOS row's right end and the OUT2 sink at its left end, so that
+  IREF's track and column stay away from the drivers (IREF to any switching net 0.04 fF); the
+  drivers' devices reflected so that their drains face the axis (gate nets 17.6 to 20.5 fF, from
+  22 to 26): isi_fc -0.18 fC and min_sum_frac 0.948 at typical; -0.45 / -0.13 fC at slow / fast
+  (`signoff run signoff/dac.toml`).
+- Kept from it: a high-impedance bias node (IREF, VBP, VBPC) gets no track beside a switching net;
+  a charge of 1 fC x 3.3 V on IREF is worth more than the whole isi budget.

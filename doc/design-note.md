@@ -178,18 +178,54 @@ four digits or more. The supply figures follow the leg: bias_startup's bias_idd_
 97.06 uA (iref_leg_ua 8.00; bias_with_ref_ua, the old figure, 105.06), dac_char's idd_ua 13.36
 -> 21.36 uA and dac_supply_ua 15.36 -> 23.36 uA (dac_steer_ua, the old figure, 15.36; drv_ua
 still the drivers alone). coa_loop's DC point needed a first guess for VBP and VBPC after the move
-(design failures). The array:
+(design failures).
 
-    D  R  A  B  A  R  D        each letter one 4 um x 4 um PMOS finger (l = 4 um),
-    D  A  R  B  R  A  D        one n-well at VDD; gates VBP on one Metal2 strap
-    (centroid of R, A and B: the array's centre; the cascodes, l = 1 um, in the same order above)
+The array as drawn (layout/dac.py; bottom of the cell at the bottom):
 
-The degeneration resistors (R 100 kohm, A 100 kohm, B 200 kohm; rppd w = 1 um) are cut into
-equal segments and interleaved in one row, R A B B A R order repeated, dummy segments at the
-ends. VBP and VBPC leave the DAC for the bias cell's other copies (VCM, the NMOS reference, the
-VRET pull-up). The steering pairs SO1/SD1 and SO2/SD2 sit mirror-symmetric beside their
-cascodes, each pair's two switches with the same drain wiring to OUT and DUMP; the four NOR
-drivers in the same mirror order, so that GO and GD see the same wire.
+    resistors  D RABBBBAR RABBBBAR RABBBBAR RABBBBAR D  |  RB1 RB1  RB2 RB2
+    sources    D  R  A  B  A  R  D      each letter one 4 x 4 um PMOS finger (l = 4 um)
+               D  A  R  B  R  A  D
+    cascodes   D  R  A  B  A  R  D      4 x 1 um fingers, each in its source finger's column
+               D  A  R  B  R  A  D
+    PMOS row   B2 A1 SO2 SO1 | SD1 SD2 B1 A2        the drivers' PMOS and the switches, one n-well
+    NMOS row   MK MKC  B2 A1 | B1 A2  MDI           the drivers' NMOS; sink and IREF clamp at the ends
+    (R: reference MP0/MPC0/RP0, A: IDAC1 MS1/MC1/RS1, B: IDAC2 MS2/MC2/RS2, D: dummy at VDD;
+    A1, B1 the NOR drivers of GO1 and GD1, B2, A2 those of GO2 and GD2; | the axis)
+
+The centroid of R, A and B is the array's centre, in the sources, the cascodes and the
+resistors. Two things differ from the plan. Each finger sits in an n-well of its own at its
+source, not in one well at VDD: the netlist ties each source's body to its source (the
+degeneration node, so that no body effect enters the copies), which differs between R, A and B;
+all fourteen wells are alike and every finger is drawn the same way round. The degeneration
+resistors (R 100 kohm in 8, A 100 kohm in 8, B 200 kohm in 16 segments of 48.61 um) interleave as
+R A B B B B A R, four times, since B has twice the segments; a dummy segment (both ends at VDD)
+at each end. VBP and VBPC leave the DAC for the bias cell's copies (VCM, the NMOS reference, the
+VRET pull-up) and the COAs. The steering pairs and the four NOR drivers are mirror-symmetric about
+the axis (the left half is the right half reflected, OUT and DUMP, GO and GD, D and DB exchanged),
+the switches' sources (C1, C2) towards the axis, the drivers' drains too; GO1 and GD1 run on
+tracks whose neighbours are each other's images, with drops of equal length.
+
+## Layout of the DAC
+
+layout/dac.py draws the DAC from the kit's PCells (one at a time) wired on hand-ordered tracks
+with gdstk, every size and net read from analog/dac.sp; layout/kit.py holds what it shares with
+layout/coa.py. 84.2 x 144.1 um (12,130 um2). Figures the script prints: largest distance from N+
+outside an n-well to a substrate tie 3.20 um (LU.b allows 20 um; all NMOS sit in the bottom row
+over its ptap); no line wider than 0.3 um (Metal1) or 0.39 um (Metal2 to Metal5) has a
+neighbour within 5 um. signoff/dac.toml: zero DRC errors in the kit's deck and an LVS match;
+extraction is capacitance only: 625 fF of wiring in all, C1 13.1 fF, GO1 / GD1 17.6 / 17.9 fF,
+GO2 / GD2 20.5 / 20.5 fF, OUT1 / DUMP1 0.85 / 0.82 fF, VBP 71 fF, IREF 6.8 fF (the schematic's
+estimated 1.5 fF on each gate net is gone from analog/dac.sp).
+
+Extracted DAC (dac_char, `signoff run signoff/dac.toml`, 2026-12-25, the bias cell's schematic):
+isi_fc -0.18 / -0.45 / -0.13 fC at typical / slow / fast (limit +-0.78; schematic +0.27 at
+typical), min_sum_frac 0.948 / 0.932 / 0.939, overlap 4.2 / 5.7 / 3.6 ns, IDAC1 8.0012 /
+8.0000 / 8.0016 uA. signoff does not sign the row off while dac_char holds the bias cell, which
+has no layout yet ("bias has no layout yet; met on the schematic"). The first drawings gave
++0.70 to +3.78 fC at typical: a switching net beside IREF's track kicks the reference leg
+(design failures). With the DAC's layout in a copy of signoff/ppg_adc.toml (`signoff sim`,
+typical), the channel's benches that hold the DAC run on its extracted netlist: dac_char gives
+isi_fc -0.18 fC, coa_loop 63.88 deg (extracted DAC and COA; 63.92 with the DAC's schematic).
 
 ## Matching plan of the comparator
 
