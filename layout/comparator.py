@@ -139,7 +139,7 @@ def draw_rows(art, devices, y0):
                 check_image(a, b)
         tall = max(m.height for m, _, _ in placed)
         for m, x, flip in placed:
-            m.draw(art, r, x, dev_y, flip)
+            m.draw(art, r, x, dev_y, flip, beside=True)
         # ties: one strip under each run of one kind; an n-well over each PMOS run
         placed.sort(key=lambda p: p[1])
         runs = []

@@ -3,6 +3,7 @@ IHP PCell library, copied into gdstk cells), the schematic read by instance name
 items with their Metal2 pins, and the figures every script prints (LU.b distance, wide-metal spaces).
 Each block's script (coa.py, dac.py, comparator.py) places and wires its own devices.
 """
+import argparse
 import math
 import os
 import re
@@ -119,8 +120,26 @@ class Drawing:
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def place(self, cell, x, y):
-        self.top.add(gdstk.Reference(cell, (snap(x), snap(y))))
+    def place(self, cell, x, y, mirror=False):
+        """A reference to cell at (x, y); mirror: reflected about the vertical line through x."""
+        self.top.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=math.pi if mirror else 0, x_reflection=mirror))
+
+    def track(self, y, xs):
+        """A Metal3 track at y over the x's (at least 0.6 um of them, M3.d); returns its left end."""
+        x0, x1 = min(xs), max(max(xs), min(xs) + 0.6)
+        self.box("m3", x0 - 0.3, y - 0.1, x1 + 0.3, y + 0.1)
+        return x0 - 0.3
+
+    def drop(self, x, y0, y1, ty):
+        """A Metal2 line at x over y0..y1 and its Via2 onto the track at ty."""
+        self.box("m2", x - 0.1, y0 - 0.145, x + 0.1, y1 + 0.145)
+        self.square("v2", x, ty, 0.19)
+
+    def column(self, x, ys):
+        """A Metal4 column at x joining the tracks at the y's."""
+        self.box("m4", x - 0.1, min(ys) - 0.145, x + 0.1, max(ys) + 0.145)
+        for y in ys:
+            self.square("v3", x, y, 0.19)
 
     def via1(self, x, y):
         """Via1 with a Metal1 pad (0.21 x 0.29) and a Metal2 pad."""
@@ -145,15 +164,15 @@ class Mos:
         self.stripes = sorted((b[0] + b[2]) / 2 for b in boxes[L["m1"]])
         self.gates = sorted(b[:3:2] for b in boxes[L["poly"]])
 
-    def draw(self, art, row, x, y, flip=False):
-        """flip: mirrored left to right (the source stripe on the right). Where the stripes' Metal2 drops
-        leave no 0.21 um either side of a gate pin between them (L = 0.4 um), the gate's contact goes
-        0.3 um beyond the source stripe's side of the active, in the GAP to the next device."""
-        at = (lambda u: x + self.width - u) if flip else (lambda u: x + u)
-        if flip:
-            art.top.add(gdstk.Reference(self.cell, (snap(x + self.width), snap(y)), rotation=math.pi, x_reflection=True))
-        else:
-            art.place(self.cell, x, y)
+    def draw(self, art, row, x, y, mirror=False, gate_x=None, beside=False):
+        """The device with its active from (x, y). mirror: reflected about its own vertical centre
+        line (stripe i keeps its net; the source stripe on the right). gate_x: the gate contact's x
+        in the unreflected device, where the middle of the middle gate would leave too little Metal2
+        space to the stripes' drops. beside: the same found here: where the drops leave no 0.21 um
+        either side of a gate pin between them (L = 0.4 um), the contact goes 0.3 um beyond the
+        source stripe's side of the active, in the GAP to the next device."""
+        at = (lambda u: x + self.width - u) if mirror else (lambda u: x + u)
+        art.place(self.cell, at(0), y, mirror)
         d, g, s = self.nets
         wf = self.height
         for i, cx in enumerate(self.stripes):
@@ -162,9 +181,10 @@ class Mos:
         bar = (y + wf + 0.18, y + wf + 0.58)
         mid = sum(self.gates[len(self.gates) // 2]) / 2
         ends = [self.gates[0][0], self.gates[-1][1]]
-        if min(abs(mid - cx) for cx in self.stripes) < 0.41:
-            mid = -0.3
-            ends[0] = -0.45
+        if gate_x is not None:
+            mid, ends = gate_x, [min(ends[0], gate_x - 0.2), max(ends[1], gate_x + 0.2)]
+        elif beside and min(abs(mid - cx) for cx in self.stripes) < 0.41:
+            mid, ends[0] = -0.3, -0.45
         art.box("poly", min(map(at, ends)), bar[0], max(map(at, ends)), bar[1])
         gx = at(mid)
         art.square("cont", gx, bar[0] + 0.2, 0.16)
@@ -193,15 +213,22 @@ class Res:
         return x + self.width / 2, (y + self.l + 0.28) if top else (y - 0.28)
 
 
-def join_chains(art, row, segments):
-    """Segment k ends at its bottom for k even (chains start at a top); links k alternate bottom, top.
-    Neighbours are joined on Metal1, others by a Metal2 hop over the two segments between."""
+def chains_in(segments):
+    """The row's place of each segment (by id) and its chains, each in order of k."""
     place = {id(s): i for i, s in enumerate(segments)}
     chains = {}
     for s in segments:
         chains.setdefault(s.chain, []).append(s)
     for chain in chains.values():
         chain.sort(key=lambda s: s.k)
+    return place, chains
+
+
+def join_chains(art, row, segments):
+    """Segment k ends at its bottom for k even (chains start at a top); links k alternate bottom, top.
+    Neighbours are joined on Metal1, others by a Metal2 hop over the two segments between."""
+    place, chains = chains_in(segments)
+    for chain in chains.values():
         for k in range(len(chain) - 1):
             a, b = chain[k], chain[k + 1]
             top = k % 2 == 1
@@ -304,6 +331,14 @@ def wide_space(region, width, run, probe):
     gaps = [p.distance() / dbu for p in pairs.each()
             if not (kdb.Edges(p.first) & wide_edges).is_empty() or not (kdb.Edges(p.second) & wide_edges).is_empty()]
     return min(gaps) if gaps else None
+
+
+def arguments(doc, cell):
+    """A layout script's command line: --schematic (analog/CELL.sp) and --out (build/gds/CELL.gds)."""
+    parser = argparse.ArgumentParser(description=doc.splitlines()[0])
+    parser.add_argument("--schematic", default=os.path.join(ROOT, "analog", f"{cell}.sp"))
+    parser.add_argument("--out", default=os.path.join(ROOT, "build", "gds", f"{cell}.gds"))
+    return parser.parse_args()
 
 
 def figures(path):
