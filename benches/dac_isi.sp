@@ -5,9 +5,9 @@ dac_isi: the DAC alone: its inter-symbol error, currents and make-before-break o
 *   VBN, VBNC: an NMOS unit diode (w=16u l=4u, 8 uA) and a long cascode-gate diode at 2 uA, as
 *     coa_ac makes them (VBN's unit density is the bias cell's: 0.5 uA/um at l = 4 um)
 *   VCM: 8 uA into the bias cell's 802 um rppd (about 206 kohm, following the corner) with 5 pF
-*   X (OUT1, OUT2) and VRET (the dumps): VCM - 0.165 V, the COAs' X level at typical (X sits
-*     0.15 to 0.21 V below VCM over the corners; dac_char follows it with the bias cell's
-*     replica), the dumps 5 mV below OUT1 as the VRET follower leaves them in the channel
+*   X (OUT1, OUT2): VCM - 0.165 V, the COAs' X level at typical (X sits 0.15 to 0.21 V below
+*     VCM over the corners; dac_char follows it with the bias cell's replica)
+*   VRET (the dumps): X's level through the follower's output resistance and hold-up cap
 .options method=gear reltol=1e-4
 .csparam vhalf = {vdd/2}
 
@@ -27,24 +27,44 @@ IBNC vdd vbnc 2u
 XMBNC vbnc vbnc 0 0 sg13_hv_nmos w=1u l=7u ng=1 ad=0.6e-12 as=0.6e-12 pd=3.2e-6 ps=3.2e-6
 XCL1 vbn 0 cparasitic c=0.5p
 XCL2 vbnc 0 cparasitic c=0.15p
-* the bias cell's copies on VBP and VBPC (VCM, the NMOS reference, the VRET pull-up: 2 + 4 + 15
-* units of 4 um x 4 um, about 13 fF of gate each) and the wire to them
-XCL5 vbp 0 cparasitic c=0.3p
-XCL6 vbpc 0 cparasitic c=0.3p
+* the bias cell's three copies on VBP and VBPC, as analog/bias.sp draws them (degenerated unit
+* copies k = 1, 2 and 7.5: VCM's source, the NMOS reference's 16 uA, VRET's 60 uA pull-up), their
+* drains on bench levels near their own; VBP and VBPC carry their gates (about 3 pF in all), which
+* hold VBP against the kicks of D's edges as in the channel; and the wire to them (30 fF each)
+XRPV vdd spv 0 rppd w=1u l=388.9u b=0
+XMPV dpv vbp spv spv sg13_hv_pmos w=16u l=4u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u
+XMPVC vcmx vbpc dpv dpv sg13_hv_pmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u
+VCMX vcmx 0 {vdd/2}
+XRP1 vdd sp1 0 rppd w=1u l=194.4u b=0
+XMP1 dp1 vbp sp1 sp1 sg13_hv_pmos w=32u l=4u ng=8 ad=6.08p as=7.28p pd=35u ps=43.6u
+XMPC1 vbncx vbpc dp1 dp1 sg13_hv_pmos w=32u l=1u ng=8 ad=6.08p as=7.28p pd=35u ps=43.6u
+VBNCX vbncx 0 1.1
+XRPF vdd spf 0 rppd w=1u l=51.9u b=0
+XMPF dpf vbp spf spf sg13_hv_pmos w=120u l=4u ng=30 ad=22.8p as=24.32p pd=131.4u ps=140.2u
+XMPFC vretx vbpc dpf dpf sg13_hv_pmos w=120u l=1u ng=30 ad=22.8p as=24.32p pd=131.4u ps=140.2u
+VRETX vretx 0 {vdd/2 - 0.165}
+XCL5 vbp 0 cparasitic c=30f
+XCL6 vbpc 0 cparasitic c=30f
 
 * VCM and the X level
 IVCM vdd vcm 8u
 XRV vcm 0 0 rppd w=1u l=802.1u b=0
 CVCM vcm 0 5p
 EX xl 0 vcm 0 1
-VXO xl xlev -0.165
+VXO xl xlev 0.165
 EC1 vc1e 0 xlev 0 1
 VOF1 vc1 vc1e 0
 EC2 vc2 0 xlev 0 1
 VO1 out1 vc1 0
 VO2 out2 vc2 0
+* VRET as the bias cell's follower leaves it: X's level less 6 mV behind the follower's output
+* resistance (about 1 kohm, MF at 66 uA) and its 20 pF hold-up cap, so that VRET meets X at the
+* dumps' mean 6 uA and rises by about 1 mV per uA the dumps carry (the design note's figures of
+* the follower)
 ERET vret 0 xlev 0 1
-VRT vret vrets 0.005
+VRT vret vreti 0.006
+RRET vreti vrets 1k
+CRET vrets 0 20p
 VD1 dump1 vrets 0
 VD2 dump2 vrets 0
 
@@ -68,6 +88,11 @@ op
 let x_vcm_mv = (v(xlev) - v(vcm)) * 1e3
 let dump_out1_mv = (v(vrets) - v(out1)) * 1e3
 print x_vcm_mv dump_out1_mv
+* X below VCM by the level set above (a sign slip once put OUT1 330 mV too high: design failures)
+if abs(x_vcm_mv + 165) > 1
+  echo "dac_isi: X is not 165 mV below VCM: no figure"
+  quit 1
+end
 if abs(dump_out1_mv) > 10
   echo "dac_isi: the dumps are more than 10 mV from OUT1: no figure"
   quit 1

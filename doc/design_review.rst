@@ -4,7 +4,7 @@ Design review table
 One table for every finding of the channel's reviews: the plan's review (DR-1 to DR-12), the
 plan's second review (cases P-1 and P-2), the review of the first cut (R-1 to R-9), the
 review of the whole channel (R-10 to R-18), and what the project's own runs found later (F-1
-to F-7). Each row gives the failing case, its
+to F-12). Each row gives the failing case, its
 severity, the fix (or why there is none) and the run that covers it, with its figure. "CI" is
 the sign-off run of the committed design on a clean clone (`signoff run` of
 signoff/ppg_adc.toml and signoff/coa.toml from `.ci/run`; figures in the README's table);
@@ -458,3 +458,38 @@ documents).
      - The patch rebased on the new lines; a dry run of every planted patch on the work tree
        before a commit that touches a file one of them patches (design failures).
      - CI-15 (8b1af0e, README): faults 4 of 4 caught, coa_comp_cap_size among them. Fixed.
+   * - F-10
+     - IDAC1's source was a 1:1 copy of a device in another cell (the bias cell's IREF leg), and
+       nothing made the two match on a die; the DAC and the comparator were not drawn, so no row
+       saw their wiring.
+     - high
+     - The reference leg (RP0, MP0, MPC0, RB1, RB2, MDI) moved into the DAC, in one
+       common-centroid array with IDAC1 and IDAC2, dummies around, the degeneration resistors
+       interleaved R A B B B B A R (design note, Matching plan of the DAC); layout/dac.py and
+       layout/comparator.py draw both; signoff/ppg_adc.toml gives both their layouts.
+     - signoff/dac.toml (row isi, the DAC alone, extracted): -0.25 / -0.10 / -0.28 fC at typical
+       / slow / fast, DRC zero errors, LVS match, SIGNOFF PASS (`signoff run`, 2026-12-25); the
+       channel's rows in CI on the extracted COA, DAC and comparator (README). Fixed.
+   * - F-11
+     - The comparator's offset, kickback and decision time hang on how alike its halves are
+       drawn; the first drawing ran CLKD beside INP alone.
+     - medium
+     - One axis of symmetry, the input pair A B B A with dummies, the crossings of each net pair
+       at the axis, CLKD kept off INP and INN (design note, Matching plan of the comparator).
+     - signoff/comparator.toml (row comparator_offset, the comparator alone, extracted): 1.02 /
+       0.34 / 1.55 mV at typical / slow / fast within +-5 mV, DRC zero errors, LVS match, SIGNOFF
+       PASS; OP - ON +0.057 fF, DP - DN +0.041 fF (`make comparator-caps`). Fixed. The extracted
+       decision time (2.2 ns against 1.2) and kick on VCM (-4.7 fC against -1.0) enter the
+       model through model_sndr's comparator run (fast: 2.28 ns, -4.6 fC, sndr 75.36 dB,
+       `signoff sim`, 2026-12-25).
+   * - F-12
+     - With the DAC extracted, the planted short IDAC1 source no longer gave the sndr row a
+       figure: the model voided its DAC deck on a failed gmin rung, although source stepping
+       then found every DC point; the bench on the DAC alone first missed its row through a sign
+       slip in its X level.
+     - medium
+     - model/blocks.py's log_problem: a failed gmin rung is a step when the ladder ends in a
+       completed source stepping; every other failure still voids (tests/test_log_problem.py).
+       benches/dac_isi.sp: the level's sign mended and checked (design failures).
+     - The patched copy at fast: model_sndr 68.85 dB (caught; 75.36 without); the faults check of
+       CI (README). Fixed.

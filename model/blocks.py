@@ -19,7 +19,8 @@ the corner's $SIGNOFF_HEADER (models, temperature, vdd, vddl):
 Nothing is read from another bench's results; no result is kept between runs. A deck
 that exits non-zero, prints an error, a failed measure or a time step too small, or
 leaves a figure unprinted or not finite stops the bench (BlockError). (A singular-matrix
-warning that gmin stepping then resolves is not an error: the run goes on to its figures.)
+warning that gmin stepping then resolves is not an error, nor is a gmin rung that fails
+before source stepping completes: ngspice has its DC point and goes on; log_problem.)
 """
 import math
 import os
@@ -70,10 +71,9 @@ def run_deck(name, deck_path, wanted, workdir, root=ROOT, params=""):
     (d / "run.log").write_text(log)
     if p.returncode != 0:
         raise BlockError(f"{name}: ngspice exit {p.returncode} (log {d / 'run.log'})")
-    bad = [l for l in log.splitlines()
-           if re.search(r"\berror\b|failed|no such|not found|too small", l, re.I)]
+    bad = log_problem(log)
     if bad:
-        raise BlockError(f"{name}: {bad[0].strip()} (log {d / 'run.log'})")
+        raise BlockError(f"{name}: {bad} (log {d / 'run.log'})")
     out = {}
     for w in wanted:
         m = re.findall(rf"^\s*{re.escape(w)}\s*=\s*({NUM})(?:\s|$)", log, re.M)
@@ -86,6 +86,36 @@ def run_deck(name, deck_path, wanted, workdir, root=ROOT, params=""):
     out["_seconds"] = secs
     out["_dir"] = d
     return out
+
+
+# ngspice's ladder towards a DC point: Newton from the start, then dynamic gmin stepping, true
+# gmin stepping and source stepping, each tried when the one before fails. A rung's "failed" is a
+# step of the ladder; the ladder fails only when source stepping fails too, and ngspice then
+# falls back on a transient from ramped sources and prints where it ended as the point.
+LADDER_STEP = re.compile(r"^\s*(Warning:\s*)?(dynamic|true) gmin stepping failed\s*$", re.I)
+LADDER_END = re.compile(r"^\s*(Note:\s*)?source stepping completed\s*$", re.I)
+TRUE_GMIN_FAILED = re.compile(r"^\s*(Warning:\s*)?true gmin stepping failed\s*$", re.I)
+PROBLEM = re.compile(r"\berror\b|failed|no such|not found|too small|transient op started|aborted", re.I)
+
+
+def log_problem(log):
+    """The first line of an ngspice log that voids its figures, or None.
+
+    Void: an error, a failed measure or analysis, a missing vector or file, a time step too
+    small, a DC point that ngspice gave up on (source stepping failed, or the transient op that
+    follows it). A gmin rung that fails is not void when source stepping then completes: every
+    ladder that reached true gmin stepping and failed there must have ended in a completed
+    source stepping.
+    """
+    lines = log.splitlines()
+    for l in lines:
+        if PROBLEM.search(l) and not LADDER_STEP.match(l):
+            return l.strip()
+    fell = sum(1 for l in lines if TRUE_GMIN_FAILED.match(l))
+    ended = sum(1 for l in lines if LADDER_END.match(l))
+    if fell > ended:
+        return f"{fell} DC ladders failed true gmin stepping, {ended} ended in source stepping"
+    return None
 
 
 ALPHAS = np.round(np.arange(0.5, 1.8001, 0.01), 2)

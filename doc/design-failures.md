@@ -731,3 +731,44 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
   (`signoff run signoff/dac.toml`).
 - Kept from it: a high-impedance bias node (IREF, VBP, VBPC) gets no track beside a switching net;
   a charge of 1 fC x 3.3 V on IREF is worth more than the whole isi budget.
+
+## The DAC's row on the DAC alone missed on its own bench
+- Seen: `signoff sim signoff/dac.toml dac_isi` (extracted DAC, benches/dac_isi.sp: the DAC the
+  only cell, its bias lines made by the bench) gave isi -3.07 to -1.07 fC over the corners
+  (limit +-0.78), while dac_char with the bias cell's schematic gave -0.18 / -0.45 / -0.13 fC on
+  the same drawing; signoff run signoff/dac.toml: SIGNOFF FAIL.
+- Attempt 1: VBP and VBPC loaded by 0.3 pF each, in place of the bias cell's copies. The copies'
+  gates (three degenerated PMOS copies, about 3 pF in all) hold VBP against D's edges in the
+  channel; the bench now draws the three copies as analog/bias.sp does, drains on bench levels:
+  -1.85 fC at typical, still a miss.
+- Attempt 2: the dumps on an ideal source 5 mV below OUT1 and the X level with its sign slipped:
+  `VXO xl xlev -0.165` put OUT1 and OUT2 165 mV above VCM, 330 mV above where the COAs hold them
+  (the bench printed x_vcm_mv = +165 and nothing refused it). Hand runs of the generated deck at
+  typical (ngspice on copies): the dumps at OUT1's level -0.25 fC, the bias cell itself on VBN,
+  VBNC, VBP and VBPC -1.85 fC: not the bias lines, but the terminals. With the steering switches'
+  sources 330 mV higher the make-before-break overlap read 7.5 ns (dac_char: 4.2 ns).
+- Attempt 3 (kept): the X level's sign mended (OUT1 165 mV below VCM), a check that refuses a
+  figure unless X sits 165 mV below VCM, and VRET as the bias cell's follower leaves it (X's level
+  less 6 mV behind 1 kohm and 20 pF, the follower's output resistance at 66 uA and its hold-up
+  cap: VRET meets X at the dumps' mean 6 uA). isi -0.25 / -0.10 / -0.28 fC at typical / slow /
+  fast, overlap 4.1 / 5.7 / 3.5 ns, dac_char's figures within 0.35 fC. The sign was the miss:
+  with it mended and the dumps still on an ideal source 5 mV below OUT1, a hand run at typical
+  gave -0.44 fC and 4.1 ns.
+- Kept from it: a bench that makes a level prints it and refuses a figure when it is not the
+  level it meant to make.
+
+## The model voided the planted DAC fault's runs on a gmin rung
+- Seen: the planted fault dac_source_min_length with the DAC extracted (a patched copy, the DAC
+  redrawn from the patched netlist, model_sndr at fast): the model's DAC deck stopped on
+  "Warning: Dynamic gmin stepping failed", model_sndr exited 1, and the sndr row had no figure,
+  which counts as no catch. The deck had its figures: ngspice went on to source stepping, which
+  completed, at every DC point (IDAC1 9.29 uA).
+- Cause: model/blocks.py voided a run on any log line with "failed" in it, which also takes the
+  rungs of ngspice's DC ladder (dynamic gmin, true gmin, then source stepping). The unpatched
+  extracted DAC needs dynamic gmin stepping at each point too, and gets it.
+- Fix: model/blocks.py's log_problem takes a failed gmin rung as a step, not a stop, when the
+  ladder ends in a completed source stepping (as many completed source steppings as failed true
+  gmin rungs); "source stepping failed", "Transient op started" (ngspice's fallback, whose point
+  is where a ramp ended), "aborted" and every other "failed" line still void the run
+  (tests/test_log_problem.py). The patched copy then gave model_sndr 68.85 dB at fast (75.36
+  unpatched): caught.

@@ -217,15 +217,28 @@ extraction is capacitance only: 625 fF of wiring in all, C1 13.1 fF, GO1 / GD1 1
 GO2 / GD2 20.5 / 20.5 fF, OUT1 / DUMP1 0.85 / 0.82 fF, VBP 71 fF, IREF 6.8 fF (the schematic's
 estimated 1.5 fF on each gate net is gone from analog/dac.sp).
 
-Extracted DAC (dac_char, `signoff run signoff/dac.toml`, 2026-12-25, the bias cell's schematic):
-isi_fc -0.18 / -0.45 / -0.13 fC at typical / slow / fast (limit +-0.78; schematic +0.27 at
-typical), min_sum_frac 0.948 / 0.932 / 0.939, overlap 4.2 / 5.7 / 3.6 ns, IDAC1 8.0012 /
-8.0000 / 8.0016 uA. signoff does not sign the row off while dac_char holds the bias cell, which
-has no layout yet ("bias has no layout yet; met on the schematic"). The first drawings gave
-+0.70 to +3.78 fC at typical: a switching net beside IREF's track kicks the reference leg
-(design failures). With the DAC's layout in a copy of signoff/ppg_adc.toml (`signoff sim`,
-typical), the channel's benches that hold the DAC run on its extracted netlist: dac_char gives
-isi_fc -0.18 fC, coa_loop 63.88 deg (extracted DAC and COA; 63.92 with the DAC's schematic).
+Extracted DAC with the bias cell's schematic (dac_char, `signoff sim`, 2026-12-25): isi_fc -0.18
+/ -0.45 / -0.13 fC at typical / slow / fast (limit +-0.78; schematic +0.27 at typical),
+min_sum_frac 0.948 / 0.932 / 0.939, overlap 4.2 / 5.7 / 3.6 ns, IDAC1 8.0012 / 8.0000 / 8.0016
+uA. signoff judges a row on drawn cells only, and dac_char holds the bias cell, so
+signoff/dac.toml's row isi reads benches/dac_isi.sp: the DAC alone, with dac_char's pattern,
+windows and figures, its bias lines made by the bench (VBN and VBNC from NMOS diodes, VCM from 8
+uA into the bias cell's rppd, the bias cell's three PMOS copies on VBP and VBPC, OUT1 and OUT2
+165 mV below VCM, VRET behind its follower's 1 kohm and 20 pF). `signoff run
+signoff/dac.toml` (the tree of this section, 2026-12-25): SIGNOFF PASS, DRC zero errors, LVS
+match, isi -0.25 / -0.10 / -0.28 fC extracted (typical / slow / fast). The bench's OUT2 sink
+reads 1.91 uA (dac_char 2.01): its VBNC diode is not the bias cell's high-swing cascode level;
+the row reads OUT1 alone. The first drawings gave +0.70 to +3.78 fC at typical: a switching net
+beside IREF's track kicks the reference leg; the bench's first versions missed too (design
+failures). signoff/ppg_adc.toml gives the DAC its layout, so every channel bench that holds the
+DAC runs on its extracted netlist: at typical dac_char -0.18 fC, coa_loop 63.88 deg (63.92 with
+the DAC's schematic), noise 0.2290 nA, psr 0.0389 uA/V (`signoff sim`, 2026-12-25).
+
+A point the bench showed: while both switches of a pair conduct (the make-before-break overlap,
+4 to 6 ns), the split between OUT1 and DUMP1 follows the difference of their levels, since each
+switch carries 8 uA at about 20 mV. With the dumps on an ideal source 5 mV below OUT1 the isi read
+-0.44 fC at typical, -0.25 with VRET's follower behind them (hand runs). This is why VRET follows
+X's replica within 10 mV (the benches refuse a figure beyond it).
 
 ## Matching plan of the comparator
 
@@ -299,7 +312,9 @@ current 4.12 / 3.71 / 4.68 uA against 2.33 / 2.03 / 2.72 uA; charge that INP put
 decision -4.7 / -5.1 / -4.6 fC against -1.0 / -1.4 / -0.7 fC (the wiring from S and CLKD to
 the inputs adds to the neutralisers' share), VCM's excursion 0.94 / 0.90 / 1.00 mV against 1.06
 / 0.52 / 1.60 mV and what it leaves for the next decision 0.02 mV; no wrong decision. The
-real-number model's comparator figures are the schematic's until it reads the extracted run.
+real-number model reads them: model_sndr runs comparator_char on the channel's netlist, which
+holds the extracted comparator (fast: delay 2.28 ns, kick on VCM -4.6 fC, sndr 75.36 dB with the
+DAC and the COA extracted, `signoff sim`, 2026-12-25).
 
 ## Real-number model
 
