@@ -50,10 +50,17 @@ test: pytest signoff
 pytest: gmid
 	$(PYTHON) -m pytest -q tests
 
-# signoff simulates the drawn COA, DAC and comparator: their GDS are built first
+# signoff simulates the drawn COA, DAC and comparator: their GDS are built first. The
+# configurations run side by side (the blocks' short runs fill the cores that the channel's
+# last whole-modulator transients leave idle), each into its own log, printed in turn.
 signoff: $(DRAWN)
-	@rc=0; for c in $(CONFIGS); do case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
+	@mkdir -p build/signoff-logs; rc=0; \
+	for c in $(CONFIGS); do case $$c in *.limits.toml) continue;; esac; \
+	  n=$$(basename $$c .toml); ( signoff run $$c > build/signoff-logs/$$n.log 2>&1; \
+	  echo $$? > build/signoff-logs/$$n.rc ) & done; wait; \
+	for c in $(CONFIGS); do case $$c in *.limits.toml) continue;; esac; \
+	  n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/signoff-logs/$$n.log; \
+	  test "$$(cat build/signoff-logs/$$n.rc)" = 0 || rc=1; done; exit $$rc
 
 # the main job: the whole modulator at 4 uA, typical corner, with a plot; it simulates the
 # extracted blocks (signoff/ppg_adc.toml gives each drawn block its layout), so the GDS comes first

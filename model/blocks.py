@@ -22,6 +22,7 @@ leaves a figure unprinted or not finite stops the bench (BlockError). (A singula
 warning that gmin stepping then resolves is not an error, nor is a gmin rung that fails
 before source stepping completes: ngspice has its DC point and goes on; log_problem.)
 """
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -311,43 +312,39 @@ COMP_FIGURES = ["offset_mv", "delay_ns", "errors", "kick_fc", "iavg_ua", "kick_v
                 "vcm_tau_us", "vcm_c_pf", "vcm_vret_gain"]
 
 
-def measure(workdir, root=ROOT, log=print):
-    """All block figures at this corner: a dict of the model's parameters and the figures."""
-    workdir = pathlib.Path(workdir)
-    fig = {}
-    t = {}
-
+def _coa_figures(root, workdir):
     r = run_deck("coa_ac", coa_deck(root, workdir),
                  ["dc_gain_db", "ugf_mhz", "op_x1_v", "op_n1_v", "coa_yx1", "coa_yx2"], workdir, root)
-    fig["coa_gain_db"] = r["dc_gain_db"]
-    fig["coa_ugf_mhz"] = r["ugf_mhz"]
-    fig["x1_v"] = r["op_x1_v"]
+    fig = {"coa_gain_db": r["dc_gain_db"], "coa_ugf_mhz": r["ugf_mhz"], "x1_v": r["op_x1_v"]}
     # X - Y: coa_ac's servo holds N1 at its VCM (the Y level), which is not vdd/2 at every
     # corner (the bias makes VCM from VSS)
     fig["xy_offset_mv"] = (r["op_x1_v"] - r["op_n1_v"]) * 1e3
     fig["coa_yx1"] = r["coa_yx1"]
     fig["coa_yx2"] = r["coa_yx2"]
-    t["coa_ac"] = r["_seconds"]
+    return fig, r["_seconds"]
 
+
+def _dac_figures(root, workdir):
     r = run_deck("dac", dac_deck(root, workdir),
                  ["idac1_ua", "idac2_ua", "isink_ua", "isi_fc", "dac_delay_ns"], workdir, root)
-    for k in ("idac1_ua", "idac2_ua", "isink_ua", "isi_fc", "dac_delay_ns"):
-        fig[k] = r[k]
-    t["dac"] = r["_seconds"]
+    return {k: r[k] for k in ("idac1_ua", "idac2_ua", "isink_ua", "isi_fc", "dac_delay_ns")}, r["_seconds"]
 
+
+def _comparator_figures(root, workdir):
     r = run_deck("comparator", root / "benches/comparator_char.sp", COMP_FIGURES, workdir, root)
     if r["errors"] != 0:
         raise BlockError(f"comparator_char: {r['errors']:.0f} wrong decisions at +-1 mV")
-    fig["comp_offset_mv"] = r["offset_mv"]
-    fig["comp_delay_ns"] = r["delay_ns"]
+    fig = {"comp_offset_mv": r["offset_mv"], "comp_delay_ns": r["delay_ns"]}
     for k in COMP_FIGURES[3:]:
         fig[k] = r[k]
-    t["comparator"] = r["_seconds"]
+    return fig, r["_seconds"]
 
+
+def _noise_figures(root, workdir):
     r = run_deck("noise", root / "benches/model_sndr.noise.sp", ["noise_rms_na", "vret_x2_mv"], workdir, root)
     f, s = read_spectrum(r["_dir"] / "noise_spectrum.dat")
     n = fit_noise(f, s, r["noise_rms_na"] * 1e-9)
-    fig["noise_rms_na"] = r["noise_rms_na"]
+    fig = {"noise_rms_na": r["noise_rms_na"]}
     fig["noise_spectrum_rms_na"] = spectrum_rms(f, s) * 1e9
     fig["noise_shape_rms_na"] = n["shape_rms"] * 1e9
     fig["noise_shape_err_db"] = n["shape_err_db"]
@@ -361,14 +358,37 @@ def measure(workdir, root=ROOT, log=print):
     fig["noise_fit_rms_na"] = n["rms"] * 1e9
     fig["noise_fit_err_db"] = n["err_db"]
     fig["vret_x2_mv"] = r["vret_x2_mv"]
-    t["noise"] = r["_seconds"]
+    return fig, r["_seconds"]
 
+
+def _clip_figures(root, workdir):
     r = run_deck("clip", root / "benches/model_sndr.clip.sp", ["n1_hi_v", "n1_lo_v", "n2_hi_v", "n2_lo_v"],
                  workdir, root)
-    for k in ("n1_hi_v", "n1_lo_v", "n2_hi_v", "n2_lo_v"):
-        fig[k] = r[k]
-    t["clip"] = r["_seconds"]
-    fig["_seconds"] = t
+    return {k: r[k] for k in ("n1_hi_v", "n1_lo_v", "n2_hi_v", "n2_lo_v")}, r["_seconds"]
+
+
+# the decks in the order they start: the two long ones (the DAC's pattern, the comparator's
+# decisions) first, on two workers, each deck its own folder and one ngspice thread
+DECKS = (("dac", _dac_figures), ("comparator", _comparator_figures), ("coa_ac", _coa_figures),
+         ("noise", _noise_figures), ("clip", _clip_figures))
+
+
+def measure(workdir, root=ROOT, log=print, workers=2):
+    """All block figures at this corner: a dict of the model's parameters and the figures.
+
+    The five decks are independent; they run on `workers` threads (each one ngspice process
+    of one thread). The first deck in DECKS' order that fails stops the bench.
+    """
+    workdir = pathlib.Path(workdir)
+    fig = {}
+    t = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [(name, pool.submit(fn, root, workdir)) for name, fn in DECKS]
+        for name, fu in futures:
+            part, secs = fu.result()
+            fig.update(part)
+            t[name] = secs
+    fig["_seconds"] = {k: t[k] for k in ("coa_ac", "dac", "comparator", "noise", "clip")}
     return fig
 
 

@@ -7,12 +7,14 @@ two integrators use the current operational amplifier (COA) of Awad and Soliman 
 a single supply, followed by a sinc3 decimator by 128 on the kit's standard cells (1.2 V).
 
 State: every block of the specification is built. The analog blocks are kit transistors;
-the COA is drawn (layout/coa.py), passes the kit's DRC and LVS through signoff, and every
-sign-off bench simulates its extracted netlist; the real-number model carries the SNDR rows;
-the decimator goes through the kit's stock OpenROAD flow. Both sign-off configurations give
-SIGNOFF PASS in CI (CI-15, below). What is still open, the project's own aims and review
-findings not built yet (the X-Y offset, two figures at the crossings, one transient's time,
-the DAC's and the comparator's layouts), stands on the pending list (signoff/pending).
+the COA, the DAC and the comparator are drawn (layout/coa.py, layout/dac.py,
+layout/comparator.py), pass the kit's DRC and LVS through signoff, and every sign-off bench
+that holds them simulates their extracted netlists (the bias cell and the level shifters are
+schematics); the real-number model carries the SNDR rows; the decimator goes through the
+kit's stock OpenROAD flow. The four sign-off configurations give SIGNOFF PASS in CI (CI-16,
+below). What is still open, the project's own aims and review findings not built yet (the X-Y
+offset, two figures at the crossings, one transient's time), stands on the pending list
+(signoff/pending).
 
 ## Block diagram
 
@@ -38,53 +40,55 @@ zero at 2.25 clock periods; C2 integrates and the comparator decides on N2 again
 Blocks, one subcircuit a file: analog/bias.sp, coa.sp, dac.sp, comparator.sp,
 level_shifter.sp, and analog/modulator.sp above them; rtl/decimator.sv (sinc3 by 128,
 unsigned words 0 to 2^21, 2^20 at 4 uA); model/ppg_channel_model.sv (the real-number model);
-layout/coa.py (the COA's layout). Sizes come from sizing/ (gm/ID tables made at build time);
+layout/coa.py, layout/dac.py and layout/comparator.py (the drawn blocks; layout/kit.py holds
+what they share). Sizes come from sizing/ (gm/ID tables made at build time);
 the design note (doc/design-note.md) gives the reasons, doc/datasheet.md the figures.
 
 ## Results
 
-"CI-15" is `.ci/run` on a clean clone of commit 8b1af0e with an empty HOME and the shared lock
-beside it (2026-12-25, 2562 s): signoff/coa.toml gave SIGNOFF PASS (lock, DRC, LVS,
-extraction, coa_ugf on the extracted COA, the layout fault caught) and signoff/ppg_adc.toml
-gave SIGNOFF PASS: every one of its 21 rows met (the stretch row sndr_stretch, which gates
-nothing, met at slow and typical and missed at fast), all four planted faults caught, and every
-whole-modulator run went through. New since CI-14 (dd63e08): C1 = 10 pF and R2 = 88 kohm (the
-same C1 R2, so the same loop), which keep integrator 1 within 0.52 / 0.56 / 0.44 V of VCM at
-0.1 and 7.9 uA (0.85 / 0.87 / 0.83 V before; design note, Overload); the compensation-cap
-fault patch rebased (the project's CI on 3f0d045 failed on it: a comment edit in its context;
-design failures); layout/kit.py, the layout scripts' shared part (the COA's GDS the same,
-polygon for polygon); the crossings rerun (doc/crossings.md). Before: CI-14 (dd63e08, 3094 s)
-and CI-13 (a9e46f2, 2902 s) gave SIGNOFF PASS for both; reviews R-10 and R-12 came with them
-(coa_loop_load and the rows coa_pm_load and coa_ugf_corners; the COA's 0.45 pF ZP-ZN cap and
-1.25 times the output pairs' standby; VRET's follower at 60 uA).
-"extracted": the COA's extracted netlist, the other blocks as schematics (with junction areas
-and estimated wire loads; the sign-off's table says "schematic" for these rows because the DAC,
-comparator, bias and level shifters are not drawn yet); "model": the real-number model with
-the corner's block figures.
+"CI-16" is `.ci/run` on a clean clone of commit 55fa62e with an empty HOME and the shared lock
+beside it (2026-12-25, 3646 s): signoff/coa.toml, signoff/comparator.toml and signoff/dac.toml
+gave SIGNOFF PASS (lock, DRC, LVS, extraction and each block's row on its extracted netlist; the
+COA's layout fault caught), and signoff/ppg_adc.toml gave SIGNOFF PASS: every one of its 21 rows
+met (the stretch row sndr_stretch, which gates nothing, missed at every corner), all four planted
+faults caught, every whole-modulator run through. New since CI-15 (8b1af0e): the DAC and the
+comparator drawn and extracted (layout/dac.py, layout/comparator.py; the DAC's reference leg moved
+in from the bias cell, design note, Matching plan of the DAC), every channel row on the three
+extracted blocks, the blocks' own rows (isi of the DAC alone, the comparator's offset), and
+model/blocks.py's reading of ngspice's DC ladder (design failures).
+
+"from" names what each row simulates. "COA, DAC, comparator extracted": the drawn blocks'
+extracted netlists (capacitance only) wherever the row's bench holds them, with the bias cell
+and the level shifters as schematics (junction areas, no layout yet) and the wire loads between
+blocks estimated until the channel's top level is drawn; signoff's table says "schematic" for
+these rows because two of their cells are not drawn. "model": the real-number model with the
+corner's block figures, themselves simulated on the same netlists.
 
 | row | limit | figure (slow / typical / fast) | from | run |
 |---|---|---|---|---|
-| density_typical | +-0.02 | 0.0000, 0.0000, -0.0039 at 2, 4 and 6 uA (typical) | extracted | CI-15, modulator |
-| density | +-0.02 | slow 0.0000 at 2, 4, 6 uA; typical as above; fast 0.0000 at each | extracted | CI-15, modulator |
-| startup | +-0.02 | 0.0000 / -0.0039 / 0.0000 | extracted | CI-15, startup |
-| coa_gain | >= 70 dB at slow | 103.4 dB | extracted | CI-15, coa_ac |
-| coa_ugf | >= 15 MHz at slow | 17.53 MHz | extracted | CI-15, coa_ac (both configurations) |
-| coa_ugf_corners (project row, R-12) | >= 15 MHz at every corner | 17.53 / 17.25 / 16.39 MHz | extracted | CI-15, coa_ac |
-| coa_pm | >= 55 deg | 62.4 / 63.9 / 65.0 deg (no output current) | extracted | CI-15, coa_loop |
-| coa_pm_load (project row, R-10) | >= 55 deg at every corner | 61.1 / 62.9 / 64.0 deg (worst of both integrators over -8, -4, +4, +8 uA) | extracted | CI-15, coa_loop_load |
-| noise | <= 0.3 nA | 0.206 / 0.229 / 0.259 nA | extracted, .noise estimate | CI-15, noise |
-| offset | within +-300 nA (typical, 30 seeds) | 80.6 nA (abs(mean) + 3 sigma: -80.6 and +75.1) | schematic mismatch | CI-15, offset |
-| power | <= 1.6 mW at typical | 0.866 mW in all (analog 0.806, decimator logic 0.059; VDDL 0.47 uW) | extracted | CI-15, power |
-| sndr | >= 70 dB | 76.54 / 76.17 / 75.17 dB | model | CI-15, model_sndr |
-| sndr_stretch | >= 76 dB (gates nothing) | 76.54 / 76.17 / 75.17 dB: met at slow and typical, missed at fast | model | CI-15, model_sndr |
-| agreement | +-0.02 | 0.000 / +0.0039 / 0.000 | model and extracted | CI-15, agreement |
-| decimator_bench | 0 failures | 0 | RTL around the model | CI-15, decimator_tb |
-| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-15, decimator_reset |
-| decimator_release (project row) | 0 | 0 of 24 releases (review R-14) | RTL, Icarus | CI-15, decimator_reset |
-| decimator_setup / hold | >= 0 ns | 57.25 / 0.115 ns (worst of slow and fast) | routed, stock ORFS flow | CI-15, decimator_flow |
-| decimator_route | 0 | 0 | routed | CI-15, decimator_flow |
-| isi (project row) | within +-0.78 fC | +0.45 / +0.27 / +0.27 fC | schematic DAC | CI-15, dac_char |
-| psr (project row) | <= 0.1 uA/V | 0.046 / 0.041 / 0.039 uA/V | extracted | CI-15, psr |
+| density_typical | +-0.02 | 0.0000, +0.0039, 0.0000 at 2, 4 and 6 uA (typical) | COA, DAC, comparator extracted | CI-16, modulator |
+| density | +-0.02 | slow 0.0000 at 2, 4, 6 uA; typical as above; fast 0.0000 at each | COA, DAC, comparator extracted | CI-16, modulator |
+| startup | +-0.02 | +0.0039 / -0.0039 / 0.0000 | COA, DAC, comparator extracted | CI-16, startup |
+| coa_gain | >= 70 dB at slow | 103.4 dB | COA extracted (coa_ac: the COA alone) | CI-16, coa_ac |
+| coa_ugf | >= 15 MHz at slow | 17.53 MHz | COA extracted | CI-16, coa_ac (signoff/coa.toml and signoff/ppg_adc.toml) |
+| coa_ugf_corners (project row, R-12) | >= 15 MHz at every corner | 17.53 / 17.25 / 16.39 MHz | COA extracted | CI-16, coa_ac |
+| coa_pm | >= 55 deg | 61.9 / 63.9 / 65.0 deg (no output current) | COA, DAC, comparator extracted | CI-16, coa_loop |
+| coa_pm_load (project row, R-10) | >= 55 deg at every corner | 60.3 / 62.4 / 63.7 deg (worst of both integrators over -8, -4, +4, +8 uA) | COA, DAC, comparator extracted | CI-16, coa_loop_load |
+| noise | <= 0.3 nA | 0.206 / 0.229 / 0.259 nA | COA, DAC, comparator extracted, .noise estimate | CI-16, noise |
+| offset | within +-300 nA (typical, 30 seeds) | 71.0 nA (abs(mean) + 3 sigma: -71.0 and +62.5) | schematic mismatch | CI-16, offset |
+| power | <= 1.6 mW at typical | 0.875 mW in all (analog 0.815, decimator logic 0.059; VDDL 0.46 uW) | COA, DAC, comparator extracted | CI-16, power |
+| sndr | >= 70 dB | 75.75 / 75.73 / 75.36 dB | model (block figures: COA, DAC, comparator extracted) | CI-16, model_sndr |
+| sndr_stretch | >= 76 dB (gates nothing) | 75.75 / 75.73 / 75.36 dB: missed at every corner | model | CI-16, model_sndr |
+| agreement | +-0.02 | 0.000 / 0.000 / 0.000 | model and COA, DAC, comparator extracted | CI-16, agreement |
+| decimator_bench | 0 failures | 0 | RTL around the model | CI-16, decimator_tb |
+| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-16, decimator_reset |
+| decimator_release (project row) | 0 | 0 of 24 releases (review R-14) | RTL, Icarus | CI-16, decimator_reset |
+| decimator_setup / hold | >= 0 ns | 57.25 / 0.115 ns (worst of slow and fast) | routed, stock ORFS flow | CI-16, decimator_flow |
+| decimator_route | 0 | 0 | routed | CI-16, decimator_flow |
+| isi (project row) | within +-0.78 fC | -0.45 / -0.18 / -0.13 fC | DAC extracted, bias cell schematic | CI-16, dac_char |
+| psr (project row) | <= 0.1 uA/V | 0.045 / 0.039 / 0.037 uA/V | COA, DAC, comparator extracted | CI-16, psr |
+| isi of the DAC alone (signoff/dac.toml, project row) | within +-0.78 fC | -0.10 / -0.25 / -0.28 fC | DAC extracted (bench-made bias lines) | CI-16, dac_isi |
+| comparator_offset (signoff/comparator.toml, project row) | within +-5 mV | 0.34 / 1.02 / 1.55 mV | comparator extracted (bench-made VCM) | CI-16, comparator_offset |
 
 Figures that were run outside CI: the clock-edge sweep (doc/sweeps.md: 12 of 12 runs through
 at 1, 3 and 5 ns, density_err within +-0.0039, commit f3c1df2), the photodiode-capacitance and
@@ -119,8 +123,9 @@ and a plot of the bitstream and integrator states in build/plots/modulator_4u.pn
 ihp-sg13g2, KLayout's module in the kit's Python $PYTHON_EXE, default /opt/eda/bin/python3)
 and installs the Python packages a user needs: those of requirements.txt (numpy, scipy,
 matplotlib, pytest, gdstk) into python3, and gdstk into the kit's Python, which draws the
-COA. `make demo` simulates the extracted COA, so it builds build/gds/coa.gds first (`make
-layout`, layout/coa.py; a few seconds); the run took 469 s on one core in a fresh clone with an empty HOME
+COA, the DAC and the comparator. `make demo` simulates their extracted netlists, so it builds
+their GDS first (`make layout`: layout/coa.py, layout/dac.py, layout/comparator.py; seconds);
+with the COA alone drawn, the run took 469 s on one core in a fresh clone with an empty HOME
 (density 0.496094 at 4 uA) before review R-15's step controls, which about doubled the time
 of a whole-modulator run (15 to 22 minutes beside six other simulations).
 
@@ -130,9 +135,12 @@ The test command (the Python tests, then `signoff run` on every configuration in
 
 `.ci/run` does what a user does: it installs the Debian packages it uses if they are missing
 (make, ngspice, Icarus Verilog, Verilator, Yosys), runs `make setup` and `make test`, and
-prints its own time. Every target that simulates the extracted COA (demo, plots, signoff and
-the design-time runs below marked extracted) builds its GDS first; the GDS waits for gdstk in
-the kit's Python.
+prints its own time. `make signoff` runs the four configurations side by side, each into
+build/signoff-logs/, and prints their reports in turn. Every target that simulates the drawn
+blocks (demo, plots, signoff and the design-time runs below marked extracted) builds their GDS
+first; the GDS waits for gdstk in the kit's Python. The design-time runs below marked "extracted
+COA" were recorded while the COA alone was drawn; they now simulate the DAC and the comparator
+extracted too.
 
 Design-time targets (records too long for CI, their results in the documents; two
 simulations at a time, one ngspice thread each):
@@ -147,7 +155,8 @@ simulations at a time, one ngspice thread each):
 | `make datasheet-plots` | `make coa-gain-phase-plot` and `make input-noise-plot` (extracted COA) | doc/plots/ | under a minute |
 | `make clock-cluster` | benches/clock_cluster.sp (dev/comparator.toml, schematic): the comparator, level shifters and supplies alone, three corners, 3 and 5 ns clock edges, three triangles on INN (review R-15) | build/clock_cluster/sim.log (figures in the design failures) | 18 runs of 1 to 10 min |
 | `make newton-trace` | that deck at fast, 5 ns, +-10 mV under dev/newton_trap/osditrap.c, at reltol 1e-3 and 1e-4: where a run stops and how many model evaluations see a node beyond +-5 V | printed | about 3 min |
-| `make layout-plot` | the COA's layout | doc/plots/coa_layout.png | seconds |
+| `make layout-plot` | the three drawn blocks' layouts | doc/plots/coa_layout.png, dac_layout.png, comparator_layout.png | seconds |
+| `make comparator-caps` | the comparator's extracted wiring on OP, ON, DP and DN (measure/netcaps.py) | printed | seconds |
 | `make plots` | `make demo`, its plot copied | doc/plots/modulator_4u.png | as demo |
 
 Shorter ones: `make gmid` and `make sizing` (the gm/ID tables and every block's sizes),

@@ -8,7 +8,8 @@ photodiode current into 22-bit words at 40 kS/s over a 20 kHz band.
 
 Every figure below names the run that made it and says whether it comes from the model, the
 schematic or the extracted layout. "CI" is `.ci/run` on a clean clone (`signoff run` of
-signoff/ppg_adc.toml and signoff/coa.toml, whose report is build/signoff/*/report.json);
+signoff/ppg_adc.toml, signoff/coa.toml, signoff/dac.toml and signoff/comparator.toml, whose
+report is build/signoff/*/report.json);
 "`signoff sim`" marks a design-time run of one bench at one corner; "sweeps" the recorded
 make targets (doc/sweeps.md); "crossings" the crossing corners (doc/crossings.md).
 
@@ -169,8 +170,11 @@ ZP 41, ZN 38, DP and DN 30, W 48, GP2 36, X 18 fF.
   common-centroid array with their cascodes and interleaved degeneration resistors, the steering
   pairs and drivers mirror-symmetric. 84.2 x 144.1 um (12,130 um2); largest distance from N+ to a
   substrate tie 3.20 um (LU.b, 20 um); no wide line with a neighbour within 5 um on any metal;
-  zero DRC errors and an LVS match (signoff/dac.toml); isi -0.18 / -0.45 / -0.13 fC at typical /
-  slow / fast on the extracted DAC with the bias cell's schematic (signoff run, 2026-12-25).
+  zero DRC errors and an LVS match (signoff/dac.toml); isi of the DAC alone -0.25 / -0.10 /
+  -0.28 fC at typical / slow / fast, extracted (signoff/dac.toml's row, bench dac_isi: `signoff
+  run`, 2026-12-25, SIGNOFF PASS), and -0.18 / -0.45 / -0.13 fC with the bias cell's schematic
+  (dac_char, `signoff sim`). Extracted wiring 625 fF in all; OUT1 / DUMP1 0.85 / 0.82 fF, GO1 /
+  GD1 17.6 / 17.9 fF.
 
 ![DAC layout, drawn (make layout-plot)](plots/dac_layout.png)
 
