@@ -468,8 +468,9 @@ documents).
        interleaved R A B B B B A R (design note, Matching plan of the DAC); layout/dac.py and
        layout/comparator.py draw both; signoff/ppg_adc.toml gives both their layouts.
      - signoff/dac.toml (row isi, the DAC alone, extracted): -0.25 / -0.10 / -0.28 fC at typical
-       / slow / fast, DRC zero errors, LVS match, SIGNOFF PASS (`signoff run`, 2026-12-25); the
-       channel's rows in CI on the extracted COA, DAC and comparator (README). Fixed.
+       / slow / fast, DRC zero errors, LVS match, SIGNOFF PASS (`signoff run`, 2026-12-25; the
+       same in CI-17); the channel's 21 rows met in CI-17 (ca4c2e6) on the extracted COA, DAC and
+       comparator (README). Fixed.
    * - F-11
      - The comparator's offset, kickback and decision time hang on how alike its halves are
        drawn; the first drawing ran CLKD beside INP alone.
@@ -491,5 +492,5 @@ documents).
      - model/blocks.py's log_problem: a failed gmin rung is a step when the ladder ends in a
        completed source stepping; every other failure still voids (tests/test_log_problem.py).
        benches/dac_isi.sp: the level's sign mended and checked (design failures).
-     - The patched copy at fast: model_sndr 68.85 dB (caught; 75.36 without); the faults check of
-       CI (README). Fixed.
+     - The patched copy at fast: model_sndr 68.85 dB (caught; 75.36 without); CI-17's faults
+       check: 4 of 4 caught, dac_source_min_length_sndr among them (README). Fixed.

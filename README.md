@@ -11,7 +11,7 @@ the COA, the DAC and the comparator are drawn (layout/coa.py, layout/dac.py,
 layout/comparator.py), pass the kit's DRC and LVS through signoff, and every sign-off bench
 that holds them simulates their extracted netlists (the bias cell and the level shifters are
 schematics); the real-number model carries the SNDR rows; the decimator goes through the
-kit's stock OpenROAD flow. The four sign-off configurations give SIGNOFF PASS in CI (CI-16,
+kit's stock OpenROAD flow. The four sign-off configurations give SIGNOFF PASS in CI (CI-17,
 below). What is still open, the project's own aims and review findings not built yet (the X-Y
 offset, two figures at the crossings, one transient's time), stands on the pending list
 (signoff/pending).
@@ -46,8 +46,8 @@ the design note (doc/design-note.md) gives the reasons, doc/datasheet.md the fig
 
 ## Results
 
-"CI-16" is `.ci/run` on a clean clone of commit 55fa62e with an empty HOME and the shared lock
-beside it (2026-12-25, 3646 s): signoff/coa.toml, signoff/comparator.toml and signoff/dac.toml
+"CI-17" is `.ci/run` on a clean clone of commit ca4c2e6 with an empty HOME and the shared lock
+beside it (2026-12-25, 2541 s): signoff/coa.toml, signoff/comparator.toml and signoff/dac.toml
 gave SIGNOFF PASS (lock, DRC, LVS, extraction and each block's row on its extracted netlist; the
 COA's layout fault caught), and signoff/ppg_adc.toml gave SIGNOFF PASS: every one of its 21 rows
 met (the stretch row sndr_stretch, which gates nothing, missed at every corner), all four planted
@@ -55,7 +55,9 @@ faults caught, every whole-modulator run through. New since CI-15 (8b1af0e): the
 comparator drawn and extracted (layout/dac.py, layout/comparator.py; the DAC's reference leg moved
 in from the bias cell, design note, Matching plan of the DAC), every channel row on the three
 extracted blocks, the blocks' own rows (isi of the DAC alone, the comparator's offset), and
-model/blocks.py's reading of ngspice's DC ladder (design failures).
+model/blocks.py's reading of ngspice's DC ladder (design failures). CI-16 (55fa62e, the same
+circuits) gave the same figures in every row, in 3646 s with the four configurations in turn;
+CI-17 runs them side by side and the model's block decks on two workers.
 
 "from" names what each row simulates. "COA, DAC, comparator extracted": the drawn blocks'
 extracted netlists (capacitance only) wherever the row's bench holds them, with the bias cell
@@ -66,29 +68,29 @@ corner's block figures, themselves simulated on the same netlists.
 
 | row | limit | figure (slow / typical / fast) | from | run |
 |---|---|---|---|---|
-| density_typical | +-0.02 | 0.0000, +0.0039, 0.0000 at 2, 4 and 6 uA (typical) | COA, DAC, comparator extracted | CI-16, modulator |
-| density | +-0.02 | slow 0.0000 at 2, 4, 6 uA; typical as above; fast 0.0000 at each | COA, DAC, comparator extracted | CI-16, modulator |
-| startup | +-0.02 | +0.0039 / -0.0039 / 0.0000 | COA, DAC, comparator extracted | CI-16, startup |
-| coa_gain | >= 70 dB at slow | 103.4 dB | COA extracted (coa_ac: the COA alone) | CI-16, coa_ac |
-| coa_ugf | >= 15 MHz at slow | 17.53 MHz | COA extracted | CI-16, coa_ac (signoff/coa.toml and signoff/ppg_adc.toml) |
-| coa_ugf_corners (project row, R-12) | >= 15 MHz at every corner | 17.53 / 17.25 / 16.39 MHz | COA extracted | CI-16, coa_ac |
-| coa_pm | >= 55 deg | 61.9 / 63.9 / 65.0 deg (no output current) | COA, DAC, comparator extracted | CI-16, coa_loop |
-| coa_pm_load (project row, R-10) | >= 55 deg at every corner | 60.3 / 62.4 / 63.7 deg (worst of both integrators over -8, -4, +4, +8 uA) | COA, DAC, comparator extracted | CI-16, coa_loop_load |
-| noise | <= 0.3 nA | 0.206 / 0.229 / 0.259 nA | COA, DAC, comparator extracted, .noise estimate | CI-16, noise |
-| offset | within +-300 nA (typical, 30 seeds) | 71.0 nA (abs(mean) + 3 sigma: -71.0 and +62.5) | schematic mismatch | CI-16, offset |
-| power | <= 1.6 mW at typical | 0.875 mW in all (analog 0.815, decimator logic 0.059; VDDL 0.46 uW) | COA, DAC, comparator extracted | CI-16, power |
-| sndr | >= 70 dB | 75.75 / 75.73 / 75.36 dB | model (block figures: COA, DAC, comparator extracted) | CI-16, model_sndr |
-| sndr_stretch | >= 76 dB (gates nothing) | 75.75 / 75.73 / 75.36 dB: missed at every corner | model | CI-16, model_sndr |
-| agreement | +-0.02 | 0.000 / 0.000 / 0.000 | model and COA, DAC, comparator extracted | CI-16, agreement |
-| decimator_bench | 0 failures | 0 | RTL around the model | CI-16, decimator_tb |
-| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-16, decimator_reset |
-| decimator_release (project row) | 0 | 0 of 24 releases (review R-14) | RTL, Icarus | CI-16, decimator_reset |
-| decimator_setup / hold | >= 0 ns | 57.25 / 0.115 ns (worst of slow and fast) | routed, stock ORFS flow | CI-16, decimator_flow |
-| decimator_route | 0 | 0 | routed | CI-16, decimator_flow |
-| isi (project row) | within +-0.78 fC | -0.45 / -0.18 / -0.13 fC | DAC extracted, bias cell schematic | CI-16, dac_char |
-| psr (project row) | <= 0.1 uA/V | 0.045 / 0.039 / 0.037 uA/V | COA, DAC, comparator extracted | CI-16, psr |
-| isi of the DAC alone (signoff/dac.toml, project row) | within +-0.78 fC | -0.10 / -0.25 / -0.28 fC | DAC extracted (bench-made bias lines) | CI-16, dac_isi |
-| comparator_offset (signoff/comparator.toml, project row) | within +-5 mV | 0.34 / 1.02 / 1.55 mV | comparator extracted (bench-made VCM) | CI-16, comparator_offset |
+| density_typical | +-0.02 | 0.0000, +0.0039, 0.0000 at 2, 4 and 6 uA (typical) | COA, DAC, comparator extracted | CI-17, modulator |
+| density | +-0.02 | slow 0.0000 at 2, 4, 6 uA; typical as above; fast 0.0000 at each | COA, DAC, comparator extracted | CI-17, modulator |
+| startup | +-0.02 | +0.0039 / -0.0039 / 0.0000 | COA, DAC, comparator extracted | CI-17, startup |
+| coa_gain | >= 70 dB at slow | 103.4 dB | COA extracted (coa_ac: the COA alone) | CI-17, coa_ac |
+| coa_ugf | >= 15 MHz at slow | 17.53 MHz | COA extracted | CI-17, coa_ac (signoff/coa.toml and signoff/ppg_adc.toml) |
+| coa_ugf_corners (project row, R-12) | >= 15 MHz at every corner | 17.53 / 17.25 / 16.39 MHz | COA extracted | CI-17, coa_ac |
+| coa_pm | >= 55 deg | 61.9 / 63.9 / 65.0 deg (no output current) | COA, DAC, comparator extracted | CI-17, coa_loop |
+| coa_pm_load (project row, R-10) | >= 55 deg at every corner | 60.3 / 62.4 / 63.7 deg (worst of both integrators over -8, -4, +4, +8 uA) | COA, DAC, comparator extracted | CI-17, coa_loop_load |
+| noise | <= 0.3 nA | 0.206 / 0.229 / 0.259 nA | COA, DAC, comparator extracted, .noise estimate | CI-17, noise |
+| offset | within +-300 nA (typical, 30 seeds) | 71.0 nA (abs(mean) + 3 sigma: -71.0 and +62.5) | schematic mismatch | CI-17, offset |
+| power | <= 1.6 mW at typical | 0.875 mW in all (analog 0.815, decimator logic 0.059; VDDL 0.46 uW) | COA, DAC, comparator extracted | CI-17, power |
+| sndr | >= 70 dB | 75.75 / 75.73 / 75.36 dB | model (block figures: COA, DAC, comparator extracted) | CI-17, model_sndr |
+| sndr_stretch | >= 76 dB (gates nothing) | 75.75 / 75.73 / 75.36 dB: missed at every corner | model | CI-17, model_sndr |
+| agreement | +-0.02 | 0.000 / 0.000 / 0.000 | model and COA, DAC, comparator extracted | CI-17, agreement |
+| decimator_bench | 0 failures | 0 | RTL around the model | CI-17, decimator_tb |
+| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-17, decimator_reset |
+| decimator_release (project row) | 0 | 0 of 24 releases (review R-14) | RTL, Icarus | CI-17, decimator_reset |
+| decimator_setup / hold | >= 0 ns | 57.25 / 0.115 ns (worst of slow and fast) | routed, stock ORFS flow | CI-17, decimator_flow |
+| decimator_route | 0 | 0 | routed | CI-17, decimator_flow |
+| isi (project row) | within +-0.78 fC | -0.45 / -0.18 / -0.13 fC | DAC extracted, bias cell schematic | CI-17, dac_char |
+| psr (project row) | <= 0.1 uA/V | 0.045 / 0.039 / 0.037 uA/V | COA, DAC, comparator extracted | CI-17, psr |
+| isi of the DAC alone (signoff/dac.toml, project row) | within +-0.78 fC | -0.10 / -0.25 / -0.28 fC | DAC extracted (bench-made bias lines) | CI-17, dac_isi |
+| comparator_offset (signoff/comparator.toml, project row) | within +-5 mV | 0.34 / 1.02 / 1.55 mV | comparator extracted (bench-made VCM) | CI-17, comparator_offset |
 
 Figures that were run outside CI: the clock-edge sweep (doc/sweeps.md: 12 of 12 runs through
 at 1, 3 and 5 ns, density_err within +-0.0039, commit f3c1df2), the photodiode-capacitance and
@@ -97,10 +99,11 @@ start-up sweeps (doc/sweeps.md, before review R-15's step controls), the crossin
 0.52 / 0.56 / 0.44 V, recovery_err 0, VRET within 40 mV), the clock cluster and the Newton
 trace (design failures), the model's long records (model/records.md).
 
-CI time (DR-12): CI-15 took 43 minutes (2562 s) on 8 cores: the sign-off's rows 2269 s, the
-planted faults 240 s (CI-14: 3094 s; CI-13: 2902 s; CI-11: 2535 s). Review R-15's step controls
-about double a whole-modulator transient: 900 to 985 s each in CI-15 with eight at once (run
-deck written to log written), 990 to 1270 s in CI-14, against 458 to 514 s in CI-8. The
+CI time (DR-12): CI-17 took 42 minutes (2541 s) on 8 cores: the channel's rows 2182 s, its
+planted faults 321 s, the three blocks' configurations beside them (CI-16, in turn: 3646 s;
+CI-15: 2562 s; CI-14: 3094 s). Review R-15's step controls about double a whole-modulator
+transient: 790 to 930 s each in CI-17 with eight at once (run deck written to log written), 900
+to 985 s in CI-15, against 458 to 514 s in CI-8. The
 3-minute aim of DR-12 for one transient stays on the pending list (transient_time).
 
 

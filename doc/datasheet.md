@@ -73,32 +73,35 @@ reset, 2026-12-25).
 ## Results
 
 Rows of the specification (the locked limits) and the project's own rows. Figures at slow /
-typical / fast. "CI-15" is `.ci/run` on a clean clone of 8b1af0e (2026-12-25, README):
-SIGNOFF PASS for the channel and for the COA; "extracted" means the COA's extracted netlist
-with the other blocks as schematics.
+typical / fast. "CI-17" is `.ci/run` on a clean clone of ca4c2e6 (2026-12-25, README): SIGNOFF
+PASS for the channel, the COA, the DAC and the comparator. "COA, DAC, comparator extracted"
+means those blocks' extracted netlists (capacitance only) with the bias cell and the level
+shifters as schematics and the wire loads between blocks estimated.
 
 | row | limit | figure (slow / typical / fast) | from | run |
 |---|---|---|---|---|
-| density_typical, density | +-0.02 of input / 8 uA, 2, 4, 6 uA | within one bit in 256 at every input and corner: slow 0.0000 at each; typical 0.0000, 0.0000, -0.0039; fast 0.0000 at each | extracted | CI-15, modulator |
-| startup | +-0.02 | 0.0000 / -0.0039 / 0.0000 | extracted | CI-15, startup |
-| coa_gain | >= 70 dB at slow | 103.4 dB (typical 98.2, fast 89.6: model_sndr's coa_ac runs) | extracted | CI-15, coa_ac |
-| coa_ugf | >= 15 MHz at slow | 17.53 MHz | extracted | CI-15, coa_ac and signoff/coa.toml |
-| coa_ugf_corners (own, R-12) | >= 15 MHz at every corner | 17.53 / 17.25 / 16.39 MHz | extracted | CI-15, coa_ac |
-| coa_pm | >= 55 deg | 62.4 / 63.9 / 65.0 deg (OUTN at zero current) | extracted | CI-15, coa_loop |
-| coa_pm_load (own, R-10) | >= 55 deg at every corner | 61.1 / 62.9 / 64.0 deg: the worst of both integrators with OUTN carrying -8, -4, +4, +8 uA (integrator 2: three quarters) | extracted | CI-15, coa_loop_load |
-| noise | <= 0.3 nA rms, 100 Hz to 20 kHz | 0.206 / 0.229 / 0.259 nA (.noise estimate) | extracted | CI-15, noise |
-| offset | within +-300 nA, typical, 30 seeds | 80.6 nA, abs(mean) + 3 sigma | schematic mismatch | CI-15, offset |
-| power | <= 1.6 mW, typical | 0.866 mW in all (analog 0.806 from VDD, decimator logic 0.059; VDDL 0.47 uW) | extracted (analog), synthesised netlist (logic) | CI-15, power |
-| sndr | >= 70 dB at -6 dBFS | 76.54 / 76.17 / 75.17 dB | model with the corner's block figures | CI-15, model_sndr |
-| sndr_stretch | >= 76 dB (gates nothing) | 76.54 / 76.17 / 75.17 dB: met at slow and typical, missed at fast | model | CI-15, model_sndr |
-| agreement | +-0.02 at 6 uA | 0.000 / +0.0039 / 0.000 | model and extracted | CI-15, agreement |
-| decimator_bench | 0 failures | 0 | RTL around the model | CI-15, decimator_tb |
-| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-15, decimator_reset |
-| decimator_release (own) | 0 releases off the header's words | 0 of 24 (phases of the clock, at and 1 fs either side of both edges) | RTL, Icarus | CI-15, decimator_reset |
-| decimator_setup, _hold | >= 0 ns, slow and fast, 5% derate | setup 57.25 ns, hold 0.115 ns (worst, fast); removal from the reset synchroniser 0.229 ns (`signoff sim`, branch reset) | routed, stock ORFS flow | CI-15, decimator_flow |
-| decimator_route | 0 | 0 violations | routed | CI-15, decimator_flow |
-| isi (own) | within +-0.78 fC | +0.45 / +0.27 / +0.27 fC | schematic DAC | CI-15, dac_char |
-| psr (own) | <= 0.1 uA/V, 1 to 20 kHz | 0.046 / 0.041 / 0.039 uA/V | extracted | CI-15, psr |
+| density_typical, density | +-0.02 of input / 8 uA, 2, 4, 6 uA | within one bit in 256 at every input and corner: slow 0.0000 at each; typical 0.0000, +0.0039, 0.0000; fast 0.0000 at each | COA, DAC, comparator extracted | CI-17, modulator |
+| startup | +-0.02 | +0.0039 / -0.0039 / 0.0000 | COA, DAC, comparator extracted | CI-17, startup |
+| coa_gain | >= 70 dB at slow | 103.4 dB (typical 98.2, fast 89.6: model_sndr's coa_ac runs) | COA extracted | CI-17, coa_ac |
+| coa_ugf | >= 15 MHz at slow | 17.53 MHz | COA extracted | CI-17, coa_ac and signoff/coa.toml |
+| coa_ugf_corners (own, R-12) | >= 15 MHz at every corner | 17.53 / 17.25 / 16.39 MHz | COA extracted | CI-17, coa_ac |
+| coa_pm | >= 55 deg | 61.9 / 63.9 / 65.0 deg (OUTN at zero current) | COA, DAC, comparator extracted | CI-17, coa_loop |
+| coa_pm_load (own, R-10) | >= 55 deg at every corner | 60.3 / 62.4 / 63.7 deg: the worst of both integrators with OUTN carrying -8, -4, +4, +8 uA (integrator 2: three quarters) | COA, DAC, comparator extracted | CI-17, coa_loop_load |
+| noise | <= 0.3 nA rms, 100 Hz to 20 kHz | 0.206 / 0.229 / 0.259 nA (.noise estimate) | COA, DAC, comparator extracted | CI-17, noise |
+| offset | within +-300 nA, typical, 30 seeds | 71.0 nA, abs(mean) + 3 sigma | schematic mismatch | CI-17, offset |
+| power | <= 1.6 mW, typical | 0.875 mW in all (analog 0.815 from VDD, decimator logic 0.059; VDDL 0.46 uW) | COA, DAC, comparator extracted (analog), synthesised netlist (logic) | CI-17, power |
+| sndr | >= 70 dB at -6 dBFS | 75.75 / 75.73 / 75.36 dB | model with the corner's block figures (COA, DAC, comparator extracted) | CI-17, model_sndr |
+| sndr_stretch | >= 76 dB (gates nothing) | 75.75 / 75.73 / 75.36 dB: missed at every corner | model | CI-17, model_sndr |
+| agreement | +-0.02 at 6 uA | 0.000 / 0.000 / 0.000 | model and COA, DAC, comparator extracted | CI-17, agreement |
+| decimator_bench | 0 failures | 0 | RTL around the model | CI-17, decimator_tb |
+| decimator_reset | 0 unknowns | 0 | RTL, Icarus | CI-17, decimator_reset |
+| decimator_release (own) | 0 releases off the header's words | 0 of 24 (phases of the clock, at and 1 fs either side of both edges) | RTL, Icarus | CI-17, decimator_reset |
+| decimator_setup, _hold | >= 0 ns, slow and fast, 5% derate | setup 57.25 ns, hold 0.115 ns (worst, fast); removal from the reset synchroniser 0.229 ns (`signoff sim`, branch reset) | routed, stock ORFS flow | CI-17, decimator_flow |
+| decimator_route | 0 | 0 violations | routed | CI-17, decimator_flow |
+| isi (own) | within +-0.78 fC | -0.45 / -0.18 / -0.13 fC | DAC extracted, bias cell schematic | CI-17, dac_char |
+| psr (own) | <= 0.1 uA/V, 1 to 20 kHz | 0.045 / 0.039 / 0.037 uA/V | COA, DAC, comparator extracted | CI-17, psr |
+| isi of the DAC alone (own, signoff/dac.toml) | within +-0.78 fC | -0.10 / -0.25 / -0.28 fC | DAC extracted, bench-made bias lines | CI-17, dac_isi |
+| comparator_offset (own, signoff/comparator.toml) | within +-5 mV | 0.34 / 1.02 / 1.55 mV | comparator extracted, bench-made VCM | CI-17, comparator_offset |
 
 Other block figures (CI-3): IDAC1 8.0001 / 8.0012 / 8.0016 uA; the dumps 7.4 to 8.1 mV from
 OUT1 (dac_char); VRET 4.7 to 5.6 mV above X1 in the held loop (noise bench). The comparator with
@@ -106,10 +109,13 @@ INP on the bias cell's VCM (review R-13; model_sndr's comparator_char runs, `sig
 branch model, schematic comparator and bias): offset -0.53 / 0.31 / 1.13 mV, delay 1.21 / 1.14 /
 1.22 ns, 1.0 to 1.4 fC put on VCM by a decision and given back at the reset, VCM's time constant
 1.32 / 1.08 / 0.89 us (with the old 80 kohm, 4 pF divider on INP, CI-3: -0.16 / 0.26 / 0.72 mV
-and 1.25 / 1.15 / 1.12 ns).
+and 1.25 / 1.15 / 1.12 ns). Drawn and extracted (model_sndr's runs in CI-17, slow / typical /
+fast): IDAC1 8.000 / 8.001 / 8.002 uA, the DAC's delay 13.0 / 12.7 / 13.2 ns; the comparator's
+offset 0.33 / 1.01 / 1.54 mV, delay 2.32 / 2.16 / 2.28 ns, 4.6 to 5.3 fC put on VCM by a decision
+and given back at the reset, VCM's time constant 1.33 / 1.09 / 0.89 us.
 The COA drawn: 112.6 x 287.2 um (32,335 um2; 30,009 um2 before the ZP-ZN cap of review R-10),
 largest distance to a substrate tie 7.2 um (LU.b, 20 um), zero DRC errors and an LVS match in
-the kit's decks (signoff/coa.toml, SIGNOFF PASS in CI-3, CI-6, CI-8, CI-11, CI-13, CI-14 and CI-15).
+the kit's decks (signoff/coa.toml, SIGNOFF PASS in CI-3, CI-6, CI-8, CI-11, CI-13, CI-14, CI-15, CI-16 and CI-17).
 
 
 ## Main curves
@@ -150,7 +156,7 @@ the kit's decks (signoff/coa.toml, SIGNOFF PASS in CI-3, CI-6, CI-8, CI-11, CI-1
   edges at 4 uA (three corners) and 6 uA (fast): 12 of 12 runs through, density_err within
   +-0.0039. The comparator takes CLK on its tail and reset gates directly; no edge time in
   that range needs a local buffer.
-- Supply rejection: 0.039 to 0.046 uA of input current per volt of VDD ripple, 1 to 20 kHz (CI-15).
+- Supply rejection: 0.037 to 0.045 uA of input current per volt of VDD ripple, 1 to 20 kHz (CI-17).
 
 
 ## Layout
@@ -193,15 +199,16 @@ ZP 41, ZN 38, DP and DN 30, W 48, GP2 36, X 18 fF.
 ## Not met
 
 - X sits 0.16 to 0.18 V below Y (review R-2 asks 20 mV); the dumps follow X.
-- sndr_stretch (76 dB, gates nothing): 76.54 / 76.17 / 75.17 dB at slow / typical / fast
-  (model, CI-15; 76.69 / 76.16 / 75.54 in CI-14 with C1 = 5 pF and R2 = 176 kohm; at fast the
-  model's COA figures moved by 0.6% at most and its noise by 0.1%, N1's clip levels by 4 and 9%;
-  the 0.36 dB there was not traced further, one seeded record a corner): met at slow and typical, missed at fast.
-  At fast the model follows its input-referred noise (0.259 nA, .noise); 76 dB there needs
-  about 0.225 nA.
-- Whole-modulator transients take 900 to 985 s each on the extracted COA with eight at once
-  (CI-15; aim 3 minutes) since review R-15's step controls, which carry every run through;
-  CI took 43 minutes (2562 s) on 8 cores.
+- sndr_stretch (76 dB, gates nothing): 75.75 / 75.73 / 75.36 dB at slow / typical / fast
+  (model, CI-17, one seeded record a corner): missed at every corner. CI-15, with the DAC and the
+  comparator as schematics, gave 76.54 / 76.17 / 75.17; with the DAC and the comparator drawn the
+  model's comparator decides in 2.2 ns (1.2) and kicks 4.7 fC onto VCM (1.0), its DAC carries
+  -0.18 fC of isi (+0.27) and its noise is the same to 0.001 nA; how much of the -0.8 / -0.4 /
+  +0.2 dB is these figures and how much the record's own spread was not traced. At fast the model
+  follows its input-referred noise (0.259 nA, .noise); 76 dB there needs about 0.225 nA.
+- Whole-modulator transients take 790 to 930 s each on the extracted COA, DAC and comparator
+  with eight at once (CI-17; aim 3 minutes) since review R-15's step controls, which carry every
+  run through; CI took 42 minutes (2541 s) on 8 cores.
 - At ff with slow passives (a crossing outside the locked corners) the Z mirrors MZP2 and MZN2
   sit 36 and 21 mV out of saturation; at ss, 3.135 V, 70 C the COA's UGF is 14.8 MHz against the
   15 MHz aim at the crossings (doc/crossings.md, the run of 1518326, every run through).
