@@ -777,9 +777,9 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
 - Seen: CI-16 (`.ci/run` on a clean clone of 55fa62e) gave SIGNOFF PASS for all four
   configurations in 3646 s, over the hour that the DAC's and comparator's layout work allows:
   signoff/dac.toml's row (5.4 min) ran before the channel's, the channel's rows took 2697 s (2269
-  in CI-15: the agreement and power transients started late, behind dac_char's longer runs on the
-  extracted DAC), and its faults 542 s (240), led by the planted short IDAC1 source, whose
-  model_sndr runs its five block decks one after another at three corners.
+  in CI-15; dac_char on the extracted DAC took 369 to 513 s a corner; where else the time went was
+  not traced), and its faults 542 s (240), led by the planted short IDAC1 source, whose
+  model_sndr ran its five block decks one after another at three corners.
 - Fix: `make signoff` runs the four configurations side by side, each into its own log, printed
   in turn; model/blocks.py runs the model's five independent decks on two workers (one ngspice
   thread each; model_sndr at typical 140 s, the same 75.731 dB). CI-17 (ca4c2e6): 2541 s, every
