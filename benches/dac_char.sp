@@ -1,5 +1,6 @@
 dac_char: DAC currents (DC, DR-5), switch currents, make-before-break (DR-11), inter-symbol error
 * OUT1, OUT2 held at the loop's virtual-ground level (the bias cell's X-stage replica), dumps on VRET.
+* D's pattern and the measurements: benches/dac_drive.inc and benches/dac_measure.inc (dac_isi has them too).
 .options method=gear reltol=1e-4
 .csparam vhalf = {vdd/2}
 
@@ -33,16 +34,8 @@ VO2 out2 vc2 0
 VD1 dump1 vret 0
 VD2 dump2 vret 0
 
-* D, DB drivers: sg13_hv inverters, inputs with 1 ns edges
-VIN din 0 PWL(0.0000n 0 790.6250n 0 791.6250n {vdd} 1181.2500n {vdd} 1182.2500n 0 1767.1875n 0 1768.1875n {vdd} 2157.8125n {vdd} 2158.8125n 0 2353.1250n 0 2354.1250n {vdd} 2548.4375n {vdd} 2549.4375n 0 2743.7500n 0 2744.7500n {vdd} 2939.0625n {vdd} 2940.0625n 0 3329.6875n 0 3330.6875n {vdd} 3990.6250n {vdd} 3991.6250n 0 4185.9375n 0 4186.9375n {vdd} 4967.1875n {vdd} 4968.1875n 0 5357.8125n 0 5358.8125n {vdd} 6139.0625n {vdd} 6140.0625n 0 6725.0000n 0 6726.0000n {vdd} 7506.2500n {vdd} 7507.2500n 0 8482.8125n 0 8483.8125n {vdd} 9264.0625n {vdd} 9265.0625n 0 10826.5625n 0 10827.5625n {vdd})
-VINB dinb 0 PWL(0.0000n {vdd} 790.6250n {vdd} 791.6250n 0 1181.2500n 0 1182.2500n {vdd} 1767.1875n {vdd} 1768.1875n 0 2157.8125n 0 2158.8125n {vdd} 2353.1250n {vdd} 2354.1250n 0 2548.4375n 0 2549.4375n {vdd} 2743.7500n {vdd} 2744.7500n 0 2939.0625n 0 2940.0625n {vdd} 3329.6875n {vdd} 3330.6875n 0 3990.6250n 0 3991.6250n {vdd} 4185.9375n {vdd} 4186.9375n 0 4967.1875n 0 4968.1875n {vdd} 5357.8125n {vdd} 5358.8125n 0 6139.0625n 0 6140.0625n {vdd} 6725.0000n {vdd} 6726.0000n 0 7506.2500n 0 7507.2500n {vdd} 8482.8125n {vdd} 8483.8125n 0 9264.0625n 0 9265.0625n {vdd} 10826.5625n {vdd} 10827.5625n 0)
-XIN1 d din 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XIP1 d din vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XIN2 db dinb 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XIP2 db dinb vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* wire from the latch (~50 um)
-XCD d 0 cparasitic c=5f
-XCDB db 0 cparasitic c=5f
+* D and DB: the pattern of the DAC benches, from sg13_hv inverters with 1 ns edges
+.include $ROOT/benches/dac_drive.inc
 
 .save i(VO1) i(VO2) i(VD1) i(VD2) i(VDDD) i(VIR) v(d) v(db) v(vret) v(vcm) v(vc1) v(xb.xrep) v(out1)
 
@@ -57,110 +50,9 @@ if abs(dump_out1_mv) > 10
   echo "dac_char: the dumps are more than 10 mV from OUT1: no figure"
   quit 1
 end
-let idac1_ua = i(VO1) * 1e6
-let idac2_ua = i(VD2) * 1e6
-let isink_ua = -i(VO2) * 1e6
-let idac1_err_pct = (i(VO1) / 8e-6 - 1) * 100
-let idac2_err_pct = (i(VD2) / 4e-6 - 1) * 100
-let isink_err_pct = (-i(VO2) / 2e-6 - 1) * 100
 let vret_vcm_mv = (v(vret) - v(vcm)) * 1e3
-print idac1_ua idac2_ua isink_ua idac1_err_pct idac2_err_pct isink_err_pct vret_vcm_mv
-* keep the DC values as shell variables (vectors stay in their plot)
-let idc1 = i(VO1)
-let idc2 = i(VD2)
-let isk = -i(VO2)
-set idc1v = $&idc1
-set idc2v = $&idc2
-set iskv = $&isk
-* the reference leg's current (out of the IREF pin, into the bench's 8 uA sink)
-let irf = i(VIR)
-set irefv = $&irf
-alter VOF1 dc = 0.05
-op
-let idac1_p50_ua = i(VO1) * 1e6
-print idac1_p50_ua
-alter VOF1 dc = -0.05
-op
-let idac1_m50_ua = i(VO1) * 1e6
-print idac1_m50_ua
-alter VOF1 dc = 0
-
-tran 0.02n 11803n 0 0.05n
-let io = i(VO1)
-let idm = i(VD1)
-let isum = (io + idm) / $idc1v
-let bothon = (io gt 0.1 * $idc1v) and (idm gt 0.1 * $idc1v)
-* overlap: time both switches carry > 10% of IDAC1, each transition
-meas tran ov_f1 integ bothon from=780n to=900n
-meas tran ov_r1 integ bothon from=1170n to=1290n
-meas tran ov_f2 integ bothon from=1756n to=1876n
-meas tran ov_r2 integ bothon from=2147n to=2267n
-let ovmin = ov_f1
-let ovmax = ov_f1
-foreach ov ov_r1 ov_f2 ov_r2
-  if $ov < ovmin
-    let ovmin = $ov
-  end
-  if $ov > ovmax
-    let ovmax = $ov
-  end
-end
-let overlap_ns = ovmin * 1e9
-let overlap_max_ns = ovmax * 1e9
-print overlap_ns overlap_max_ns
-* sum of both switch currents over all transitions
-meas tran sum_min min isum from=700n to=3500n
-let min_sum_frac = sum_min
-print min_sum_frac
-* ISI: charge into OUT1 across one rise and one fall minus the ideal NRZ pulse
-* IDAC1 x n T; D's own width error (3T pulse of the pattern) is printed beside it
-meas tran tr1 when v(d)=$&vhalf rise=1
-meas tran tf1 when v(d)=$&vhalf fall=2
-let d_width_err_ns = (tf1 - tr1 - 3 * 195.3125e-9) * 1e9
-print d_width_err_ns
-* pulse train after the pattern: D on for n = 1, 2, 3, 5, 8 clocks, each after 4 clocks off;
-* each window runs from T/2 before the rise to T/2 before the next rise, so it holds the
-* pulse's own rise, fall and settling tail (about 1 nA, ringing over some 800 ns)
-let isi_fc = 0
-meas tran qp1 integ io from=3892.9688n to=4869.5312n
-let isi_n1_fc = (qp1 - $idc1v * 1 * 195.3125e-9) * 1e15
-if abs(isi_n1_fc) > abs(isi_fc)
-  let isi_fc = isi_n1_fc
-end
-meas tran qp2 integ io from=4869.5312n to=6041.4062n
-let isi_n2_fc = (qp2 - $idc1v * 2 * 195.3125e-9) * 1e15
-if abs(isi_n2_fc) > abs(isi_fc)
-  let isi_fc = isi_n2_fc
-end
-meas tran qp3 integ io from=6041.4062n to=7408.5938n
-let isi_n3_fc = (qp3 - $idc1v * 3 * 195.3125e-9) * 1e15
-if abs(isi_n3_fc) > abs(isi_fc)
-  let isi_fc = isi_n3_fc
-end
-meas tran qp5 integ io from=7408.5938n to=9166.4062n
-let isi_n5_fc = (qp5 - $idc1v * 5 * 195.3125e-9) * 1e15
-if abs(isi_n5_fc) > abs(isi_fc)
-  let isi_fc = isi_n5_fc
-end
-meas tran qp8 integ io from=9166.4062n to=11510.1562n
-let isi_n8_fc = (qp8 - $idc1v * 8 * 195.3125e-9) * 1e15
-if abs(isi_n8_fc) > abs(isi_fc)
-  let isi_fc = isi_n8_fc
-end
-print isi_n1_fc isi_n2_fc isi_n3_fc isi_n5_fc isi_n8_fc
-print isi_fc
-* supply: average over four clocks that toggle every clock (2157.8n .. 2939.1n). idd_ua: the
-* DAC's VDD current (reference leg, IDAC1, IDAC2, drivers); drv_ua: the drivers alone (IDAC1,
-* IDAC2 and the reference leg taken off); dac_supply_ua: all the DAC takes, with the 2 uA sink
-* (the budget, reference leg included: IREF + IDAC1 + 1.5 IDAC2 + 2 uA);
-* dac_steer_ua: the same without the reference leg (the figure before the leg moved in)
-meas tran idd avg i(VDDD) from=2157.8125n to=2939.0625n
-let idd_ua = idd * 1e6
-let iref_leg_ua = $irefv * 1e6
-let drv_ua = (idd - $idc1v - $idc2v - $irefv) * 1e6
-let dac_supply_ua = (idd + $iskv) * 1e6
-let dac_steer_ua = (idd + $iskv - $irefv) * 1e6
-print idd_ua iref_leg_ua drv_ua dac_supply_ua dac_steer_ua
+print vret_vcm_mv
+.include $ROOT/benches/dac_measure.inc
 * VRET ripple under the real dumps
 meas tran vret_max max v(vret) from=700n to=3500n
 meas tran vret_min min v(vret) from=700n to=3500n

@@ -14,14 +14,10 @@ and wide_space_*_um, the narrowest space beside a wide line: Metal1 lines over 0
 required), Metal2 to Metal5 over 0.39 um (0.24; _10um: width and run over 10 um, 0.6), TopMetal2
 over 5 um with a 50 um run (5). "none": no such line has a neighbour within 5 um (20 um on TopMetal2).
 """
-import argparse
-import math
-import os
-
 import gdstk
 
-from kit import (COLUMN, GAP, LABEL, PITCH, R_GAP, ROOT, SUPPLY, TIE_GAP, WELL_GAP, Cap, Drawing, Mos, chain,
-                 interleave, join_chains, pcell, read_schematic, report, snap, um, write)
+from kit import (COLUMN, GAP, LABEL, PITCH, R_GAP, SUPPLY, TIE_GAP, WELL_GAP, Cap, Drawing, Mos, arguments,
+                 chain, interleave, join_chains, pcell, read_schematic, report, snap, um, write)
 
 PORTS = "VDD VSS X Y OUTP OUTN VBN VBNC VBP VBPC".split()
 
@@ -259,10 +255,7 @@ def wire(art, rows, channels):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--schematic", default=os.path.join(ROOT, "analog", "coa.sp"))
-    parser.add_argument("--out", default=os.path.join(ROOT, "build", "gds", "coa.gds"))
-    args = parser.parse_args()
+    args = arguments(__doc__, "coa")
     devices = read_schematic(args.schematic)
     art, rows, channels, widths = draw(devices)
     wire(art, rows, channels)

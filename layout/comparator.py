@@ -14,13 +14,11 @@ Prints what layout/coa.py prints (area, lu_max_um, wide_space_*_um) and, given t
 (`signoff extract signoff/comparator.toml comparator`), the wiring capacitance of OP and ON, DP and DN
 and their differences (measure/netcaps.py).
 """
-import argparse
-import os
 import sys
 
 import gdstk
 
-from kit import GAP, LABEL, PITCH, ROOT, TIE_GAP, WELL_GAP, Drawing, Mos, pcell, read_schematic, report, snap, um, write
+from kit import GAP, LABEL, PITCH, ROOT, TIE_GAP, WELL_GAP, Drawing, Mos, arguments, pcell, read_schematic, report, snap, um, write
 
 sys.path.insert(0, ROOT)
 from measure.netcaps import NetcapError, read as read_caps  # noqa: E402
@@ -264,11 +262,8 @@ def wire(art, bases, ties):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--schematic", default=os.path.join(ROOT, "analog", "comparator.sp"))
-    parser.add_argument("--out", default=os.path.join(ROOT, "build", "gds", "comparator.gds"))
-    parser.add_argument("--extracted", help="the extracted netlist: print OP/ON and DP/DN wiring capacitance")
-    args = parser.parse_args()
+    args = arguments(__doc__, "comparator",
+                     ("--extracted", "the extracted netlist: print OP/ON and DP/DN wiring capacitance"))
     devices = read_schematic(args.schematic)
     art = Drawing("comparator")
     bases, ties = draw_rows(art, devices, 0.4 + PITCH * (len(tracks(-1)) - 1) + 0.6)

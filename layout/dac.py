@@ -26,11 +26,9 @@ ntap to the drivers' sources at VDD, each finger's ntap to its own source).
 
 Prints what layout/coa.py prints: the area, lu_max_um (LU.b allows 20 um) and wide_space_*_um.
 """
-import os
-
 import gdstk
 
-from kit import (COLUMN, GAP, LABEL, PITCH, R_GAP, ROOT, TIE_GAP, WELL_GAP, Drawing, Mos, Res, arguments, chain,
+from kit import (COLUMN, GAP, LABEL, PITCH, R_GAP, TIE_GAP, WELL_GAP, Drawing, Mos, Res, arguments, chain,
                  chains_in, interleave, pcell, read_schematic, report, snap, um, write)
 
 PORTS = "VDD VSS IREF OUT1 OUT2 DUMP1 DUMP2 D DB VBN VBNC VBP VBPC".split()

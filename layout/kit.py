@@ -333,11 +333,14 @@ def wide_space(region, width, run, probe):
     return min(gaps) if gaps else None
 
 
-def arguments(doc, cell):
-    """A layout script's command line: --schematic (analog/CELL.sp) and --out (build/gds/CELL.gds)."""
+def arguments(doc, cell, *extra):
+    """A layout script's command line: --schematic (analog/CELL.sp) and --out (build/gds/CELL.gds),
+    and the script's own options, each given as (flag, help)."""
     parser = argparse.ArgumentParser(description=doc.splitlines()[0])
     parser.add_argument("--schematic", default=os.path.join(ROOT, "analog", f"{cell}.sp"))
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "gds", f"{cell}.gds"))
+    for flag, text in extra:
+        parser.add_argument(flag, help=text)
     return parser.parse_args()
 
 

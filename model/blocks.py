@@ -244,6 +244,7 @@ def read_spectrum(path):
     return a[:, 0], a[:, 1]
 
 
+DAC_MEASURE = ".include $ROOT/benches/dac_measure.inc"
 DAC_TRAN = "tran 0.02n 11803n 0 0.05n"
 DAC_TRAN_MODEL = "tran 0.02n 11803n 0 0.2n"
 DAC_DELAY = """* added for the model: the DAC's delay, D at vdd/2 to I(OUT1) at half of IDAC1, the mean
@@ -257,8 +258,9 @@ print dac_delay_ns
 
 
 def dac_deck(root, workdir):
-    """benches/dac_char.sp as it stands, with a 0.2 ns step limit for its 0.05 ns and the
-    DAC's delay measured too; written to workdir/dac_char_model.sp.
+    """benches/dac_char.sp as it stands (its measurements, benches/dac_measure.inc, written in),
+    with a 0.2 ns step limit for its 0.05 ns and the DAC's delay measured too; written to
+    workdir/dac_char_model.sp.
 
     dac_char's circuit, pattern, windows and isi_fc definition are kept, so the figures
     follow that bench as it changes. The coarser limit: on dac_char's pulse train,
@@ -266,6 +268,12 @@ def dac_deck(root, workdir):
     other at typical and 0.004 fC at fast (design-time runs), in a quarter of the time.
     """
     text = (pathlib.Path(root) / "benches/dac_char.sp").read_text()
+    # its measurements come from dac_measure.inc, inside its .control: written in here, so that
+    # the step limit and the delay go where the tran and the pulse train are
+    if text.count(DAC_MEASURE) != 1:
+        raise BlockError(f"benches/dac_char.sp: no single '{DAC_MEASURE}' line; "
+                         "model/blocks.py dac_deck needs a look")
+    text = text.replace(DAC_MEASURE + "\n", (pathlib.Path(root) / "benches/dac_measure.inc").read_text())
     if text.count(DAC_TRAN) != 1 or text.count(".endc") != 1 or "let io = i(VO1)" not in text \
             or "set idc1v" not in text:
         raise BlockError("benches/dac_char.sp: its tran line, io, idc1v or .endc changed; "
