@@ -105,7 +105,7 @@ def um(x):
     return f"{snap(x, 0.001):g}u"
 
 
-# ---------------------------------------------------------------- drawing helpers
+# ---------------------------------------------------------------- drawing primitives
 class Drawing:
     def __init__(self, name):
         self.top = gdstk.Cell(name)

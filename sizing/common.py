@@ -1,4 +1,4 @@
-"""Helpers shared by the sizing scripts: netlist formatting and rppd lengths."""
+"""What the sizing scripts share: netlist formatting and rppd lengths."""
 
 # ohm per um of rppd w=1u at res_typ, heads included, for the 90 to 800 um lengths drawn
 # here (sizing/modulator.py measures 256.9 ohm per um plus 70 ohm of heads)
