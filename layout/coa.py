@@ -235,19 +235,12 @@ def wire(art, rows, channels):
         for net, ty in tracks[r].items():
             xs = [p[1] for p in ups[r] + downs[r] if p[3] == net] + ([columns[net]] if net in columns else [])
             xs = xs or [0.5, 2.5]
-            if max(xs) - min(xs) < 0.6:  # M3.d: 0.144 um2
-                xs.append(min(xs) + 0.6)
-            art.box("m3", min(xs) - 0.3, ty - 0.1, max(xs) + 0.3, ty + 0.1)
-            extent[(r, net)] = min(xs) - 0.3
+            extent[(r, net)] = art.track(ty, xs)
         for _, px, py, net, _ in ups[r] + downs[r]:
             ty = tracks[r][net]
-            art.box("m2", px - 0.1, min(py, ty) - 0.145, px + 0.1, max(py, ty) + 0.145)
-            art.square("v2", px, ty, 0.19)
+            art.drop(px, min(py, ty), max(py, ty), ty)
     for net, x in columns.items():
-        ys = [tracks[r][net] for r in where[net]]
-        art.box("m4", x - 0.1, min(ys) - 0.145, x + 0.1, max(ys) + 0.145)
-        for yy in ys:
-            art.square("v3", x, yy, 0.19)
+        art.column(x, [tracks[r][net] for r in where[net]])
     for net in PORTS:
         r = max(r for r in tracks if net in tracks[r])
         art.top.add(gdstk.Label(net, (snap(extent[(r, net)] + 0.3), snap(tracks[r][net])), layer=LABEL["m3"][0], texttype=LABEL["m3"][1]))

@@ -195,8 +195,7 @@ def wire(art, bases, ties):
     lands = {c: [] for c in CHANNELS}  # (track, x, net)
     for r, x, y, net, _ in art.pins:
         i = landing(r, net, x)
-        art.box("m2", x - 0.1, y - 0.145, x + 0.1, ys[r][i] + 0.145)
-        art.square("v2", x, ys[r][i], 0.19)
+        art.drop(x, y, ys[r][i], ys[r][i])
         lands[r].append((i, x, net))
     for r, x, y, net, (start, end) in ties:  # down from the strip to the channel below, clear of other nets' drops
         c = r - 1
@@ -210,15 +209,13 @@ def wire(art, bases, ties):
         x = free[0]
         i = landing(c, net, x)
         art.via1(x, y)
-        art.box("m2", x - 0.1, ys[c][i] - 0.145, x + 0.1, y + 0.145)
-        art.square("v2", x, ys[c][i], 0.19)
+        art.drop(x, ys[c][i], y, ys[c][i])
         lands[c].append((i, x, net))
     for net, x, chans in COLUMNS:
         for n, cx in ((net, x), (MIRROR.get(net, net), -x)):
             at = [ys[c][landing(c, n, cx)] for c in chans]
-            art.box("m4", cx - 0.1, min(at) - 0.145, cx + 0.1, max(at) + 0.145)
-            for c, ty in zip(chans, at):
-                art.square("v3", cx, ty, 0.19)
+            art.column(cx, at)
+            for c in chans:
                 lands[c].append((landing(c, n, cx), cx, n))
     for c, track_list in ((c, tracks(c)) for c in CHANNELS):
         reach = {}
