@@ -57,7 +57,12 @@ in from the bias cell, design note, Matching plan of the DAC), every channel row
 extracted blocks, the blocks' own rows (isi of the DAC alone, the comparator's offset), and
 model/blocks.py's reading of ngspice's DC ladder (design failures). CI-16 (55fa62e, the same
 circuits) gave the same figures in every row, in 3646 s with the four configurations in turn;
-CI-17 runs them side by side and the model's block decks on two workers.
+CI-17 runs them side by side and the model's block decks on two workers. CI-18: `.ci/run` in a
+fresh clone of 86cc213 with an empty HOME and no shared lock beside it (so the lock check had no
+lock to compare: N/A; `signoff lock` in the work tree: LOCK PASS) after changes that keep the
+behaviour (one copy of the DAC benches' pattern and measurements, the layout scripts on kit's
+track, drop and column, the same GDS polygon for polygon): rc 0, SIGNOFF PASS for all four,
+every figure equal to CI-17's, 3190 s (the channel's rows 2828 s against 2182 s; not traced).
 
 "from" names what each row simulates. "COA, DAC, comparator extracted": the drawn blocks'
 extracted netlists (capacitance only) wherever the row's bench holds them, with the bias cell
