@@ -4,7 +4,7 @@ Design review table
 One table for every finding of the channel's reviews: the plan's review (DR-1 to DR-12), the
 plan's second review (cases P-1 and P-2), the review of the first cut (R-1 to R-9), the
 review of the whole channel (R-10 to R-18), and what the project's own runs found later (F-1
-to F-12). Each row gives the failing case, its
+to F-13). Each row gives the failing case, its
 severity, the fix (or why there is none) and the run that covers it, with its figure. "CI" is
 the sign-off run of the committed design on a clean clone (`signoff run` of
 signoff/ppg_adc.toml and signoff/coa.toml from `.ci/run`; figures in the README's table);
@@ -494,3 +494,12 @@ documents).
        benches/dac_isi.sp: the level's sign mended and checked (design failures).
      - The patched copy at fast: model_sndr 68.85 dB (caught; 75.36 without); CI-17's faults
        check: 4 of 4 caught, dac_source_min_length_sndr among them (README). Fixed.
+   * - F-13
+     - The project's CI stopped both planted DAC faults at their build: two layout builds at
+       once (the sign-off's fault copies) raced on the fixed-name files that the kit's PCell
+       library writes to and removes from the temporary folder.
+     - high
+     - layout/kit.py gives each layout build a temporary folder of its own before it imports
+       the library (design failures).
+     - Three patched copies drawing the DAC at once, 20 times: 0 of 60 builds stopped (3 of 45
+       before); the three GDS polygon for polygon as before. Fixed.

@@ -4,10 +4,13 @@ items with their Metal2 pins, and the figures every script prints (LU.b distance
 Each block's script (coa.py, dac.py, comparator.py) places and wires its own devices.
 """
 import argparse
+import atexit
 import math
 import os
 import re
+import shutil
 import sys
+import tempfile
 
 import gdstk
 
@@ -17,6 +20,13 @@ if not os.environ.get("PDK_ROOT"):
 KLAYOUT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 sys.path[:0] = [os.path.join(KLAYOUT, "python"), os.path.join(KLAYOUT, "python", "pycell4klayout-api", "source", "python")]
 import klayout.db as kdb  # noqa: E402
+
+# The kit's PCell library writes each preprocessed PCell module to tempfile.gettempdir()/NAME_pre.py
+# under a fixed name, runs it and removes it: two layout builds at once (the sign-off's fault copies
+# build theirs side by side) take each other's file away, and the import stops with exit code 1
+# (3 of 45 builds, three copies drawing the DAC at once). Each build gets a temporary folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="ppg-layout-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCell library)
 
 L = dict(activ=(1, 0), poly=(5, 0), cont=(6, 0), m1=(8, 0), v1=(19, 0), m2=(10, 0), v2=(29, 0), m3=(30, 0),

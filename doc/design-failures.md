@@ -784,3 +784,19 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
   in turn; model/blocks.py runs the model's five independent decks on two workers (one ngspice
   thread each; model_sndr at typical 140 s, the same 75.731 dB). CI-17 (ca4c2e6): 2541 s, every
   figure the same as CI-16's.
+
+## The planted DAC faults' builds stopped in the project's CI: the kit's PCell library races
+- Seen: the project's CI on 64bf4c4 (2164 s, exit 2): signoff/ppg_adc.toml's faults check gave
+  "the fault's build failed" for dac_source_min_length_noise and dac_source_min_length_sndr
+  (`make -B build/gds/dac.gds` in each patched copy, exit 1); coa_comp_cap_size's build, run
+  beside them, went through. The same commit passed in CI-18 here, and the patched DAC built
+  40 times of 40 one at a time.
+- Cause: the kit's PCell library (sg13g2_pycell_lib, imported by layout/kit.py) writes each
+  preprocessed PCell module to tempfile.gettempdir()/NAME_pre.py under a fixed name, runs it and
+  removes it. The sign-off builds its faults' copies side by side, so two or three layout builds
+  import the library at once, and one removes a file that another is about to run or remove
+  ("FileNotFoundError: '/tmp/bondpad_code_pre.py'", then the library's sys.exit(1)). Three copies
+  of the patched project drawing the DAC at once, 15 times: 3 of 45 builds stopped this way.
+- Fix: layout/kit.py gives each build a temporary folder of its own (tempfile.tempdir set to a
+  fresh mkdtemp folder before the import, removed at exit). The same test, 20 times: 0 of 60
+  stopped, nothing left in /tmp, and the three GDS polygon for polygon as before.

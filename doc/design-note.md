@@ -158,6 +158,12 @@ C_Z at 0.231 pF (review R-8), on the extracted COA: phase margin 58.8 / 61.0 / 6
 0.259 nA at slow / typical / fast (coa_loop, coa_ac, noise; `signoff sim
 signoff/ppg_adc.toml`); signoff/coa.toml: SIGNOFF PASS, coa_ugf 16.24 MHz at slow.
 
+The kit's PCell library writes each preprocessed PCell module to a fixed-name file in the
+temporary folder, runs it and removes it, so two layout builds at once (the sign-off builds
+its planted faults' copies side by side) can take each other's file away. layout/kit.py,
+which the three layout scripts share, gives each build a temporary folder of its own before
+it imports the library (design failures, "the kit's PCell library races").
+
 ## Matching plan of the DAC
 
 The full scale is IDAC1 against IREF. IDAC1's source (dac) copied the IREF leg's device (bias)
