@@ -142,6 +142,7 @@ ROWS = [
     ("psr", "psr_ua_v", "uA/V", "<= 0.1", "MISS", at_most(0.1)),
     ("modulator", "density", "", "-", None, None),
     ("modulator", "density_err", "", "within +-0.02", "MISS", within(0.02)),
+    ("model_sndr", "sndr_db", "dB", ">= 70", "MISS", at_least(70)),
 ]
 
 
@@ -192,7 +193,7 @@ def cell(fig, text, figure, kind, limit, corner):
 
 def read_run(root, bench, corner):
     d = run_dir(root, bench, corner)
-    # a deck bench logs to run.log; a command bench (coa_loop_load) to command.log
+    # a deck bench logs to run.log; a command bench (coa_loop_load, model_sndr) to command.log
     logs = [d / n for n in ("run.log", "command.log") if (d / n).is_file()]
     if len(logs) != 1:
         raise CrossingsError(f"{d}: {len(logs)} of run.log and command.log (the run did not start, "

@@ -1,11 +1,11 @@
 # Design-time runs at the range's crossings (dev/crossings.toml, doc/crossings.md) and the
 # datasheet plots in doc/plots/. Included by the Makefile (-include mk/*.mk). Gates nothing.
 #
-#   make crossings            each block's shortest bench and the modulator at 4 uA at the five
-#                             crossings, then build/crossings/table.md (measure/crossings.py), the
-#                             table in doc/crossings.md; two runs at a time (-j 2, one ngspice
-#                             thread each): about 40 min on a loaded machine, the modulator's
-#                             five runs (7 to 8 min each) half of it
+#   make crossings            each block's shortest bench, the model's SNDR and the modulator at
+#                             4 uA at the five crossings, then build/crossings/table.md
+#                             (measure/crossings.py), the table in doc/crossings.md; two runs at a
+#                             time (-j 2, one ngspice thread each); with CROSS_SIM="signoff sim
+#                             dev/crossings.toml -j 6" on an idle 8-core machine about 35 min
 #   make crossings-table      the table alone, from the runs in build/crossings/
 #   make coa-gain-phase-plot  doc/plots/coa_gain_phase.png: COA1 gain and phase, extracted COA,
 #                             slow and typical (benches/coa_ac_plot.sp, measure/plots.py)
@@ -19,7 +19,8 @@
 CROSS := build/crossings
 CROSS_SIM := signoff sim dev/crossings.toml -j 2
 CROSS_CORNERS := slow,fast_hot_low,slow_hot,ss_rc_bcs,ff_rc_wcs
-CROSS_BENCHES := coa_ac coa_loop coa_loop_load noise comparator_char level_shifter_char bias_startup psr dac_char
+CROSS_BENCHES := coa_ac coa_loop coa_loop_load noise comparator_char level_shifter_char bias_startup psr dac_char \
+  model_sndr
 PLOTS := build/plots
 # the commit, the date and whether analog/ or benches/ differ from it, when a run starts
 RUNSTAMP = { echo "$$(date -u +%F), commit $$(git log -1 --format=%h)$$(git status --short analog/ benches/ | grep -q . && echo ' with uncommitted edits')"; } > $(1)

@@ -114,3 +114,16 @@ def test_command_bench_log_is_read_and_two_logs_fail(tmp_path):
     (d / "run.log").write_text("pm_load_deg = 60\n")
     with pytest.raises(cx.CrossingsError):
         cx.read_run(tmp_path, "coa_loop_load", "slow")
+
+
+def test_model_sndr_row_at_70_db(tmp_path):
+    d = tmp_path / "model_sndr" / "spec" / "model_sndr" / "ff_rc_wcs"
+    d.mkdir(parents=True)
+    (d / "command.log").write_text("isi_fc = -1.2345\ntone_dbfs = -6.021\nsndr_db = 69.950\n")
+    fig, text = cx.read_run(tmp_path, "model_sndr", "ff_rc_wcs")
+    assert fig["sndr_db"] == pytest.approx(69.95)
+    b, f, unit, lim, kind, test = row("model_sndr", "sndr_db")
+    assert cx.cell(fig, text, f, kind, test, "ff_rc_wcs")[1] == "MISS"
+    assert cx.cell({"sndr_db": 72.8}, "", f, kind, test, "ff_rc_wcs") == ("72.8", None, None)
+    # a run that printed no SNDR (the model stopped) is a stop, not a pass
+    assert cx.cell({"isi_fc": -1.2}, "model_sndr: ngspice stopped\n", f, kind, test, "slow")[1] == "stopped"

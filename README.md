@@ -100,7 +100,8 @@ corner's block figures, themselves simulated on the same netlists.
 Figures that were run outside CI: the clock-edge sweep (doc/sweeps.md: 12 of 12 runs through
 at 1, 3 and 5 ns, density_err within +-0.0039, commit f3c1df2), the photodiode-capacitance and
 start-up sweeps (doc/sweeps.md, before review R-15's step controls), the crossing corners
-(doc/crossings.md, the run of 1518326: every run through), overload (design note: N1 within
+(doc/crossings.md, the run of f32ef8a with the COA, DAC and comparator extracted: every run
+through; model SNDR 72.8 to 75.7 dB; the DAC's isi misses at ff with slow passives), overload (design note: N1 within
 0.52 / 0.56 / 0.44 V, recovery_err 0, VRET within 40 mV), the clock cluster and the Newton
 trace (design failures), the model's long records (model/records.md).
 
@@ -157,7 +158,7 @@ simulations at a time, one ngspice thread each):
 |---|---|---|---|
 | `make overload` | benches/overload.sp (dev/channel.toml, schematic): 12 uA, the range's edges, the clock stopped; three corners | build/sweeps/overload.md (figures in the design note) | about 6 min a run |
 | `make sweeps` | `make edge-sweep`, `make cpd-sweep`, `make startup-times` (extracted COA), then `make sweeps-doc` | doc/sweeps.md | 33 runs of 6 to 12 min |
-| `make crossings` | the blocks' benches and the modulator at the five crossings (extracted COA), then `make crossings-table` | doc/crossings.md | about 40 min |
+| `make crossings` | the blocks' benches, the model's SNDR and the modulator at the five crossings (COA, DAC and comparator extracted), then `make crossings-table` | doc/crossings.md | about 35 min (`CROSS_SIM="signoff sim dev/crossings.toml -j 6"`) |
 | `make model-figures`, `make model-records` | model_sndr at three corners (block figures from the extracted COA, about 2 min each), then the model's long records | model/records.md | tens of minutes |
 | `make model-plots` | the model's SNDR against level and spectrum (after model-records) | doc/plots/ | seconds after the records |
 | `make datasheet-plots` | `make coa-gain-phase-plot` and `make input-noise-plot` (extracted COA) | doc/plots/ | under a minute |

@@ -3,8 +3,8 @@
 The locked corners are typical, slow (ss, 3.135 V, 0 C, resistors and capacitors wcs, logic
 1.08 V) and fast (ff, 3.465 V, 70 C, bcs, 1.32 V). The specification holds the design over
 process corners, 3.135 to 3.465 V, 1.08 to 1.32 V and 0 to 70 C, so these runs go to the
-crossings that the three corners leave out: each block's shortest bench once at each, and one
-whole-modulator transient at 4 uA. They gate nothing; no circuit was changed for them.
+crossings that the three corners leave out: each block's shortest bench once at each, one
+whole-modulator transient at 4 uA and the model's SNDR with that crossing's block figures. They gate nothing; no circuit was changed for them.
 
 | crossing | process | VDD | VDDL | temp | rppd, cap_cmim |
 |---|---|---|---|---|---|
@@ -17,19 +17,19 @@ whole-modulator transient at 4 uA. They gate nothing; no circuit was changed for
 ## Runs
 
 Configuration dev/crossings.toml (corners slow, fast_hot_low, slow_hot, ss_rc_bcs, ff_rc_wcs),
-`make crossings CROSS_SIM="signoff sim dev/crossings.toml -j 5"`: `signoff sim dev/crossings.toml
-BENCH --corner ...`, five runs at once, folders under build/crossings/, 2026-12-25, cells and
-benches of commit 1518326 (the COA of reviews R-10 and R-12, VRET's 60 uA pull-up, C1 = 10 pF
-and R2 = 88 kohm; the stamp, written before that commit, reads 3f0d045 with uncommitted edits,
-which were 1518326's). The table is `make crossings-table` (measure/crossings.py reading each
-run's log; coa_loop_load, a command bench, from its command.log).
+`make crossings CROSS_SIM="signoff sim dev/crossings.toml -j 6"`: `signoff sim dev/crossings.toml
+BENCH --corner ...`, up to six runs at once, folders under build/crossings/, 2026-12-25, commit
+f32ef8a (the stamp), 31 minutes. model_sndr joined the list after that run and was run alone
+the same way (`signoff sim dev/crossings.toml -j 5 model_sndr --corner ...`, the same cells,
+4 minutes). The table is `make crossings-table` (measure/crossings.py reading each run's log;
+coa_loop_load and model_sndr, command benches, from their command.log).
 
-- Extracted COA (layout key, build/gds/coa.gds from `make build/gds/coa.gds`, C-only
-  extraction by signoff) in coa_ac, coa_loop, coa_loop_load, noise, psr and the modulator; the
-  other blocks are schematic. coa_op reads device operating points by name and runs with
-  `--schematic` (schematic COA). dac_char, comparator_char, level_shifter_char and
-  bias_startup hold no COA.
-- Other simulations and layout runs shared the machine (load 5 to 9 on 8 cores).
+- Extracted COA, DAC and comparator (layout keys, build/gds/*.gds from `make layout`, C-only
+  extraction by signoff) wherever a bench holds them: coa_ac, coa_loop, coa_loop_load, noise,
+  psr, dac_char, comparator_char, model_sndr (its block decks) and the modulator. The bias cell
+  and the level shifters are schematic. coa_op reads device operating points by name and runs
+  with `--schematic` (every block schematic).
+- No other simulation shared the machine.
 
 ## Table
 
@@ -45,58 +45,68 @@ figure an ngspice error voided; its reason is listed under the table.
 |---|---|---|---|---|---|---|---|
 | coa_ac | dc_gain_db (dB) | >= 70 at slow | 103.4 | 88.6 | 99.8 | 102.1 | 82.9 |
 | coa_ac | ugf_mhz (MHz) | >= 15 at slow | 17.5 | 16.4 | 14.8 (b) | 18.6 | 15.8 |
-| coa_loop | pm1_deg (deg) | >= 55 | 62.4 | 64.7 | 64.4 | 61.5 | 65.0 |
-| coa_loop | pm2_deg (deg) | >= 55 | 62.7 | 65.9 | 65.0 | 62.5 | 65.7 |
-| coa_loop | pm_deg (deg) | >= 55 | 62.4 | 64.7 | 64.4 | 61.5 | 65.0 |
-| coa_loop_load | pm_load_deg (deg) | >= 55 | 61.1 | 63.7 | 63.3 | 60.5 | 64.0 |
+| coa_loop | pm1_deg (deg) | >= 55 | 62.3 | 64.6 | 64.4 | 61.4 | 65.0 |
+| coa_loop | pm2_deg (deg) | >= 55 | 61.9 | 65.5 | 64.3 | 62.1 | 65.3 |
+| coa_loop | pm_deg (deg) | >= 55 | 61.9 | 64.6 | 64.3 | 61.4 | 65.0 |
+| coa_loop_load | pm_load_deg (deg) | >= 55 | 60.3 | 63.3 | 62.6 | 60.1 | 63.6 |
 | coa_op | hr_tl (V) | >= 0 (0.3 V kept) | 0.802 | 1.1 | 0.828 | 0.968 | 1.25 |
 | coa_op | least:hr_* (V) | >= 0 | 0.252 (hr_outn_up) | 0.166 (hr_zn) | 0.158 (hr_outn_up) | 0.347 (hr_x_dn) | 0.114 (hr_zn) |
 | coa_op | least:*_sat (V) | >= 0 | 0.0224 (m13_sat) | 0.0569 (m14_sat) | 0.0226 (m13_sat) | 0.0186 (m13_sat) | **-0.0363 (mzp2_sat) aim** |
 | noise | in_rms_na (nA) | <= 0.3 | 0.206 | 0.258 | 0.229 | 0.236 | 0.213 |
-| dac_char | idac1_ua (uA) | - | 8.0001 | 8.0013 | 7.9985 | 8.0013 | 8.0012 |
-| dac_char | isi_fc (fC) | within +-0.78 | 0.452 | 0.292 | 0.364 | 0.24 | -0.703 |
-| dac_char | overlap_ns (ns) | - | 4.14 | 3.66 | 5.4 | 2.76 | 4.39 |
-| comparator_char | offset_mv (mV) | - | -0.522 | 0.63 | -0.62 | 0.376 | 0.288 |
-| comparator_char | delay_ns (ns) | - | 1.21 | 1.25 | 1.44 | 1.41 | 0.973 |
+| dac_char | idac1_ua (uA) | - | 8.0000 | 8.0013 | 7.9983 | 8.0013 | 8.0012 |
+| dac_char | isi_fc (fC) | within +-0.78 | -0.449 | 0.162 | -0.597 | -0.111 | **-1.23 MISS** |
+| dac_char | overlap_ns (ns) | - | 5.7 | 5.04 | 7.39 | 3.81 | 5.91 |
+| comparator_char | offset_mv (mV) | - | 0.327 | 1.29 | 0.522 | 0.981 | 0.962 |
+| comparator_char | delay_ns (ns) | - | 2.31 | 2.33 | 2.78 | 2.68 | 1.84 |
 | comparator_char | errors | 0 | 0 | 0 | 0 | 0 | 0 |
 | level_shifter_char | tpd_rise_ns (ns) | - | 0.681 | 0.38 | 0.649 | 0.492 | 0.285 |
 | level_shifter_char | tpd_fall_ns (ns) | - | 1.66 | 1.13 | 1.66 | 1.28 | 0.946 |
 | level_shifter_char | iavg_ua (uA) | - | 0.246 | 0.259 | 0.25 | 0.278 | 0.287 |
 | level_shifter_char | ileak_hi_pa (pA) | - | 0.00289 | 9.68 | 0.309 | 0.0153 | 2.69 |
 | level_shifter_char | ileak_lo_pa (pA) | - | 0.00755 | 31.5 | 2.08 | 0.0724 | 1.73 |
-| bias_startup | settle_us (us) | <= 15 | 12.1 | 9.98 | 12.4 | 9.98 | 11.7 |
+| bias_startup | settle_us (us) | <= 15 | 12.1 | 9.98 | 12.4 | 9.98 | 11.6 |
 | bias_startup | vret_ripple_mv (mV) | - | 28.4 | 34.6 | 27.8 | 35.0 | 28.3 |
-| bias_startup | vret_vcm_sq_mv (mV) | - | -164.0 | -144.1 | -208.1 | -123.6 | -164.0 |
-| bias_startup | bias_idd_ua (uA) | - | 104.7 | 105.4 | 104.8 | 104.5 | 105.8 |
-| psr | psr_ua_v (uA/V) | <= 0.1 | 0.0461 | 0.0393 | 0.072 | 0.0386 | 0.0435 |
-| modulator | density | - | 0.5000 | 0.5000 | 0.5000 | 0.5039 | 0.5000 |
-| modulator | density_err | within +-0.02 | +0.0000 | +0.0000 | +0.0000 | +0.0039 | +0.0000 |
+| bias_startup | vret_vcm_sq_mv (mV) | - | -165.1 | -145.0 | -209.0 | -124.6 | -164.9 |
+| bias_startup | bias_idd_ua (uA) | - | 97.1 | 97.8 | 97.1 | 96.9 | 98.2 |
+| psr | psr_ua_v (uA/V) | <= 0.1 | 0.045 | 0.0371 | 0.0757 | 0.0364 | 0.0415 |
+| modulator | density | - | 0.5000 | 0.4961 | 0.5000 | 0.5000 | 0.5000 |
+| modulator | density_err | within +-0.02 | +0.0000 | -0.0039 | +0.0000 | +0.0000 | +0.0000 |
+| model_sndr | sndr_db (dB) | >= 70 | 75.7 | 75.2 | 74.7 | 75.5 | 72.8 |
 
 No run stopped.
 
 ## What the table shows
 
-- **Every run went through**, the five whole-modulator transients included (45-minute limit;
-  density_err 0 at four crossings, +0.0039 at (d1)). coa_loop has its DC point at (b) now
-  (64.7 deg; none before the COA of review R-10).
+- **Every run went through**, the five whole-modulator transients included (density_err 0 at
+  four crossings, -0.0039 at (b)).
+- **The channel's SNDR across the range** (model_sndr: the model with the block figures
+  simulated at the same crossing): 75.7 / 75.2 / 74.7 / 75.5 / 72.8 dB at (a) / (b) / (c) /
+  (d1) / (d2), against the specification's 70 dB. The lowest is at (d2), where the DAC's
+  inter-symbol error misses (below).
+- **DAC inter-symbol error at (d2)**, fast transistors with slow passives: -1.23 fC against the
+  project's +-0.78 fC (MISS). With the DAC schematic it read -0.70 fC in the run before this
+  (commit 1518326), so the drawn DAC's wiring adds about half a femtocoulomb there; at the four
+  other crossings it reads -0.60 to +0.16 fC. The error is the lone pulse's (isi_n1_fc; two
+  pulses -0.14, three +0.25 fC). Why the slow rppd corner with fast transistors moves it was not
+  traced. model_sndr there, with this isi among its block figures, gives 72.8 dB, the lowest of
+  the range; how much of the 2 to 3 dB it loses against the other crossings is the isi's was not
+  separated. Pending (crossings).
 - **Phase margin under load** (coa_loop_load, the loop's DC output currents on each OUTN):
-  60.5 to 64.0 deg, least at (d1); unloaded (coa_loop) 61.5 to 65.0 deg.
-- **DAC inter-symbol error at (d2)** is -0.70 fC, inside the project's +-0.78 fC (-1.21 fC in
-  the run of 721bdf3). The DAC did not change; the only change in dac_char's circuit since
-  then is VRET's follower, whose pull-up went from 20 to 60 uA. How that moves the error was
-  not traced.
+  60.1 to 63.6 deg, least at (d1); unloaded (coa_loop) 61.4 to 65.0 deg.
 - **COA Z-side mirrors out of saturation at (d2)** (coa_op, schematic COA): MZP2 VDS - Vdsat
-  = -0.036 V, MZN2 -0.021 V, unchanged. The cascode gates come from long diodes (MCPZ, MCNZ)
-  whose VGS does not follow the rppd corner, while the mirrors' sources sit 1.73 uA x 150
-  kohm from the rail: at fast transistors (low VGS) with slow rppd (high R) the cascodes leave
-  the mirrors about 0.04 V short, and the cascodes themselves keep 0.19 / 0.14 V. A cascode
-  bias that follows R (an rppd in series with each diode) is the mend; not tried. The
-  extracted COA's gain at (d2) is 82.9 dB and its margin 65.0 deg. Pending (crossings).
-- **COA UGF below 15 MHz at (c), ss hot**: 14.8 MHz (13.8 before). The 15 MHz row binds at
-  slow (17.5 MHz here), so it is not a miss; hot (c) is 2.8 MHz lower than cold (a). Pending
-  (crossings), against the 15 MHz aim at the crossings.
+  = -0.036 V, unchanged. The cascode gates come from long diodes (MCPZ, MCNZ) whose VGS does
+  not follow the rppd corner, while the mirrors' sources sit 1.73 uA x 150 kohm from the rail:
+  at fast transistors (low VGS) with slow rppd (high R) the cascodes leave the mirrors about
+  0.04 V short, and the cascodes themselves keep 0.19 / 0.14 V. A cascode bias that follows R
+  (an rppd in series with each diode) is the mend; not tried. The extracted COA's gain at (d2)
+  is 82.9 dB and its margin 65.0 deg. Pending (crossings).
+- **COA UGF below 15 MHz at (c), ss hot**: 14.8 MHz. The 15 MHz row binds at slow (17.5 MHz
+  here), so it is not a miss; hot (c) is 2.8 MHz lower than cold (a). Pending (crossings),
+  against the 15 MHz aim at the crossings.
+- **The extracted comparator** decides in 1.84 to 2.78 ns (1.0 to 1.5 ns schematic, the run
+  before) with no wrong decision; its offset in this bench is 0.33 to 1.29 mV.
 - bias_startup settles in 9.98 to 12.4 us at every crossing (aim 15 us); noise is 0.206 to
-  0.258 nA and psr at most 0.072 uA/V (at (c)), all within their limits.
+  0.258 nA and psr at most 0.076 uA/V (at (c)), all within their limits.
 
 The extracted COA2's rppd segments print many "V(i1,c) voltage is greater than specified by
 vmax" model warnings in the modulator runs; they do not stop the run and are not judged here.

@@ -209,7 +209,10 @@ ZP 41, ZN 38, DP and DN 30, W 48, GP2 36, X 18 fF.
 - Whole-modulator transients take 790 to 930 s each on the extracted COA, DAC and comparator
   with eight at once (CI-17; aim 3 minutes) since review R-15's step controls, which carry every
   run through; CI took 42 minutes (2541 s) on 8 cores.
-- At ff with slow passives (a crossing outside the locked corners) the Z mirrors MZP2 and MZN2
-  sit 36 and 21 mV out of saturation; at ss, 3.135 V, 70 C the COA's UGF is 14.8 MHz against the
-  15 MHz aim at the crossings (doc/crossings.md, the run of 1518326, every run through).
+- At ff with slow passives (a crossing outside the locked corners; COA, DAC and comparator
+  extracted) the DAC's inter-symbol error is -1.23 fC against the project's 0.78 fC and the
+  model's SNDR 72.8 dB, the lowest of the range (72.8 to 75.7 dB at the five crossings); there
+  the Z mirrors MZP2 and MZN2 sit 36 and 21 mV out of saturation. At ss, 3.135 V, 70 C the
+  COA's UGF is 14.8 MHz against the 15 MHz aim at the crossings (doc/crossings.md, the run of
+  f32ef8a, every run through).
 - Every open item stands on the pending list (signoff/pending).

@@ -366,31 +366,34 @@ typical (76.35 against 76.57 dB; model, design time), 0.42 dB were the noise alo
 
 ## Crossings
 
-Each block's shortest bench once at the crossings of the specification's ranges that the three
-corners leave out (dev/crossings.toml, `make crossings`, 2026-12-24, commit 721bdf3 with the
-limiters of review R-8; COA extracted for coa_ac, coa_loop, noise, psr and the modulator; the
-full table, with every run, is doc/crossings.md, written by measure/crossings.py). (a) ss,
+Each block's shortest bench, one whole-modulator transient at 4 uA and the model's SNDR, once
+at each crossing of the specification's ranges that the three corners leave out
+(dev/crossings.toml, `make crossings`, 2026-12-25, commit f32ef8a; COA, DAC and comparator
+extracted, the bias cell and the level shifters schematic; the full table, with every run,
+is in "Crossings of the specification's ranges", written by measure/crossings.py). (a) ss,
 3.135 V, 0 C, res/cap wcs; (b) ff, 3.135 V, 70 C, bcs; (c) ss, 3.135 V, 70 C, wcs; (d1) ss,
 3.3 V, 27 C, bcs; (d2) ff, 3.3 V, 27 C, wcs.
 
 | bench | figure | (a) | (b) | (c) | (d1) | (d2) |
 |---|---|---|---|---|---|---|
-| coa_ac | dc_gain_db / ugf_mhz (bind at slow only) | 103.4 / 16.2 | 84.3 / 15.0 | 98.8 / 13.8 | 101.9 / 17.3 | 80.8 / 14.2 |
-| coa_loop | pm_deg (>= 55) | 58.8 | no DC point | 60.5 | 57.3 | 63.2 |
-| coa_op | least VDS - Vdsat, V | 0.037 | 0.038 | 0.039 | 0.034 | -0.036 (MZP2) |
-| noise | in_rms_na (<= 0.3) | 0.205 | 0.258 | 0.228 | 0.236 | 0.212 |
-| dac_char | isi_fc (within 0.78) | -0.41 | -0.129 | 0.195 | 0.091 | -1.21 MISS |
-| comparator_char | offset mV / delay ns | -0.16 / 1.25 | 0.23 / 1.18 | -0.18 / 1.50 | -0.02 / 1.31 | 0.53 / 1.02 |
-| bias_startup | settle_us (aim 15) | 12.3 | 9.98 | 12.6 | 9.98 | 11.9 |
-| psr | uA/V (<= 0.1) | 0.048 | 0.042 | 0.075 | 0.041 | 0.046 |
-| modulator, 4 uA | density_err (+-0.02) | time-out (**) | 0.0000 | 0.0000 | +0.0039 | 0.0000 |
+| coa_ac | dc_gain_db / ugf_mhz (bind at slow only) | 103.4 / 17.5 | 88.6 / 16.4 | 99.8 / 14.8 | 102.1 / 18.6 | 82.9 / 15.8 |
+| coa_loop | pm_deg (>= 55) | 61.9 | 64.6 | 64.3 | 61.4 | 65.0 |
+| coa_loop_load | pm_load_deg (>= 55) | 60.3 | 63.3 | 62.6 | 60.1 | 63.6 |
+| coa_op | least VDS - Vdsat, V | 0.022 | 0.057 | 0.023 | 0.019 | -0.036 (MZP2) |
+| noise | in_rms_na (<= 0.3) | 0.206 | 0.258 | 0.229 | 0.236 | 0.213 |
+| dac_char | isi_fc (within 0.78) | -0.45 | 0.16 | -0.60 | -0.11 | -1.23 MISS |
+| comparator_char | offset mV / delay ns | 0.33 / 2.31 | 1.29 / 2.33 | 0.52 / 2.78 | 0.98 / 2.68 | 0.96 / 1.84 |
+| bias_startup | settle_us (aim 15) | 12.1 | 9.98 | 12.4 | 9.98 | 11.6 |
+| psr | uA/V (<= 0.1) | 0.045 | 0.037 | 0.076 | 0.036 | 0.042 |
+| modulator, 4 uA | density_err (+-0.02) | 0.0000 | -0.0039 | 0.0000 | 0.0000 | 0.0000 |
+| model_sndr | sndr_db (>= 70) | 75.7 | 75.2 | 74.7 | 75.5 | 72.8 |
 
-(**) not finished in 30 minutes on a loaded machine; (a) is the locked slow corner, whose 4 uA
-run went through in CI-3 (0.0000). Misses: isi at (d2), fast transistors with slow passives,
-and the Z mirror MZP2 36 mV out of saturation there, where the X pair's current drops 0.39 V
-across the 150 kohm of res wcs; coa_loop's DC point at (b) on the extracted COA with the
-limiters (N1 1.46 V from VCM, no figure). All three stand on the pending list. The lowest UGF
-of the range is at (c), 13.8 MHz; the limit binds at slow only.
+Every run went through. Misses: the DAC's isi at (d2), fast transistors with slow passives
+(-0.70 fC with the DAC schematic in the run of 1518326; the lone pulse's error, cause not
+traced), where the model's SNDR is the range's lowest, 72.8 dB; and the Z mirror MZP2 36 mV out
+of saturation there, where the X pair's current drops 0.39 V across the 150 kohm of res wcs.
+Both stand on the pending list. The lowest UGF of the range is at (c), 14.8 MHz; the limit
+binds at slow only.
 
 ## COA: from the split-supply COA to one 3.3 V supply
 
