@@ -102,11 +102,16 @@ def test_singular_matrix_warning_is_no_reason():
     assert "singular matrix" in cx.stop_reason("doAnalyses: singular matrix:  check node x1\n")
 
 
-def test_command_bench_log_is_read_and_two_logs_fail(tmp_path):
-    d = tmp_path / "coa_loop_load" / "spec" / "coa_loop_load" / "slow"
+def command_run(root, bench, corner, log):
+    """A command bench's run folder with its command.log, and what read_run makes of it."""
+    d = root / bench / "spec" / bench / corner
     d.mkdir(parents=True)
-    (d / "command.log").write_text("pm_m8u_deg = 61.2\npm_load_deg = 54.9\n")
-    fig, text = cx.read_run(tmp_path, "coa_loop_load", "slow")
+    (d / "command.log").write_text(log)
+    return (d, *cx.read_run(root, bench, corner))
+
+
+def test_command_bench_log_is_read_and_two_logs_fail(tmp_path):
+    d, fig, text = command_run(tmp_path, "coa_loop_load", "slow", "pm_m8u_deg = 61.2\npm_load_deg = 54.9\n")
     assert fig["pm_load_deg"] == pytest.approx(54.9)
     b, f, unit, lim, kind, test = row("coa_loop_load", "pm_load_deg")
     assert cx.cell(fig, text, f, kind, test, "slow")[1] == "MISS"
@@ -117,10 +122,7 @@ def test_command_bench_log_is_read_and_two_logs_fail(tmp_path):
 
 
 def test_model_sndr_row_at_70_db(tmp_path):
-    d = tmp_path / "model_sndr" / "spec" / "model_sndr" / "ff_rc_wcs"
-    d.mkdir(parents=True)
-    (d / "command.log").write_text("isi_fc = -1.2345\ntone_dbfs = -6.021\nsndr_db = 69.950\n")
-    fig, text = cx.read_run(tmp_path, "model_sndr", "ff_rc_wcs")
+    _, fig, text = command_run(tmp_path, "model_sndr", "ff_rc_wcs", "isi_fc = -1.2345\ntone_dbfs = -6.021\nsndr_db = 69.950\n")
     assert fig["sndr_db"] == pytest.approx(69.95)
     b, f, unit, lim, kind, test = row("model_sndr", "sndr_db")
     assert cx.cell(fig, text, f, kind, test, "ff_rc_wcs")[1] == "MISS"
