@@ -502,4 +502,5 @@ documents).
      - layout/kit.py gives each layout build a temporary folder of its own before it imports
        the library (design failures).
      - Three patched copies drawing the DAC at once, 20 times: 0 of 60 builds stopped (3 of 45
-       before); the three GDS polygon for polygon as before. Fixed.
+       before); the three GDS polygon for polygon as before. CI-19 (10f1d26) and CI-20
+       (ddcbd01, README): faults 4 of 4 caught, both DAC faults among them. Fixed.

@@ -64,6 +64,12 @@ lock to compare: N/A; `signoff lock` in the work tree: LOCK PASS) after changes 
 behaviour (one copy of the DAC benches' pattern and measurements, the layout scripts on kit's
 track, drop and column, the same GDS polygon for polygon): rc 0, SIGNOFF PASS for all four,
 every figure equal to CI-17's, 3190 s (the channel's rows 2828 s against 2182 s; not traced).
+The project's CI on 64bf4c4 then stopped both planted DAC faults at their build: the kit's
+PCell library races when two layout builds run at once (design failures; layout/kit.py now
+gives each build a temporary folder of its own). CI-19 (10f1d26) and CI-20 (ddcbd01, which
+also prints the pending list first): `.ci/run` on a clean clone with an empty HOME and the
+shared lock beside it, rc 0, SIGNOFF PASS for all four configurations (lock PASS, 21 of 21
+rows, faults 4 of 4), every figure equal to CI-17's, in 2326 s and 2391 s.
 
 "from" names what each row simulates. "COA, DAC, comparator extracted": the drawn blocks'
 extracted netlists (capacitance only) wherever the row's bench holds them, with the bias cell
@@ -106,7 +112,8 @@ through; model SNDR 72.8 to 75.7 dB; the DAC's isi misses at ff with slow passiv
 0.52 / 0.56 / 0.44 V, recovery_err 0, VRET within 40 mV), the clock cluster and the Newton
 trace (design failures), the model's long records (model/records.md).
 
-CI time (DR-12): CI-17 took 42 minutes (2541 s) on 8 cores: the channel's rows 2182 s, its
+CI time (DR-12): CI-20 took 40 minutes (2391 s) on 8 cores (the channel's rows 2050 s, its
+planted faults 304 s). CI-17 took 42 minutes (2541 s): the channel's rows 2182 s, its
 planted faults 321 s, the three blocks' configurations beside them (CI-16, in turn: 3646 s;
 CI-15: 2562 s; CI-14: 3094 s). Review R-15's step controls about double a whole-modulator
 transient: 790 to 930 s each in CI-17 with eight at once (run deck written to log written), 900

@@ -799,4 +799,5 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
   of the patched project drawing the DAC at once, 15 times: 3 of 45 builds stopped this way.
 - Fix: layout/kit.py gives each build a temporary folder of its own (tempfile.tempdir set to a
   fresh mkdtemp folder before the import, removed at exit). The same test, 20 times: 0 of 60
-  stopped, nothing left in /tmp, and the three GDS polygon for polygon as before.
+  stopped, nothing left in /tmp, and the three GDS polygon for polygon as before. CI-19 and
+  CI-20 (clean clones of 10f1d26 and ddcbd01): faults 4 of 4 caught, every figure CI-17's.
