@@ -124,19 +124,30 @@ def run_circuit(d):
     deck's .ic and .nodeset lines under the name 'deck'."""
     cells = (d / "cells.spice").read_text(errors="replace")
     blocks = subckts(cells)
-    if extracted_coa(cells):
-        # the layout's netlist, not analog/coa.sp: its commit's GDS is what it follows
-        blocks.pop("coa", None)
+    for name in extracted_cells(cells):
+        # the layout's netlist, not analog/NAME.sp: its commit's GDS is what it follows
+        blocks.pop(name, None)
     text = (d / "run.sp").read_text(errors="replace")
     blocks.update(subckts(text, {"modulator", "loop_filter"}))
     blocks["deck"] = start_lines(text)
     return blocks
 
 
-def extracted_coa(cells_text):
-    """True when the run simulated the COA's extracted netlist (signoff writes it with a
-    first comment line '* coa, extracted by Magic')."""
-    return "* coa, extracted by magic" in cells_text.lower()
+# the drawn cells in the order the netlist column names them
+DRAWN = {"coa": "COA", "dac": "DAC", "comparator": "comparator"}
+
+
+def extracted_cells(cells_text):
+    """The cells whose extracted netlist the run simulated (signoff heads each with a comment
+    line '* NAME, extracted by Magic'), drawn cells first in DRAWN's order."""
+    names = set(re.findall(r"^\*\s*(\S+), extracted by magic", cells_text.lower(), re.M))
+    return [n for n in DRAWN if n in names] + sorted(names - set(DRAWN))
+
+
+def netlist_label(cells_text):
+    """The netlist column: 'COA extracted', 'COA, DAC, comparator extracted' or 'schematic'."""
+    names = extracted_cells(cells_text)
+    return ", ".join(DRAWN.get(n, n) for n in names) + " extracted" if names else "schematic"
 
 
 def committed_deck(commit, bench):
@@ -240,11 +251,11 @@ def read_run(folder, bench, corner, params):
             raise SweepError(f"{d}: {e}") from None
     if not (d / "cells.spice").exists() or not (d / "run.sp").exists():
         raise SweepError(f"{d}: no cells.spice or run.sp")
-    netlist = ("COA extracted" if extracted_coa((d / "cells.spice").read_text(errors="replace"))
-               else "schematic")
+    cells_text = (d / "cells.spice").read_text(errors="replace")
+    netlist = netlist_label(cells_text)
     r = {"folder": folder, "bench": bench, "corner": corner, "params": params,
          "seconds": seconds, "stop": stop, "figs": figs, "circuit": run_circuit(d),
-         "netlist": netlist}
+         "netlist": netlist, "extracted": extracted_cells(cells_text)}
     if stop is None and "density_err" not in figs:
         raise SweepError(f"{d}: no stop message and no density_err (post.log unread?)")
     return r
@@ -266,8 +277,8 @@ def read_set(name):
                 if c not in _COMMITTED:
                     _COMMITTED[c] = committed_circuit(c)
                 ref = dict(_COMMITTED[c], deck=committed_deck(c, bench))
-                if r["netlist"] != "schematic":
-                    ref.pop("coa", None)
+                for name in r["extracted"]:
+                    ref.pop(name, None)
                 diff = circuit_change(r["circuit"], ref)
                 if diff:
                     key = (c, tuple(diff))
@@ -564,8 +575,8 @@ def main(argv=None):
                      + ") from the runs in build/sweeps/; rerun to renew, do not edit.",
                      "# Whole-modulator sweeps",
                      "Transistor-level transients of the whole modulator (analog/modulator.sp; "
-                     "the COA as its extracted netlist where the netlist column says "
-                     "'COA extracted', the other cells as schematics with junction areas and "
+                     "the cells that the netlist column names as extracted from their layouts, "
+                     "the other cells as schematics with junction areas and "
                      "estimated wire loads), dev/sweeps.toml, `signoff "
                      "sim` at the locked corners (typical: tt, 3.3 V, 27 C; slow: ss, 3.135 V, "
                      "0 C, res and cap wcs; fast: ff, 3.465 V, 70 C, bcs). Every row names its "

@@ -1,4 +1,4 @@
-# Whole-modulator transient sweeps on transistors (the COA extracted), dev/sweeps.toml: clock edge
+# Whole-modulator transient sweeps on transistors (the drawn blocks extracted), dev/sweeps.toml: clock edge
 # time, photodiode capacitance, start-up time. Included by the Makefile (-include mk/*.mk).
 # Each sweep is one `signoff sim` with its own --out folder, SWEEP_JOBS simulations at once
 # (default 2, one ngspice thread each; about 6 minutes a run with six at once, start-up runs
