@@ -4,7 +4,7 @@ Design review table
 One table for every finding of the channel's reviews: the plan's review (DR-1 to DR-12), the
 plan's second review (cases P-1 and P-2), the review of the first cut (R-1 to R-9), the
 review of the whole channel (R-10 to R-18), and what the project's own runs found later (F-1
-to F-13). Each row gives the failing case, its
+to F-14). Each row gives the failing case, its
 severity, the fix (or why there is none) and the run that covers it, with its figure. "CI" is
 the sign-off run of the committed design on a clean clone (`signoff run` of
 signoff/ppg_adc.toml and signoff/coa.toml from `.ci/run`; figures in the README's table);
@@ -504,3 +504,15 @@ documents).
      - Three patched copies drawing the DAC at once, 20 times: 0 of 60 builds stopped (3 of 45
        before); the three GDS polygon for polygon as before. CI-19 (10f1d26) and CI-20
        (ddcbd01, README): faults 4 of 4 caught, both DAC faults among them. Fixed.
+   * - F-14
+     - At ff with slow passives (3.3 V, 27 C, res and cap wcs), a crossing outside the locked
+       corners, the drawn DAC's inter-symbol error is -1.23 fC against the project's +-0.78 fC
+       (-0.70 fC with the DAC schematic): the lone pulse's error. The design-time crossings had
+       simulated the DAC and the comparator as schematics until then.
+     - medium
+     - None yet: the cause was not traced, and the DAC's row holds at the three locked corners
+       (CI-20: -0.45 / -0.18 / -0.13 fC, extracted). The crossings now simulate the three drawn
+       blocks extracted (design failures). Open: pending, crossings.
+     - `make crossings` on f32ef8a (COA, DAC and comparator extracted): dac_char isi -1.23 fC
+       there; model_sndr 72.8 dB there, 72.8 to 75.7 dB at the five crossings (specification:
+       70). Open.

@@ -11,8 +11,8 @@ the COA, the DAC and the comparator are drawn (layout/coa.py, layout/dac.py,
 layout/comparator.py), pass the kit's DRC and LVS through signoff, and every sign-off bench
 that holds them simulates their extracted netlists (the bias cell and the level shifters are
 schematics); the real-number model carries the SNDR rows; the decimator goes through the
-kit's stock OpenROAD flow. The four sign-off configurations give SIGNOFF PASS in CI (CI-17 and
-CI-19, below). What is still open stands on the pending list (signoff/pending), which CI prints
+kit's stock OpenROAD flow. The four sign-off configurations give SIGNOFF PASS in CI (CI-17,
+CI-19 and CI-20, below). What is still open stands on the pending list (signoff/pending), which CI prints
 first: the project's own aims and review findings not met yet (the X-Y offset, three figures at
 the crossings, one transient's time, the 76 dB stretch aim) and the parts not built yet (the
 layouts of the bias cell, the level shifters and the channel's top level; the modes).

@@ -801,3 +801,15 @@ Each entry: what failed, its cause, and the fix now in the project. Newest last.
   fresh mkdtemp folder before the import, removed at exit). The same test, 20 times: 0 of 60
   stopped, nothing left in /tmp, and the three GDS polygon for polygon as before. CI-19 and
   CI-20 (clean clones of 10f1d26 and ddcbd01): faults 4 of 4 caught, every figure CI-17's.
+
+## The crossings simulated the DAC and the comparator as schematics after they were drawn
+- Seen: a `make crossings` run started after the DAC and the comparator were drawn printed
+  "Schematic of bias, dac, comparator, level_shifter" under coa_loop_load: dev/crossings.toml
+  (and dev/sweeps.toml) gave only the COA its layout, while signoff/ppg_adc.toml gave all three.
+- Cause: the drawn blocks' layout keys went into the sign-off configuration alone; the
+  design-time configurations kept their COA-only list, and measure/sweeps.py recognised only
+  the COA's extracted netlist.
+- Fix: both design-time configurations give the DAC and the comparator their layouts; the run
+  was stopped and started again (commit f32ef8a, every run through, "Crossings of the
+  specification's ranges"). measure/sweeps.py names every extracted cell in its netlist column
+  and leaves each out of its circuit comparison (tests/test_sweeps_netlist.py).
