@@ -70,6 +70,10 @@ gives each build a temporary folder of its own). CI-19 (10f1d26) and CI-20 (ddcb
 also prints the pending list first): `.ci/run` on a clean clone with an empty HOME and the
 shared lock beside it, rc 0, SIGNOFF PASS for all four configurations (lock PASS, 21 of 21
 rows, faults 4 of 4), every figure equal to CI-17's, in 2326 s and 2391 s.
+CI-21: `.ci/run` in a fresh clone of 590f586 (a mktemp folder, empty HOME, no shared lock
+beside it, so the lock check was N/A; `signoff lock` in the work tree: LOCK PASS) after
+measure/sweeps.py learned to name every extracted cell: rc 0, SIGNOFF PASS for all four, 21 of
+21 rows, faults 4 of 4, every figure equal to CI-20's, 2367 s.
 
 "from" names what each row simulates. "COA, DAC, comparator extracted": the drawn blocks'
 extracted netlists (capacitance only) wherever the row's bench holds them, with the bias cell
